@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# dacorner/cli.py
+# Command line: tool check and library build
+# ----------------------------------------------------------------------------
+
+import argparse
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from dacorner import ROOT, DacornerError
+from dacorner.cells.characterise import characterise
+from dacorner.kit.cells import CELLS_TOML, load_cell
+from dacorner.kit.corners import common_header, corner_table, shipped_headers
+from dacorner.kit.liberty import cell_grid, read_templates
+from dacorner.modes.groups import timing_groups
+from dacorner.views.liberty import template_name, write_liberty
+
+TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
+REFERENCE_CORNER = "typ_1p20V_25C"
+
+
+def check_tools():
+    missing = [f"{name} ({what})" for name, what in TOOLS.items() if shutil.which(name) is None]
+    if missing:
+        raise DacornerError("missing tools, which come with the machine image: " + ", ".join(missing))
+
+
+def added_points(cell):
+    entry = tomllib.loads(CELLS_TOML.read_text()).get(cell, {})
+    return entry.get("slews_added", []), entry.get("loads_added", [])
+
+
+def grid(cell, corner, headers, grid_from):
+    """The cell's grid: from a committed library, or the kit's grid with the project's added points."""
+    if grid_from is not None:
+        path = Path(grid_from) / f"dacorner_{corner.name}.lib"
+        template = read_templates(path).get(template_name(cell))
+        if template is None:
+            raise DacornerError(f"{path}: no template {template_name(cell)} to take the grid from")
+        return np.array(template["indexes"][0]), np.array(template["indexes"][1])
+    header = headers[corner.name if corner.shipped else REFERENCE_CORNER]
+    slews, loads = cell_grid(header.path, cell)
+    slews_added, loads_added = added_points(cell)
+    return np.unique(np.r_[slews, slews_added]), np.unique(np.r_[loads, loads_added])
+
+
+def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" / "run"):
+    table = corner_table()
+    if corner_name not in table:
+        raise DacornerError(f"corner {corner_name!r} is not in the locked list")
+    corner = table[corner_name]
+    headers = shipped_headers()
+    header = common_header(headers)
+    kit_lib = headers[corner.name if corner.shipped else REFERENCE_CORNER].path
+    written = []
+    for name in cells:
+        cell = load_cell(name, kit_lib)
+        slews, loads = grid(name, corner, headers, grid_from)
+        result = characterise(cell, corner, header.thresholds, slews, loads, Path(work) / corner.name)
+        written.append((result, timing_groups(result.modes, cell.control)))
+    return write_liberty(Path(out) / f"dacorner_{corner.name}.lib", corner, header, written)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dacorner")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("tools", help="check that the machine's tools are present")
+    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file")
+    lib.add_argument("--corner", required=True)
+    lib.add_argument("--cell", action="append", required=True)
+    lib.add_argument("--out", required=True)
+    lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated")
+    arguments = parser.parse_args(argv)
+    try:
+        check_tools()
+        if arguments.command == "lib":
+            path = build_library(arguments.corner, arguments.cell, arguments.out, arguments.grid_from)
+            print(f"wrote {path}")
+    except DacornerError as error:
+        print(f"dacorner: {error}", file=sys.stderr)
+        return 1
+    return 0

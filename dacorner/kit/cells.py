@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# dacorner/kit/cells.py
+# Cell pins, devices and area from kit files
+# ----------------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+
+from dacorner import ROOT, DacornerError
+from dacorner.kit import stdcell_file
+from dacorner.kit.liberty import cell_functions
+
+SUPPLIES = ("VDD", "VSS")
+CELLS_TOML = ROOT / "cells" / "cells.toml"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    area: float
+    control: list = field(default_factory=list)
+    kit_functions: dict = field(default_factory=dict)
+
+
+def subckt_ports(cell, spice=None):
+    """Port order of the kit's SPICE subcircuit."""
+    path = spice or stdcell_file("spice", "sg13g2_stdcell.spice")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise DacornerError(f"{path}: no subcircuit {cell}")
+    return match[1].split()
+
+
+def lef_area(cell, lef=None):
+    """Area in square micrometres from the LEF SIZE of the cell."""
+    path = lef or stdcell_file("lef", "sg13g2_stdcell.lef")
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}", path.read_text(), re.M | re.S)
+    size = match and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match[1])
+    if not size:
+        raise DacornerError(f"{path}: no SIZE for macro {cell}")
+    return round(float(size[1]) * float(size[2]), 6)
+
+
+def control_inputs(cell, path=CELLS_TOML):
+    table = tomllib.loads(path.read_text())
+    if cell not in table:
+        raise DacornerError(f"{path}: cell {cell} is not declared")
+    return list(table[cell].get("control", []))
+
+
+def load_cell(name, kit_lib):
+    """A cell of the kit, its pins split by direction against the kit's Liberty."""
+    ports = subckt_ports(name)
+    signals = [port for port in ports if port not in SUPPLIES]
+    functions, directions = cell_functions(kit_lib, name)
+    if sorted(signals) != sorted(directions):
+        raise DacornerError(f"cell {name}: subcircuit pins {signals} differ from Liberty pins {sorted(directions)}")
+    outputs = [pin for pin in signals if directions[pin] == "output"]
+    inputs = [pin for pin in signals if directions[pin] == "input"]
+    return Cell(name, ports, inputs, outputs, lef_area(name), control_inputs(name), functions)
