@@ -13,6 +13,7 @@ import numpy as np
 
 from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import characterise
+from dacorner.cells.midpoints import fine_grid, interval_misses
 from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
@@ -65,6 +66,40 @@ def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" /
     return write_liberty(Path(out) / f"dacorner_{corner.name}.lib", corner, header, written)
 
 
+def midpoint_tables(cell, corner, header, slews, loads, folder):
+    """Every mode's four tables on the fine grid, kept in the work folder for a later report."""
+    store = folder / f"{cell.name}.npz"
+    if store.is_file():
+        saved = np.load(store)
+        if np.array_equal(saved["slews"], slews) and np.array_equal(saved["loads"], loads):
+            return list(saved["tables"])
+    result = characterise(cell, corner, header.thresholds, fine_grid(slews), fine_grid(loads), folder)
+    tables = [table for mode in result.modes for table in mode.tables()]
+    np.savez(store, slews=slews, loads=loads, tables=np.array(tables))
+    return tables
+
+
+def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
+    """Simulate every mode at the interval midpoints of each cell's grid and rate each interval."""
+    corner = corner_table()[corner_name]
+    headers = shipped_headers()
+    header = common_header(headers)
+    kit_lib = headers[corner.name if corner.shipped else REFERENCE_CORNER].path
+    lines = []
+    for name in cells:
+        cell = load_cell(name, kit_lib)
+        slews, loads = grid(name, corner, headers, None)
+        fine = midpoint_tables(cell, corner, header, slews, loads, Path(work) / corner.name)
+        coarse = [table[0::2, 0::2] for table in fine]
+        slew_worst, load_worst = interval_misses(coarse, fine, slews, loads)
+        for axis, indexes, worst in (("slew", slews, slew_worst), ("load", loads, load_worst)):
+            for index, value in enumerate(worst):
+                mark = "add" if value > 1 else "keep"
+                lines.append(f"{name:<16} {axis}  {indexes[index]:>8.5g} to {indexes[index + 1]:<8.5g} "
+                             f"excess {value:6.2f}  {mark} {(indexes[index] + indexes[index + 1]) / 2:.5g}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacorner")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -74,12 +109,18 @@ def main(argv=None):
     lib.add_argument("--cell", action="append", required=True)
     lib.add_argument("--out", required=True)
     lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated")
+    lib.add_argument("--work", default=ROOT / "build" / "run", help="folder of the run folders")
+    midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
+    midpoints.add_argument("--corner", required=True)
+    midpoints.add_argument("--cell", action="append", required=True)
     arguments = parser.parse_args(argv)
     try:
         check_tools()
         if arguments.command == "lib":
-            path = build_library(arguments.corner, arguments.cell, arguments.out, arguments.grid_from)
+            path = build_library(arguments.corner, arguments.cell, arguments.out, arguments.grid_from, arguments.work)
             print(f"wrote {path}")
+        if arguments.command == "midpoints":
+            print(midpoint_report(arguments.corner, arguments.cell))
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
         return 1

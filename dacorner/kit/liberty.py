@@ -68,6 +68,13 @@ def _unquote(value):
     return str(value).strip().strip('"')
 
 
+def _attribute(library, key):
+    value = library[key]
+    if value is None:
+        raise KeyError(key)
+    return value
+
+
 def _unit(library, key):
     if key == "capacitive_load_unit":
         values = library.get_attributes(key)
@@ -75,7 +82,7 @@ def _unit(library, key):
             raise KeyError(key)
         number, unit = values[0]
         return f"{float(number):g}{unit}"
-    return _unquote(library[key])
+    return _unquote(_attribute(library, key))
 
 
 def _header_group(path):
@@ -109,12 +116,12 @@ def read_header(path):
         raise DacornerError(f"{path}: library name {name!r} names no sg13g2_stdcell corner")
     try:
         units = {key: _unit(library, key) for key in UNIT_KEYS}
-        thresholds = {key: float(library[key]) for key in THRESHOLD_KEYS}
+        thresholds = {key: float(_attribute(library, key)) for key in THRESHOLD_KEYS}
         conditions = library.get_groups("operating_conditions")
         if len(conditions) != 1:
             raise KeyError("operating_conditions")
-        voltage = float(conditions[0]["voltage"])
-        temperature = float(conditions[0]["temperature"])
+        voltage = float(_attribute(conditions[0], "voltage"))
+        temperature = float(_attribute(conditions[0], "temperature"))
     except (KeyError, TypeError, ValueError) as error:
         raise DacornerError(f"{path}: header lacks or garbles {error}") from None
     return Header(Path(path), name, match[1], PROCESS_WORDS[match[2]], voltage, temperature,

@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# tests/test_cells.py
+# ngspice runs: failures, capacitance, leakage, truth table
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import dacorner.cells.arcs
+import dacorner.cells.characterise
+import dacorner.cli
+from dacorner import ROOT, DacornerError
+from dacorner.cells.arcs import ArcJob, Mode, run_arc
+from dacorner.cells.characterise import capacitance_point, pin_capacitance
+from dacorner.cells.dc import characterise_dc
+from dacorner.kit import kit_root, stdcell_file
+from dacorner.kit.cells import load_cell
+from dacorner.kit.corners import corner
+from dacorner.kit.liberty import read_header
+from dacorner.logic import table_of
+from dacorner.spice import render, run
+
+CASES   = Path(__file__).parent / "cases"
+PENDING = ROOT / "signoff" / "pending"
+CORNER  = "typ_1p20V_25C"
+SLEWS   = (0.0186, 0.174)
+LOADS   = (0.001, 0.0624)
+
+# Gate capacitance of inv_8 as Cox * W * L over its two devices: Cox about
+# 1e-2 F/m^2, W = 5.92 um + 8.96 um, L = 0.13 um, or 0.0193 pF.
+COX_F_PER_M2 = 1e-2
+INV_8_GATE_F = COX_F_PER_M2 * (5.92e-6 + 8.96e-6) * 0.13e-6
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return corner(CORNER)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(stdcell_file("lib", f"sg13g2_stdcell_{CORNER}.lib"))
+
+
+def build(tmp_path, cell):
+    arguments = ["lib", "--corner", CORNER, "--cell", cell, "--out", str(tmp_path / "out"),
+                 "--grid-from", str(CASES / "grid"), "--work", str(tmp_path / "work")]
+    return dacorner.cli.main(arguments)
+
+
+# ----------------------------------------------------------------------------
+# Failed runs stop the build (design review R6)
+# ----------------------------------------------------------------------------
+
+def test_bad_card_stops_run(tmp_path):
+    with pytest.raises(DacornerError) as caught:
+        run("* bad card\nv1 a 0 1\nq1 a b\n.op\n.end\n", tmp_path, "bad")
+    message = str(caught.value)
+    assert f"deck {tmp_path / 'bad.sp'}" in message and f"log {tmp_path / 'bad.log'}" in message
+
+
+def test_output_that_never_crosses_stops_arc(reference, header, tmp_path):
+    nand = load_cell("sg13g2_nand2_1", header.path)
+    job = ArcJob(nand, reference, header.thresholds, "A", "Y", {"B": 0}, "negative_unate", SLEWS, LOADS, tmp_path)
+    with pytest.raises(DacornerError, match="A_Y_B0"):
+        run_arc(job)
+
+
+def broken_deck(monkeypatch):
+    # Arc decks are rendered in the pool's workers, which see the patch only
+    # because they are forked from this process.
+    monkeypatch.setattr(dacorner.cells.arcs, "render", lambda *_, **__: "* broken\nq1 a b\n.end\n")
+
+
+def stuck_side_inputs(monkeypatch):
+    stuck = lambda table, pins, pin: [({other: 0 for other in pins if other != pin}, "negative_unate")]
+    monkeypatch.setattr(dacorner.cells.characterise, "side_states", stuck)
+
+
+@pytest.mark.parametrize("fault", [broken_deck, stuck_side_inputs])
+def test_failed_run_fails_command(fault, tmp_path, monkeypatch, capsys):
+    before = PENDING.read_bytes()
+    fault(monkeypatch)
+
+    assert build(tmp_path, "sg13g2_nand2_1") != 0
+    assert "ngspice failed" in capsys.readouterr().err
+    assert not (tmp_path / "out" / f"dacorner_{CORNER}.lib").exists()
+    assert PENDING.read_bytes() == before
+
+
+def test_build_leaves_pending_alone(tmp_path):
+    before = PENDING.read_bytes()
+
+    assert build(tmp_path, "sg13g2_inv_8") == 0
+    assert (tmp_path / "out" / f"dacorner_{CORNER}.lib").is_file()
+    assert PENDING.read_bytes() == before
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------------
+
+def test_pin_capacitance_hand_calculation():
+    charge_up, charge_down = np.full((2, 2), -3.6e-15), np.full((2, 2), 3.0e-15)
+    tables = [np.zeros((2, 2))] * 4
+    mode = Mode("sg13g2_inv_1", "A", "Y", {}, "negative_unate", *tables, charge_up, charge_down)
+    capacitance = pin_capacitance([mode], "A", 1.2, (1, 0))
+
+    # 3.6 fC / 1.2 V = 3 fF, 3.0 fC / 1.2 V = 2.5 fF
+    assert capacitance.rise == pytest.approx(0.003, rel=1e-9)
+    assert capacitance.fall == pytest.approx(0.0025, rel=1e-9)
+
+
+def test_inv_8_capacitance_from_its_charge(reference, header, tmp_path):
+    inverter = load_cell("sg13g2_inv_8", header.path)
+    slews, loads = (0.0186, 0.0966, 0.174), (0.001, 0.1872)
+    job = ArcJob(inverter, reference, header.thresholds, "A", "Y", {}, "negative_unate", slews, loads, tmp_path)
+    mode = run_arc(job)
+    point = capacitance_point(slews, loads)
+    rise = pin_capacitance([mode], "A", reference.vdd, point).rise * 1e-12
+
+    assert rise == pytest.approx(-mode.charge_up[point] / reference.vdd, rel=1e-9)
+    assert INV_8_GATE_F / 1.5 < rise < INV_8_GATE_F * 1.5
+
+
+# ----------------------------------------------------------------------------
+# Leakage and truth table
+# ----------------------------------------------------------------------------
+
+def test_leakage_against_operating_point(reference, header, tmp_path):
+    # render looks under decks/, and an absolute path takes the place of that folder
+    root = kit_root()
+    deck = render(str(CASES / "leakage_op.sp"),
+                  models=root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
+                  cells=root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+    supply_a = float(re.search(r"^supply\s*=\s*(\S+)", run(deck, tmp_path / "op", "leakage"), re.M)[1])
+    nand = load_cell("sg13g2_nand2_1", header.path)
+    leakage = characterise_dc(nand, reference, tmp_path / "dc", kit_verilog=False).leakage_pw
+
+    # A = 1, B = 0 is vector 0b10, the first input the most significant bit
+    assert leakage[0b10] == pytest.approx(1.2 * supply_a * 1e12, rel=1e-3)
+
+
+def test_xnor2_truth_table(reference, header, tmp_path):
+    xnor = load_cell("sg13g2_xnor2_1", header.path)
+    result = characterise_dc(xnor, reference, tmp_path)
+
+    assert result.tables["Y"] == table_of("!(A^B)", ["A", "B"]) == (1, 0, 0, 1)
+    assert table_of(result.functions["Y"], ["A", "B"]) == table_of("!(A^B)", ["A", "B"])
+    assert table_of(xnor.kit_functions["Y"], ["A", "B"]) == result.tables["Y"]
