@@ -13,7 +13,7 @@ import numpy as np
 
 from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import characterise
-from dacorner.cells.midpoints import fine_grid, interval_misses
+from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
@@ -30,7 +30,7 @@ def check_tools():
         raise DacornerError("missing tools, which come with the machine image: " + ", ".join(missing))
 
 
-def added_points(cell):
+def grid_additions(cell):
     entry = tomllib.loads(CELLS_TOML.read_text()).get(cell, {})
     return entry.get("slews_added", []), entry.get("loads_added", [])
 
@@ -45,18 +45,23 @@ def grid(cell, corner, headers, grid_from):
         return np.array(template["indexes"][0]), np.array(template["indexes"][1])
     header = headers[corner.name if corner.shipped else REFERENCE_CORNER]
     slews, loads = cell_grid(header.path, cell)
-    slews_added, loads_added = added_points(cell)
+    slews_added, loads_added = grid_additions(cell)
     return np.unique(np.r_[slews, slews_added]), np.unique(np.r_[loads, loads_added])
 
 
-def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" / "run"):
+def setting(corner_name):
+    """The corner, the shipped headers, their common header and the kit Liberty to read cells from."""
     table = corner_table()
     if corner_name not in table:
         raise DacornerError(f"corner {corner_name!r} is not in the locked list")
     corner = table[corner_name]
     headers = shipped_headers()
-    header = common_header(headers)
     kit_lib = headers[corner.name if corner.shipped else REFERENCE_CORNER].path
+    return corner, headers, common_header(headers), kit_lib
+
+
+def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" / "run"):
+    corner, headers, header, kit_lib = setting(corner_name)
     written = []
     for name in cells:
         cell = load_cell(name, kit_lib)
@@ -81,10 +86,7 @@ def midpoint_tables(cell, corner, header, slews, loads, folder):
 
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
     """Simulate every mode at the interval midpoints of each cell's grid and rate each interval."""
-    corner = corner_table()[corner_name]
-    headers = shipped_headers()
-    header = common_header(headers)
-    kit_lib = headers[corner.name if corner.shipped else REFERENCE_CORNER].path
+    corner, headers, header, kit_lib = setting(corner_name)
     lines = []
     for name in cells:
         cell = load_cell(name, kit_lib)
@@ -94,9 +96,9 @@ def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
         slew_worst, load_worst = interval_misses(coarse, fine, slews, loads)
         for axis, indexes, worst in (("slew", slews, slew_worst), ("load", loads, load_worst)):
             for index, value in enumerate(worst):
-                mark = "add" if value > 1 else "keep"
                 lines.append(f"{name:<16} {axis}  {indexes[index]:>8.5g} to {indexes[index + 1]:<8.5g} "
-                             f"excess {value:6.2f}  {mark} {(indexes[index] + indexes[index + 1]) / 2:.5g}")
+                             f"excess {value:6.2f}")
+            lines.append(f"{name:<16} {axis}  add {added_points(indexes, worst)}")
     return "\n".join(lines)
 
 
