@@ -25,9 +25,10 @@ modes stage without merging and the Liberty writer. They run at corner
 typ_1p20V_25C only, for six cells (inv_8, buf_1, nand2_1, o21ai_1, xnor2_1 and
 mux4_1).
 
-The plan, its review and issue 6 were read for this document. The one
-measurement that enters it is the CI time in ``reports/ci_budget.md``. No test
-or simulation was run to write it.
+The plan, its review and issue 6 were read for this document. The
+measurements that enter it are the CI time in ``reports/ci_budget.md`` and
+the midpoint runs of ``python -m dacorner midpoints`` at typ_1p20V_25C named
+in section 3.
 
 2 Findings
 ==========
@@ -83,12 +84,17 @@ which case the pending row of the sign-off that stands for it is named.
        2 ps floor. Testing every midpoint adds 84 runs per table and edge, and
        the 1 fF column of inv_8 at fast_1p65V_m40C would be refined to 0.2 ps
        where ``signoff`` allows 2 ps.
-     - high
-     - Refinement predicts the error from second differences, runs only in
-       ``make lib`` and freezes the grid in the committed Liberty. Its test
-       of the error is the rule of section 3, case 2, of this document.
-     - Refinement unit tests, and the full-build time in the report.
-     - Not built yet. Pending row ``plan:refinement``.
+     - Refinement rates each interval against 2 % or 1 ps, whichever is
+       larger, runs only outside CI and freezes the grid in the committed
+       Liberty, which the CI rebuild reads with ``--grid-from lib``.
+     - ``tests/test_interpolate.py`` (a case just past 2 %, just past 1 ps
+       and just under both), and the points that
+       ``python -m dacorner midpoints`` gave, listed in
+       ``cells/cells.toml``.
+     - Partly built. The interval rating by simulated midpoints and the
+       frozen grid are built. The prediction from second differences and
+       the automatic passes of ``make lib`` are not, under pending row
+       ``plan:refinement``.
    * - R5
      - Tables refined one by one gave the modes of one pin different indexes.
        Merging entry by entry then had nothing to compare, and the Liberty
@@ -153,16 +159,17 @@ which case the pending row of the sign-off that stands for it is named.
      - Not built yet. Pending row ``plan:solver``.
 
 Four findings are built, R3, R5, R6 and R9, for the one corner and six cells
-that exist now. The other six, R1, R2, R4, R7, R8 and R10, are not built yet.
-Their fixes stand in the plan, and neither the fix nor its test exists in the
-project.
+that exist now, and R4 is partly built. The other five, R1, R2, R7, R8 and
+R10, are not built yet. Their fixes stand in the plan, and neither the fix
+nor its test exists in the project.
 
 3 Second review
 ===============
 
-Issue 6 was filed by a person with two cases from a second review of the
-plan. Nothing was simulated for either case. The project read both against
-the plan and finds that both hold against the plan as written.
+Issue 6 holds two cases from a second review of the plan, for which nothing
+was simulated. The project read both against the plan, and ran the midpoint
+simulations of case 2 at typ_1p20V_25C. Both cases hold against the plan as
+written.
 
 The two cases and the rules adopted for them are given in the following
 table.
@@ -198,12 +205,19 @@ table.
        gives 2.7 ps against a 2 ps bound, or 6 % against 5 % for large
        values. Intervals predicted to pass are never confirmed by
        simulation.
-     - The refinement of issue 3 predicts the error at grid-cell centres with
-       both axes together, on the merged tables. It refines until the total,
-       merge included, is inside the whole budget of 5 % or 2 ps, and the
-       worst centres are confirmed by simulation.
-     - Rule adopted. Not built yet. Pending rows ``plan:refinement`` and
-       ``plan:merge``.
+     - Each grid-cell centre is simulated together with the interval
+       midpoints, and a centre that misses 2 % or 1 ps while neither of its
+       intervals does marks both for a point. The refinement of issue 3
+       carries this to the merged tables, with the whole budget of 5 % or
+       2 ps for interpolation and merge together.
+     - Case shown and rule partly built. In the midpoint runs on the grids
+       before the last pass, the o21ai_1 centre at 0.2517 ns and 2.4 fF was
+       2.05 ps low while the midpoints of its slew and load intervals were
+       1.31 ps and 1.01 ps off, and the xnor2_1 centre at 0.9519 ns and
+       2.4 fF was 4.04 ps low against 2.77 ps and 2.00 ps. The centre rule
+       is in ``dacorner/cells/midpoints.py`` and its case in
+       ``tests/test_interpolate.py``. The merge is not built yet, under
+       pending rows ``plan:refinement`` and ``plan:merge``.
 
 4 Not changed
 =============

@@ -17,6 +17,12 @@ The two commands below build and check the project.
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
 
+The full build simulates each cell on the kit's grid with the points of
+`cells/cells.toml` added. `python -m dacorner midpoints --corner CORNER
+--cell CELL` simulates every mode at the interval midpoints of that grid and
+rates each interval against 2 % or 1 ps. The CI sample is rebuilt on the
+grids of the committed libraries.
+
 ## 2 Tools
 
 The project needs the following tools of the machine image. `make` stops

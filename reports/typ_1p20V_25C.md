@@ -1,0 +1,76 @@
+# Library report: typ_1p20V_25C
+
+## 1 Library
+
+`lib/dacorner_typ_1p20V_25C.lib` holds six cells of the kit at the shipped
+corner typ_1p20V_25C (tt, 1.20 V, 25 C), written by
+`python -m dacorner lib` from its own ngspice 45 runs of the kit's netlists
+with `cornerMOSlv.lib` section `mos_tt`. Units, the 50 % delay thresholds,
+the 20 % to 80 % slew thresholds and `slew_derate_from_library : 1` are
+those of the kit's Liberty header.
+
+The cells, their timing groups and their grids are listed in the following
+table. A conditional group is one side-input state with its `when` and an
+equal `sdf_cond`. A topological group is the unconditional group of a
+control input for one sense.
+
+| Cell | Conditional groups | Topological groups | Slew indexes | Load indexes |
+|---|---|---|---|---|
+| sg13g2_inv_8 | 0 (one arc, no side input) | 0 | 14 | 19 |
+| sg13g2_buf_1 | 0 (one arc, no side input) | 0 | 8 | 10 |
+| sg13g2_nand2_1 | 2 | 0 | 14 | 15 |
+| sg13g2_o21ai_1 | 5 | 0 | 13 | 15 |
+| sg13g2_xnor2_1 | 4 | 0 | 11 | 14 |
+| sg13g2_mux4_1 | 64 | 4 | 9 | 9 |
+
+The control inputs S0 and S1 of mux4 each carry one `positive_unate` and one
+`negative_unate` topological group. At every grid point each holds the
+largest delay over the modes of its sense and the slew of the mode that gave
+it. The `liberty` check of `signoff` accepted these unate groups on the
+binate select pins, so the `non_unate` fallback of the architecture,
+section 7, is not used.
+
+## 2 Grid
+
+Every timing table of a cell shares one grid and one `lu_table_template`.
+The grid is the kit's grid of the cell with the points of
+`cells/cells.toml` added. On the kit's 7 x 7 grids, the first `signoff run`
+found the mux4 slew tables 5 % to 13 % off ngspice between the slew indexes
+0.6408 ns, 1.263 ns and 2.5074 ns, and the o21ai_1 and xnor2_1 tables 6 % to
+11 % off between the first two load indexes.
+
+The added points come from `python -m dacorner midpoints --corner
+typ_1p20V_25C`, which simulates every mode at all interval midpoints and
+grid-cell centres. The worst interval of each cell, as a multiple of 2 % or
+1 ps, is given in the following table for the kit's grid and for the grid
+before the last pass.
+
+| Cell | Kit grid, slew | Kit grid, load | Before last pass, slew | Before last pass, load |
+|---|---|---|---|---|
+| sg13g2_inv_8 | 1.65 | 8.94 | 1.03 | 1.30 |
+| sg13g2_buf_1 | 0.78 | 2.92 | 1.01 | 1.01 |
+| sg13g2_nand2_1 | 2.55 | 5.94 | 1.24 | 1.24 |
+| sg13g2_o21ai_1 | 3.13 | 5.68 | 1.05 | 1.05 |
+| sg13g2_xnor2_1 | 2.97 | 4.83 | 1.14 | 1.14 |
+| sg13g2_mux4_1 | 0.63 | 3.69 | 0.63 | 2.50 |
+
+The mux4 kit-grid figures already include its two added slew points. The
+points of the last pass were not confirmed by a further midpoint run. The
+`arcs` check of `signoff`, which compares one grid point and one point
+between grid points of every table with ngspice, is their check.
+
+## 3 Sign-off figures
+
+The figures below come from `signoff run signoff/dacorner.toml` inside
+`.ci/run` on a clean clone of commit 6a406ac, run under `taskset -c 2,3`
+with an empty HOME.
+
+| Figure | Value | Bound |
+|---|---|---|
+| kit median error, plain netlists | 1.70 % over 31,460 entries, inv_8 furthest at 8.3 % | 25 % |
+| `arcs` items passed | 684 of 684 | all |
+| `logic` items passed | 6 of 6 | all |
+| `rebuilt` | 1 of 1 passed | 1 % or 0.5 ps |
+
+The cells a221oi_1 and nor4_2 and the ten other corners are not written
+yet, and stand on `signoff/pending`.
