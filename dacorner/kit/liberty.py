@@ -32,6 +32,7 @@ class Header:
     process: str
     voltage: float
     temperature: float
+    process_scale: float
     units: dict
     thresholds: dict
     templates: dict = field(default_factory=dict)
@@ -120,12 +121,13 @@ def read_header(path):
         conditions = library.get_groups("operating_conditions")
         if len(conditions) != 1:
             raise KeyError("operating_conditions")
+        process_scale = float(_attribute(conditions[0], "process"))
         voltage = float(_attribute(conditions[0], "voltage"))
         temperature = float(_attribute(conditions[0], "temperature"))
     except (KeyError, TypeError, ValueError) as error:
         raise DacornerError(f"{path}: header lacks or garbles {error}") from None
     return Header(Path(path), name, match[1], PROCESS_WORDS[match[2]], voltage, temperature,
-                  units, thresholds, _templates(library))
+                  process_scale, units, thresholds, _templates(library))
 
 
 def read_cell(path, cell):

@@ -50,11 +50,11 @@ def _header(lines, name, corner, header):
         lines.append(f'  {key} : "{units[key]}";')
     for key in THRESHOLD_KEYS:
         lines.append(f"  {key} : {number(header.thresholds[key])};")
-    lines += ["  nom_process : 1;",
+    lines += [f"  nom_process : {number(header.process_scale)};",
               f"  nom_temperature : {number(corner.temp)};",
               f"  nom_voltage : {number(corner.vdd)};",
               f"  operating_conditions ({corner.name}) {{",
-              "    process : 1;",
+              f"    process : {number(header.process_scale)};",
               f"    temperature : {number(corner.temp)};",
               f"    voltage : {number(corner.vdd)};",
               "  }",
