@@ -59,11 +59,8 @@ def timing_groups(modes, control):
     groups = []
     for key in dict.fromkeys((group.output, group.pin) for group in conditional):
         members = [group for group in conditional if (group.output, group.pin) == key]
-        if len(members) == 1 and not members[0].when:
-            groups += members
-            continue
         groups += members
-        if key[1] in control:
+        if key[1] in control and all(group.when for group in members):
             for sense in SENSES:
                 alike = [group for group in members if group.sense == sense]
                 if alike:
