@@ -72,16 +72,9 @@ def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" /
 
 
 def midpoint_tables(cell, corner, header, slews, loads, folder):
-    """Every mode's four tables on the fine grid, kept in the work folder for a later report."""
-    store = folder / f"{cell.name}.npz"
-    if store.is_file():
-        saved = np.load(store)
-        if np.array_equal(saved["slews"], slews) and np.array_equal(saved["loads"], loads):
-            return list(saved["tables"])
+    """Every mode's four tables on the grid with all interval midpoints added."""
     result = characterise(cell, corner, header.thresholds, fine_grid(slews), fine_grid(loads), folder)
-    tables = [table for mode in result.modes for table in mode.tables()]
-    np.savez(store, slews=slews, loads=loads, tables=np.array(tables))
-    return tables
+    return [table for mode in result.modes for table in mode.tables()]
 
 
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
