@@ -14,10 +14,12 @@ import numpy as np
 from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import characterise
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
+from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
 from dacorner.modes.groups import timing_groups
+from dacorner.views.leakage import render_leakage
 from dacorner.views.liberty import template_name, write_liberty
 
 TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
@@ -95,6 +97,29 @@ def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
     return "\n".join(lines)
 
 
+def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
+    """Every mode at the four grid corners against a 0.1 ps fixed-step run, worst per cell."""
+    corner, headers, header, kit_lib = setting(corner_name)
+    lines = [f"| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
+             "|---|---|---|---|---|---|---|"]
+    misses = []
+    for name in cells:
+        cell = load_cell(name, kit_lib)
+        slews, loads = grid(name, corner, headers, None)
+        rows = step_check(cell, corner, header.thresholds, slews, loads, Path(work) / corner.name)
+        figures = []
+        for kind in ("delay", "slew"):
+            row = worst(rows, kind)
+            figures += [f"{row.value * 1e3:.3f}", f"{row.reference * 1e3:.3f}", f"{row.excess:.2f}"]
+        lines.append(f"| {name} | " + " | ".join(figures) + " |")
+        misses += [f"{name} {row.mode} {row.quantity} at slew {row.slew:g} ns, load {row.load:g} pF: "
+                   f"{row.value * 1e3:.3f} ps against {row.reference * 1e3:.3f} ps, excess {row.excess:.2f}"
+                   for row in rows if row.excess > 1]
+    lines.append("")
+    lines.append(f"Points past {BOUND_PCT:g} % or {BOUND_NS * 1e3:g} ps: {len(misses)}")
+    return "\n".join(lines + misses)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacorner")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +133,12 @@ def main(argv=None):
     midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
     midpoints.add_argument("--corner", required=True)
     midpoints.add_argument("--cell", action="append", required=True)
+    stepcheck = commands.add_parser("stepcheck", help="compare the arc deck with a fixed-step run at the grid corners")
+    stepcheck.add_argument("--corner", required=True)
+    stepcheck.add_argument("--cell", action="append", required=True)
+    leakage = commands.add_parser("leakage", help="compare written leakage with the kit's, worst vector per cell")
+    leakage.add_argument("--corner", required=True)
+    leakage.add_argument("--lib", default=ROOT / "lib", help="folder of the written libraries")
     arguments = parser.parse_args(argv)
     try:
         check_tools()
@@ -116,6 +147,10 @@ def main(argv=None):
             print(f"wrote {path}")
         if arguments.command == "midpoints":
             print(midpoint_report(arguments.corner, arguments.cell))
+        if arguments.command == "stepcheck":
+            print(step_report(arguments.corner, arguments.cell))
+        if arguments.command == "leakage":
+            print(render_leakage(arguments.corner, arguments.lib))
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 * ----------------------------------------------------------------------------
 * arc.sp
-* One arc and side state over the whole grid
+* One arc and side state at a list of points
 * ----------------------------------------------------------------------------
 
 .lib @models@ mos_@process@
@@ -10,9 +10,12 @@
 .temp @temp@
 .option seed=1
 
-* The default trtol of 7 lets a 45 ps output edge pass between two time
-* points when the input ramp is slow, which makes the slew 50 % high.
-.option trtol=0.05 reltol=1e-4
+* Time points follow the truncation error, with a large maximum step. The
+* default trtol of 7 lets a 45 ps output edge pass between two points under a
+* slow input ramp (slew 50 % high), and at 0.01 the slew of a 62 ps mux4 edge
+* under a 2.5 ns input slew still reads 0.33 ps long against a 0.1 ps
+* fixed-step run.
+.option trtol=0.005 reltol=@reltol@
 
 * supplies and held side inputs
 vdd VDD 0 @vdd@
@@ -25,39 +28,54 @@ cload @output@ 0 1f
 xdut @ports@ @cell@
 
 .control
-foreach slew @slews@
-  foreach load @loads@
+* points, each list closed by a zero that keeps a one-point list a vector,
+* since ngspice makes a one-value list a scalar that cannot be indexed
+compose slews values @slews@ 0
+compose loads values @loads@ 0
+compose ends  values @ends@ 0
+compose steps values @steps@ 0
 
-    * rising then falling ramp, each followed by time to settle
-    alter cload = $load
-    let ramp   = $slew / @ramp_share@
-    let settle = @settle_floor@ + @settle_per_farad@ * $load
-    let t1     = @start@
-    let t2     = t1 + ramp
-    let t3     = t2 + settle
-    let t4     = t3 + ramp
-    let t5     = t4 + settle
-    let edge   = @edge_floor@ + @edge_per_farad@ * $load
-    let tmax   = ramp / @steps@
-    if edge > ramp
-      let tmax = edge / @steps@
-    end
-    alter @vin[pwl] = [ 0 0 $&t1 0 $&t2 @vdd@ $&t3 @vdd@ $&t4 0 ]
-    let tend   = t5 + tmax
-    tran $&tmax $&tend 0 $&tmax
+foreach point @points@
+  let input_slew = slews[$point]
+  let load_cap   = loads[$point]
+  let ramp       = input_slew / @ramp_share@
+  let t1         = @start@
+  let t2         = t1 + ramp
+  let tend       = ends[$point]
+  let tmax       = steps[$point]
+  let tlast      = tend + tmax
+  alter cload = $&load_cap
 
-    * delay, slew, input charge and settled level of each edge
-    meas tran delay_up    trig v(@pin@) val=@in_up@ rise=1 targ v(@output@) val=@out_up@ @edge_up@=1
-    meas tran slew_up     trig v(@output@) val=@from_up@ @edge_up@=1 targ v(@output@) val=@to_up@ @edge_up@=1
-    meas tran charge_up   integ i(vin) from=$&t1 to=$&t3
-    meas tran level_up    find v(@output@) at=$&t3
-    meas tran delay_down  trig v(@pin@) val=@in_down@ fall=1 targ v(@output@) val=@out_down@ @edge_down@=1
-    meas tran slew_down   trig v(@output@) val=@from_down@ @edge_down@=1 targ v(@output@) val=@to_down@ @edge_down@=1
-    meas tran charge_down integ i(vin) from=$&t3 to=$&t5
-    meas tran level_down  find v(@output@) at=$&t5
-    echo "point $slew $load $&delay_up $&slew_up $&charge_up $&level_up $&delay_down $&slew_down $&charge_down $&level_down"
-    destroy all
+  * Each edge is a transient of its own, so it starts from the operating
+  * point of its initial vector and not from charge left by the other edge.
+
+  * rising input
+  alter @vin[pwl] = [ 0 0 $&t1 0 $&t2 @vdd@ ]
+  tran $&tmax $&tlast 0 $&tmax
+  meas tran level find v(@output@) at=$&tend
+  if abs(level - @rail_up@) > @settled@
+    echo "unsettled_up $&input_slew $&load_cap $&level"
+  else
+    meas tran delay  trig v(@pin@) val=@in_up@ rise=1 targ v(@output@) val=@out_up@ @edge_up@=1
+    meas tran edge   trig v(@output@) val=@from_up@ @edge_up@=1 targ v(@output@) val=@to_up@ @edge_up@=1
+    meas tran charge integ i(vin) from=$&t1 to=$&tend
+    echo "up $&input_slew $&load_cap $&delay $&edge $&charge $&level"
   end
+  destroy all
+
+  * falling input
+  alter @vin[pwl] = [ 0 @vdd@ $&t1 @vdd@ $&t2 0 ]
+  tran $&tmax $&tlast 0 $&tmax
+  meas tran level find v(@output@) at=$&tend
+  if abs(level - @rail_down@) > @settled@
+    echo "unsettled_down $&input_slew $&load_cap $&level"
+  else
+    meas tran delay  trig v(@pin@) val=@in_down@ fall=1 targ v(@output@) val=@out_down@ @edge_down@=1
+    meas tran edge   trig v(@output@) val=@from_down@ @edge_down@=1 targ v(@output@) val=@to_down@ @edge_down@=1
+    meas tran charge integ i(vin) from=$&t1 to=$&tend
+    echo "down $&input_slew $&load_cap $&delay $&edge $&charge $&level"
+  end
+  destroy all
 end
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * ----------------------------------------------------------------------------
 * dc.sp
-* Output levels and supply current per input vector
+* Output levels and source currents per input vector
 * ----------------------------------------------------------------------------
 
 .lib @models@ mos_@process@

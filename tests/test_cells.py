@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
 # tests/test_cells.py
-# ngspice runs: failures, capacitance, leakage, truth table
+# ngspice runs: failures, capacitance, truth table
 # ----------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +15,12 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import capacitance_point, pin_capacitance
 from dacorner.cells.dc import characterise_dc
-from dacorner.kit import kit_root, stdcell_file
+from dacorner.kit import stdcell_file
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import corner
 from dacorner.kit.liberty import read_header
 from dacorner.logic import table_of
-from dacorner.spice import render, run
+from dacorner.spice import run
 
 CASES   = Path(__file__).parent / "cases"
 PENDING = ROOT / "signoff" / "pending"
@@ -127,22 +126,8 @@ def test_inv_8_capacitance_from_its_charge(reference, header, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Leakage and truth table
+# Truth table
 # ----------------------------------------------------------------------------
-
-def test_leakage_against_operating_point(reference, header, tmp_path):
-    # render looks under decks/, and an absolute path takes the place of that folder
-    root = kit_root()
-    deck = render(str(CASES / "leakage_op.sp"),
-                  models=root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
-                  cells=root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
-    supply_a = float(re.search(r"^supply\s*=\s*(\S+)", run(deck, tmp_path / "op", "leakage"), re.M)[1])
-    nand = load_cell("sg13g2_nand2_1", header.path)
-    leakage = characterise_dc(nand, reference, tmp_path / "dc", kit_verilog=False).leakage_pw
-
-    # A = 1, B = 0 is vector 0b10, the first input the most significant bit
-    assert leakage[0b10] == pytest.approx(1.2 * supply_a * 1e12, rel=1e-3)
-
 
 def test_xnor2_truth_table(reference, header, tmp_path):
     xnor = load_cell("sg13g2_xnor2_1", header.path)

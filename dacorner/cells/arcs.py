@@ -17,13 +17,57 @@ from dacorner.spice import model_values, records, render, run
 # ---------------------------------------------------------------------------
 
 START_S        = 10e-12
-SETTLE_FLOOR_S = 1e-9
+FIRST_SETTLE_S = 1e-9
 SETTLE_SLEWS   = 4.0
-EDGE_FLOOR_S   = 20e-12
-EDGE_SLEWS     = 1.5
+MIN_STEP_S     = 20e-12
 STEPS          = 20
+RELTOL         = 1e-4
 SETTLED_SHARE  = 0.02
+RERUNS         = 3
 NS, PF         = 1e-9, 1e-12
+
+
+@dataclass(frozen=True)
+class Window:
+    """Settling time after the input's 50 % point and the slowest output slew, in s, at two loads in pF."""
+    loads: tuple
+    times: tuple
+    edges: tuple
+
+    def _at(self, values, load):
+        low, high = self.loads
+        if high == low:
+            return max(values)
+        share = (load - low) / (high - low)
+        return values[0] + (values[1] - values[0]) * share
+
+    def time(self, load):
+        return self._at(self.times, load)
+
+    def edge(self, load):
+        return self._at(self.edges, load)
+
+
+def first_window(slews, loads):
+    """The window of the deck that sizes every other: 1 ns plus four largest slews."""
+    time = FIRST_SETTLE_S + SETTLE_SLEWS * max(slews) * NS
+    return Window((min(loads), max(loads)), (time, time), (max(slews) * NS, max(slews) * NS))
+
+
+def window_from(modes, loads):
+    """The window of a cell from its modes at the largest slew and the least and largest load.
+
+    Each load gets the slowest edge over every mode, delay plus four output
+    slews, which the points between take by linear interpolation in load.
+    """
+    times, edges = [], []
+    for column in (0, -1):
+        settle = [np.maximum(mode.delay_up + SETTLE_SLEWS * mode.slew_up,
+                             mode.delay_down + SETTLE_SLEWS * mode.slew_down)[-1, column] for mode in modes]
+        slowest = [max(mode.slew_up[-1, column], mode.slew_down[-1, column]) for mode in modes]
+        times.append(max(settle) * NS)
+        edges.append(max(slowest) * NS)
+    return Window((min(loads), max(loads)), tuple(times), tuple(edges))
 
 
 @dataclass
@@ -39,6 +83,8 @@ class Mode:
     slew_down: np.ndarray
     charge_up: np.ndarray
     charge_down: np.ndarray
+    slews: tuple = ()
+    loads: tuple = ()
 
     @property
     def when(self):
@@ -67,6 +113,9 @@ class ArcJob:
     slews: tuple
     loads: tuple
     folder: Path
+    window: Window = None
+    step: float = None
+    reltol: float = RELTOL
 
     @property
     def name(self):
@@ -77,56 +126,110 @@ class ArcJob:
 def _levels(job):
     """Threshold voltages of the two edges, by the direction of the output."""
     vdd, share = job.corner.vdd, {key: value / 100 for key, value in job.thresholds.items()}
-    rising = {"edge": "rise", "out": vdd * share["output_threshold_pct_rise"],
+    rising = {"edge": "rise", "out": vdd * share["output_threshold_pct_rise"], "rail": vdd,
               "from": vdd * share["slew_lower_threshold_pct_rise"], "to": vdd * share["slew_upper_threshold_pct_rise"]}
-    falling = {"edge": "fall", "out": vdd * share["output_threshold_pct_fall"],
+    falling = {"edge": "fall", "out": vdd * share["output_threshold_pct_fall"], "rail": 0.0,
                "from": vdd * share["slew_upper_threshold_pct_fall"], "to": vdd * share["slew_lower_threshold_pct_fall"]}
     up, down = (rising, falling) if job.sense == "positive_unate" else (falling, rising)
-    values = {"in_up": vdd * share["input_threshold_pct_rise"], "in_down": vdd * share["input_threshold_pct_fall"]}
+    values = {"in_up": vdd * share["input_threshold_pct_rise"], "in_down": vdd * share["input_threshold_pct_fall"],
+              "settled": SETTLED_SHARE * vdd}
     for prefix, edge in (("up", up), ("down", down)):
-        values.update({f"edge_{prefix}": edge["edge"], f"out_{prefix}": edge["out"],
+        values.update({f"edge_{prefix}": edge["edge"], f"out_{prefix}": edge["out"], f"rail_{prefix}": edge["rail"],
                        f"from_{prefix}": edge["from"], f"to_{prefix}": edge["to"]})
     return {key: f"{value:.6g}" if isinstance(value, float) else value for key, value in values.items()}
 
 
-def arc_deck(job):
-    corner, thresholds = job.corner, job.thresholds
+def _ramp_share(thresholds):
+    """Share of the rail-to-rail ramp that the slew index spans."""
     lower = thresholds["slew_lower_threshold_pct_rise"]
     upper = thresholds["slew_upper_threshold_pct_rise"]
-    ramp_share = (upper - lower) / 100 / thresholds["slew_derate_from_library"]
-    slew_max, load_max = max(job.slews) * NS, max(job.loads) * PF
+    return (upper - lower) / 100 / thresholds["slew_derate_from_library"]
+
+
+def timing(job, slew, load, scale=1):
+    """End time and largest time step of one point, both in seconds.
+
+    The end lies a window past the input's 50 % point, scaled up on a rerun.
+    A job without a sized window takes the first one. The step is never
+    below 20 ps, so that the truncation-error control alone places the points
+    of a fast edge and little time is spent where nothing moves.
+    """
+    window = job.window or first_window(job.slews, job.loads)
+    ramp = slew * NS / _ramp_share(job.thresholds)
+    middle = START_S + ramp * job.thresholds["input_threshold_pct_rise"] / 100
+    step = job.step or max(MIN_STEP_S, ramp / STEPS, window.edge(load) / STEPS)
+    end = max(START_S + ramp + 2 * step, middle + scale * window.time(load))
+    return end, step
+
+
+def arc_deck(job, points, scale=1):
+    corner = job.corner
     sides = "\n".join(f"v{pin} {pin} 0 {corner.vdd if level else 0:g}" for pin, level in job.state.items())
+    times = [timing(job, slew, load, scale) for slew, load in points]
     return render("arc.sp", cell=job.cell.name, pin=job.pin, output=job.output, when=when_string(job.state) or "always",
                   corner=corner.name, sides=sides, ports=" ".join(job.cell.ports),
-                  slews=" ".join(f"{slew * NS:.6g}" for slew in job.slews),
-                  loads=" ".join(f"{load * PF:.6g}" for load in job.loads),
-                  ramp_share=f"{ramp_share:.6g}", start=f"{START_S:g}",
-                  settle_floor=f"{SETTLE_FLOOR_S:g}", settle_per_farad=f"{SETTLE_SLEWS * slew_max / load_max:.6g}",
-                  edge_per_farad=f"{EDGE_SLEWS * slew_max / load_max:.6g}", edge_floor=f"{EDGE_FLOOR_S:g}",
-                  steps=STEPS, **_levels(job), **model_values(corner))
+                  slews=" ".join(f"{slew * NS:.6g}" for slew, _ in points),
+                  loads=" ".join(f"{load * PF:.6g}" for _, load in points),
+                  ends=" ".join(f"{end:.6g}" for end, _ in times),
+                  steps=" ".join(f"{step:.6g}" for _, step in times),
+                  points=" ".join(str(index) for index in range(len(points))),
+                  ramp_share=f"{_ramp_share(job.thresholds):.6g}", start=f"{START_S:g}", reltol=f"{job.reltol:g}",
+                  **_levels(job), **model_values(corner))
+
+
+def _point_index(points, slew, load):
+    # No absolute tolerance, since numpy's default of 1e-8 makes every farad alike
+    for index, (expected_slew, expected_load) in enumerate(points):
+        if (np.isclose(slew, expected_slew * NS, rtol=1e-5, atol=0)
+                and np.isclose(load, expected_load * PF, rtol=1e-5, atol=0)):
+            return index
+    return None
+
+
+def read_points(text, points, where):
+    """Each settled point's two edges from a deck's log, and the unsettled points."""
+    edges, unsettled = {"up": {}, "down": {}}, set()
+    for direction, found in edges.items():
+        for tag, count in ((direction, 6), (f"unsettled_{direction}", 3)):
+            for row in records(text, tag, count):
+                index = _point_index(points, *row[:2])
+                if index is None or index in found:
+                    raise DacornerError(f"{where}: stray or repeated point {row[:2]}")
+                found[index] = row[2:] if count == 6 else None
+        missing = set(range(len(points))) - set(found)
+        if missing:
+            raise DacornerError(f"{where}: no {direction} edge reported at point {points[min(missing)]}")
+        unsettled |= {index for index, row in found.items() if row is None}
+        if any(row is not None and row[1] <= 0 for row in found.values()):
+            raise DacornerError(f"{where}: an output slew is not positive")
+    settled = {points[index]: (edges["up"][index], edges["down"][index])
+               for index in range(len(points)) if index not in unsettled}
+    return settled, [points[index] for index in sorted(unsettled)]
+
+
+def run_points(job, points, scale, name):
+    text = run(arc_deck(job, points, scale), job.folder / job.name, name)
+    return read_points(text, points, f"arc deck {job.folder / job.name / name}.sp")
 
 
 def run_arc(job):
-    """Run one arc deck; every grid point must give both edges, settled to the rail."""
-    text = run(arc_deck(job), job.folder / job.name, "arc")
-    rows = records(text, "point", 10)
-    shape = (len(job.slews), len(job.loads))
-    if len(rows) != shape[0] * shape[1]:
-        raise DacornerError(f"arc deck {job.folder / job.name}: {len(rows)} points reported, expected {shape[0] * shape[1]}")
-    data = np.array(rows)
-    expected_slews = np.repeat(np.array(job.slews) * NS, shape[1])
-    expected_loads = np.tile(np.array(job.loads) * PF, shape[0])
-    if not (np.allclose(data[:, 0], expected_slews, rtol=1e-5) and np.allclose(data[:, 1], expected_loads, rtol=1e-5)):
-        raise DacornerError(f"arc deck {job.folder / job.name}: points out of grid order")
-    vdd = job.corner.vdd
-    up_high = (job.sense == "positive_unate")
-    for column, high in ((5, up_high), (9, not up_high)):
-        target = vdd if high else 0.0
-        worst = np.max(np.abs(data[:, column] - target))
-        if worst > SETTLED_SHARE * vdd:
-            raise DacornerError(f"arc deck {job.folder / job.name}: output {worst:.3f} V from its rail at the end of an edge")
-    if np.any(data[:, [3, 7]] <= 0):
-        raise DacornerError(f"arc deck {job.folder / job.name}: an output slew is not positive")
-    table = lambda column: data[:, column].reshape(shape)
+    """Every grid point of one arc, an unsettled point rerun with its window doubled."""
+    for stale in (job.folder / job.name).glob("arc_rerun*"):
+        stale.unlink()
+    pending = [(slew, load) for slew in job.slews for load in job.loads]
+    found = {}
+    for attempt in range(RERUNS + 1):
+        name = "arc" if attempt == 0 else f"arc_rerun{attempt}"
+        settled, pending = run_points(job, pending, 2 ** attempt, name)
+        found.update(settled)
+        if not pending:
+            break
+    else:
+        raise DacornerError(f"arc deck {job.folder / job.name / name}.sp: {len(pending)} points not within "
+                            f"{SETTLED_SHARE:.0%} of the rail after {RERUNS} reruns with the window doubled, "
+                            f"first {pending[0]}; log {job.folder / job.name / name}.log")
+    table = lambda direction, column: np.array([[found[(slew, load)][direction][column] for load in job.loads]
+                                                for slew in job.slews])
     return Mode(job.cell.name, job.pin, job.output, dict(job.state), job.sense,
-                table(2) / NS, table(3) / NS, table(6) / NS, table(7) / NS, table(4), table(8))
+                table(0, 0) / NS, table(0, 1) / NS, table(1, 0) / NS, table(1, 1) / NS, table(0, 2), table(1, 2),
+                tuple(job.slews), tuple(job.loads))

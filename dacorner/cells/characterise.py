@@ -3,11 +3,11 @@
 # One cell at one corner, every arc and state
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from dacorner.cells.arcs import ArcJob, run_arc
+from dacorner.cells.arcs import ArcJob, first_window, run_arc, window_from
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import run_all
 from dacorner.logic import side_states
@@ -56,10 +56,20 @@ def pin_capacitance(modes, pin, vdd, point):
                           (min(rises), max(rises)), (min(falls), max(falls)))
 
 
+def settling_window(jobs, label):
+    """The cell's window, from every mode at the largest slew and the least and largest load."""
+    slews, loads = jobs[0].slews, jobs[0].loads
+    probes = [replace(job, slews=(max(slews),), loads=(min(loads), max(loads)), folder=job.folder / "window",
+                      window=first_window(slews, loads)) for job in jobs]
+    return window_from(run_all(run_arc, probes, f"{label} window"), loads)
+
+
 def characterise(cell, corner, thresholds, slews, loads, folder):
     dc = characterise_dc(cell, corner, folder / cell.name)
     jobs = arc_jobs(cell, corner, thresholds, dc.tables, slews, loads, folder / cell.name)
-    modes = run_all(run_arc, jobs, f"{cell.name} {corner.name}")
+    label = f"{cell.name} {corner.name}"
+    window = settling_window(jobs, label)
+    modes = run_all(run_arc, [replace(job, window=window) for job in jobs], label)
     point = capacitance_point(slews, loads)
     capacitance = {pin: pin_capacitance(modes, pin, corner.vdd, point) for pin in cell.inputs}
     return CellResult(cell, corner, np.array(slews), np.array(loads), dc.functions, dc.leakage_pw,

@@ -23,14 +23,16 @@ class DcResult:
 def dc_deck(cell, corner):
     values = model_values(corner)
     sources = "\n".join(f"v{pin} {pin} 0 0" for pin in cell.inputs)
+    names = ["vdd"] + [f"v{pin}" for pin in cell.inputs]
     blocks = []
     for code, vector in enumerate(vectors(cell.inputs)):
         lines = [f"alter v{pin} dc = {corner.vdd if level else 0:g}" for pin, level in vector.items()]
         lines.append("op")
         lines += [f"let out_{index} = v({pin})" for index, pin in enumerate(cell.outputs)]
-        lines.append("let supply = -i(vdd)")
+        lines += [f"let current_{index} = i({name})" for index, name in enumerate(names)]
         outputs = " ".join(f"$&out_{index}" for index in range(len(cell.outputs)))
-        lines.append(f'echo "vector {code} {outputs} $&supply"')
+        currents = " ".join(f"$&current_{index}" for index in range(len(names)))
+        lines.append(f'echo "vector {code} {outputs} {currents}"')
         lines.append("destroy all")
         blocks.append("\n".join(lines))
     return render("dc.sp", cell=cell.name, corner=corner.name, sources=sources,
@@ -41,7 +43,7 @@ def levels(rows, cell, vdd):
     """Logic level of each output at each vector; a level between the margins stops the build."""
     tables = {pin: [] for pin in cell.outputs}
     for row in rows:
-        for pin, volts in zip(cell.outputs, row[1:-1]):
+        for pin, volts in zip(cell.outputs, row[1:]):
             if volts > (1 - LOGIC_MARGIN) * vdd:
                 tables[pin].append(1)
             elif volts < LOGIC_MARGIN * vdd:
@@ -51,10 +53,22 @@ def levels(rows, cell, vdd):
     return {pin: tuple(table) for pin, table in tables.items()}
 
 
+def leakage_pw(rows, cell, vdd):
+    """Power delivered by VDD and every input source, VSS the reference."""
+    powers = []
+    for row, vector in zip(rows, vectors(cell.inputs)):
+        volts = [vdd] + [vdd * vector[pin] for pin in cell.inputs]
+        currents = row[1 + len(cell.outputs):]
+
+        # ngspice's i(vX) flows into the + terminal, so a source delivers -V * i.
+        powers.append(-sum(volt * current for volt, current in zip(volts, currents)) * 1e12)
+    return powers
+
+
 def characterise_dc(cell, corner, folder, kit_verilog=True):
     """Truth table from ngspice, proved equal to the kit's Liberty and Verilog functions."""
     text = run(dc_deck(cell, corner), folder, "dc")
-    rows = records(text, "vector", len(cell.outputs) + 2)
+    rows = records(text, "vector", 2 + len(cell.outputs) + len(cell.inputs))
     if [int(row[0]) for row in rows] != list(range(2 ** len(cell.inputs))):
         raise DacornerError(f"cell {cell.name}: DC deck in {folder} did not report every input vector")
     tables = levels(rows, cell, corner.vdd)
@@ -67,5 +81,4 @@ def characterise_dc(cell, corner, folder, kit_verilog=True):
         if verilog is not None and verilog[pin] != table:
             raise DacornerError(f"cell {cell.name}: simulated {pin} differs from the kit Verilog model")
         functions[pin] = sum_of_products(table, cell.inputs)
-    leakage = [corner.vdd * row[-1] * 1e12 for row in rows]
-    return DcResult(tables, functions, leakage)
+    return DcResult(tables, functions, leakage_pw(rows, cell, corner.vdd))

@@ -18,10 +18,16 @@ The two commands below build and check the project.
 `.ci/run`, which also prints `signoff/pending`.
 
 The full build simulates each cell on the kit's grid with the points of
-`cells/cells.toml` added. `python -m dacorner midpoints --corner CORNER
---cell CELL` simulates every mode at the interval midpoints of that grid and
-rates each interval against 2 % or 1 ps. The CI sample is rebuilt on the
-grids of the committed libraries.
+`cells/cells.toml` added. The CI sample is rebuilt on the grids of the
+committed libraries.
+
+Three more commands measure the method itself and print a short table.
+
+| Command | What it prints |
+|---|---|
+| `python -m dacorner midpoints --corner CORNER --cell CELL` | each grid interval rated against 2 % or 1 ps by simulated midpoints |
+| `python -m dacorner stepcheck --corner CORNER --cell CELL` | every mode at the four grid corners against a 0.1 ps fixed-step run, rated against 0.5 % or 0.2 ps |
+| `python -m dacorner leakage --corner CORNER` | the input vector of each written cell whose leakage lies furthest from the kit's |
 
 ## 2 Tools
 
