@@ -100,7 +100,7 @@ def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
 def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     """Every mode at the four grid corners against a 0.1 ps fixed-step run, worst per cell."""
     corner, headers, header, kit_lib = setting(corner_name)
-    lines = [f"| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
+    lines = ["| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
              "|---|---|---|---|---|---|---|"]
     misses = []
     for name in cells:

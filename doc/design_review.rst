@@ -25,10 +25,10 @@ modes stage without merging and the Liberty writer. They run at corner
 typ_1p20V_25C only, for six cells (inv_8, buf_1, nand2_1, o21ai_1, xnor2_1 and
 mux4_1).
 
-The plan, its review and issue 6 were read for this document. The
-measurements that enter it are the CI time in ``reports/ci_budget.md`` and
-the midpoint runs of ``python -m dacorner midpoints`` at typ_1p20V_25C named
-in section 3.
+The plan, its review and issues 6 and 8 were read for this document. The
+measurements that enter it are the CI time in ``reports/ci_budget.md``, the
+midpoint runs of ``python -m dacorner midpoints`` at typ_1p20V_25C named in
+section 3, and the runs and tests named in section 4.
 
 2 Findings
 ==========
@@ -219,7 +219,83 @@ table.
        ``tests/test_interpolate.py``. The merge is not built yet, under
        pending rows ``plan:refinement`` and ``plan:merge``.
 
-4 Not changed
+4 Faults in the first landing
+=============================
+
+Issue 8 names three faults in what landed at typ_1p20V_25C, and finding S1
+of the review of the changed plan (dacorner design review, section 3) names
+a fourth case of one of them. All four are built in the arc and DC decks.
+
+The faults, their fixes and the test or run that covers each are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - No.
+     - Fault and failing case
+     - Fix
+     - Test or run
+   * - L1
+     - The leakage of a vector was the power from VDD alone, but the gate
+       tunnelling current of the PSP models flows from the input sources.
+       For o21ai_1 with A1, A2 and B1 high the library gave 41.8 pW against
+       157.6 pW from every source and 162.4 pW in the kit's table.
+     - The DC deck prints the current of VDD and of every input source, and
+       the leakage is the power that all of them deliver, VSS the reference.
+     - ``tests/test_leakage.py``, which sums every source of a second
+       operating-point run of o21ai_1 (inputs high, then B1 low) and fails
+       on the old definition. The ``arcs`` check of ``signoff`` on the
+       rebuilt library found each of its 15 sampled leakage states equal to
+       its all-source figure in the four digits that it prints.
+       ``python -m dacorner leakage`` gives the worst ratio to the kit per
+       cell, at most 1.13 (nand2_1, A high and B low), in
+       ``reports/typ_1p20V_25C.md``.
+   * - L2
+     - The falling input edge ran after the rising one in the same
+       transient and inherited charge on floating stack nodes. For mux4_1
+       with S0 falling, A0, A1, A2 and S1 high and A3 low, at 18.6 ps and
+       1 fF, the table gave 153.47 ps against 159.34 ps from the operating
+       point.
+     - Each edge is a transient of its own, which starts from the operating
+       point of its initial vector.
+     - ``tests/test_arcs.py``, which runs that case in the arc deck and in
+       the fixed-step case deck ``tests/cases/mux4_s0_history.sp``. The arc
+       deck gives 159.35 ps, within 0.5 % or 0.2 ps of the 159.34 ps of the
+       case deck.
+   * - L3
+     - The settling window after each edge was 1 ns plus four largest slew
+       indexes scaled by the load, for every cell and corner. It was too
+       short for slow edges and far too long at the fast corners, where a
+       step cap of 1.6 ps held through both windows.
+     - A first deck runs every mode at the largest slew and at the least and
+       largest load, and the window of each load is the slowest delay plus
+       four output slews, interpolated in load between the two. A point
+       not within 2 % of its rail is rerun with its window doubled, at most
+       three times, before the build stops. The largest time step is never
+       below 20 ps, and ``trtol`` is 0.005 so that the truncation-error
+       control places the points of a fast edge.
+     - ``tests/test_arcs.py``, with a window too short for inv_8 that is
+       rerun and then agrees with a long one, a window that never settles
+       and stops the arc, and the window and step by hand.
+       ``python -m dacorner stepcheck`` compares every mode at the four grid
+       corners with a 0.1 ps fixed-step run. No delay or slew lies past
+       0.5 % or 0.2 ps, and the worst is at 0.63 of that bound
+       (``reports/step_check.md``). The tighter ``trtol`` makes the CI
+       sample cost 1.84 times as much (``reports/ci_budget.md``).
+   * - S1
+     - The window of L3 is too short for nor4_2. With input A falling over
+       2.5074 ns into 0.6 pF at slow_0p90V_125C the output rises with a
+       delay of 9.67 ns and a slew of 11.51 ns, and stood at 68 % of VDD
+       when the old window ended.
+     - The window of L3, sized from the cell's own slowest edge.
+     - ``tests/test_arcs.py`` sizes the window of nor4_2 at
+       slow_0p90V_125C. Its first deck is rerun twice and gives 55.8 ns
+       past the input's 50 % point at 0.6 pF. The cell itself is not built
+       yet and stands on ``signoff/pending``.
+
+5 Not changed
 =============
 
 No requirement was eased by the plan's review or by issue 6. The 25 % kit

@@ -14,25 +14,12 @@ from dacorner.cells.arcs import ArcJob, Mode, Window, read_points, run_arc, timi
 from dacorner.cells.characterise import arc_jobs, settling_window
 from dacorner.cells.dc import characterise_dc
 from dacorner.cli import grid, setting
-from dacorner.kit import kit_root, stdcell_file
+from dacorner.kit import kit_root
 from dacorner.kit.cells import load_cell
-from dacorner.kit.corners import corner
-from dacorner.kit.liberty import read_header
 from dacorner.spice import render, run
 
-CASES  = Path(__file__).parent / "cases"
-CORNER = "typ_1p20V_25C"
-LOAD   = 0.1872
-
-
-@pytest.fixture(scope="module")
-def reference():
-    return corner(CORNER)
-
-
-@pytest.fixture(scope="module")
-def header():
-    return read_header(stdcell_file("lib", f"sg13g2_stdcell_{CORNER}.lib"))
+CASES = Path(__file__).parent / "cases"
+LOAD  = 0.1872
 
 
 def inverter_job(reference, header, folder, window):

@@ -15,10 +15,7 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import capacitance_point, pin_capacitance
 from dacorner.cells.dc import characterise_dc
-from dacorner.kit import stdcell_file
 from dacorner.kit.cells import load_cell
-from dacorner.kit.corners import corner
-from dacorner.kit.liberty import read_header
 from dacorner.logic import table_of
 from dacorner.spice import run
 
@@ -32,16 +29,6 @@ LOADS   = (0.001, 0.0624)
 # 1e-2 F/m^2, W = 5.92 um + 8.96 um, L = 0.13 um, or 0.0193 pF.
 COX_F_PER_M2 = 1e-2
 INV_8_GATE_F = COX_F_PER_M2 * (5.92e-6 + 8.96e-6) * 0.13e-6
-
-
-@pytest.fixture(scope="module")
-def reference():
-    return corner(CORNER)
-
-
-@pytest.fixture(scope="module")
-def header():
-    return read_header(stdcell_file("lib", f"sg13g2_stdcell_{CORNER}.lib"))
 
 
 def build(tmp_path, cell):

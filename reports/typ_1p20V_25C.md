@@ -30,7 +30,25 @@ it. The `liberty` check of `signoff` accepted these unate groups on the
 binate select pins, so the `non_unate` fallback of the architecture,
 section 7, is not used.
 
-## 2 Grid
+## 2 Stimulus
+
+Each edge is a transient of its own, which starts from the operating point
+of its initial vector. The input is a straight ramp from rail to rail whose
+20 % to 80 % time equals the slew index, and the side inputs hold their
+levels from time zero. Leakage is the power that VDD and every input source
+deliver at the operating point of each input vector.
+
+The settling window of each cell comes from a first deck that runs every
+mode at the largest slew and at the least and largest load. At each of the
+two loads the window is the slowest delay plus four output slews, and the
+points between take it by linear interpolation in load. A point not within
+2 % of its rail when its window ends is rerun with the window doubled, at
+most three times. In the build of this library no point was rerun. The
+largest time step is never below 20 ps, and `trtol` is 0.005.
+`reports/step_check.md` compares this deck with a 0.1 ps fixed-step run of
+every mode at the four grid corners.
+
+## 3 Grid
 
 Every timing table of a cell shares one grid and one `lu_table_template`.
 The grid is the kit's grid of the cell with the points of
@@ -55,20 +73,43 @@ before the last pass.
 | sg13g2_mux4_1 | 0.63 | 3.69 | 0.63 | 2.50 |
 
 The mux4 kit-grid figures already include its two added slew points. The
-points of the last pass were not confirmed by a further midpoint run. The
-`arcs` check of `signoff`, which compares one grid point and one point
-between grid points of every table with ngspice, is their check.
+midpoint runs were made with the arc deck of commit 6a406ac, which ran the
+falling edge after the rising one in one transient. The points of the last
+pass were not confirmed by a further midpoint run. The `arcs` check of
+`signoff`, which compares one grid point and one point between grid points
+of every table with ngspice, is their check.
 
-## 3 Sign-off figures
+## 4 Leakage
+
+The table below is the output of `python -m dacorner leakage --corner
+typ_1p20V_25C` on the library of commit f020e06. For each cell it gives the
+input vector at which the written leakage and the kit's table differ most,
+as the larger of their two ratios.
+
+| Cell | Vector | Written (pW) | Kit (pW) | Ratio |
+|---|---|---:|---:|---:|
+| sg13g2_inv_8 | !A | 321.3 | 348.3 | 1.08 |
+| sg13g2_buf_1 | A | 100.9 | 106.6 | 1.06 |
+| sg13g2_nand2_1 | A&!B | 38.3 | 43.4 | 1.13 |
+| sg13g2_o21ai_1 | !A1&!A2&B1 | 92.5 | 99.9 | 1.08 |
+| sg13g2_xnor2_1 | !A&!B | 111.0 | 120.3 | 1.08 |
+| sg13g2_mux4_1 | !A0&!A1&!A2&!A3&!S0&!S1 | 318.5 | 346.8 | 1.09 |
+
+Before the input sources were counted, o21ai_1 with A1, A2 and B1 high was
+written as 41.8 pW against 162.4 pW in the kit, a ratio of 3.89.
+
+## 5 Sign-off figures
 
 The figures below come from `signoff run signoff/dacorner.toml` inside
-`.ci/run` on a clean clone of commit 6a406ac, run under `taskset -c 2,3`
+`.ci/run` on a clean clone of commit f020e06, run under `taskset -c 2,3`
 with an empty HOME.
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit median error, plain netlists | 1.70 % over 31,460 entries, inv_8 furthest at 8.3 % | 25 % |
+| kit median error, plain netlists | 1.73 % over 31,460 entries, inv_8 furthest at 8.3 % | 25 % |
 | `arcs` items passed | 684 of 684 | all |
+| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.52 (mux4_1 A2 to X, slew between grid points) | 1 |
+| `arcs` leakage states against all sources in ngspice | 15 of 15 equal in the printed digits | within 1.35 |
 | `logic` items passed | 6 of 6 | all |
 | `rebuilt` | 1 of 1 passed | 1 % or 0.5 ps |
 
