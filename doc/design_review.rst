@@ -278,7 +278,8 @@ the following table.
        control places the points of a fast edge.
      - ``tests/test_arcs.py``, with a window too short for inv_8 that is
        rerun and then agrees with a long one, a window that never settles
-       and stops the arc, and the window and step by hand.
+       and stops the arc, and the window and the step of a point against
+       worked arithmetic.
        ``python -m dacorner stepcheck`` compares every mode at the four grid
        corners with a 0.1 ps fixed-step run. No delay or slew lies past
        0.5 % or 0.2 ps, and the worst is at 0.63 of that bound
