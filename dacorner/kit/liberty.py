@@ -65,7 +65,7 @@ def _parse(text, path, what):
         raise DacornerError(f"{path}: {what} is not valid Liberty ({str(error).splitlines()[0][:120]})") from None
 
 
-def _unquote(value):
+def unquote(value):
     return str(value).strip().strip('"')
 
 
@@ -83,7 +83,7 @@ def _unit(library, key):
             raise KeyError(key)
         number, unit = values[0]
         return f"{float(number):g}{unit}"
-    return _unquote(_attribute(library, key))
+    return unquote(_attribute(library, key))
 
 
 def _header_group(path):
@@ -101,6 +101,11 @@ def _templates(library):
             "indexes": [list(template.get_array(f"index_{n}")[0]) for n in (1, 2)
                         if template[f"index_{n}"] is not None]}
     return templates
+
+
+def read_library(path):
+    """The whole parsed group of any Liberty file."""
+    return _parse(_text(path), path, "the library")
 
 
 def read_templates(path):
@@ -164,5 +169,5 @@ def cell_functions(path, cell):
         name = str(pin.args[0]).strip('"')
         directions[name] = str(pin["direction"]).strip('"')
         if pin["function"] is not None:
-            functions[name] = _unquote(pin["function"])
+            functions[name] = unquote(pin["function"])
     return functions, directions

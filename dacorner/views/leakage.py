@@ -6,11 +6,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from dacorner import DacornerError
 from dacorner.kit import stdcell_file
-from dacorner.kit.liberty import read_cell
+from dacorner.kit.liberty import read_cell, read_library, unquote
 from dacorner.logic import expression, vectors, when_string
 
 
@@ -25,27 +23,13 @@ class Worst:
         return max(self.written / self.kit, self.kit / self.written)
 
 
-def _unquote(value):
-    return str(value).strip().strip('"')
-
-
-def _library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DacornerError(f"Liberty file {path} is missing")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise DacornerError(f"{path}: not valid Liberty ({str(error).splitlines()[0][:120]})") from None
-
-
 def _groups(cell, name, path):
     """Condition and value of every leakage_power group of a cell."""
     groups = []
     for group in cell.get_groups("leakage_power"):
         if group["when"] is None or group["value"] is None:
             raise DacornerError(f"{path}: cell {name} has a leakage_power group without when or value")
-        when = _unquote(group["when"])
+        when = unquote(group["when"])
         try:
             value = float(group["value"])
         except ValueError:
@@ -66,11 +50,11 @@ def _value(groups, values, name, vector, path):
 def worst_ratios(written_path, kit_path):
     """Per cell of the written library, the vector where written and kit leakage differ most."""
     worst = {}
-    for cell in _library(written_path).get_groups("cell"):
-        name = _unquote(cell.args[0])
+    for cell in read_library(written_path).get_groups("cell"):
+        name = unquote(cell.args[0])
         pins = cell.get_groups("pin")
-        inputs = [_unquote(pin.args[0]) for pin in pins if _unquote(pin["direction"]) == "input"]
-        functions = {_unquote(pin.args[0]): expression(_unquote(pin["function"]))
+        inputs = [unquote(pin.args[0]) for pin in pins if unquote(pin["direction"]) == "input"]
+        functions = {unquote(pin.args[0]): expression(unquote(pin["function"]))
                      for pin in pins if pin["function"] is not None}
         written = _groups(cell, name, written_path)
         kit = _groups(read_cell(kit_path, name), name, kit_path)
