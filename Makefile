@@ -10,6 +10,8 @@ CORNERS       := typ_1p20V_25C
 SAMPLE        := typ_1p20V_25C
 CELLS         := sg13g2_inv_8 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_xnor2_1 sg13g2_mux4_1
 CELL_ARGS     := $(foreach cell,$(CELLS),--cell $(cell))
+CORNER_ARGS   := $(foreach corner,$(CORNERS),--corner $(corner))
+SAMPLE_ARGS   := $(foreach corner,$(SAMPLE),--corner $(corner))
 
 export TMPDIR ?= /tmp
 
@@ -33,16 +35,13 @@ tools: install
 # Libraries
 # ----------------------------------------------------------------------------
 
+# Every cell at every corner is one command, so that all decks share one pool.
 lib: tools
-	for corner in $(CORNERS); do \
-	  $(PY) -m dacorner lib --corner $$corner $(CELL_ARGS) --out lib || exit 1; \
-	done
+	$(PY) -m dacorner lib $(CORNER_ARGS) $(CELL_ARGS) --out lib
 
 # The CI sample is simulated on the grids of the committed libraries.
 sample: tools
-	for corner in $(SAMPLE); do \
-	  $(PY) -m dacorner lib --corner $$corner $(CELL_ARGS) --out build/lib --grid-from lib || exit 1; \
-	done
+	$(PY) -m dacorner lib $(SAMPLE_ARGS) $(CELL_ARGS) --out build/lib --grid-from lib
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import ROOT, DacornerError
-from dacorner.cells.characterise import characterise
+from dacorner.cells.characterise import CellTask, characterise_all
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.kit.cells import CELLS_TOML, load_cell
@@ -62,31 +62,36 @@ def setting(corner_name):
     return corner, headers, common_header(headers), kit_lib
 
 
-def build_library(corner_name, cells, out, grid_from=None, work=ROOT / "build" / "run"):
-    corner, headers, header, kit_lib = setting(corner_name)
-    written = []
-    for name in cells:
-        cell = load_cell(name, kit_lib)
-        slews, loads = grid(name, corner, headers, grid_from)
-        result = characterise(cell, corner, header.thresholds, slews, loads, Path(work) / corner.name)
-        written.append((result, timing_groups(result.modes, cell.control)))
-    return write_liberty(Path(out) / f"dacorner_{corner.name}.lib", corner, header, written)
-
-
-def midpoint_tables(cell, corner, header, slews, loads, folder):
-    """Every mode's four tables on the grid with all interval midpoints added."""
-    result = characterise(cell, corner, header.thresholds, fine_grid(slews), fine_grid(loads), folder)
-    return [table for mode in result.modes for table in mode.tables()]
+def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run"):
+    """Every cell at every corner from one pool, then one Liberty file per corner."""
+    tasks, settings = [], {}
+    for corner_name in corner_names:
+        corner, headers, header, kit_lib = setting(corner_name)
+        settings[corner.name] = corner, header
+        for name in cells:
+            slews, loads = grid(name, corner, headers, grid_from)
+            tasks.append(CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews), tuple(loads),
+                                  Path(work) / corner.name))
+    results, pool = characterise_all(tasks, "lib " + " ".join(corner_names))
+    paths = []
+    for name, (corner, header) in settings.items():
+        written = [(result, timing_groups(result.modes, result.cell.control))
+                   for result in results if result.corner.name == name]
+        paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written))
+    return paths, pool
 
 
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
     """Simulate every mode at the interval midpoints of each cell's grid and rate each interval."""
     corner, headers, header, kit_lib = setting(corner_name)
+    grids = {name: grid(name, corner, headers, None) for name in cells}
+    tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(fine_grid(slews)),
+                      tuple(fine_grid(loads)), Path(work) / corner.name) for name, (slews, loads) in grids.items()]
+    results, _ = characterise_all(tasks, f"midpoints {corner_name}")
     lines = []
-    for name in cells:
-        cell = load_cell(name, kit_lib)
-        slews, loads = grid(name, corner, headers, None)
-        fine = midpoint_tables(cell, corner, header, slews, loads, Path(work) / corner.name)
+    for result in results:
+        name, (slews, loads) = result.cell.name, grids[result.cell.name]
+        fine = [table for mode in result.modes for table in mode.tables()]
         coarse = [table[0::2, 0::2] for table in fine]
         slew_worst, load_worst = interval_misses(coarse, fine, slews, loads)
         for axis, indexes, worst in (("slew", slews, slew_worst), ("load", loads, load_worst)):
@@ -100,13 +105,14 @@ def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
 def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     """Every mode at the four grid corners against a 0.1 ps fixed-step run, worst per cell."""
     corner, headers, header, kit_lib = setting(corner_name)
+    tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds,
+                      *(tuple(axis) for axis in grid(name, corner, headers, None)), Path(work) / corner.name)
+             for name in cells]
     lines = ["| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
              "|---|---|---|---|---|---|---|"]
     misses = []
-    for name in cells:
-        cell = load_cell(name, kit_lib)
-        slews, loads = grid(name, corner, headers, None)
-        rows = step_check(cell, corner, header.thresholds, slews, loads, Path(work) / corner.name)
+    for task, rows in zip(tasks, step_check(tasks, f"stepcheck {corner_name}")):
+        name = task.cell.name
         figures = []
         for kind in ("delay", "slew"):
             row = worst(rows, kind)
@@ -124,8 +130,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacorner")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("tools", help="check that the machine's tools are present")
-    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file")
-    lib.add_argument("--corner", required=True)
+    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per corner")
+    lib.add_argument("--corner", action="append", required=True)
     lib.add_argument("--cell", action="append", required=True)
     lib.add_argument("--out", required=True)
     lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated")
@@ -143,8 +149,11 @@ def main(argv=None):
     try:
         check_tools()
         if arguments.command == "lib":
-            path = build_library(arguments.corner, arguments.cell, arguments.out, arguments.grid_from, arguments.work)
-            print(f"wrote {path}")
+            paths, pool = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
+                                          arguments.work)
+            print(pool.report())
+            for path in paths:
+                print(f"wrote {path}")
         if arguments.command == "midpoints":
             print(midpoint_report(arguments.corner, arguments.cell))
         if arguments.command == "stepcheck":

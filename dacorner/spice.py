@@ -3,6 +3,8 @@
 # ngspice decks from templates, run one thread each
 # ----------------------------------------------------------------------------
 
+import functools
+import hashlib
 import os
 import re
 import shutil
@@ -17,6 +19,8 @@ PLACEHOLDER = re.compile(r"@(\w+)@")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|is not available|failed!|can't evaluate|"
                    r"^Too (few|many) parameters|doAnalyses: |singular matrix", re.I | re.M)
+INCLUDE = re.compile(r"^\s*\.(?:lib\s+['\"]?([^'\"\s]+)['\"]?\s+\w|inc(?:lude)?\s+['\"]?([^'\"\s]+))", re.I | re.M)
+OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.I | re.M)
 
 
 def render(template, **values):
@@ -39,19 +43,94 @@ def model_values(corner):
             "vdd": f"{corner.vdd:g}"}
 
 
+# ----------------------------------------------------------------------------
+# Result cache
+# ----------------------------------------------------------------------------
+
+def cache_folder():
+    return Path(os.environ.get("DACORNER_CACHE", ROOT / "build" / "cache"))
+
+
+@functools.lru_cache(maxsize=None)
+def _digest(path, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def digest(path):
+    """SHA-256 of a file, kept per process while its size and time stamp hold."""
+    status = Path(path).stat()
+    return _digest(str(path), (status.st_size, status.st_mtime_ns))
+
+
+def _included(text, folder, search):
+    for library, include in INCLUDE.findall(text):
+        name = library or include
+        for place in (folder, *search):
+            path = (Path(place) / os.path.expandvars(name)).resolve()
+            if path.is_file():
+                yield path
+                break
+        else:
+            raise DacornerError(f"include {name} of a deck is not found, so its cache key cannot be made")
+
+
+def includes(deck, init, environment, folder):
+    """Every file the deck reads, through nested .lib and .include cards, and the OSDI models of its .spiceinit."""
+    root = kit_root()
+    search = (root / "libs.tech" / "ngspice" / "models", root / "libs.ref" / "sg13g2_stdcell" / "spice")
+    found = {Path(os.path.expandvars(name.replace("$PDK_ROOT", environment["PDK_ROOT"]).replace("$PDK", KIT)))
+             for name in OSDI.findall(init)}
+    queue = list(_included(deck, folder, search))
+    while queue:
+        path = queue.pop()
+        if path in found:
+            continue
+        found.add(path)
+        if path.suffix != ".osdi":
+            queue += _included(path.read_text(errors="replace"), path.parent, search)
+    return sorted(found)
+
+
+def cache_key(deck, init, environment, folder):
+    """Digest of the deck, its start-up file, every file they read and the ngspice program."""
+    parts = [deck, init, f"ngspice {digest(shutil.which('ngspice'))}"]
+    for path in includes(deck, init, environment, folder):
+        if not path.is_file():
+            raise DacornerError(f"file {path} read by a deck is missing")
+        parts.append(f"{path} {digest(path)}")
+    return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
 def run(deck, folder, name="deck"):
-    """Run a deck in its own folder with the kit's .spiceinit; the log's text, or a stop."""
+    """Run a deck in its own folder with the kit's .spiceinit; the log's text, or a stop.
+
+    A deck whose key is in the cache is not simulated again, and its log is
+    copied from the cache. Only a run that passed is kept.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise DacornerError("ngspice is not on PATH")
+
     # The kit's start-up file with one line added: ngspice's OpenMP threads busy-wait,
     # so several runs side by side slow each other tenfold unless each keeps one thread.
-    kit_init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(init)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
-    if shutil.which("ngspice") is None:
-        raise DacornerError("ngspice is not on PATH")
+
+    # cached result
+    key = cache_key(deck, init, environment, folder)
+    kept = cache_folder() / key[:2] / f"{key}.log"
+    if kept.is_file():
+        shutil.copyfile(kept, log)
+        return log.read_text(errors="replace")
+
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -60,6 +139,12 @@ def run(deck, folder, name="deck"):
     if result.returncode != 0 or found:
         reason = found[0].strip() if found else f"exit code {result.returncode}"
         raise DacornerError(f"ngspice failed ({reason}): deck {path}, log {log}")
+
+    # Written under a temporary name and renamed, so that a reader never sees half a log.
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    partial = kept.with_suffix(f".{os.getpid()}.part")
+    shutil.copyfile(log, partial)
+    os.replace(partial, kept)
     return text
 
 

@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # tests/conftest.py
-# Reference corner and its kit header
+# Reference corner, its kit header and a result cache
 # ----------------------------------------------------------------------------
+
+import os
 
 import pytest
 
@@ -10,6 +12,15 @@ from dacorner.kit.corners import corner
 from dacorner.kit.liberty import read_header
 
 CORNER = "typ_1p20V_25C"
+
+
+# A session's runs share a cache of their own, never the build's, so that the
+# CI sample after the tests simulates every deck. A run of the tests in a
+# patched copy is handed this session's cache through the environment.
+@pytest.fixture(scope="session", autouse=True)
+def result_cache(tmp_path_factory):
+    os.environ.setdefault("DACORNER_CACHE", str(tmp_path_factory.mktemp("cache")))
+    return os.environ["DACORNER_CACHE"]
 
 
 @pytest.fixture(scope="session")

@@ -11,8 +11,9 @@ import pytest
 
 from dacorner import DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, Window, read_points, run_arc, timing, window_from
-from dacorner.cells.characterise import arc_jobs, settling_window
+from dacorner.cells.characterise import WINDOW_STAGE, arc_jobs, deck_cost, window_probes
 from dacorner.cells.dc import characterise_dc
+from dacorner.cells.pool import Pool
 from dacorner.cli import grid, setting
 from dacorner.kit import kit_root
 from dacorner.kit.cells import load_cell
@@ -151,7 +152,11 @@ def test_nor4_window_at_the_lowest_supply(tmp_path):
     nor4 = load_cell("sg13g2_nor4_2", kit_lib)
     slews, loads = grid(nor4.name, low, headers, None)
     tables = characterise_dc(nor4, low, tmp_path / "dc", kit_verilog=False).tables
-    window = settling_window(arc_jobs(nor4, low, header.thresholds, tables, slews, loads, tmp_path), "nor4_2")
+    jobs = arc_jobs(nor4, low, header.thresholds, tables, slews, loads, tmp_path)
+    pool, probes = Pool("nor4_2 window"), []
+    pool.gather(run_arc, window_probes(jobs), probes.extend, WINDOW_STAGE, deck_cost, (nor4.name, low.name))
+    pool.run()
+    window = window_from(probes, loads)
 
     assert window.time(max(loads)) == pytest.approx(55.7e-9, rel=0.02)
     assert (tmp_path / "window" / "A_Y_B0_C0_D0" / "arc_rerun2.sp").is_file()

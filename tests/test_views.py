@@ -36,7 +36,7 @@ def written(value):
 
 def cell_result(name, pins, function, control, corner, random):
     slews, loads = np.array([0.0186, 0.3294, 2.5074]), np.array([0.001, 0.0624, 0.1872, 0.3])
-    cell = Cell(name, ["Y", *pins, "VDD", "VSS"], pins, ["Y"], random.uniform(5, 20), control, {"Y": function})
+    cell = Cell(name, ["Y", *pins, "VDD", "VSS"], pins, ["Y"], random.uniform(5, 20), 4, control, {"Y": function})
     table = table_of(function, pins)
     modes = []
     for pin in pins:

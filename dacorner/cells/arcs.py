@@ -212,6 +212,18 @@ def run_points(job, points, scale, name):
     return read_points(text, points, f"arc deck {job.folder / job.name / name}.sp")
 
 
+def join_modes(parts):
+    """One mode from the decks of its slew rows, in row order."""
+    first = parts[0]
+    stack = lambda name: np.vstack([getattr(part, name) for part in parts])
+    if any((part.pin, part.output, part.state, part.sense, part.loads) !=
+           (first.pin, first.output, first.state, first.sense, first.loads) for part in parts):
+        raise DacornerError(f"{first.cell} {first.pin} {first.when}: the decks of one mode belong to different arcs")
+    return Mode(first.cell, first.pin, first.output, dict(first.state), first.sense,
+                *(stack(name) for name in ("delay_up", "slew_up", "delay_down", "slew_down", "charge_up", "charge_down")),
+                tuple(slew for part in parts for slew in part.slews), first.loads)
+
+
 def run_arc(job):
     """Every grid point of one arc, an unsettled point rerun with its window doubled."""
     for stale in (job.folder / job.name).glob("arc_rerun*"):

@@ -1,16 +1,25 @@
 # ----------------------------------------------------------------------------
 # dacorner/cells/characterise.py
-# One cell at one corner, every arc and state
+# Cells at corners as decks of one pool
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
-from dacorner.cells.arcs import ArcJob, first_window, run_arc, window_from
+from dacorner.cells.arcs import ArcJob, first_window, join_modes, run_arc, window_from
 from dacorner.cells.dc import characterise_dc
-from dacorner.cells.pool import run_all
+from dacorner.cells.pool import Pool
 from dacorner.logic import side_states
+
+# ---------------------------------------------------------------------------
+# Pool stages and cutting
+# ---------------------------------------------------------------------------
+
+DC_STAGE, WINDOW_STAGE, GRID_STAGE = 0, 1, 2
+DECKS_PER_CELL = 8
 
 
 @dataclass
@@ -31,6 +40,21 @@ class CellResult:
     leakage_pw: list
     modes: list
     capacitance: dict
+
+
+@dataclass
+class CellTask:
+    cell: object
+    corner: object
+    thresholds: dict
+    slews: tuple
+    loads: tuple
+    folder: Path
+    kit_verilog: bool = True
+
+    @property
+    def tally(self):
+        return self.cell.name, self.corner.name
 
 
 def arc_jobs(cell, corner, thresholds, tables, slews, loads, folder):
@@ -56,21 +80,94 @@ def pin_capacitance(modes, pin, vdd, point):
                           (min(rises), max(rises)), (min(falls), max(falls)))
 
 
-def settling_window(jobs, label):
-    """The cell's window, from every mode at the largest slew and the least and largest load."""
+def window_probes(jobs):
+    """Every mode at the largest slew and the least and largest load, in the first window."""
     slews, loads = jobs[0].slews, jobs[0].loads
-    probes = [replace(job, slews=(max(slews),), loads=(min(loads), max(loads)), folder=job.folder / "window",
-                      window=first_window(slews, loads)) for job in jobs]
-    return window_from(run_all(run_arc, probes, f"{label} window"), loads)
+    return [replace(job, slews=(max(slews),), loads=(min(loads), max(loads)), folder=job.folder / "window",
+                    window=first_window(slews, loads)) for job in jobs]
 
 
-def characterise(cell, corner, thresholds, slews, loads, folder):
-    dc = characterise_dc(cell, corner, folder / cell.name)
-    jobs = arc_jobs(cell, corner, thresholds, dc.tables, slews, loads, folder / cell.name)
-    label = f"{cell.name} {corner.name}"
-    window = settling_window(jobs, label)
-    modes = run_all(run_arc, [replace(job, window=window) for job in jobs], label)
-    point = capacitance_point(slews, loads)
-    capacitance = {pin: pin_capacitance(modes, pin, corner.vdd, point) for pin in cell.inputs}
-    return CellResult(cell, corner, np.array(slews), np.array(loads), dc.functions, dc.leakage_pw,
-                      modes, capacitance)
+def cut(jobs):
+    """Each job's grid as decks of whole slew rows, so that a cell makes at least eight decks.
+
+    The count depends on the cell alone and never on the machine, so the
+    decks, and with them the cache keys, are the same on every machine.
+    """
+    parts = min(len(jobs[0].slews), math.ceil(DECKS_PER_CELL / len(jobs))) if jobs else 1
+    pieces = []
+    for job in jobs:
+        rows = [tuple(rows) for rows in np.array_split(np.array(job.slews), parts) if len(rows)]
+        pieces.append([job if len(rows) == 1 else replace(job, slews=part, folder=job.folder / f"part{index}")
+                       for index, part in enumerate(rows)])
+    return pieces
+
+
+def deck_cost(job):
+    return len(job.slews) * len(job.loads) * job.cell.devices
+
+
+def deck_transients(job):
+    return 2 * len(job.slews) * len(job.loads)
+
+
+def dc_stage(task):
+    return characterise_dc(task.cell, task.corner, task.folder / task.cell.name, task.kit_verilog)
+
+
+# ---------------------------------------------------------------------------
+# One cell at one corner
+# ---------------------------------------------------------------------------
+
+class CellRun:
+    """The decks of one cell at one corner: DC, then the window probes, then the grid."""
+
+    def __init__(self, task, pool):
+        self.task, self.pool = task, pool
+        self.result = None
+
+    def start(self):
+        self.pool.submit(dc_stage, self.task, self.after_dc, DC_STAGE, self.task.cell.devices, self.task.tally)
+
+    def gather(self, jobs, then, stage):
+        self.pool.gather(run_arc, jobs, then, stage, deck_cost, self.task.tally, deck_transients)
+
+    def after_dc(self, dc):
+        task = self.task
+        self.dc = dc
+        self.jobs = arc_jobs(task.cell, task.corner, task.thresholds, dc.tables, task.slews, task.loads,
+                             task.folder / task.cell.name)
+        self.gather(window_probes(self.jobs), self.after_window, WINDOW_STAGE)
+
+    def after_window(self, probes):
+        window = window_from(probes, self.task.loads)
+        pieces = cut([replace(job, window=window) for job in self.jobs])
+        flat = [piece for job in pieces for piece in job]
+        self.gather(flat, lambda parts: self.after_grid(pieces, parts), GRID_STAGE)
+
+    def after_grid(self, pieces, parts):
+        modes, start = [], 0
+        for job in pieces:
+            modes.append(join_modes(parts[start:start + len(job)]))
+            start += len(job)
+        self.finish(modes)
+
+    def finish(self, modes):
+        task = self.task
+        point = capacitance_point(task.slews, task.loads)
+        capacitance = {pin: pin_capacitance(modes, pin, task.corner.vdd, point) for pin in task.cell.inputs}
+        self.result = CellResult(task.cell, task.corner, np.array(task.slews), np.array(task.loads),
+                                 self.dc.functions, self.dc.leakage_pw, modes, capacitance)
+
+
+def run_cells(runs, pool):
+    """Every run's decks in the one pool, and each run's result."""
+    for run in runs:
+        run.start()
+    pool.run()
+    return [run.result for run in runs]
+
+
+def characterise_all(tasks, label):
+    """Every cell at every corner in one pool; the results in task order, and the pool for its tallies."""
+    pool = Pool(label)
+    return run_cells([CellRun(task, pool) for task in tasks], pool), pool

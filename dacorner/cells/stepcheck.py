@@ -8,10 +8,9 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.cells.arcs import run_arc
-from dacorner.cells.characterise import arc_jobs, settling_window
-from dacorner.cells.dc import characterise_dc
-from dacorner.cells.pool import run_all
+from dacorner.cells.arcs import window_from
+from dacorner.cells.characterise import GRID_STAGE, CellRun, run_cells
+from dacorner.cells.pool import Pool
 
 REFERENCE_STEP_S = 0.1e-12
 REFERENCE_RELTOL = 1e-5
@@ -61,15 +60,24 @@ def worst(rows, kind):
     return max(chosen, key=lambda row: row.excess)
 
 
-def step_check(cell, corner, thresholds, slews, loads, folder):
-    """Every mode at the four grid corners, by the arc deck and by a 0.1 ps fixed-step run."""
-    dc = characterise_dc(cell, corner, folder / cell.name)
-    jobs = arc_jobs(cell, corner, thresholds, dc.tables, slews, loads, folder / cell.name)
-    label = f"{cell.name} {corner.name}"
-    window = settling_window(jobs, label)
-    corners = dict(slews=(min(slews), max(slews)), loads=(min(loads), max(loads)), window=window)
-    checked = [replace(job, folder=job.folder / "deck", **corners) for job in jobs]
-    references = [replace(job, folder=job.folder / "reference", step=REFERENCE_STEP_S, reltol=REFERENCE_RELTOL,
-                          **corners) for job in jobs]
-    results = run_all(run_arc, checked + references, f"{label} step check")
-    return deviations(results[:len(jobs)], results[len(jobs):])
+class StepRun(CellRun):
+    """A cell's modes at the four grid corners, by the arc deck and by a 0.1 ps fixed-step run."""
+
+    def after_window(self, probes):
+        task = self.task
+        window = window_from(probes, task.loads)
+        corners = dict(slews=(min(task.slews), max(task.slews)), loads=(min(task.loads), max(task.loads)),
+                       window=window)
+        checked = [replace(job, folder=job.folder / "deck", **corners) for job in self.jobs]
+        references = [replace(job, folder=job.folder / "reference", step=REFERENCE_STEP_S, reltol=REFERENCE_RELTOL,
+                              **corners) for job in self.jobs]
+        self.gather(checked + references, self.compare, GRID_STAGE)
+
+    def compare(self, results):
+        self.result = deviations(results[:len(self.jobs)], results[len(self.jobs):])
+
+
+def step_check(tasks, label):
+    """Deviations of every task's cell at its corner, in task order, from one pool."""
+    pool = Pool(label)
+    return run_cells([StepRun(task, pool) for task in tasks], pool)

@@ -22,18 +22,28 @@ class Cell:
     inputs: list
     outputs: list
     area: float
+    devices: int
     control: list = field(default_factory=list)
     kit_functions: dict = field(default_factory=dict)
 
 
-def subckt_ports(cell, spice=None):
-    """Port order of the kit's SPICE subcircuit."""
+def _subckt(cell, spice):
     path = spice or stdcell_file("spice", "sg13g2_stdcell.spice")
     text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.I | re.S)
     if not match:
         raise DacornerError(f"{path}: no subcircuit {cell}")
-    return match[1].split()
+    return match[1].split(), match[2]
+
+
+def subckt_ports(cell, spice=None):
+    """Port order of the kit's SPICE subcircuit."""
+    return _subckt(cell, spice)[0]
+
+
+def subckt_devices(cell, spice=None):
+    """Count of transistors and other instances in the kit's subcircuit."""
+    return len(re.findall(r"^\s*[xm]\S*\s", _subckt(cell, spice)[1], re.M | re.I))
 
 
 def lef_area(cell, lef=None):
@@ -62,4 +72,4 @@ def load_cell(name, kit_lib):
         raise DacornerError(f"cell {name}: subcircuit pins {signals} differ from Liberty pins {sorted(directions)}")
     outputs = [pin for pin in signals if directions[pin] == "output"]
     inputs = [pin for pin in signals if directions[pin] == "input"]
-    return Cell(name, ports, inputs, outputs, lef_area(name), control_inputs(name), functions)
+    return Cell(name, ports, inputs, outputs, lef_area(name), subckt_devices(name), control_inputs(name), functions)

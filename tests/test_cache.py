@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# tests/test_cache.py
+# Result cache keyed on deck text and included files
+# ----------------------------------------------------------------------------
+
+import subprocess
+
+import pytest
+
+import dacorner.spice
+from dacorner import DacornerError
+from dacorner.spice import run
+
+DECK = """* cache case
+.include {library}
+v1 a 0 1
+r1 a 0 {{rval}}
+.control
+op
+let current = -i(v1)
+echo "current $&current"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def counted(monkeypatch, tmp_path):
+    """A cache of the test's own, and a count of the ngspice runs made."""
+    monkeypatch.setenv("DACORNER_CACHE", str(tmp_path / "cache"))
+    calls, real = [], subprocess.run
+
+    def counting(*arguments, **options):
+        calls.append(arguments)
+        return real(*arguments, **options)
+
+    monkeypatch.setattr(dacorner.spice.subprocess, "run", counting)
+    return calls
+
+
+def library(tmp_path, ohms):
+    """A model file that reads the resistance from a second file, as the kit's corner file does."""
+    (tmp_path / "inner.lib").write_text(f".param rval={ohms}\n")
+    (tmp_path / "models.lib").write_text(".include inner.lib\n")
+    return DECK.format(library=tmp_path / "models.lib")
+
+
+def current(text):
+    return float(next(line.split()[1] for line in text.splitlines() if line.startswith("current")))
+
+
+def test_unchanged_deck_hits(counted, tmp_path):
+    deck = library(tmp_path, "1k")
+    first = run(deck, tmp_path / "first", "case")
+    second = run(deck, tmp_path / "second", "case")
+
+    assert len(counted) == 1
+    assert current(first) == current(second) == pytest.approx(1e-3, rel=1e-6)
+    assert (tmp_path / "second" / "case.log").read_text() == first
+    assert (tmp_path / "second" / "case.sp").read_text() == deck
+
+
+def test_changed_deck_text_misses(counted, tmp_path):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    text = run(deck.replace("v1 a 0 1", "v1 a 0 2"), tmp_path / "second", "case")
+
+    assert len(counted) == 2
+    assert current(text) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_changed_model_file_misses(counted, tmp_path):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    library(tmp_path, "4k")
+    text = run(deck, tmp_path / "second", "case")
+
+    assert len(counted) == 2
+    assert current(text) == pytest.approx(0.25e-3, rel=1e-6)
+
+
+def test_failed_run_is_not_kept(counted, tmp_path):
+    deck = "* bad card\nv1 a 0 1\nq1 a b\n.op\n.end\n"
+    for folder in ("first", "second"):
+        with pytest.raises(DacornerError, match="ngspice failed"):
+            run(deck, tmp_path / folder, "bad")
+
+    assert len(counted) == 2
+
+
+def test_missing_include_fails(counted, tmp_path):
+    with pytest.raises(DacornerError, match="include .*nowhere.lib.* is not found"):
+        run(DECK.format(library=tmp_path / "nowhere.lib"), tmp_path / "run", "case")
+    assert not counted

@@ -21,6 +21,21 @@ The full build simulates each cell on the kit's grid with the points of
 `cells/cells.toml` added. The CI sample is rebuilt on the grids of the
 committed libraries.
 
+Each command puts every deck of its cells and corners into one pool with
+one worker per core. Decks of an earlier stage run first (truth table, then
+settling window, then grid), and within a stage the largest deck runs
+first. A cell with few modes has its grid cut into decks of whole slew rows,
+at least eight decks a cell. `lib` ends with a table of the decks,
+transients and CPU-seconds of each cell and corner and the cores kept busy.
+
+The log of every deck that passed is kept under `build/cache/`, keyed on
+the deck text, the start-up file, the digest of every file that the deck
+reads through its `.lib` and `.include` cards, the OSDI models and the
+ngspice program. A deck with the same key is not simulated again, so a
+build that stopped resumes where it stopped, and a changed deck, model or
+netlist is simulated afresh. `DACORNER_CACHE` names another cache folder,
+and `DACORNER_WORKERS` another number of workers.
+
 Three more commands measure the method itself and print a short table.
 
 | Command | What it prints |
