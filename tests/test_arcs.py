@@ -134,6 +134,7 @@ def test_short_window_is_rerun_and_then_passes(reference, header, tmp_path):
 
     assert (tmp_path / "short" / short_job.name / "arc_rerun1.sp").is_file()
     assert not (tmp_path / "long" / short_job.name / "arc_rerun1.sp").exists()
+    assert long.transients == 2 and short.transients == 2 * (1 + len(list((tmp_path / "short").rglob("arc_rerun*.sp"))))
     for quantity in ("delay_up", "slew_up", "delay_down", "slew_down"):
         assert within_step_bound(getattr(short, quantity)[0, 0], getattr(long, quantity)[0, 0])
 

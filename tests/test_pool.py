@@ -74,6 +74,9 @@ def test_pool_returns_each_result_to_its_own_cell_and_corner(tmp_path):
             assert not np.allclose(first[one], first[other], rtol=1e-3, atol=0)
     assert set(pool.tallies) == {(cell, name) for name in CORNERS for cell in CELLS}
 
+    # inv_8: two probe points and a 2 x 2 grid, each point two transients
+    assert pool.tallies[(CELLS[0], CORNERS[0])].transients == 2 * (2 + 4)
+
 
 def test_swapped_results_fail_the_pool_test(tmp_path):
     copy = tmp_path / "copy"

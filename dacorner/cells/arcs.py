@@ -85,6 +85,7 @@ class Mode:
     charge_down: np.ndarray
     slews: tuple = ()
     loads: tuple = ()
+    transients: int = 0
 
     @property
     def when(self):
@@ -221,7 +222,8 @@ def join_modes(parts):
         raise DacornerError(f"{first.cell} {first.pin} {first.when}: the decks of one mode belong to different arcs")
     return Mode(first.cell, first.pin, first.output, dict(first.state), first.sense,
                 *(stack(name) for name in ("delay_up", "slew_up", "delay_down", "slew_down", "charge_up", "charge_down")),
-                tuple(slew for part in parts for slew in part.slews), first.loads)
+                tuple(slew for part in parts for slew in part.slews), first.loads,
+                sum(part.transients for part in parts))
 
 
 def run_arc(job):
@@ -229,9 +231,10 @@ def run_arc(job):
     for stale in (job.folder / job.name).glob("arc_rerun*"):
         stale.unlink()
     pending = [(slew, load) for slew in job.slews for load in job.loads]
-    found = {}
+    found, transients = {}, 0
     for attempt in range(RERUNS + 1):
         name = "arc" if attempt == 0 else f"arc_rerun{attempt}"
+        transients += 2 * len(pending)
         settled, pending = run_points(job, pending, 2 ** attempt, name)
         found.update(settled)
         if not pending:
@@ -244,4 +247,4 @@ def run_arc(job):
                                                 for slew in job.slews])
     return Mode(job.cell.name, job.pin, job.output, dict(job.state), job.sense,
                 table(0, 0) / NS, table(0, 1) / NS, table(1, 0) / NS, table(1, 1) / NS, table(0, 2), table(1, 2),
-                tuple(job.slews), tuple(job.loads))
+                tuple(job.slews), tuple(job.loads), transients)

@@ -106,10 +106,6 @@ def deck_cost(job):
     return len(job.slews) * len(job.loads) * job.cell.devices
 
 
-def deck_transients(job):
-    return 2 * len(job.slews) * len(job.loads)
-
-
 def dc_stage(task):
     return characterise_dc(task.cell, task.corner, task.folder / task.cell.name, task.kit_verilog)
 
@@ -129,7 +125,7 @@ class CellRun:
         self.pool.submit(dc_stage, self.task, self.after_dc, DC_STAGE, self.task.cell.devices, self.task.tally)
 
     def gather(self, jobs, then, stage):
-        self.pool.gather(run_arc, jobs, then, stage, deck_cost, self.task.tally, deck_transients)
+        self.pool.gather(run_arc, jobs, then, stage, deck_cost, self.task.tally, lambda mode: mode.transients)
 
     def after_dc(self, dc):
         task = self.task

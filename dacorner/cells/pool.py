@@ -48,7 +48,7 @@ class Deck:
     argument: object = field(compare=False)
     then: object = field(compare=False)
     tally: tuple = field(compare=False)
-    transients: int = field(compare=False)
+    count: object = field(compare=False)
 
 
 @dataclass
@@ -68,17 +68,18 @@ class Pool:
     def __init__(self, label):
         self.label = label
         self.ready = []
-        self.count = itertools.count()
+        self.order = itertools.count()
         self.submitted = 0
         self.finished = 0
         self.tallies = defaultdict(Tally)
         self.wall = 0.0
 
-    def submit(self, function, argument, then, stage, cost, tally, transients=0):
-        heapq.heappush(self.ready, Deck(stage, -cost, next(self.count), function, argument, then, tally, transients))
+    def submit(self, function, argument, then, stage, cost, tally, count=lambda result: 0):
+        """A deck of function(argument); count(result) gives the transients that it ran."""
+        heapq.heappush(self.ready, Deck(stage, -cost, next(self.order), function, argument, then, tally, count))
         self.submitted += 1
 
-    def gather(self, function, arguments, then, stage, cost, tally, transients=lambda argument: 0):
+    def gather(self, function, arguments, then, stage, cost, tally, count=lambda result: 0):
         """Submit one deck per argument; then(results in argument order) once all are back."""
         results, left = [None] * len(arguments), [len(arguments)]
 
@@ -92,7 +93,7 @@ class Pool:
             then(results)
         for index, argument in enumerate(arguments):
             self.submit(function, argument, lambda result, index=index: back(index, result), stage,
-                        cost(argument), tally, transients(argument))
+                        cost(argument), tally, count)
 
     def run(self):
         """Run until no deck is left; the first failure cancels the rest and stops the command."""
@@ -114,7 +115,9 @@ class Pool:
                         raise error if isinstance(error, DacornerError) else DacornerError(f"{self.label}: {error}")
                     result, cpu = future.result()
                     tally = self.tallies[deck.tally]
-                    tally.decks, tally.transients, tally.cpu = tally.decks + 1, tally.transients + deck.transients, tally.cpu + cpu
+                    tally.decks += 1
+                    tally.transients += deck.count(result)
+                    tally.cpu += cpu
                     self.finished += 1
                     deck.then(result)
                     progress(self.finished, self.submitted, self.label)
