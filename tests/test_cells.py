@@ -15,6 +15,7 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import capacitance_point, pin_capacitance
 from dacorner.cells.dc import characterise_dc
+from dacorner.cells.verilog import verilog_table
 from dacorner.kit.cells import load_cell
 from dacorner.logic import table_of
 from dacorner.spice import run
@@ -123,3 +124,12 @@ def test_xnor2_truth_table(reference, header, tmp_path):
     assert result.tables["Y"] == table_of("!(A^B)", ["A", "B"]) == (1, 0, 0, 1)
     assert table_of(result.functions["Y"], ["A", "B"]) == table_of("!(A^B)", ["A", "B"])
     assert table_of(xnor.kit_functions["Y"], ["A", "B"]) == result.tables["Y"]
+
+
+def test_kit_model_table_in_a_relative_folder(tmp_path, monkeypatch):
+    # A build given a relative work folder once made Icarus look for its
+    # bench inside that folder twice over.
+    monkeypatch.chdir(tmp_path)
+    table = verilog_table("sg13g2_nand2_1", ["A", "B"], ["Y"], Path("run") / "verilog")
+
+    assert table == {"Y": table_of("!(A&B)", ["A", "B"])}

@@ -17,7 +17,7 @@ import dacorner.cells.arcs
 import dacorner.cli
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, join_modes, run_arc, window_from
-from dacorner.cells.characterise import CellTask, arc_jobs, characterise_all, cut, window_probes
+from dacorner.cells.characterise import CellTask, arc_jobs, characterise_all, cut, deck_cost, window_probes
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool, Tally, timed
 from dacorner.kit.cells import load_cell
@@ -226,3 +226,11 @@ def test_report_by_hand():
     # 3.0 s / 400 = 7.5 ms and 9.0 s / 100 = 90 ms; 12 CPU-s over 8 s is 1.5 cores
     assert lines[1].split()[-1] == "7.5" and lines[2].split()[-1] == "90.0"
     assert lines[-1].endswith("12.0 CPU-s, 1.50 cores busy")
+
+
+def test_fixed_step_deck_counts_as_larger():
+    job = job_on((0.0186, 0.174), 1)[0]
+
+    # 2 x 2 points, 4 devices of nand2_1; a 0.1 ps step is 200 times finer than 20 ps
+    assert deck_cost(job) == 16
+    assert deck_cost(replace(job, step=0.1e-12)) == pytest.approx(16 * 200, rel=1e-12)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacorner.cells.arcs import ArcJob, first_window, join_modes, run_arc, window_from
+from dacorner.cells.arcs import MIN_STEP_S, ArcJob, first_window, join_modes, run_arc, window_from
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool
 from dacorner.logic import side_states
@@ -103,7 +103,9 @@ def cut(jobs):
 
 
 def deck_cost(job):
-    return len(job.slews) * len(job.loads) * job.cell.devices
+    """Points times devices, and a fixed-step deck as many times more as its step is finer than 20 ps."""
+    fixed = MIN_STEP_S / job.step if job.step else 1
+    return len(job.slews) * len(job.loads) * job.cell.devices * fixed
 
 
 def dc_stage(task):

@@ -31,7 +31,8 @@ def verilog_table(cell, inputs, outputs, folder):
     """Each output's value at every input vector, the first input the most significant."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise DacornerError("iverilog and vvp are needed to read the kit's Verilog models")
-    folder = Path(folder)
+    # Icarus runs inside the folder, so a relative folder is made absolute first.
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     width = len(inputs)
     connections = [f".{pin}(code[{width - 1 - index}])" for index, pin in enumerate(inputs)]
