@@ -131,9 +131,12 @@ def run(deck, folder, name="deck"):
         shutil.copyfile(kept, log)
         return log.read_text(errors="replace")
 
+    # ngspice buffers its output but not its notes, so a note on the shared
+    # stream could split a result line. The notes are put after the output.
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
+                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, errors="replace")
+        stream.write(result.stderr)
     text = log.read_text(errors="replace")
     found = ERROR.search(text)
     if result.returncode != 0 or found:

@@ -3,6 +3,7 @@
 # ngspice runs: failures, capacitance, truth table
 # ----------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ from dacorner.cells.dc import characterise_dc
 from dacorner.cells.verilog import verilog_table
 from dacorner.kit.cells import load_cell
 from dacorner.logic import table_of
-from dacorner.spice import run
+from dacorner.spice import records, run
 
 CASES   = Path(__file__).parent / "cases"
 PENDING = ROOT / "signoff" / "pending"
@@ -47,6 +48,21 @@ def test_bad_card_stops_run(tmp_path):
         run("* bad card\nv1 a 0 1\nq1 a b\n.op\n.end\n", tmp_path, "bad")
     message = str(caught.value)
     assert f"deck {tmp_path / 'bad.sp'}" in message and f"log {tmp_path / 'bad.log'}" in message
+
+
+def test_note_between_output_keeps_result_line_whole(tmp_path, monkeypatch):
+    # mux4_1 at typ_1p00V_25C printed a gmin-stepping note in the middle of a
+    # DC result line. This stand-in for ngspice writes its notes the same way.
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nprintf 'vector 17 5.5e-08 -1.8e-10 8.3'\n"
+                    "echo 'Note: Starting dynamic gmin stepping' >&2\nprintf '9e-12\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    text = run("* any deck\n.end\n", tmp_path / "run", "dc")
+
+    assert records(text, "vector", 4) == [[17, 5.5e-08, -1.8e-10, 8.39e-12]]
+    assert "Note: Starting dynamic gmin stepping" in text
 
 
 def test_output_that_never_crosses_stops_arc(reference, header, tmp_path):
