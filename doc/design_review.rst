@@ -25,10 +25,11 @@ modes stage without merging and the Liberty writer. They run at corner
 typ_1p20V_25C only, for six cells (inv_8, buf_1, nand2_1, o21ai_1, xnor2_1 and
 mux4_1).
 
-The plan, its review and issues 6 and 8 were read for this document. The
+The plan, its review and issues 6, 8 and 9 were read for this document. The
 measurements that enter it are the CI time in ``reports/ci_budget.md``, the
-midpoint runs of ``python -m dacorner midpoints`` at typ_1p20V_25C named in
-section 3, and the runs and tests named in section 4.
+build times in ``reports/performance.md``, the midpoint runs of
+``python -m dacorner midpoints`` at typ_1p20V_25C named in section 3, and
+the runs and tests named in sections 4 and 5.
 
 2 Findings
 ==========
@@ -296,10 +297,84 @@ the following table.
        past the input's 50 % point at 0.6 pF. The cell itself is not built
        yet and stands on ``signoff/pending``.
 
-5 Not changed
+5 Throughput and the CI sample
+==============================
+
+Findings S2 to S5 of the review of the changed plan (dacorner design review,
+section 3) concern the cost of the build and of CI, and issue 9 adds the
+idle cores of the first build as I1. S3 and S4 belong to the timed-path
+bench, which is not built yet.
+
+The findings, their fixes and the test or run that covers each are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - No.
+     - Fault and failing case
+     - Fix
+     - Test or run
+   * - I1
+     - ``make lib`` ran the cells one after another, one deck a mode, so
+       inv_8 and buf_1 each ran as one deck while the other cores waited.
+       A clean-clone ``.ci/run`` on 8 cores kept 5.3 cores busy on average.
+     - Every deck of a command, over all its cells and corners, goes into
+       one pool. Truth tables run first, then the settling-window probes,
+       then the grids, and within a stage the largest deck first. A cell's
+       grid is cut into decks of whole slew rows, at least eight a cell.
+     - ``tests/test_pool.py``, with two cells at two corners in one pool,
+       each result checked against its own runs outside the pool, and a
+       planted rotation of the results (``tests/faults/``) that the check
+       catches. The one-corner sample on 8 cores kept 7.92 cores busy where it
+       kept 6.55 and took 148.0 s against 173.6 s, in two runs made one
+       after the other (``reports/performance.md``, section 3).
+   * - S2
+     - With eight cells, two sample corners cost 4,230 to 5,190
+       CPU-seconds, and a few cells rebuilt at a second corner fail
+       ``rebuilt``, which compares a library's groups before its figures.
+     - The CI sample is one whole corner, every built cell at
+       typ_1p20V_25C on the committed grids. An overrun is met by cutting
+       cost, never a gate.
+     - The whole ``.ci/run`` on 2 cores, per step against the budget
+       table of dacorner architecture, section 12, with a projection for
+       eight cells, eleven corners, the benches and the faults, in
+       ``reports/ci_budget.md``.
+   * - S3
+     - Without case analysis a path of single-mode arcs could be 5.5 %
+       faster than ngspice inside the 10 % bound and still be failed.
+     - Under case analysis the path total is held to 10 % of ngspice, and
+       without it to no faster than OpenSTA's own case-analysis figure.
+     - Not built yet. Pending row ``plan:timed_paths``.
+   * - S4
+     - Pin capacitance chosen to cure one stage would move error toward
+       optimism and past the capacitance comparison of ``signoff``.
+     - The pin capacitance stays charge over swing, and a path that misses
+       is listed with the receiver effect as its reason.
+     - Charge over swing is built and tested in ``tests/test_cells.py``.
+       The path report is not built yet. Pending row
+       ``plan:timed_paths``.
+   * - S5
+     - Refinement that simulates every midpoint and centre puts eleven
+       corners at 4.5 to 7 hours on 8 cores, and a late failure loses the
+       whole run.
+     - Each passed deck's log is kept under a key of its text, its start-up
+       file and the digests of every file it reads, so a rerun resumes.
+       Refinement predicts from second differences and confirms only the
+       three centres predicted worst per mode.
+     - ``tests/test_cache.py``, where an unchanged deck hits and a changed
+       deck or included model file misses. The full build of eight cells at
+       eleven corners on the committed grids took 32.6 minutes on 8 cores,
+       and with three refinement passes it is projected at no more than
+       1.7 hours (``reports/performance.md``, section 5). A rerun of the
+       sample on a filled cache took 3.3 s. The prediction and the
+       confirmation are not built yet. Pending row ``plan:refinement``.
+
+6 Not changed
 =============
 
-No requirement was eased by the plan's review or by issue 6. The 25 % kit
+No requirement was eased by the plan's review or by issues 6 and 9. The 25 % kit
 median, the 5 % or 2 ps bound on points the fit never saw and the 10 % bound
 on whole paths stand as the specification gives them. No gate is moved to
 fewer corners to meet the CI time, and this document changes no limit of the

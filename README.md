@@ -33,8 +33,11 @@ the deck text, the start-up file, the digest of every file that the deck
 reads through its `.lib` and `.include` cards, the OSDI models and the
 ngspice program. A deck with the same key is not simulated again, so a
 build that stopped resumes where it stopped, and a changed deck, model or
-netlist is simulated afresh. `DACORNER_CACHE` names another cache folder,
-and `DACORNER_WORKERS` another number of workers.
+netlist is simulated afresh. The full build of eight cells at eleven
+corners left 333 MB in the cache (`reports/performance.md`). Deleting
+`build/cache/` forces every deck to be simulated again. `DACORNER_CACHE`
+names another cache folder, and `DACORNER_WORKERS` another number of
+workers.
 
 Three more commands measure the method itself and print a short table.
 

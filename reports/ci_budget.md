@@ -2,50 +2,70 @@
 
 ## 1 Runs
 
-Two clean clones of commit f020e06 were run side by side on the 8-core
-development machine, each held to two cores and each with an empty HOME and
-`CI=true`. The first ran the steps of `make check` one by one under
-`taskset -c 0,1` and `/usr/bin/time`. The second ran `.ci/run` whole under
-`taskset -c 2,3`. Both runs ended with `SIGNOFF OPEN`, and `.ci/run` exited 0.
+Clean clones of two commits ran `.ci/run` whole, one after the other, on
+the 8-core development machine, each held to two cores by
+`taskset -c 0,1`, with an empty HOME and `CI=true`, under
+`/usr/bin/time`, and with nothing else running. Each line of the output
+was stamped with its time, which gives the wall time of each step. Commit
+bb6ec4f holds the one pool of issue 9, and commit 991a53d is the last one
+before it. Both runs exited 0 and ended with `SIGNOFF OPEN`, with `lock`,
+`rebuilt`, `reference`, `logic` and `arcs` passed and `liberty` open only on
+the pending corners.
 
 ## 2 Steps
 
 The time of each step is given in the following table, against the budget
-table of the architecture document, section 12. The sample of this release
-is one corner, typ_1p20V_25C, with six cells on the refined grids of
-`lib/`. The figures of the previous release, from clones of commit 6a406ac,
-stand beside them.
+table of the architecture document, section 12. The sample is one whole
+corner, typ_1p20V_25C, with the six built cells on the grids of `lib/`.
 
-| Step | Wall (s) | CPU (s) | CPU (s), 6a406ac | Budget (CPU-s) |
-|---|---|---|---|---|
-| install (`make install`, a new venv from PyPI) | 58.6 | 57.3 | 54.1 | 300 with the tests |
-| tool check (`make tools`) | 1.5 | 1.6 | 1.0 | |
-| unit tests (`make test`, 94 tests) | 26.4 | 30.0 | 10.2 | |
-| sample rebuild, one corner (`make sample`) | 1,857.6 | 3,579.9 | 1,949.3 | 2,600 for eight cells |
-| `signoff run`, one corner written (`make signoff`) | 69.8 | 118.5 | 104.7 | 1,500 for eleven corners |
-| benches and faults | not built | | | 1,300 |
-| whole `.ci/run` | 2,010.7 | 3,785.3 | 2,142.1 | |
+| Step | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
+|---|---|---|---|
+| install (`make install`, a new venv from PyPI) | 18.6 | 20.4 | 300 with the tests |
+| tool check (`make tools`) | 0.4 | 0.5 | |
+| unit tests (`make test`) | 11.1 | 8.5 | |
+| sample rebuild, one corner (`make sample`) | 583.3 | 612.3 | 2,600 for eight cells |
+| `signoff run`, one corner written (`make signoff`) | 22.5 | 19.4 | 1,500 for eleven corners |
+| benches and faults | not built | not built | 1,300 |
+| whole `.ci/run` | 635.9 | 661.0 | |
 
-The whole run took 33.5 minutes against the limit of 60 minutes.
+The whole run of bb6ec4f took 10.6 minutes against the limit of 60 minutes,
+and used 1,236.5 CPU-seconds. On two cores the pool shortened the sample
+rebuild by 29 s, or 5 %. The 121 tests of bb6ec4f include 27 that 991a53d
+did not have. In the sample rebuild the pool kept 1.97 of the 2 cores busy,
+and its table gave 1,149.3 CPU-seconds, of which mux4_1 took 1,039.3.
 
-## 3 Sample rebuild
+## 3 Earlier figures
 
-The sample rebuild costs 1.84 times what it did, because the arc deck now
-keeps each delay and slew within 0.5 % or 0.2 ps of a 0.1 ps fixed-step run
-(`reports/step_check.md`). A scratch script timed one mux4_1 data arc over
-its whole 9 x 9 grid, each run on a core of its own. The old deck took 28.2
-CPU-seconds. The new deck, with each edge from its operating point and the
-sized windows, took 28.4 at `trtol=0.05`, 39.7 at 0.01 and 44.3 at 0.005,
-the value that the deck uses. The second edge transient and its operating
-point therefore cost nothing measurable, and the tighter truncation-error
-control costs the rest.
+The previous edition of this report gave 2,010.7 s for the whole run at
+commit f020e06, with 3,579.9 CPU-seconds in the sample rebuild. Those runs
+were made with two clones side by side. The pair of one-corner runs in
+`reports/performance.md`, section 3, shows that the pool leaves the CPU
+time of the sample as it was, and the run of 991a53d in section 2, made
+right after that of bb6ec4f on the same two cores, used 1,257.1 CPU-seconds
+in all against 1,236.5. The fall to about a third is therefore a difference
+in the load of the machine between the two measurements, not a saving of
+the project's. The CPU-seconds of section 2 stand as the measure from now
+on.
 
 ## 4 Outlook
 
-With a221oi_1 and nor4_2 in the sample, taken here as a fifth more sample
-cost, and with `signoff` at eleven corners, the benches and the faults as
-the architecture document budgets them in section 12, CI comes to about
-7,200 CPU-seconds, or 60 minutes on two cores. That leaves no margin. Under the rule
-taken for case 1 of issue 6 in `doc/design_review.rst`, the benches keep
-all eleven corners and the sample stays a whole corner, so the cost of the
-sample rebuild itself must come down in the throughput work of issue 9.
+The CI run still to come is projected in the following table from the
+measurements above and from the budgets of the architecture document,
+section 12, for what is not built. a221oi_1 and nor4_2 added 85.4
+CPU-seconds to the 1,312.6 of the six cells at typ_1p20V_25C in the full
+build of `reports/performance.md`, 6.5 % more, which is applied to the
+sample here. `signoff` at eleven corners is taken at eleven times its
+one-corner time.
+
+| Step | Wall on 2 cores (s) | Source |
+|---|---|---|
+| install and unit tests | 30 | measured, section 2 |
+| sample rebuild, eight cells at typ_1p20V_25C | 620 | measured, plus 6.5 % |
+| `signoff run` at eleven corners | 250 | measured at one corner, times eleven |
+| solver, playback and timed-path benches | 400 | budget of 800 CPU-s |
+| faults, each in its copy | 250 | budget of 500 CPU-s |
+| whole `.ci/run` | 1,550 | |
+
+This comes to about 26 minutes. If `signoff` at eleven corners takes its
+whole budget of 1,500 CPU-seconds, or 750 s, the run comes to about 34
+minutes, still within the limit of 60.

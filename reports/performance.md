@@ -1,0 +1,87 @@
+# Performance: build time and cores
+
+## 1 Design
+
+Every deck of a command, over all its cells and corners, runs in one pool
+with one worker per core. Truth tables run first, then the settling-window
+probes, then the grids, and within each stage the largest deck first, with
+points times devices as the size. A cell with few modes has its grid cut
+into decks of whole slew rows, at least eight decks a cell, so that one
+cell does not hold the last core alone. Each deck that passed is kept in
+`build/cache/` under a key of its text and the digests of the files that it
+reads, so a build that stops resumes where it stopped.
+
+## 2 Runs
+
+Every run below was made on the 8-core development machine from a clean
+clone with a new venv and an empty cache, with nothing else running.
+
+| Run | Commit | Command | Wall (s) | CPU (s) | Cores busy |
+|---|---|---|---|---|---|
+| 1, before | 991a53d | `make sample`, six cells at typ_1p20V_25C | 173.6 | 1,137.7 | 6.55 |
+| 2, after | bb6ec4f | `make sample`, six cells at typ_1p20V_25C | 148.0 | 1,172.4 | 7.92 |
+| 3, full build | bb6ec4f | `python -m dacorner lib`, eight cells at eleven corners | 1,956.5 | 15,430.9 | 7.89 |
+| 4, resumed | bb6ec4f | `make sample` again in the clone of run 2 | 3.3 | 17.6 | |
+
+Wall and CPU times are those of `/usr/bin/time` for the whole command,
+and cores busy is CPU over wall. Runs 1 and 2 were made one after the
+other. An earlier run of the same `make sample` at 991a53d took 224.5 s
+and 1,431.8 CPU-seconds, so figures on this machine vary by up to a third
+from one hour to the next, and only runs made side by side in time are
+compared here.
+
+Run 3 used the grids of the full build, the kit's grid of each cell with
+the points of `cells/cells.toml` added, at all eleven corners of the locked
+list, with a221oi_1 and nor4_2 included. Its libraries were written to
+`build/full/` and are not committed. The pool's own sum of the CPU-seconds
+of its ngspice and Icarus runs was 15,214.4, within 1.4 % of the figure of
+`/usr/bin/time`, which also counts the Python processes.
+
+## 3 One corner before and after
+
+The one-corner sample took 173.6 s before and 148.0 s after, 15 % less,
+and kept 7.92 cores busy where it kept 6.55. The CPU time did not fall. Both
+runs wrote a library equal byte for byte to the committed
+`lib/dacorner_typ_1p20V_25C.lib`, so cutting a grid into decks of slew rows
+changes no figure. Run 4 read every deck from the cache and took 3.3 s.
+
+## 4 CPU-seconds per transient
+
+A transient is one edge of one grid point, from its operating point to the
+end of its window. The CPU-seconds per transient of each cell are given in
+the following table, from the pool's table at the end of runs 2 and 3. The
+count includes the window probes and every rerun of an unsettled point.
+
+| Cell | Devices | Modes | Run 2, typ_1p20V_25C (ms) | Run 3, eleven corners (ms) | Run 3, range over corners (ms) | Run 3, CPU-s at eleven corners |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_8 | 2 | 1 | 9.8 | 10.4 | 9.4 to 12.4 | 61 |
+| sg13g2_buf_1 | 4 | 1 | 19.1 | 21.4 | 19.4 to 23.9 | 39 |
+| sg13g2_nand2_1 | 4 | 2 | 13.8 | 15.0 | 12.9 to 16.3 | 140 |
+| sg13g2_o21ai_1 | 6 | 5 | 19.6 | 18.9 | 16.9 to 20.4 | 410 |
+| sg13g2_xnor2_1 | 10 | 4 | 34.2 | 37.1 | 33.2 to 40.4 | 510 |
+| sg13g2_mux4_1 | 26 | 64 | 99.1 | 111.5 | 101.7 to 123.7 | 13,027 |
+| sg13g2_a221oi_1 | 10 | 21 | | 36.4 | 32.4 to 44.9 | 864 |
+| sg13g2_nor4_2 | 8 | 4 | | 36.1 | 32.8 to 37.9 | 164 |
+
+mux4_1 takes 86 % of the CPU time, through its 64 modes and its 26
+devices. A corner costs 1,279 CPU-seconds at slow_0p90V_125C and 1,516 at
+fast_1p65V_m40C, so the corner changes the cost by less than the machine
+does.
+
+## 5 Full build
+
+Run 3 is the full build of eight cells at eleven corners without
+refinement, 32.6 minutes on 8 cores. Its cache took 333 MB.
+
+Refinement with prediction from second differences (issue 3) is not built
+yet. Its cost is projected here under two assumptions: that it stops after
+three passes, and that no corner adds more index points than
+typ_1p20V_25C did, so that no pass simulates a larger grid than run 3. A
+pass that adds a point changes every deck of that cell, so the cache saves
+nothing between passes. Three passes then cost at most three times run 3,
+or 5,870 s. Confirming the three centres predicted worst per mode adds 306
+points a corner and pass over 102 modes, about 50 CPU-seconds a corner at
+the rates of section 4, or 1,650 CPU-seconds and 210 s of wall time for
+eleven corners and three passes. The full build is therefore projected at
+no more than 6,080 s, or 1.7 hours on 8 cores, within the 3 hours of the
+architecture document, section 12.
