@@ -17,7 +17,8 @@ import dacorner.cells.arcs
 import dacorner.cli
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, join_modes, run_arc, window_from
-from dacorner.cells.characterise import CellTask, arc_jobs, characterise_all, cut, deck_cost, window_probes
+from dacorner.cells.characterise import (CellRun, CellTask, arc_jobs, characterise_all, cut, deck_cost, run_cells,
+                                         window_probes)
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool, Tally, timed
 from dacorner.kit.cells import load_cell
@@ -234,3 +235,17 @@ def test_fixed_step_deck_counts_as_larger():
     # 2 x 2 points, 4 devices of nand2_1; a 0.1 ps step is 200 times finer than 20 ps
     assert deck_cost(job) == 16
     assert deck_cost(replace(job, step=0.1e-12)) == pytest.approx(16 * 200, rel=1e-12)
+
+
+def test_run_left_without_result_stops_the_command(monkeypatch):
+    monkeypatch.setenv("DACORNER_WORKERS", "1")
+
+    class Silent(CellRun):
+        def start(self):
+            self.pool.submit(echo, 1, lambda result: None, 0, 1, self.task.tally)
+
+    pool = Pool("silent")
+    cell = load_cell("sg13g2_nand2_1", stdcell_file("lib", "sg13g2_stdcell_typ_1p20V_25C.lib"))
+    silent = Silent(CellTask(cell, corner("typ_1p20V_25C"), {}, SLEWS, LOADS, Path("run")), pool)
+    with pytest.raises(DacornerError, match="no result for sg13g2_nand2_1 at typ_1p20V_25C"):
+        run_cells([silent], pool)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dacorner import DacornerError
 from dacorner.cells.arcs import MIN_STEP_S, ArcJob, first_window, join_modes, run_arc, window_from
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool
@@ -162,6 +163,9 @@ def run_cells(runs, pool):
     for run in runs:
         run.start()
     pool.run()
+    unfinished = [f"{run.task.cell.name} at {run.task.corner.name}" for run in runs if run.result is None]
+    if unfinished:
+        raise DacornerError(f"{pool.label}: no result for {', '.join(unfinished)} although every deck passed")
     return [run.result for run in runs]
 
 
