@@ -7,13 +7,15 @@ import argparse
 import shutil
 import sys
 import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from dacorner import ROOT, DacornerError
-from dacorner.cells.characterise import CellTask, characterise_all
+from dacorner.cells.characterise import CellTask, characterise_all, simulate_centres
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
+from dacorner.cells.refine import PASSES, confirmed, interval_ratings, refined_axis, worst_centres
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import common_header, corner_table, shipped_headers
@@ -37,6 +39,12 @@ def grid_additions(cell):
     return entry.get("slews_added", []), entry.get("loads_added", [])
 
 
+def kit_grid(cell, corner, headers):
+    """The kit's grid of the cell, from the corner's own header where the kit ships it."""
+    header = headers[corner.name if corner.shipped else REFERENCE_CORNER]
+    return cell_grid(header.path, cell)
+
+
 def grid(cell, corner, headers, grid_from):
     """The cell's grid: from a committed library, or the kit's grid with the project's added points."""
     if grid_from is not None:
@@ -45,8 +53,7 @@ def grid(cell, corner, headers, grid_from):
         if template is None:
             raise DacornerError(f"{path}: no template {template_name(cell)} to take the grid from")
         return np.array(template["indexes"][0]), np.array(template["indexes"][1])
-    header = headers[corner.name if corner.shipped else REFERENCE_CORNER]
-    slews, loads = cell_grid(header.path, cell)
+    slews, loads = kit_grid(cell, corner, headers)
     slews_added, loads_added = grid_additions(cell)
     return np.unique(np.r_[slews, slews_added]), np.unique(np.r_[loads, loads_added])
 
@@ -62,23 +69,88 @@ def setting(corner_name):
     return corner, headers, common_header(headers), kit_lib
 
 
+@dataclass
+class Refinement:
+    passes: int
+    slews: int
+    loads: int
+    worst: float
+    left_out: int
+    confirmed: float = 0.0
+    missed: int = 0
+
+
+def refine(tasks, kit_grids, label):
+    """Refinement passes over every cell and corner, each pass one pool.
+
+    A pass rates every interval by prediction from the second differences
+    of every mode's tables, and the cells that ask for points run again on
+    the larger grid, at most three passes in all.
+    """
+    results, pools, notes, pending = {}, [], {}, dict(tasks)
+    for number in range(1, PASSES + 1):
+        keys = list(pending)
+        found, pool = characterise_all([pending[key] for key in keys], f"{label} pass {number}")
+        pools.append(pool)
+        following = {}
+        for key, result in zip(keys, found):
+            task = pending[key]
+            results[key] = task, result
+            tables = [table for mode in result.modes for table in mode.tables()]
+            slew_worst, load_worst = interval_ratings(tables, task.slews, task.loads)
+            slews, slews_out = refined_axis(np.array(task.slews), slew_worst, kit_grids[key][0])
+            loads, loads_out = refined_axis(np.array(task.loads), load_worst, kit_grids[key][1])
+            notes[key] = Refinement(number, len(task.slews), len(task.loads),
+                                    float(max(slew_worst.max(), load_worst.max())), slews_out + loads_out)
+            if number < PASSES and (len(slews) > len(task.slews) or len(loads) > len(task.loads)):
+                following[key] = replace(task, slews=tuple(slews), loads=tuple(loads))
+        pending = following
+        if not pending:
+            break
+    return results, pools, notes
+
+
+def refinement_table(notes):
+    """One row per cell and corner: passes, grid, worst prediction and the confirmed centres."""
+    lines = ["| Cell | Corner | Passes | Slews | Loads | Worst predicted | Points left out | "
+             "Worst confirmed centre | Centre figures past 2 % or 1 ps |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
+        lines.append(f"| {cell} | {corner} | {note.passes} | {note.slews} | {note.loads} | {note.worst:.2f} | "
+                     f"{note.left_out} | {note.confirmed:.2f} | {note.missed} |")
+    return "\n".join(lines)
+
+
 def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run"):
-    """Every cell at every corner from one pool, then one Liberty file per corner."""
-    tasks, settings = [], {}
+    """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner."""
+    tasks, kit_grids, settings = {}, {}, {}
     for corner_name in corner_names:
         corner, headers, header, kit_lib = setting(corner_name)
         settings[corner.name] = corner, header
         for name in cells:
             slews, loads = grid(name, corner, headers, grid_from)
-            tasks.append(CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews), tuple(loads),
-                                  Path(work) / corner.name))
-    results, pool = characterise_all(tasks, "lib " + " ".join(corner_names))
+            tasks[(name, corner.name)] = CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews),
+                                                  tuple(loads), Path(work) / corner.name)
+            kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
+    label = "lib " + " ".join(corner_names)
+    if grid_from is None:
+        results, pools, notes = refine(tasks, kit_grids, label)
+        answers, pool = simulate_centres(list(results.values()), worst_centres, f"{label} centres")
+        pools.append(pool)
+        for task, mode, centres, simulated in answers:
+            rows = confirmed(mode, centres, simulated)
+            note = notes[task.tally]
+            note.confirmed = max([note.confirmed] + [row[-1] for row in rows])
+            note.missed += sum(row[-1] > 1 for row in rows)
+    else:
+        found, pool = characterise_all(list(tasks.values()), label)
+        results, pools, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, [pool], {}
     paths = []
     for name, (corner, header) in settings.items():
         written = [(result, timing_groups(result.modes, result.cell.control))
-                   for result in results if result.corner.name == name]
+                   for (_, corner_name), (_, result) in results.items() if corner_name == name]
         paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written))
-    return paths, pool
+    return paths, pools, notes
 
 
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
@@ -149,9 +221,12 @@ def main(argv=None):
     try:
         check_tools()
         if arguments.command == "lib":
-            paths, pool = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
-                                          arguments.work)
-            print(pool.report())
+            paths, pools, notes = build_libraries(arguments.corner, arguments.cell, arguments.out,
+                                                  arguments.grid_from, arguments.work)
+            for pool in pools:
+                print(f"{pool.label}\n{pool.report()}\n")
+            if notes:
+                print(f"{refinement_table(notes)}\n")
             for path in paths:
                 print(f"wrote {path}")
         if arguments.command == "midpoints":

@@ -226,23 +226,28 @@ def join_modes(parts):
                 sum(part.transients for part in parts))
 
 
-def run_arc(job):
-    """Every grid point of one arc, an unsettled point rerun with its window doubled."""
-    for stale in (job.folder / job.name).glob("arc_rerun*"):
+def settle(job, points, name="arc"):
+    """Each point's two edges, an unsettled point rerun with its window doubled; and the transients run."""
+    for stale in (job.folder / job.name).glob(f"{name}_rerun*"):
         stale.unlink()
-    pending = [(slew, load) for slew in job.slews for load in job.loads]
-    found, transients = {}, 0
+    pending, found, transients = list(points), {}, 0
     for attempt in range(RERUNS + 1):
-        name = "arc" if attempt == 0 else f"arc_rerun{attempt}"
+        deck = name if attempt == 0 else f"{name}_rerun{attempt}"
         transients += 2 * len(pending)
-        settled, pending = run_points(job, pending, 2 ** attempt, name)
+        settled, pending = run_points(job, pending, 2 ** attempt, deck)
         found.update(settled)
         if not pending:
             break
     else:
-        raise DacornerError(f"arc deck {job.folder / job.name / name}.sp: {len(pending)} points not within "
+        raise DacornerError(f"arc deck {job.folder / job.name / deck}.sp: {len(pending)} points not within "
                             f"{SETTLED_SHARE:.0%} of the rail after {RERUNS} reruns with the window doubled, "
-                            f"first {pending[0]}; log {job.folder / job.name / name}.log")
+                            f"first {pending[0]}; log {job.folder / job.name / deck}.log")
+    return found, transients
+
+
+def run_arc(job):
+    """Every grid point of one arc, an unsettled point rerun with its window doubled."""
+    found, transients = settle(job, [(slew, load) for slew in job.slews for load in job.loads])
     table = lambda direction, column: np.array([[found[(slew, load)][direction][column] for load in job.loads]
                                                 for slew in job.slews])
     return Mode(job.cell.name, job.pin, job.output, dict(job.state), job.sense,

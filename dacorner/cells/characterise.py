@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.cells.arcs import MIN_STEP_S, ArcJob, first_window, join_modes, run_arc, window_from
+from dacorner.cells.arcs import MIN_STEP_S, ArcJob, first_window, join_modes, run_arc, settle, window_from
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool
 from dacorner.logic import side_states
@@ -19,7 +19,7 @@ from dacorner.logic import side_states
 # Pool stages and cutting
 # ---------------------------------------------------------------------------
 
-DC_STAGE, WINDOW_STAGE, GRID_STAGE = 0, 1, 2
+DC_STAGE, WINDOW_STAGE, GRID_STAGE, CENTRE_STAGE = 0, 1, 2, 3
 DECKS_PER_CELL = 8
 
 
@@ -41,6 +41,7 @@ class CellResult:
     leakage_pw: list
     modes: list
     capacitance: dict
+    window: object = None
 
 
 @dataclass
@@ -138,7 +139,7 @@ class CellRun:
         self.gather(window_probes(self.jobs), self.after_window, WINDOW_STAGE)
 
     def after_window(self, probes):
-        window = window_from(probes, self.task.loads)
+        self.window = window = window_from(probes, self.task.loads)
         pieces = cut([replace(job, window=window) for job in self.jobs])
         flat = [piece for job in pieces for piece in job]
         self.gather(flat, lambda parts: self.after_grid(pieces, parts), GRID_STAGE)
@@ -155,7 +156,7 @@ class CellRun:
         point = capacitance_point(task.slews, task.loads)
         capacitance = {pin: pin_capacitance(modes, pin, task.corner.vdd, point) for pin in task.cell.inputs}
         self.result = CellResult(task.cell, task.corner, np.array(task.slews), np.array(task.loads),
-                                 self.dc.functions, self.dc.leakage_pw, modes, capacitance)
+                                 self.dc.functions, self.dc.leakage_pw, modes, capacitance, self.window)
 
 
 def run_cells(runs, pool):
@@ -173,3 +174,41 @@ def characterise_all(tasks, label):
     """Every cell at every corner in one pool; the results in task order, and the pool for its tallies."""
     pool = Pool(label)
     return run_cells([CellRun(task, pool) for task in tasks], pool), pool
+
+
+# ---------------------------------------------------------------------------
+# Confirmation at the worst centres
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Centres:
+    job: ArcJob
+    points: tuple
+
+
+def run_centres(centres):
+    return settle(centres.job, list(centres.points), "centres")
+
+
+def simulate_centres(pairs, choose, label):
+    """Each mode of each task's result at the centres that choose(mode) names, from one pool.
+
+    The answer holds, in the order of the pairs and their modes, the task,
+    the mode, its centres and the two edges simulated at each of them.
+    """
+    pool, answers = Pool(label), []
+
+    def keep(slot, found):
+        answers[slot] = (*answers[slot][:3], found[0])
+
+    for task, result in pairs:
+        for mode in result.modes:
+            points = choose(mode)
+            job = ArcJob(task.cell, task.corner, task.thresholds, mode.pin, mode.output, mode.state, mode.sense,
+                         task.slews, task.loads, task.folder / task.cell.name / "centres", result.window)
+            answers.append((task, mode, points, None))
+            pool.submit(run_centres, Centres(job, tuple((slew, load) for slew, load, _ in points)),
+                        lambda found, slot=len(answers) - 1: keep(slot, found), CENTRE_STAGE,
+                        len(points) * task.cell.devices, task.tally, lambda found: found[1])
+    pool.run()
+    return answers, pool
