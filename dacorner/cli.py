@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import shutil
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, replace
@@ -21,6 +23,7 @@ from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
 from dacorner.modes.groups import timing_groups
+from dacorner.views.histogram import render_histograms
 from dacorner.views.leakage import render_leakage
 from dacorner.views.liberty import template_name, write_liberty
 
@@ -115,8 +118,10 @@ def refinement_table(notes):
     lines = ["| Cell | Corner | Passes | Slews | Loads | Worst predicted | Points left out | "
              "Worst confirmed centre | Centre figures past 2 % or 1 ps |",
              "|---|---|---|---|---|---|---|---|---|"]
+    corners = corner_table()
     for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
-        lines.append(f"| {cell} | {corner} | {note.passes} | {note.slews} | {note.loads} | {note.worst:.2f} | "
+        shown = f"{corner} (extrapolated)" if corners[corner].extrapolated else corner
+        lines.append(f"| {cell} | {shown} | {note.passes} | {note.slews} | {note.loads} | {note.worst:.2f} | "
                      f"{note.left_out} | {note.confirmed:.2f} | {note.missed} |")
     return "\n".join(lines)
 
@@ -198,6 +203,33 @@ def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     return "\n".join(lines + misses)
 
 
+def histogram_report(corner_name, signoff, out, png_folder=ROOT / "build" / "histograms"):
+    """reports/kit_CORNER.md and its plot, from the signoff run in the folder signoff."""
+    corner, _, _, _ = setting(corner_name)
+    if not corner.shipped:
+        raise DacornerError(f"corner {corner_name} is not shipped by the kit, so it has no kit tables")
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DacornerError(f"the commit of {ROOT} is not known, so the report cannot name its run")
+    png = Path(png_folder) / f"kit_{corner_name}.png"
+    run = (f"Made by `python -m dacorner histogram --corner {corner_name}` at commit {found.stdout.strip()}, "
+           f"from the `signoff run` report in `{os.path.relpath(signoff, ROOT)}`.")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    path = Path(out) / f"kit_{corner_name}.md"
+    path.write_text(render_histograms(corner_name, signoff, png, run))
+    return path
+
+
+def corner_report():
+    """Every corner of the locked list with its PVT and whether it is extrapolated."""
+    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Shipped by the kit | Extrapolated |",
+             "|---|---|---|---|---|---|"]
+    for corner in corner_table().values():
+        lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | "
+                     f"{'yes' if corner.shipped else 'no'} | {'yes' if corner.extrapolated else 'no'} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacorner")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -217,6 +249,12 @@ def main(argv=None):
     leakage = commands.add_parser("leakage", help="compare written leakage with the kit's, worst vector per cell")
     leakage.add_argument("--corner", required=True)
     leakage.add_argument("--lib", default=ROOT / "lib", help="folder of the written libraries")
+    histogram = commands.add_parser("histogram", help="write the kit error histograms of a shipped corner")
+    histogram.add_argument("--corner", required=True)
+    histogram.add_argument("--signoff", default=ROOT / "build" / "signoff" / "dacorner",
+                           help="folder of the signoff run to read")
+    histogram.add_argument("--out", default=ROOT / "reports", help="folder of the report")
+    corners = commands.add_parser("corners", help="print every corner with its PVT and whether it is extrapolated")
     arguments = parser.parse_args(argv)
     try:
         check_tools()
@@ -235,6 +273,10 @@ def main(argv=None):
             print(step_report(arguments.corner, arguments.cell))
         if arguments.command == "leakage":
             print(render_leakage(arguments.corner, arguments.lib))
+        if arguments.command == "histogram":
+            print(f"wrote {histogram_report(arguments.corner, arguments.signoff, arguments.out)}")
+        if arguments.command == "corners":
+            print(corner_report())
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
         return 1

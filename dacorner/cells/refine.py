@@ -24,6 +24,8 @@ def second_differences(values, indexes):
     values, indexes = np.asarray(values, float), np.asarray(indexes, float)
     if len(indexes) < 3 or values.shape != indexes.shape or np.any(np.diff(indexes) <= 0):
         raise DacornerError(f"second differences need three or more rising indexes, got {list(indexes)}")
+    if not np.all(np.isfinite(values)):
+        raise DacornerError(f"second differences of a table that holds no number: {list(values)}")
     low, high = np.diff(indexes)[:-1], np.diff(indexes)[1:]
     slopes = np.diff(values) / np.diff(indexes)
     inner = 2 * (slopes[1:] - slopes[:-1]) / (low + high)
