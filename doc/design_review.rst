@@ -21,11 +21,11 @@ simulation.
 This document restates those findings as the project's own table, with the
 status of each fix in the present state of the project. Built now are the kit
 stage, the cells stage (DC truth table, arcs, pin capacitance and leakage), the
-modes stage without merging and the Liberty writer. They run at corner
-typ_1p20V_25C only, for six cells (inv_8, buf_1, nand2_1, o21ai_1, xnor2_1 and
-mux4_1).
+refinement of the grids, the modes stage without merging and the Liberty
+writer. They run at all eleven corners for six cells (inv_8, buf_1, nand2_1,
+o21ai_1, xnor2_1 and mux4_1).
 
-The plan, its review and issues 6, 8 and 9 were read for this document. The
+The plan, its review and issues 3, 6, 8 and 9 were read for this document. The
 measurements that enter it are the CI time in ``reports/ci_budget.md``, the
 build times in ``reports/performance.md``, the midpoint runs of
 ``python -m dacorner midpoints`` at typ_1p20V_25C named in section 3, and
@@ -85,17 +85,20 @@ which case the pending row of the sign-off that stands for it is named.
        2 ps floor. Testing every midpoint adds 84 runs per table and edge, and
        the 1 fF column of inv_8 at fast_1p65V_m40C would be refined to 0.2 ps
        where ``signoff`` allows 2 ps.
-     - Refinement rates each interval against 2 % or 1 ps, whichever is
-       larger, runs only outside CI and freezes the grid in the committed
-       Liberty, which the CI rebuild reads with ``--grid-from lib``.
-     - ``tests/test_interpolate.py`` (a case just past 2 %, just past 1 ps
-       and just under both), and the points that
-       ``python -m dacorner midpoints`` gave, listed in
-       ``cells/cells.toml``.
-     - Partly built. The interval rating by simulated midpoints and the
-       frozen grid are built. The prediction from second differences and
-       the automatic passes of ``make lib`` are not, under pending row
-       ``plan:refinement``.
+     - high
+     - Refinement predicts the error of each interval from the second
+       differences of every mode's tables, rates it against 2 % or 1 ps,
+       whichever is larger, runs only in ``make lib`` and freezes the grid
+       in the committed Liberty, which the CI rebuild reads with
+       ``--grid-from lib``.
+     - ``tests/test_refine.py`` (a case just past 2 %, just past 1 ps and
+       just under both, the prediction against a simulated midpoint, and
+       the passes), ``tests/test_interpolate.py`` for the midpoint
+       command, and the refinement report ``reports/refinement.md``.
+     - Built. One case of the prediction is a listed miss in
+       ``tests/test_refine.py``: inv_8 into 2.4 pF over the slews 0.6408,
+       1.263 and 2.5074 ns predicts 4.35 ps at 1.8852 ns against 13.09 ps
+       simulated.
    * - R5
      - Tables refined one by one gave the modes of one pin different indexes.
        Merging entry by entry then had nothing to compare, and the Liberty
@@ -159,8 +162,8 @@ which case the pending row of the sign-off that stands for it is named.
      - The numerics bench, with a case just past each limit.
      - Not built yet. Pending row ``plan:solver``.
 
-Four findings are built, R3, R5, R6 and R9, for the one corner and six cells
-that exist now, and R4 is partly built. The other five, R1, R2, R7, R8 and
+Five findings are built, R3, R4, R5, R6 and R9, for the six cells that
+exist now at the eleven corners. The other five, R1, R2, R7, R8 and
 R10, are not built yet. Their fixes stand in the plan, and neither the fix
 nor its test exists in the project.
 
@@ -369,7 +372,8 @@ the following table.
        and with three refinement passes it is projected at no more than
        1.7 hours (``reports/performance.md``, section 5). A rerun of the
        sample on a filled cache took 3.3 s. The prediction and the
-       confirmation are not built yet. Pending row ``plan:refinement``.
+       confirmation at three centres a mode are in
+       ``tests/test_refine.py`` and ``reports/refinement.md``.
 
 6 Not changed
 =============

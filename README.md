@@ -17,9 +17,16 @@ The two commands below build and check the project.
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
 
-The full build simulates each cell on the kit's grid with the points of
-`cells/cells.toml` added. The CI sample is rebuilt on the grids of the
-committed libraries.
+The full build writes one library for each of the eleven corners of the
+locked list. It starts each cell on the kit's grid with the points of
+`cells/cells.toml` added and refines that grid at each corner. Each pass
+predicts the interpolation error of every interval from the second
+differences of every mode's tables and adds a point where the prediction
+exceeds 2 % or 1 ps, whichever is larger, for at most three passes and
+twelve points per axis over the kit's grid. The three grid-cell centres
+predicted worst in each mode are then simulated and compared with the
+tables. `make lib` prints a table of the passes, grids and centres. The CI
+sample is rebuilt on the grids of the committed libraries.
 
 Each command puts every deck of its cells and corners into one pool with
 one worker per core. Decks of an earlier stage run first (truth table, then
@@ -39,13 +46,15 @@ corners left 333 MB in the cache (`reports/performance.md`). Deleting
 names another cache folder, and `DACORNER_WORKERS` another number of
 workers.
 
-Three more commands measure the method itself and print a short table.
+Five more commands measure the method itself and its libraries.
 
 | Command | What it prints |
 |---|---|
 | `python -m dacorner midpoints --corner CORNER --cell CELL` | each grid interval rated against 2 % or 1 ps by simulated midpoints |
 | `python -m dacorner stepcheck --corner CORNER --cell CELL` | every mode at the four grid corners against a 0.1 ps fixed-step run, rated against 0.5 % or 0.2 ps |
 | `python -m dacorner leakage --corner CORNER` | the input vector of each written cell whose leakage lies furthest from the kit's |
+| `python -m dacorner histogram --corner CORNER` | writes `reports/kit_CORNER.md` and `build/histograms/kit_CORNER.png`, the error against the kit's tables per arc class, from the last `signoff run` |
+| `python -m dacorner corners` | every corner with its PVT and whether it is extrapolated |
 
 ## 2 Tools
 

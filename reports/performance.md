@@ -73,15 +73,26 @@ does.
 Run 3 is the full build of eight cells at eleven corners without
 refinement, 32.6 minutes on 8 cores. Its cache took 333 MB.
 
-Refinement with prediction from second differences (issue 3) is not built
-yet. Its cost is projected here under two assumptions: that it stops after
-three passes, and that no corner adds more index points than
-typ_1p20V_25C did, so that no pass simulates a larger grid than run 3. A
-pass that adds a point changes every deck of that cell, so the cache saves
-nothing between passes. Three passes then cost at most three times run 3,
-or 5,870 s. Confirming the three centres predicted worst per mode adds 306
-points a corner and pass over 102 modes, about 50 CPU-seconds a corner at
-the rates of section 4, or 1,650 CPU-seconds and 210 s of wall time for
-eleven corners and three passes. The full build is therefore projected at
-no more than 6,080 s, or 1.7 hours on 8 cores, within the 3 hours of the
-architecture document, section 12.
+Run 5 is `make lib` at commit 560adc9, the full build of the six built
+cells at eleven corners with refinement, on 8 cores and with the cache of
+run 3. Its first pass simulated the same decks as run 3 and read all of
+them from that cache. The second pass and the confirmation of the worst
+centres were simulated. No cell and corner asked for a third pass. The
+`signoff run` of a scratch copy ran beside the first ten minutes of the
+second pass. The stages of run 5 are given in the following table, from the
+pool's tables and `/usr/bin/time`.
+
+| Stage of run 5 | Wall (s) | CPU (s) | Cores busy |
+|---|---|---|---|
+| first pass, read from the cache | 99.5 | 3.6 | |
+| second pass | 3,490.9 | 21,585.2 | 6.18 |
+| three centres a mode | 45.4 | 353.7 | 7.80 |
+| whole `make lib` | 3,661 | 22,548.4 | 6.16 |
+
+Without the cache, the first pass costs what the six cells cost in run 3,
+93 % of it or about 1,820 s. The full build of the six cells at eleven
+corners therefore takes about 5,360 s, or 1.5 hours on 8 cores. a221oi_1
+and nor4_2 took 7 % of run 3, which brings eight cells to about 1.6 hours,
+within the 3 hours of the architecture document, section 12. The second
+pass simulated most grids again, since a pass that adds a point changes
+every deck of that cell and the cache saves nothing between passes.

@@ -1,0 +1,35 @@
+# Corners and extrapolation
+
+## 1 Corners
+
+Every corner of the locked list `signoff/dacorner.limits.toml` has a
+library under `lib/`. The six that the kit ships take their process,
+supply and temperature from the kit's Liberty headers, and the other five
+from the locked list. A corner whose temperature lies outside the -40 C to
+125 C range of the kit's models is extrapolated, and its library says so in
+its header comment.
+
+The corners are listed in the following table, as printed by
+`python -m dacorner corners` at the commit that added this report.
+
+| Corner | Process | VDD (V) | Temperature (C) | Shipped by the kit | Extrapolated |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 | 25 | yes | no |
+| typ_1p50V_25C | tt | 1.50 | 25 | yes | no |
+| slow_1p08V_125C | ss | 1.08 | 125 | yes | no |
+| slow_1p35V_125C | ss | 1.35 | 125 | yes | no |
+| fast_1p32V_m40C | ff | 1.32 | -40 | yes | no |
+| fast_1p65V_m40C | ff | 1.65 | -40 | yes | no |
+| typ_1p00V_25C | tt | 1.00 | 25 | no | no |
+| slow_0p90V_125C | ss | 0.90 | 125 | no | no |
+| slow_1p08V_150C | ss | 1.08 | 150 | no | yes |
+| slow_1p08V_m55C | ss | 1.08 | -55 | no | yes |
+| fast_1p32V_m55C | ff | 1.32 | -55 | no | yes |
+
+## 2 Extrapolated corners
+
+Three corners are extrapolated, slow_1p08V_150C, slow_1p08V_m55C and
+fast_1p32V_m55C. Their figures come from the kit's PSP models run outside
+the temperature range over which the kit states them, and no kit table
+exists there to compare with. The reports that show these corners mark
+them as extrapolated.
