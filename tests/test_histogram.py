@@ -47,6 +47,13 @@ def test_report_by_hand(report, tmp_path):
     assert "| fall_transition, unconditional | 0 | | |" in text
 
 
+def test_median_just_within_the_file_rounding(report, tmp_path):
+    edit_report(report, lambda report: report["checks"]["reference"]["figures"]
+                ["kit_median_error_typ_1p20V_25C_plain_pct"].update(value=1.9991))
+
+    assert "median error is 2.00 %" in " ".join(render(report, tmp_path).split())
+
+
 def test_bins_at_their_edges():
     numbers = counts([-10.5, -10.0, -0.5, 0.0, 9.99, 10.0, 25.0])
     labels = ["below"] + list(EDGES[:-1]) + ["above"]
@@ -90,7 +97,7 @@ def edit_report(folder, change):
     (lambda report: report["checks"].pop("arcs"), "lacks 'arcs'"),
     (lambda report: report["checks"]["arcs"].update(items=report["checks"]["arcs"]["items"][1:2]), "no arcs items"),
     (lambda report: report["checks"]["reference"]["figures"]["kit_median_error_typ_1p20V_25C_plain_pct"]
-     .update(value=2.5), "differs from signoff's"),
+     .update(value=2.0011), "differs from signoff's"),
 ])
 def test_report_lacking_a_section_fails(change, message, report, tmp_path):
     edit_report(report, change)

@@ -19,11 +19,12 @@ from dacorner import ROOT, DacornerError
 # Classes and bins
 # ---------------------------------------------------------------------------
 
-TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-KINDS   = ("unconditional", "conditional")
-EDGES   = np.arange(-10.0, 10.5, 1.0)
-COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
-WIDTH   = 40
+TABLES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KINDS     = ("unconditional", "conditional")
+EDGES     = np.arange(-10.0, 10.5, 1.0)
+COLUMNS   = ("cell", "arc", "table", "own_ps", "kit_ps")
+WIDTH     = 40
+AGREEMENT = 0.001
 
 
 def read_reference(path):
@@ -122,7 +123,10 @@ def render_histograms(corner, signoff, png, run):
     median, items = read_report(Path(signoff) / "report.json", corner)
     everything = [value for values in errors.values() for value in values]
     own_median = float(np.median(np.abs(everything)))
-    if abs(own_median - median) > 1e-6 * max(median, 1):
+
+    # The file gives each entry to six digits, which moves an error by up to
+    # 0.001 percentage points, so the two medians agree to that and no closer.
+    if abs(own_median - median) > AGREEMENT:
         raise DacornerError(f"median {own_median:.6f} % of the reference file differs from signoff's {median:.6f} %")
     passed = sum(item["status"] == "pass" for item in items)
     run_text = (f"{run} The `reference` check of `signoff` compared {len(everything)} table entries of the "
