@@ -33,3 +33,21 @@ fast_1p32V_m55C. Their figures come from the kit's PSP models run outside
 the temperature range over which the kit states them, and no kit table
 exists there to compare with. The reports that show these corners mark
 them as extrapolated.
+
+## 3 Kit median
+
+The median error of the written tables against the kit's at each shipped
+corner is given in the following table, from the `reference` check of the
+`signoff run` at commit 6aa3546 (SIGNOFF OPEN, with `arcs`, `reference`,
+`logic` and `rebuilt` passed at all eleven corners). The sign-off allows a
+median of 25 %. The histograms of each corner by arc class are in
+`reports/kit_CORNER.md`.
+
+| Corner | Median error (%) | Entries compared |
+|---|---|---|
+| typ_1p20V_25C | 1.77 | 42,248 |
+| typ_1p50V_25C | 1.95 | 45,044 |
+| slow_1p08V_125C | 1.52 | 43,776 |
+| slow_1p35V_125C | 1.64 | 44,188 |
+| fast_1p32V_m40C | 2.04 | 44,640 |
+| fast_1p65V_m40C | 1.95 | 49,244 |
