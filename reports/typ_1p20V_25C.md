@@ -17,11 +17,11 @@ control input for one sense.
 | Cell | Conditional groups | Topological groups | Slew indexes | Load indexes |
 |---|---|---|---|---|
 | sg13g2_inv_8 | 0 (one arc, no side input) | 0 | 14 | 19 |
-| sg13g2_buf_1 | 0 (one arc, no side input) | 0 | 8 | 10 |
-| sg13g2_nand2_1 | 2 | 0 | 14 | 15 |
-| sg13g2_o21ai_1 | 5 | 0 | 13 | 15 |
-| sg13g2_xnor2_1 | 4 | 0 | 11 | 14 |
-| sg13g2_mux4_1 | 64 | 4 | 9 | 9 |
+| sg13g2_buf_1 | 0 (one arc, no side input) | 0 | 12 | 11 |
+| sg13g2_nand2_1 | 2 | 0 | 16 | 17 |
+| sg13g2_o21ai_1 | 5 | 0 | 16 | 17 |
+| sg13g2_xnor2_1 | 4 | 0 | 13 | 15 |
+| sg13g2_mux4_1 | 64 | 4 | 11 | 10 |
 
 The control inputs S0 and S1 of mux4 each carry one `positive_unate` and one
 `negative_unate` topological group. At every grid point each holds the
@@ -43,7 +43,8 @@ mode at the largest slew and at the least and largest load. At each of the
 two loads the window is the slowest delay plus four output slews, and the
 points between take it by linear interpolation in load. A point not within
 2 % of its rail when its window ends is rerun with the window doubled, at
-most three times. In the build of this library no point was rerun. The
+most three times. In the build of commit 6aa3546 no point of this corner
+was rerun. The
 largest time step is never below 20 ps, and `trtol` is 0.005.
 `reports/step_check.md` compares this deck with a 0.1 ps fixed-step run of
 every mode at the four grid corners.
@@ -51,13 +52,16 @@ every mode at the four grid corners.
 ## 3 Grid
 
 Every timing table of a cell shares one grid and one `lu_table_template`.
-The grid is the kit's grid of the cell with the points of
-`cells/cells.toml` added. On the kit's 7 x 7 grids, the first `signoff run`
+The grid is refined by `make lib` at every corner, starting from the kit's
+grid of the cell with the points of `cells/cells.toml` added
+(`reports/refinement.md`). At this corner inv_8 kept its starting grid, and
+the second pass added points to the five other cells, giving the indexes of
+section 1. On the kit's 7 x 7 grids, the first `signoff run`
 found the mux4 slew tables 5 % to 13 % off ngspice between the slew indexes
 0.6408 ns, 1.263 ns and 2.5074 ns, and the o21ai_1 and xnor2_1 tables 6 % to
 11 % off between the first two load indexes.
 
-The added points come from `python -m dacorner midpoints --corner
+The points of `cells/cells.toml` come from `python -m dacorner midpoints --corner
 typ_1p20V_25C`, which simulates every mode at all interval midpoints and
 grid-cell centres. The worst interval of each cell, as a multiple of 2 % or
 1 ps, is given in the following table for the kit's grid and for the grid
@@ -82,7 +86,8 @@ of every table with ngspice, is their check.
 ## 4 Leakage
 
 The table below is the output of `python -m dacorner leakage --corner
-typ_1p20V_25C` on the library of commit f020e06. For each cell it gives the
+typ_1p20V_25C` on the library of commit 6aa3546, which gives the same
+figures as that of commit f020e06. For each cell it gives the
 input vector at which the written leakage and the kit's table differ most,
 as the larger of their two ratios.
 
@@ -100,18 +105,18 @@ written as 41.8 pW against 162.4 pW in the kit, a ratio of 3.89.
 
 ## 5 Sign-off figures
 
-The figures below come from `signoff run signoff/dacorner.toml` inside
-`.ci/run` on a clean clone of commit f020e06, run under `taskset -c 2,3`
-with an empty HOME.
+The figures below come from `signoff run signoff/dacorner.toml` at commit
+6aa3546, on the 8-core development machine, which judged all eleven corners.
+The worst `arcs` share was computed from the figures printed in the items
+of `build/signoff/dacorner/report.json`.
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit median error, plain netlists | 1.73 % over 31,460 entries, inv_8 furthest at 8.3 % | 25 % |
-| `arcs` items passed | 684 of 684 | all |
-| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.52 (mux4_1 A2 to X, slew between grid points) | 1 |
-| `arcs` leakage states against all sources in ngspice | 15 of 15 equal in the printed digits | within 1.35 |
-| `logic` items passed | 6 of 6 | all |
+| kit median error, plain netlists | 1.77 % over 42,248 entries, inv_8 furthest at 8.3 % | 25 % |
+| `arcs` items passed at this corner | 684 of 684 | all |
+| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.32 (mux4_1 A0 to X, fall slew between grid points) | 1 |
+| `logic` items passed at all corners | 66 of 66 | all |
 | `rebuilt` | 1 of 1 passed | 1 % or 0.5 ps |
 
-The cells a221oi_1 and nor4_2 and the ten other corners are not written
-yet, and stand on `signoff/pending`.
+The cells a221oi_1 and nor4_2 are not written yet, and stand on
+`signoff/pending`.
