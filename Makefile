@@ -9,7 +9,8 @@ PY            := $(VENV)/bin/python
 CORNERS       := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C \
                  typ_1p00V_25C slow_0p90V_125C slow_1p08V_150C slow_1p08V_m55C fast_1p32V_m55C
 SAMPLE        := typ_1p20V_25C
-CELLS         := sg13g2_inv_8 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_xnor2_1 sg13g2_mux4_1
+CELLS         := sg13g2_inv_8 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_xnor2_1 sg13g2_mux4_1 \
+                 sg13g2_a221oi_1 sg13g2_nor4_2
 CELL_ARGS     := $(foreach cell,$(CELLS),--cell $(cell))
 CORNER_ARGS   := $(foreach corner,$(CORNERS),--corner $(corner))
 SAMPLE_ARGS   := $(foreach corner,$(SAMPLE),--corner $(corner))
