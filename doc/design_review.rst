@@ -22,8 +22,8 @@ This document restates those findings as the project's own table, with the
 status of each fix in the present state of the project. Built now are the kit
 stage, the cells stage (DC truth table, arcs, pin capacitance and leakage), the
 refinement of the grids, the modes stage without merging and the Liberty
-writer. They run at all eleven corners for six cells (inv_8, buf_1, nand2_1,
-o21ai_1, xnor2_1 and mux4_1).
+writer. They run at all eleven corners for the eight cells of the plan
+(inv_8, buf_1, nand2_1, o21ai_1, xnor2_1, mux4_1, a221oi_1 and nor4_2).
 
 The plan, its review and issues 3, 6, 8 and 9 were read for this document. The
 measurements that enter it are the CI time in ``reports/ci_budget.md``, the
@@ -162,8 +162,8 @@ which case the pending row of the sign-off that stands for it is named.
      - The numerics bench, with a case just past each limit.
      - Not built yet. Pending row ``plan:solver``.
 
-Five findings are built, R3, R4, R5, R6 and R9, for the six cells that
-exist now at the eleven corners. The other five, R1, R2, R7, R8 and
+Five findings are built, R3, R4, R5, R6 and R9, for the eight cells at the
+eleven corners. The other five, R1, R2, R7, R8 and
 R10, are not built yet. Their fixes stand in the plan, and neither the fix
 nor its test exists in the project.
 
@@ -297,8 +297,9 @@ the following table.
      - The window of L3, sized from the cell's own slowest edge.
      - ``tests/test_arcs.py`` sizes the window of nor4_2 at
        slow_0p90V_125C. Its first deck is rerun twice and gives 55.8 ns
-       past the input's 50 % point at 0.6 pF. The cell itself is not built
-       yet and stands on ``signoff/pending``.
+       past the input's 50 % point at 0.6 pF. The cell is built at every
+       corner since commit d952124, and the ``arcs`` check of ``signoff``
+       passes it at slow_0p90V_125C.
 
 5 Throughput and the CI sample
 ==============================

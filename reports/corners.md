@@ -38,16 +38,15 @@ them as extrapolated.
 
 The median error of the written tables against the kit's at each shipped
 corner is given in the following table, from the `reference` check of the
-`signoff run` at commit 6aa3546 (SIGNOFF OPEN, with `arcs`, `reference`,
-`logic` and `rebuilt` passed at all eleven corners). The sign-off allows a
-median of 25 %. The histograms of each corner by arc class are in
-`reports/kit_CORNER.md`.
+`signoff run` at commit d952124 (SIGNOFF PASS, with all eight cells at all
+eleven corners). The sign-off allows a median of 25 %. The histograms of
+each corner by arc class are in `reports/kit_CORNER.md`.
 
 | Corner | Median error (%) | Entries compared |
 |---|---|---|
-| typ_1p20V_25C | 1.77 | 42,248 |
-| typ_1p50V_25C | 1.95 | 45,044 |
-| slow_1p08V_125C | 1.52 | 43,776 |
-| slow_1p35V_125C | 1.64 | 44,188 |
-| fast_1p32V_m40C | 2.04 | 44,640 |
-| fast_1p65V_m40C | 1.95 | 49,244 |
+| typ_1p20V_25C | 2.24 | 60,728 |
+| typ_1p50V_25C | 2.56 | 67,700 |
+| slow_1p08V_125C | 1.90 | 59,400 |
+| slow_1p35V_125C | 2.11 | 65,188 |
+| fast_1p32V_m40C | 2.66 | 69,660 |
+| fast_1p65V_m40C | 2.55 | 78,416 |

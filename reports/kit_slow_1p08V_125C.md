@@ -3,10 +3,10 @@
 ## 1 Run
 
 Made by `python -m dacorner histogram --corner slow_1p08V_125C` at commit
-a7150aa, from the `signoff run` report in `build/signoff/dacorner`. The
-`reference` check of `signoff` compared 43776 table entries of the written
-library with the kit's at this corner, and their median error is 1.52 %.
-The `arcs` check passed 684 of its 684 items at this corner. The plot is
+d952124, from the `signoff run` report in `build/signoff/dacorner`. The
+`reference` check of `signoff` compared 59400 table entries of the written
+library with the kit's at this corner, and their median error is 1.90 %.
+The `arcs` check passed 901 of its 901 items at this corner. The plot is
 `build/histograms/kit_slow_1p08V_125C.png`, with one panel a class in the
 order of section 2 and the bins of section 3.
 
@@ -21,10 +21,10 @@ size and the signed median, in % of the kit's value.
 | cell_fall, unconditional | 856 | 2.81 | -1.80 |
 | rise_transition, unconditional | 856 | 2.17 | -1.16 |
 | fall_transition, unconditional | 856 | 2.05 | -1.07 |
-| cell_rise, conditional | 10088 | 1.91 | -0.23 |
-| cell_fall, conditional | 10088 | 2.10 | +0.39 |
-| rise_transition, conditional | 10088 | 0.92 | -0.60 |
-| fall_transition, conditional | 10088 | 1.09 | -0.55 |
+| cell_rise, conditional | 13994 | 2.09 | -0.44 |
+| cell_fall, conditional | 13994 | 2.64 | -0.28 |
+| rise_transition, conditional | 13994 | 1.12 | -0.65 |
+| fall_transition, conditional | 13994 | 1.61 | -0.64 |
 
 ## 3 Histograms
 
@@ -141,107 +141,107 @@ fall_transition, unconditional:
 cell_rise, conditional:
 
 ```
-   below -10     83 ##
-   -10 to -9     34 #
-    -9 to -8     93 ##
-    -8 to -7    126 ###
-    -7 to -6    148 ###
-    -6 to -5    243 #####
-    -5 to -4    317 #######
-    -4 to -3    600 #############
-    -3 to -2    651 ##############
-    -2 to -1   1269 ###########################
-     -1 to 0   1883 ########################################
-      0 to 1   1131 ########################
-      1 to 2    921 ####################
-      2 to 3    531 ###########
-      3 to 4    569 ############
-      4 to 5    334 #######
-      5 to 6    234 #####
-      6 to 7    148 ###
-      7 to 8    222 #####
-      8 to 9    137 ###
-     9 to 10    104 ##
-    above 10    310 #######
+   below -10    113 ##
+   -10 to -9     44 #
+    -9 to -8    105 ##
+    -8 to -7    158 ###
+    -7 to -6    243 ####
+    -6 to -5    389 ######
+    -5 to -4    500 ########
+    -4 to -3    911 ###############
+    -3 to -2   1066 #################
+    -2 to -1   1877 ##############################
+     -1 to 0   2507 ########################################
+      0 to 1   1386 ######################
+      1 to 2   1076 #################
+      2 to 3    635 ##########
+      3 to 4    647 ##########
+      4 to 5    430 #######
+      5 to 6    303 #####
+      6 to 7    230 ####
+      7 to 8    293 #####
+      8 to 9    221 ####
+     9 to 10    164 ###
+    above 10    696 ###########
 ```
 
 cell_fall, conditional:
 
 ```
-   below -10    189 #####
-   -10 to -9     29 #
-    -9 to -8     52 #
-    -8 to -7     84 ##
-    -7 to -6    133 ###
-    -6 to -5    182 #####
-    -5 to -4    238 ######
-    -4 to -3    346 #########
-    -3 to -2    634 ################
-    -2 to -1    975 #########################
-     -1 to 0   1557 ########################################
-      0 to 1   1437 #####################################
-      1 to 2    885 #######################
-      2 to 3    841 ######################
-      3 to 4    676 #################
-      4 to 5    483 ############
-      5 to 6    236 ######
-      6 to 7    272 #######
-      7 to 8    176 #####
-      8 to 9    220 ######
-     9 to 10    103 ###
-    above 10    340 #########
+   below -10    598 #############
+   -10 to -9    195 ####
+    -9 to -8    245 #####
+    -8 to -7    277 ######
+    -7 to -6    450 ##########
+    -6 to -5    462 ##########
+    -5 to -4    528 ############
+    -4 to -3    682 ###############
+    -3 to -2    953 #####################
+    -2 to -1   1327 ##############################
+     -1 to 0   1798 ########################################
+      0 to 1   1606 ####################################
+      1 to 2   1012 #######################
+      2 to 3    876 ###################
+      3 to 4    709 ################
+      4 to 5    582 #############
+      5 to 6    291 ######
+      6 to 7    327 #######
+      7 to 8    226 #####
+      8 to 9    255 ######
+     9 to 10    157 ###
+    above 10    438 ##########
 ```
 
 rise_transition, conditional:
 
 ```
-   below -10    175 ##
-   -10 to -9     53 
-    -9 to -8     74 #
-    -8 to -7    109 #
-    -7 to -6    141 #
-    -6 to -5    157 #
-    -5 to -4    220 ##
-    -4 to -3    463 ####
-    -3 to -2    699 ######
-    -2 to -1   1158 ##########
-     -1 to 0   4437 ########################################
-      0 to 1    932 ########
-      1 to 2    444 ####
-      2 to 3    276 ##
-      3 to 4    122 #
-      4 to 5     81 #
-      5 to 6     99 #
-      6 to 7     80 #
-      7 to 8     57 #
-      8 to 9     38 
-     9 to 10     54 
-    above 10    219 ##
+   below -10    252 ##
+   -10 to -9    122 #
+    -9 to -8    151 #
+    -8 to -7    227 ##
+    -7 to -6    318 ##
+    -6 to -5    361 ###
+    -5 to -4    466 ###
+    -4 to -3    691 #####
+    -3 to -2    945 #######
+    -2 to -1   1754 #############
+     -1 to 0   5510 ########################################
+      0 to 1   1019 #######
+      1 to 2    491 ####
+      2 to 3    316 ##
+      3 to 4    161 #
+      4 to 5    124 #
+      5 to 6    129 #
+      6 to 7    115 #
+      7 to 8     74 #
+      8 to 9     53 
+     9 to 10     74 #
+    above 10    641 #####
 ```
 
 fall_transition, conditional:
 
 ```
-   below -10    333 ###
-   -10 to -9     55 #
-    -9 to -8     62 #
-    -8 to -7     77 #
-    -7 to -6     95 #
-    -6 to -5    106 #
-    -5 to -4    153 ##
-    -4 to -3    191 ##
-    -3 to -2    395 ####
-    -2 to -1   1102 ###########
-     -1 to 0   3878 ########################################
-      0 to 1    891 #########
-      1 to 2    529 #####
-      2 to 3    527 #####
-      3 to 4    532 #####
-      4 to 5    366 ####
-      5 to 6    265 ###
-      6 to 7    239 ##
-      7 to 8     47 
-      8 to 9     54 #
-     9 to 10     45 
-    above 10    146 ##
+   below -10   1478 #############
+   -10 to -9    214 ##
+    -9 to -8    210 ##
+    -8 to -7    203 ##
+    -7 to -6    256 ##
+    -6 to -5    244 ##
+    -5 to -4    315 ###
+    -4 to -3    328 ###
+    -3 to -2    580 #####
+    -2 to -1   1464 #############
+     -1 to 0   4508 ########################################
+      0 to 1   1061 #########
+      1 to 2    628 ######
+      2 to 3    598 #####
+      3 to 4    568 #####
+      4 to 5    411 ####
+      5 to 6    297 ###
+      6 to 7    279 ##
+      7 to 8     68 #
+      8 to 9     64 #
+     9 to 10     54 
+    above 10    166 #
 ```

@@ -89,10 +89,25 @@ pool's tables and `/usr/bin/time`.
 | three centres a mode | 45.4 | 353.7 | 7.80 |
 | whole `make lib` | 3,661 | 22,548.4 | 6.16 |
 
-Without the cache, the first pass costs what the six cells cost in run 3,
-93 % of it or about 1,820 s. The full build of the six cells at eleven
-corners therefore takes about 5,360 s, or 1.5 hours on 8 cores. a221oi_1
-and nor4_2 took 7 % of run 3, which brings eight cells to about 1.6 hours,
-within the 3 hours of the architecture document, section 12. The second
-pass simulated most grids again, since a pass that adds a point changes
-every deck of that cell and the cache saves nothing between passes.
+Run 6 is `make lib` with the eight cells of commit d952124, on 8 cores and
+with the caches of runs 3 and 5. It read every deck of the six cells built
+before and every first-pass deck of a221oi_1 and nor4_2 from the cache, so
+its passes simulated a221oi_1 and nor4_2 alone, which ran all three passes
+at every corner. The stages of run 6 are given in the following table.
+
+| Stage of run 6 | Wall (s) | CPU (s) | Cores busy |
+|---|---|---|---|
+| first pass, read from the cache | 22.5 | 1.9 | |
+| second pass | 390.0 | 2,402.7 | 6.16 |
+| third pass | 523.4 | 3,624.0 | 6.92 |
+| three centres a mode | 11.9 | 82.9 | 6.98 |
+| whole `make lib` | 978.5 | 6,812.4 | 6.96 |
+
+Without the cache, the first pass of the six cells costs what they cost in
+run 3, 93 % of it or about 1,820 s, and that of a221oi_1 and nor4_2 the
+other 7 %, about 130 s. The full build of the eight cells at eleven
+corners therefore takes about 1,820 + 130 + 3,536 (run 5 after its first
+pass) + 925 (run 6 after its first pass), or 6,410 s. That is 1.8 hours on
+8 cores, within the 3 hours of the architecture document, section 12. A
+pass that adds a point changes every deck of that cell, so the cache saves
+nothing between passes.

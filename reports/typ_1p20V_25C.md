@@ -2,7 +2,7 @@
 
 ## 1 Library
 
-`lib/dacorner_typ_1p20V_25C.lib` holds six cells of the kit at the shipped
+`lib/dacorner_typ_1p20V_25C.lib` holds eight cells of the kit at the shipped
 corner typ_1p20V_25C (tt, 1.20 V, 25 C), written by
 `python -m dacorner lib` from its own ngspice 45 runs of the kit's netlists
 with `cornerMOSlv.lib` section `mos_tt`. Units, the 50 % delay thresholds,
@@ -22,6 +22,8 @@ control input for one sense.
 | sg13g2_o21ai_1 | 5 | 0 | 16 | 17 |
 | sg13g2_xnor2_1 | 4 | 0 | 13 | 15 |
 | sg13g2_mux4_1 | 64 | 4 | 11 | 10 |
+| sg13g2_a221oi_1 | 21 | 0 | 15 | 12 |
+| sg13g2_nor4_2 | 4 | 0 | 15 | 14 |
 
 The control inputs S0 and S1 of mux4 each carry one `positive_unate` and one
 `negative_unate` topological group. At every grid point each holds the
@@ -43,8 +45,8 @@ mode at the largest slew and at the least and largest load. At each of the
 two loads the window is the slowest delay plus four output slews, and the
 points between take it by linear interpolation in load. A point not within
 2 % of its rail when its window ends is rerun with the window doubled, at
-most three times. In the build of commit 6aa3546 no point of this corner
-was rerun. The
+most three times. In the builds of commits 6aa3546 and d952124 no point of
+this corner was rerun. The
 largest time step is never below 20 ps, and `trtol` is 0.005.
 `reports/step_check.md` compares this deck with a 0.1 ps fixed-step run of
 every mode at the four grid corners.
@@ -54,8 +56,9 @@ every mode at the four grid corners.
 Every timing table of a cell shares one grid and one `lu_table_template`.
 The grid is refined by `make lib` at every corner, starting from the kit's
 grid of the cell with the points of `cells/cells.toml` added
-(`reports/refinement.md`). At this corner inv_8 kept its starting grid, and
-the second pass added points to the five other cells, giving the indexes of
+(`reports/refinement.md`). At this corner inv_8 kept its starting grid, the
+second pass added points to buf_1, nand2_1, o21ai_1, xnor2_1 and mux4_1,
+and a221oi_1 and nor4_2 ran all three passes, giving the indexes of
 section 1. On the kit's 7 x 7 grids, the first `signoff run`
 found the mux4 slew tables 5 % to 13 % off ngspice between the slew indexes
 0.6408 ns, 1.263 ns and 2.5074 ns, and the o21ai_1 and xnor2_1 tables 6 % to
@@ -86,8 +89,9 @@ of every table with ngspice, is their check.
 ## 4 Leakage
 
 The table below is the output of `python -m dacorner leakage --corner
-typ_1p20V_25C` on the library of commit 6aa3546, which gives the same
-figures as that of commit f020e06. For each cell it gives the
+typ_1p20V_25C` on the library of commit d952124, which gives the same
+figures for the first six cells as that of commit f020e06. For each cell it
+gives the
 input vector at which the written leakage and the kit's table differ most,
 as the larger of their two ratios.
 
@@ -99,6 +103,8 @@ as the larger of their two ratios.
 | sg13g2_o21ai_1 | !A1&!A2&B1 | 92.5 | 99.9 | 1.08 |
 | sg13g2_xnor2_1 | !A&!B | 111.0 | 120.3 | 1.08 |
 | sg13g2_mux4_1 | !A0&!A1&!A2&!A3&!S0&!S1 | 318.5 | 346.8 | 1.09 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&!C1 | 126.2 | 154.7 | 1.23 |
+| sg13g2_nor4_2 | A&!B&!C&!D | 138.2 | 156.6 | 1.13 |
 
 Before the input sources were counted, o21ai_1 with A1, A2 and B1 high was
 written as 41.8 pW against 162.4 pW in the kit, a ratio of 3.89.
@@ -106,17 +112,14 @@ written as 41.8 pW against 162.4 pW in the kit, a ratio of 3.89.
 ## 5 Sign-off figures
 
 The figures below come from `signoff run signoff/dacorner.toml` at commit
-6aa3546, on the 8-core development machine, which judged all eleven corners.
-The worst `arcs` share was computed from the figures printed in the items
-of `build/signoff/dacorner/report.json`.
+d952124, on the 8-core development machine, which judged all eleven corners
+and ended with SIGNOFF PASS. The worst `arcs` share was computed from the
+figures printed in the items of `build/signoff/dacorner/report.json`.
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit median error, plain netlists | 1.77 % over 42,248 entries, inv_8 furthest at 8.3 % | 25 % |
-| `arcs` items passed at this corner | 684 of 684 | all |
-| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.32 (mux4_1 A0 to X, fall slew between grid points) | 1 |
-| `logic` items passed at all corners | 66 of 66 | all |
+| kit median error, plain netlists | 2.24 % over 60,728 entries, inv_8 furthest at 8.3 % | 25 % |
+| `arcs` items passed at this corner | 901 of 901 | all |
+| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.55 (a221oi_1 C1 to Y, fall delay between grid points) | 1 |
+| `logic` items passed at all corners | 88 of 88 | all |
 | `rebuilt` | 1 of 1 passed | 1 % or 0.5 ps |
-
-The cells a221oi_1 and nor4_2 are not written yet, and stand on
-`signoff/pending`.
