@@ -17,7 +17,7 @@ SAMPLE_ARGS   := $(foreach corner,$(SAMPLE),--corner $(corner))
 
 export TMPDIR ?= /tmp
 
-.PHONY: install tools lib sample test signoff check
+.PHONY: install tools lib sample written test signoff check
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -49,10 +49,15 @@ sample: tools
 # Checks
 # ----------------------------------------------------------------------------
 
+# Every written group of the committed sample corner against the modes that
+# the sample measured, at every grid point.
+written: tools
+	$(PY) -m dacorner written --lib lib/dacorner_$(SAMPLE).lib --modes build/modes/dacorner_$(SAMPLE).json
+
 test: tools
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/dacorner.toml
 
-check: test sample signoff
+check: test sample written signoff

@@ -20,9 +20,10 @@ from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.refine import PASSES, confirmed, interval_ratings, refined_axis, worst_centres
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.kit.cells import CELLS_TOML, load_cell
-from dacorner.kit.corners import common_header, corner_table, shipped_headers
+from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
-from dacorner.modes.groups import timing_groups
+from dacorner.modes.groups import DEFAULT_TOLERANCE, Tolerance, excess, merged_groups, timing_groups
+from dacorner.modes.written import check_written, write_modes
 from dacorner.views.histogram import render_histograms
 from dacorner.views.leakage import render_leakage
 from dacorner.views.liberty import template_name, write_liberty
@@ -81,14 +82,18 @@ class Refinement:
     left_out: int
     confirmed: float = 0.0
     missed: int = 0
+    together: float = 0.0
+    together_missed: int = 0
 
 
-def refine(tasks, kit_grids, label):
+def refine(tasks, kit_grids, label, tolerance):
     """Refinement passes over every cell and corner, each pass one pool.
 
     A pass rates every interval by prediction from the second differences
-    of every mode's tables, and the cells that ask for points run again on
-    the larger grid, at most three passes in all.
+    of the merged tables and of every mode's own, and the cells that ask for
+    points run again on the larger grid, at most three passes in all. The
+    modes are rated too, because between grid points the slowest mode of a
+    merged group, against which signoff holds it, may be any of its sources.
     """
     results, pools, notes, pending = {}, [], {}, dict(tasks)
     for number in range(1, PASSES + 1):
@@ -100,6 +105,7 @@ def refine(tasks, kit_grids, label):
             task = pending[key]
             results[key] = task, result
             tables = [table for mode in result.modes for table in mode.tables()]
+            tables += [table for group in merged_groups(result.modes, tolerance) for table in group.tables()]
             slew_worst, load_worst = interval_ratings(tables, task.slews, task.loads)
             slews, slews_out = refined_axis(np.array(task.slews), slew_worst, kit_grids[key][0])
             loads, loads_out = refined_axis(np.array(task.loads), load_worst, kit_grids[key][1])
@@ -116,18 +122,67 @@ def refine(tasks, kit_grids, label):
 def refinement_table(notes):
     """One row per cell and corner: passes, grid, worst prediction and the confirmed centres."""
     lines = ["| Cell | Corner | Passes | Slews | Loads | Worst predicted | Points left out | "
-             "Worst confirmed centre | Centre figures past 2 % or 1 ps |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Worst confirmed centre | Centre figures past 2 % or 1 ps | Worst with merge | "
+             "Centre figures past the arc bound |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     corners = corner_table()
     for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
         shown = f"{corner} (extrapolated)" if corners[corner].extrapolated else corner
         lines.append(f"| {cell} | {shown} | {note.passes} | {note.slews} | {note.loads} | {note.worst:.2f} | "
-                     f"{note.left_out} | {note.confirmed:.2f} | {note.missed} |")
+                     f"{note.left_out} | {note.confirmed:.2f} | {note.missed} | {note.together:.2f} | "
+                     f"{note.together_missed} |")
     return "\n".join(lines)
 
 
-def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run"):
-    """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner."""
+def merge_table(results, tolerance):
+    """Groups of each cell and corner before and after the merge, and the largest excess over a source."""
+    lines = ["| Cell | Corner | Groups before | Groups after | Topological groups | Largest excess (ps) | "
+             "Largest excess (%) |",
+             "|---|---|---|---|---|---|---|"]
+    for result in sorted(results, key=lambda result: (result.corner.name, result.cell.name)):
+        merged = merged_groups(result.modes, tolerance)
+        topological = len(timing_groups(result.modes, result.cell.control, tolerance)) - len(merged)
+        figures = [excess(group) for group in merged]
+        lines.append(f"| {result.cell.name} | {result.corner.name} | {len(result.modes)} | {len(merged)} | "
+                     f"{topological} | {max(ns for ns, _ in figures) * 1e3:.3f} | "
+                     f"{max(pct for _, pct in figures):.2f} |")
+    return "\n".join(lines)
+
+
+def confirm(results, notes, label, tolerance):
+    """Each merged group at the three centres predicted worst on its tables, simulated for every mode it holds."""
+    plans = {key: [(group, worst_centres(group.tables(), result.slews, result.loads))
+                   for group in merged_groups(result.modes, tolerance)] for key, (_, result) in results.items()}
+
+    def choose(result):
+        return [(mode, centres) for group, centres in plans[(result.cell.name, result.corner.name)]
+                for state in group.states for mode in result.modes
+                if (mode.pin, mode.output, mode.sense, mode.state) == (group.pin, group.output, group.sense, state)]
+
+    answers, pool = simulate_centres(list(results.values()), choose, label)
+    simulated = {(task.tally, mode.pin, mode.output, mode.sense, str(mode.state)): found
+                 for task, mode, _, found in answers}
+    bound = arc_bound()
+    for key, (_, result) in results.items():
+        note = notes[key]
+        for group, centres in plans[key]:
+            edges = [simulated[(key, group.pin, group.output, group.sense, str(state))] for state in group.states]
+            rows = confirmed(group, result.slews, result.loads, centres, edges, bound)
+            note.confirmed = max([note.confirmed] + [row[4] for row in rows])
+            note.missed += sum(row[4] > 1 for row in rows)
+            note.together = max([note.together] + [row[5] for row in rows])
+            note.together_missed += sum(row[5] > 1 for row in rows)
+    return pool
+
+
+def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run",
+                    tolerance=DEFAULT_TOLERANCE, modes=ROOT / "build" / "modes"):
+    """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner.
+
+    The measured modes of each corner go to the modes folder for the
+    written-arcs check. The answer holds the paths, the pools, the
+    refinement notes and the merge table.
+    """
     tasks, kit_grids, settings = {}, {}, {}
     for corner_name in corner_names:
         corner, headers, header, kit_lib = setting(corner_name)
@@ -139,23 +194,27 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
             kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
     label = "lib " + " ".join(corner_names)
     if grid_from is None:
-        results, pools, notes = refine(tasks, kit_grids, label)
-        answers, pool = simulate_centres(list(results.values()), worst_centres, f"{label} centres")
-        pools.append(pool)
-        for task, mode, centres, simulated in answers:
-            rows = confirmed(mode, centres, simulated)
-            note = notes[task.tally]
-            note.confirmed = max([note.confirmed] + [row[-1] for row in rows])
-            note.missed += sum(row[-1] > 1 for row in rows)
+        results, pools, notes = refine(tasks, kit_grids, label, tolerance)
+        pools.append(confirm(results, notes, f"{label} centres", tolerance))
     else:
         found, pool = characterise_all(list(tasks.values()), label)
         results, pools, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, [pool], {}
     paths = []
     for name, (corner, header) in settings.items():
-        written = [(result, timing_groups(result.modes, result.cell.control))
-                   for (_, corner_name), (_, result) in results.items() if corner_name == name]
-        paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written))
-    return paths, pools, notes
+        mine = [result for (_, corner_name), (_, result) in results.items() if corner_name == name]
+        written = [(result, timing_groups(result.modes, result.cell.control, tolerance)) for result in mine]
+        paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written, tolerance))
+        write_modes(Path(modes) / f"dacorner_{name}.json", mine)
+    merges = merge_table([result for _, result in results.values()], tolerance)
+    return paths, pools, notes, merges
+
+
+def written_report(library, modes):
+    """Problems of the written groups of a library against the measured modes, and the verdict line."""
+    problems, count = check_written(library, modes)
+    verdict = (f"written arcs: FAIL, {len(problems)} problems in {count} groups" if problems else
+               f"written arcs: PASS, {count} groups equal their modes at every grid point")
+    return problems, verdict
 
 
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
@@ -240,6 +299,11 @@ def main(argv=None):
     lib.add_argument("--out", required=True)
     lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated")
     lib.add_argument("--work", default=ROOT / "build" / "run", help="folder of the run folders")
+    lib.add_argument("--merge", default="2,1", help="merge tolerance PERCENT,PS (default 2,1)")
+    lib.add_argument("--modes", default=ROOT / "build" / "modes", help="folder of the measured modes")
+    written = commands.add_parser("written", help="check every written group against its measured modes")
+    written.add_argument("--lib", required=True, help="Liberty file to check")
+    written.add_argument("--modes", required=True, help="measured modes of the same corner")
     midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
     midpoints.add_argument("--corner", required=True)
     midpoints.add_argument("--cell", action="append", required=True)
@@ -259,14 +323,21 @@ def main(argv=None):
     try:
         check_tools()
         if arguments.command == "lib":
-            paths, pools, notes = build_libraries(arguments.corner, arguments.cell, arguments.out,
-                                                  arguments.grid_from, arguments.work)
+            paths, pools, notes, merges = build_libraries(arguments.corner, arguments.cell, arguments.out,
+                                                          arguments.grid_from, arguments.work,
+                                                          Tolerance.parse(arguments.merge), arguments.modes)
             for pool in pools:
                 print(f"{pool.label}\n{pool.report()}\n")
             if notes:
                 print(f"{refinement_table(notes)}\n")
+            print(f"{merges}\n")
             for path in paths:
                 print(f"wrote {path}")
+        if arguments.command == "written":
+            problems, verdict = written_report(arguments.lib, arguments.modes)
+            print("\n".join(problems + [verdict]))
+            if problems:
+                return 1
         if arguments.command == "midpoints":
             print(midpoint_report(arguments.corner, arguments.cell))
         if arguments.command == "stepcheck":

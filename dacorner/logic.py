@@ -155,23 +155,55 @@ def sdf_string(state):
     return " && ".join(f"{name} == 1'b{value}" for name, value in state.items())
 
 
-def sum_of_products(table, pins):
-    """A minimal sum of products of a truth table, in Liberty syntax."""
+def minimal_terms(pins, ones, dont_cares=()):
+    """A minimal sum of products over pins of the states in ones, free to cover dont_cares.
+
+    Each term is a tuple of (pin, level) pairs in name order. No term means
+    never true, and one empty term means always true.
+    """
     from sympy import symbols
     from sympy.logic import SOPform
-    names = symbols(pins)
-    minterms = [[vector[name] for name in pins] for vector, value in zip(vectors(pins), table) if value]
-    if not minterms:
-        return "0"
-    if len(minterms) == 2 ** len(pins):
-        return "1"
-    form = SOPform(names, minterms)
-    terms = form.args if form.func.__name__ == "Or" else (form,)
-    written = []
-    for term in terms:
+    if not ones:
+        return []
+    names = symbols(list(pins))
+    row = lambda state: [int(state[name]) for name in pins]
+    form = SOPform(names, [row(state) for state in ones], [row(state) for state in dont_cares])
+    if form == True:
+        return [()]
+    terms = []
+    for term in (form.args if form.func.__name__ == "Or" else (form,)):
         factors = term.args if term.func.__name__ == "And" else (term,)
-        literals = sorted((str(factor.args[0]) if factor.func.__name__ == "Not" else str(factor),
-                           factor.func.__name__ == "Not") for factor in factors)
-        written.append("&".join(f"!{name}" if negated else name for name, negated in literals))
-    written.sort()
+        terms.append(tuple(sorted((str(factor.args[0]), 0) if factor.func.__name__ == "Not" else (str(factor), 1)
+                                  for factor in factors)))
+    return sorted(terms, key=_product)
+
+
+def _product(term):
+    return "&".join(name if level else f"!{name}" for name, level in term)
+
+
+def when_of(terms):
+    """Liberty form of a sum of products; empty when always true."""
+    if terms == [()]:
+        return ""
+    if not terms:
+        return "0"
+    written = [_product(term) for term in terms]
     return "|".join(f"({term})" if len(written) > 1 and "&" in term else term for term in written)
+
+
+def sdf_of(terms):
+    """The same sum of products in the Verilog form of SDF COND; empty when always true."""
+    if terms == [()]:
+        return ""
+    if not terms:
+        return "1'b0"
+    written = [" && ".join(f"{name} == 1'b{level}" for name, level in term) for term in terms]
+    return " || ".join(f"({text})" if len(written) > 1 and len(term) > 1 else text
+                       for term, text in zip(terms, written))
+
+
+def sum_of_products(table, pins):
+    """A minimal sum of products of a truth table, in Liberty syntax."""
+    terms = minimal_terms(pins, [vector for vector, value in zip(vectors(pins), table) if value])
+    return when_of(terms) or "1"

@@ -24,7 +24,7 @@ SLEW_MAX  = np.array([[0.11, 0.22], [0.23, 0.14]])
 
 
 def group(sense, delay, slew, when):
-    return TimingGroup("S0", "X", sense, when, "", delay, slew, delay[::-1], slew[::-1], [when])
+    return TimingGroup("S0", "X", sense, when, "", delay, slew, delay[::-1], slew[::-1], [{"S1": int(when == "S1")}])
 
 
 def mode(pin, state, sense, seed):
@@ -53,7 +53,8 @@ def test_topological_group_pairs_delay_and_slew(order):
     np.testing.assert_array_equal(merged.rise_transition, SLEW_MAX)
     np.testing.assert_array_equal(merged.cell_fall, DELAY_MAX[::-1])
     np.testing.assert_array_equal(merged.fall_transition, SLEW_MAX[::-1])
-    assert (merged.when, merged.sense, sorted(merged.sources)) == ("", "positive_unate", ["!S1", "S1"])
+    assert (merged.when, merged.sense) == ("", "positive_unate")
+    assert sorted(state["S1"] for state in merged.states) == [0, 1]
 
 
 def test_mixed_senses_refused():

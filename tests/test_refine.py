@@ -15,6 +15,7 @@ from dacorner.cells.characterise import CellTask
 from dacorner.cells.refine import (centre_ratings, confirmed, interval_errors, interval_ratings, predicted_errors,
                                    refined_axis, second_differences, worst_centres)
 from dacorner.kit.cells import load_cell
+from dacorner.modes.groups import DEFAULT_TOLERANCE, TimingGroup
 from dacorner.modes.interpolate import bilinear
 
 SLEWS = np.array([0.1, 0.3, 0.7])
@@ -151,22 +152,43 @@ def test_worst_centres_in_both_orders(slews, expected):
     # equal curvature along slew, so the longer slew interval holds the worst centres
     slews = np.array(slews)
     table = np.outer(0.01 + 0.5 * slews ** 2, np.ones(len(LOADS)))
-    centres = worst_centres(mode_of(table, slews), count=3)
+    centres = worst_centres([table], slews, LOADS, count=3)
 
     assert [round(slew, 6) for slew, _, _ in centres] == expected
     assert centres[0][2] >= centres[1][2] > centres[2][2]
 
 
-def test_confirmed_excess_by_hand():
+def group_of(table, sense="negative_unate"):
+    return TimingGroup("A", "Y", sense, "", "", table, table, table, table, [{}])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_confirmed_excess_by_hand(order):
     table = quadratic_in_slew(0.0, 0.1) + 0.001 * np.arange(3)[None, :]
     centres = [(0.2, 0.015, 0.5)]
 
-    # the table gives 0.1005 ns at the centre; simulated 0.1 ns misses by 0.5 ps against 2 ps
-    simulated = {(0.2, 0.015): ((0.1e-9, 0.1e-9), (0.1e-9, 0.1e-9))}
-    rows = confirmed(mode_of(table), centres, simulated)
+    # The table gives 0.1005 ns at the centre. Against the slower mode at
+    # 0.1 ns that is 0.5 ps of a 2 ps allowance; against the faster at
+    # 0.099 ns it is 1.5 ps of the arc bound, 5 % of 0.099 ns or 4.95 ps.
+    simulated = [{(0.2, 0.015): ((0.1e-9, 0.1e-9), (0.1e-9, 0.1e-9))},
+                 {(0.2, 0.015): ((0.099e-9, 0.099e-9), (0.099e-9, 0.099e-9))}][::order]
+    rows = confirmed(group_of(table), SLEWS, LOADS, centres, simulated, (5.0, 0.002))
 
     assert len(rows) == 4
-    assert all(row[-1] == pytest.approx(0.25, rel=1e-6) for row in rows)
+    assert all(row[4] == pytest.approx(0.25, rel=1e-6) for row in rows)
+    assert all(row[5] == pytest.approx(1.5 / 4.95, rel=1e-6) for row in rows)
+
+
+def test_confirmed_takes_the_edge_of_the_group_sense():
+    # A positive group reads its cell_rise from the rising input, a negative
+    # one from the falling input, where 0.1 ns against 0.2 ns is 100 ps of 4 ps.
+    table = np.full((3, 3), 0.1)
+    simulated = [{(0.2, 0.015): ((0.1e-9, 0.1e-9), (0.2e-9, 0.2e-9))}]
+    rows = {sense: confirmed(group_of(table, sense), SLEWS, LOADS, [(0.2, 0.015, 0.5)], simulated, (5.0, 0.002))
+            for sense in ("positive_unate", "negative_unate")}
+
+    assert rows["positive_unate"][0][4] == pytest.approx(0.0, abs=1e-9)
+    assert rows["negative_unate"][0][4] == pytest.approx(25.0, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -223,7 +245,8 @@ def test_passes_stop_when_nothing_is_asked_or_after_three(rows, passes, slews, m
                                                                                 None))
     task = CellTask(None, None, {}, tuple(SLEWS), tuple(LOADS), Path("run"))
     results, pools, notes = dacorner.cli.refine({("sg13g2_inv_8", "typ_1p20V_25C"): task},
-                                                {("sg13g2_inv_8", "typ_1p20V_25C"): (SLEWS, LOADS)}, "passes")
+                                                {("sg13g2_inv_8", "typ_1p20V_25C"): (SLEWS, LOADS)}, "passes",
+                                                DEFAULT_TOLERANCE)
     note = notes[("sg13g2_inv_8", "typ_1p20V_25C")]
 
     # A flat table asks for nothing, 0.05 s^2 asks once for 0.5 ns (2 ps predicted there),

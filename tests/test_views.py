@@ -15,7 +15,7 @@ from dacorner.kit.cells import Cell
 from dacorner.kit.corners import Corner
 from dacorner.kit.liberty import read_header
 from dacorner.logic import side_states, table_of
-from dacorner.modes.groups import timing_groups
+from dacorner.modes.groups import Tolerance, timing_groups
 from dacorner.views.liberty import TABLES, template_name, write_liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -138,7 +138,7 @@ def test_when_and_sdf_cond_agree(library):
             pins = result.cell.inputs
             assert table_of(text(timing["when"]), pins) == table_of(text(timing["sdf_cond"]), pins)
             conditional += 1
-    assert conditional == sum(1 for result, _ in cells for _ in result.modes)
+    assert conditional == sum(1 for _, groups in cells for group in groups if group.when) > 0
 
 
 def test_max_capacitance_is_largest_load(library):
@@ -156,3 +156,14 @@ def test_extrapolated_corner_says_so(library, tmp_path):
 
     assert "extrapolated" in text(extrapolated["comment"])
     assert "extrapolated" not in text(reference["comment"])
+
+
+def test_coarser_merge_says_so(tmp_path):
+    random = np.random.default_rng(7)
+    cells = [cell_result(*entry, REFERENCE, random) for entry in CELLS]
+    coarse = Tolerance(5, 2)
+    path = write_liberty(tmp_path / "coarse.lib", REFERENCE, read_header(CASES / "header.lib"), cells, coarse)
+    default = write_liberty(tmp_path / "default.lib", REFERENCE, read_header(CASES / "header.lib"), cells)
+
+    assert "merged within 5 % or 2 ps" in text(parse_liberty(path.read_text())["comment"])
+    assert "merged within" not in text(parse_liberty(default.read_text())["comment"])

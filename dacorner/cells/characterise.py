@@ -191,10 +191,11 @@ def run_centres(centres):
 
 
 def simulate_centres(pairs, choose, label):
-    """Each mode of each task's result at the centres that choose(mode) names, from one pool.
+    """Modes of each task's result at the centres that choose(result) names, from one pool.
 
-    The answer holds, in the order of the pairs and their modes, the task,
-    the mode, its centres and the two edges simulated at each of them.
+    choose gives (mode, centres) pairs. The answer holds, in the order of the
+    pairs and of those choices, the task, the mode, its centres and the two
+    edges simulated at each of them.
     """
     pool, answers = Pool(label), []
 
@@ -202,8 +203,7 @@ def simulate_centres(pairs, choose, label):
         answers[slot] = (*answers[slot][:3], found[0])
 
     for task, result in pairs:
-        for mode in result.modes:
-            points = choose(mode)
+        for mode, points in choose(result):
             job = ArcJob(task.cell, task.corner, task.thresholds, mode.pin, mode.output, mode.state, mode.sense,
                          task.slews, task.loads, task.folder / task.cell.name / "centres", result.window)
             answers.append((task, mode, points, None))

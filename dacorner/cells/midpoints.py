@@ -20,9 +20,9 @@ def fine_grid(indexes):
     return fine
 
 
-def excess(predicted, simulated):
-    """Error as a share of 2 % or 1 ps, whichever is larger; above 1 misses."""
-    allowed = max(abs(simulated) * HALF_BOUND_PCT / 100, HALF_BOUND_NS)
+def excess(predicted, simulated, percent=HALF_BOUND_PCT, floor_ns=HALF_BOUND_NS):
+    """Error as a share of 2 % or 1 ps, or another bound, whichever is larger; above 1 misses."""
+    allowed = max(abs(simulated) * percent / 100, floor_ns)
     return abs(predicted - simulated) / allowed
 
 

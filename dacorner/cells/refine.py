@@ -7,6 +7,7 @@ import numpy as np
 
 from dacorner import DacornerError
 from dacorner.cells.midpoints import added_points, excess
+from dacorner.modes.groups import TABLES
 from dacorner.modes.interpolate import bilinear
 
 # ---------------------------------------------------------------------------
@@ -16,7 +17,6 @@ from dacorner.modes.interpolate import bilinear
 PASSES      = 3
 ADDED_LIMIT = 12
 CENTRES     = 3
-QUANTITIES  = ("delay_up", "slew_up", "delay_down", "slew_down")
 
 
 def second_differences(values, indexes):
@@ -103,23 +103,36 @@ def refined_axis(indexes, worst, kit_indexes):
     return np.unique(np.r_[indexes, chosen]), left_out
 
 
-def worst_centres(mode, count=CENTRES):
-    """The grid-cell centres of a mode predicted worst over its four tables, worst first."""
-    slews, loads = np.asarray(mode.slews, float), np.asarray(mode.loads, float)
-    worst = np.max([centre_ratings(getattr(mode, name), slews, loads) for name in QUANTITIES], axis=0)
+def worst_centres(tables, slews, loads, count=CENTRES):
+    """The grid-cell centres predicted worst over a group's tables, worst first."""
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    worst = np.max([centre_ratings(table, slews, loads) for table in tables], axis=0)
     cells = sorted(np.ndindex(worst.shape), key=lambda cell: (-worst[cell], cell))[:count]
     return [((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2, float(worst[row, column]))
             for row, column in cells]
 
 
-def confirmed(mode, centres, simulated):
-    """Excess of the mode's interpolated tables over simulation at each confirmed centre and quantity."""
+def simulated_tables(sense, up, down):
+    """Delay and slew of one simulated point in ns, in the order of the Liberty tables."""
+    rising, falling = (up, down) if sense == "positive_unate" else (down, up)
+    return rising[0] * 1e9, rising[1] * 1e9, falling[0] * 1e9, falling[1] * 1e9
+
+
+def confirmed(group, slews, loads, centres, simulated, bound):
+    """Each centre and table of a written group against the simulation of every mode it stands for.
+
+    simulated holds, for each of the group's modes, the two edges at each
+    centre. A row gives the table, the centre, the prediction, the excess
+    over 2 % or 1 ps of interpolation against the slowest mode, and the
+    excess over the arc bound (percent, ns) of interpolation and merge
+    together against each mode.
+    """
     rows = []
     for slew, load, predicted in centres:
-        up, down = simulated[(slew, load)]
-        values = {"delay_up": up[0] * 1e9, "slew_up": up[1] * 1e9, "delay_down": down[0] * 1e9,
-                  "slew_down": down[1] * 1e9}
-        for name in QUANTITIES:
-            interpolated = bilinear(getattr(mode, name), mode.slews, mode.loads, slew, load)
-            rows.append((name, slew, load, predicted, excess(interpolated, values[name])))
+        values = np.array([simulated_tables(group.sense, *edges[(slew, load)]) for edges in simulated])
+        for index, table in enumerate(group.tables()):
+            interpolated = bilinear(table, slews, loads, slew, load)
+            together = max(excess(interpolated, value, *bound) for value in values[:, index])
+            rows.append((TABLES[index], slew, load, predicted, excess(interpolated, values[:, index].max()),
+                         together))
     return rows

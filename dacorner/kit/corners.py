@@ -66,6 +66,15 @@ def corner_table(limits=LIMITS, kit="ihp-sg13g2"):
     return table
 
 
+def arc_bound(limits=LIMITS):
+    """The arc bound of the specification, in percent and ns."""
+    try:
+        entry = tomllib.loads(limits.read_text())["limits"]
+        return float(entry["arc_error_pct"]), float(entry["arc_error_ps"]) / 1000
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise DacornerError(f"{limits}: no arc bound ({error})") from None
+
+
 def corner(name, limits=LIMITS, kit="ihp-sg13g2"):
     table = corner_table(limits, kit)
     if name not in table:

@@ -9,9 +9,9 @@ import numpy as np
 
 from dacorner.kit.liberty import THRESHOLD_KEYS
 from dacorner.logic import vectors, when_string
+from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES
 
 GENERATOR = "python -m dacorner lib"
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def number(value):
@@ -36,12 +36,15 @@ def _table(lines, name, template, values, indent):
     lines.append(f"{pad}}}")
 
 
-def _header(lines, name, corner, header):
+def _header(lines, name, corner, header, tolerance):
     units = header.units
     capacitance = re.fullmatch(r"([\d.]+)(\w+)", units["capacitive_load_unit"])
     comment = f"written by dacorner ({GENERATOR}) from its own ngspice runs of the kit netlists"
     if corner.extrapolated:
         comment += f"; extrapolated: {corner.temp:g} C lies outside the -40 C to 125 C range of the kit models"
+    if tolerance != DEFAULT_TOLERANCE:
+        comment += (f"; groups merged within {tolerance}, not the {DEFAULT_TOLERANCE} of the signed-off "
+                    "libraries")
     lines += [f"library ({name}) {{",
               f'  comment : "{comment}";',
               "  delay_model : table_lookup;",
@@ -110,11 +113,11 @@ def _cell(lines, result, groups):
     lines.append("  }")
 
 
-def write_liberty(path, corner, header, cells):
+def write_liberty(path, corner, header, cells, tolerance=DEFAULT_TOLERANCE):
     """cells: (CellResult, timing groups) pairs, written in the given order."""
     name = f"dacorner_{corner.name}"
     lines = []
-    _header(lines, name, corner, header)
+    _header(lines, name, corner, header, tolerance)
     for result, _ in cells:
         _template(lines, result)
     for result, groups in cells:

@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# dacorner/modes/written.py
+# Written timing groups against their measured modes
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from dacorner import DacornerError
+from dacorner.kit.liberty import read_cell, read_templates, unquote
+from dacorner.logic import expression
+from dacorner.modes.groups import TABLES, slowest
+
+
+def write_modes(path, results):
+    """The four tables of every mode of every cell, in ns, as the written-arcs check reads them."""
+    cells = {}
+    for result in results:
+        cells[result.cell.name] = {
+            "slews": [float(slew) for slew in result.slews],
+            "loads": [float(load) for load in result.loads],
+            "modes": [{"pin": mode.pin, "output": mode.output, "state": mode.state, "sense": mode.sense,
+                       "tables": {name: np.asarray(table, float).tolist() for name, table in zip(TABLES, mode.tables())}}
+                      for mode in result.modes]}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"generator": "python -m dacorner lib", "cells": cells}) + "\n")
+    return path
+
+
+def read_modes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DacornerError(f"modes file {path} is missing")
+    try:
+        cells = json.loads(path.read_text())["cells"]
+        for entry in cells.values():
+            for mode in entry["modes"]:
+                mode["tables"] = {name: np.array(mode["tables"][name], float) for name in TABLES}
+                if any(table.shape != (len(entry["slews"]), len(entry["loads"])) for table in mode["tables"].values()):
+                    raise ValueError("a table does not fit the grid")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DacornerError(f"modes file {path} is garbled ({error})") from None
+    return cells
+
+
+def _written(value):
+    return f"{float(value):.6g}"
+
+
+def _same(written, measured):
+    """The written table equals the measured one to the six digits that the writer keeps."""
+    return np.vectorize(_written)(written).tolist() == np.vectorize(_written)(measured).tolist()
+
+
+def _groups(cell):
+    found = []
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            tables = {}
+            for name in TABLES:
+                groups = timing.get_groups(name)
+                if len(groups) != 1:
+                    raise DacornerError(f"{cell.args[0]}: a timing group holds {len(groups)} {name} tables")
+                tables[name] = np.array(groups[0].get_array("values"), float)
+            found.append({"output": unquote(pin.args[0]), "pin": unquote(timing["related_pin"]),
+                          "sense": unquote(timing["timing_sense"]),
+                          "when": unquote(timing["when"]) if timing["when"] is not None else "",
+                          "tables": tables})
+    return found
+
+
+def _covered(group, modes):
+    if not group["when"]:
+        return list(modes)
+    try:
+        condition = expression(group["when"])
+        return [mode for mode in modes if condition(mode["state"])]
+    except DacornerError as error:
+        raise DacornerError(f"{group['pin']} to {group['output']} when {group['when']!r}: {error}") from None
+
+
+def _expected(group, covered, topological):
+    """The tables that the group must hold: the maximum of its modes, or the slowest mode's slew."""
+    stack = lambda name: [mode["tables"][name] for mode in covered]
+    if not topological:
+        return {name: np.max(np.stack(stack(name)), axis=0) for name in TABLES}
+    cell_rise, rise_transition = slowest(stack("cell_rise"), stack("rise_transition"))
+    cell_fall, fall_transition = slowest(stack("cell_fall"), stack("fall_transition"))
+    return dict(zip(TABLES, (cell_rise, rise_transition, cell_fall, fall_transition)))
+
+
+def check_cell(library, name, entry):
+    """Problems of one cell's written groups against its modes, and the count of groups checked."""
+    cell = read_cell(library, name)
+    template = read_templates(library).get(f"delay_{name}")
+    if template is None or not (np.allclose(template["indexes"][0], entry["slews"], rtol=1e-9, atol=0)
+                                and np.allclose(template["indexes"][1], entry["loads"], rtol=1e-9, atol=0)):
+        return [f"{name}: the written grid is not the grid of the modes"], 0
+    problems, groups = [], _groups(cell)
+    keys = dict.fromkeys((mode["pin"], mode["output"]) for mode in entry["modes"])
+    for group in groups:
+        if (group["pin"], group["output"]) not in keys:
+            problems.append(f"{name}: group {group['pin']} to {group['output']} has no measured mode")
+    for pin, output in keys:
+        modes = [mode for mode in entry["modes"] if (mode["pin"], mode["output"]) == (pin, output)]
+        mine = [group for group in groups if (group["pin"], group["output"]) == (pin, output)]
+        conditional = [group for group in mine if group["when"]]
+        cover = {index: [] for index in range(len(modes))}
+        for group in mine:
+            topological = not group["when"] and bool(conditional)
+            covered = [mode for mode in _covered(group, modes) if not topological or mode["sense"] == group["sense"]]
+            label = f"{name} {pin} to {output} {group['sense']} when {group['when'] or 'always'!r}"
+            if not covered:
+                problems.append(f"{label}: covers no measured mode")
+                continue
+            if not topological:
+                for mode in covered:
+                    cover[modes.index(mode)].append(group["when"])
+            others = sorted({mode["sense"] for mode in covered} - {group["sense"]})
+            if others:
+                problems.append(f"{label}: covers a {others[0]} state")
+                continue
+            expected = _expected(group, covered, topological)
+            for table in TABLES:
+                if not _same(group["tables"][table], expected[table]):
+                    problems.append(f"{label}: {table} differs from its modes")
+        for index, whens in cover.items():
+            state = "&".join(f"{key}={value}" for key, value in modes[index]["state"].items()) or "no side input"
+            if len(whens) != 1:
+                problems.append(f"{name} {pin} to {output} state {state}: covered by {len(whens)} groups")
+    return problems, len(groups)
+
+
+def check_written(library, modes_path):
+    """Every written group of every measured cell at every grid point, with the count of groups checked."""
+    problems, count = [], 0
+    for name, entry in read_modes(modes_path).items():
+        found, checked = check_cell(library, name, entry)
+        problems += found
+        count += checked
+    if count == 0:
+        problems.append(f"{library}: no timing group of a measured cell was found")
+    return problems, count
