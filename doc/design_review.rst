@@ -132,7 +132,12 @@ which case the pending row of the sign-off that stands for it is named.
        groups. Its ``fails`` names the item that the planted copy fails, and a
        second entry runs the written-arcs test at every grid point.
      - Both ``[[fault]]`` entries.
-     - Not built yet. Pending row ``plan:fault_when_swap``.
+     - Built. ``tests/faults/when_swap.patch`` exchanges the conditions of
+       the positive S0 group ``(!A0&!A2)|(A1&A3)`` and the negative S0 group
+       ``A0&!A1&A2&!A3`` at typ_1p20V_25C, which differ by 45 % at the
+       smallest slew and load. The planted copy fails the ``liberty`` item
+       ``sg13g2_mux4_1/typ_1p20V_25C/senses``, and ``make written`` prints
+       ``covers a negative_unate state`` (``reports/merge.md``).
    * - R8
      - Subtracting the load's CV² on every edge makes the energy of a falling
        output negative. At inv_8 with 2.4 pF, rise plus fall comes to
@@ -214,14 +219,17 @@ table.
        intervals does marks both for a point. The refinement of issue 3
        carries this to the merged tables, with the whole budget of 5 % or
        2 ps for interpolation and merge together.
-     - Case shown and rule partly built. In the midpoint runs on the grids
+     - Case shown and rule built. In the midpoint runs on the grids
        before the last pass, the o21ai_1 centre at 0.2517 ns and 2.4 fF was
        2.05 ps low while the midpoints of its slew and load intervals were
        1.31 ps and 1.01 ps off, and the xnor2_1 centre at 0.9519 ns and
        2.4 fF was 4.04 ps low against 2.77 ps and 2.00 ps. The centre rule
        is in ``dacorner/cells/midpoints.py`` and its case in
-       ``tests/test_interpolate.py``. The merge is not built yet, under
-       pending rows ``plan:refinement`` and ``plan:merge``.
+       ``tests/test_interpolate.py``. The full build now predicts on the
+       merged tables and rates every confirmed centre of a merged group
+       against each of its modes by 5 % or 2 ps. Three figures of 6,420 miss
+       that bound, all nor4_2, which merges nothing, up to 1.29 times it
+       (``reports/refinement.md``, listed miss in ``tests/test_refine.py``).
 
 4 Faults in the first landing
 =============================

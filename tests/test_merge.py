@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from dacorner import DacornerError
 from dacorner.cells.arcs import Mode
+from dacorner.cli import merge_table
 from dacorner.logic import expression, side_states, table_of, vectors
 from dacorner.modes.groups import (DEFAULT_TOLERANCE, TimingGroup, Tolerance, clusters, excess, merge,
                                    merged_groups)
@@ -177,3 +179,16 @@ def test_all_states_of_one_sense_merge_to_no_condition():
     groups = merged_groups(modes)
 
     assert [(merged.when, merged.sdf_cond, len(merged.states)) for merged in groups] == [("", "", 8)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_table_keeps_the_largest_excess_in_both_orders(order):
+    # input A merges at 1 % apart, input B at 1.5 %, whose 0.4 ns entry exceeds by 6 ps
+    modes = [Mode("sg13g2_xnor2_1", pin, "Y", {other: level}, "positive_unate", *[BASE * scale] * 6)
+             for pin, other, spread in (("A", "B", 1.01), ("B", "A", 1.015))
+             for level, scale in ((0, 1.0), (1, spread))][::order]
+    result = SimpleNamespace(cell=SimpleNamespace(name="sg13g2_xnor2_1", control=[]),
+                             corner=SimpleNamespace(name="typ_1p20V_25C"), modes=modes)
+    row = merge_table([result], DEFAULT_TOLERANCE).splitlines()[-1]
+
+    assert row == "| sg13g2_xnor2_1 | typ_1p20V_25C | 4 | 2 | 0 | 6.000 | 1.50 |"

@@ -4,17 +4,21 @@
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import dacorner.cli
-from dacorner import DacornerError
+from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import CellTask
 from dacorner.cells.refine import (centre_ratings, confirmed, interval_errors, interval_ratings, predicted_errors,
                                    refined_axis, second_differences, worst_centres)
+from dacorner.cells.midpoints import excess
 from dacorner.kit.cells import load_cell
+from dacorner.kit.corners import arc_bound, corner
+from dacorner.kit.liberty import read_cell, read_templates, unquote
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TimingGroup
 from dacorner.modes.interpolate import bilinear
 
@@ -253,3 +257,51 @@ def test_passes_stop_when_nothing_is_asked_or_after_three(rows, passes, slews, m
     # and the steep exponential still misses after three passes with twelve points added.
     assert (note.passes, note.slews, len(pools)) == (passes, slews, passes)
     assert (note.worst > 1) == misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_confirmation_keeps_the_worst_group_in_both_orders(order, monkeypatch):
+    # Flat 0.1 ns tables, simulated 2.5 % high for A and 8 % high for B at every centre
+    simulated = {"A": 0.1025e-9, "B": 0.108e-9}
+
+    def centres(pairs, choose, label):
+        answers = []
+        for task, result in pairs:
+            for mode, points in choose(result):
+                edges = ((simulated[mode.pin], simulated[mode.pin]),) * 2
+                answers.append((task, mode, points, {(slew, load): edges for slew, load, _ in points}))
+        return answers, None
+
+    monkeypatch.setattr(dacorner.cli, "simulate_centres", centres)
+    key, flat = ("sg13g2_nand2_1", "typ_1p20V_25C"), np.full((3, 3), 0.1)
+    modes = [Mode(key[0], pin, "Y", {other: 1}, "negative_unate", *[flat] * 6)
+             for pin, other in (("A", "B"), ("B", "A"))][::order]
+    result = SimpleNamespace(cell=SimpleNamespace(name=key[0]), corner=SimpleNamespace(name=key[1]),
+                             slews=SLEWS, loads=LOADS, modes=modes)
+    notes = {key: dacorner.cli.Refinement(1, 3, 3, 0.0, 0)}
+    dacorner.cli.confirm({key: (SimpleNamespace(tally=key), result)}, notes, "centres", DEFAULT_TOLERANCE)
+
+    # B: 8 ps against 2 % of 108 ps (2.16 ps) and against 5 % of it (5.4 ps), at 3 centres and 4 tables
+    assert notes[key].confirmed == pytest.approx(8 / 2.16, rel=1e-9)
+    assert notes[key].together == pytest.approx(8 / 5.4, rel=1e-9)
+    assert (notes[key].missed, notes[key].together_missed) == (24, 12)
+
+
+# ----------------------------------------------------------------------------
+# Interpolation against the arc bound
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nor4_2 D cell_fall at slow_1p35V_125C, centre of 1.8852 ns to "
+                                       "2.5074 ns and 0.001 pF to 0.006725 pF, 1.29 times 5 % or 2 ps in make lib")
+def test_nor4_centre_within_the_arc_bound(header, tmp_path):
+    library = ROOT / "lib" / "dacorner_slow_1p35V_125C.lib"
+    slews, loads = (np.array(axis) for axis in read_templates(library)["delay_sg13g2_nor4_2"]["indexes"])
+    pin = next(pin for pin in read_cell(library, "sg13g2_nor4_2").get_groups("pin") if str(pin.args[0]) == "Y")
+    group = next(timing for timing in pin.get_groups("timing") if unquote(timing["related_pin"]) == "D")
+    table = np.array(group.get_groups("cell_fall")[0].get_array("values"))
+    slew, load = (1.8852 + 2.5074) / 2, (0.001 + 0.006725) / 2
+    job = ArcJob(load_cell("sg13g2_nor4_2", header.path), corner("slow_1p35V_125C"), header.thresholds, "D", "Y",
+                 {"A": 0, "B": 0, "C": 0}, "negative_unate", (slew,), (load,), tmp_path)
+    simulated = run_arc(job).tables()[2][0, 0]
+
+    assert excess(bilinear(table, slews, loads, slew, load), simulated, *arc_bound()) <= 1

@@ -123,9 +123,9 @@ def confirmed(group, slews, loads, centres, simulated, bound):
 
     simulated holds, for each of the group's modes, the two edges at each
     centre. A row gives the table, the centre, the prediction, the excess
-    over 2 % or 1 ps of interpolation against the slowest mode, and the
-    excess over the arc bound (percent, ns) of interpolation and merge
-    together against each mode.
+    over 2 % or 1 ps of interpolation against the largest simulated value,
+    and the worst excess over the arc bound (percent, ns) of interpolation
+    and merge together against each mode.
     """
     rows = []
     for slew, load, predicted in centres:

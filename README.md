@@ -12,7 +12,7 @@ The two commands below build and check the project.
 | Command | What it does |
 |---|---|
 | `make lib` | installs the Python packages and writes every Liberty file under `lib/` |
-| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/` and runs `signoff run signoff/dacorner.toml` whole |
+| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/`, checks the written groups of its corner against the modes it measured, and runs `signoff run signoff/dacorner.toml` whole |
 
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
@@ -24,9 +24,20 @@ predicts the interpolation error of every interval from the second
 differences of every mode's tables and adds a point where the prediction
 exceeds 2 % or 1 ps, whichever is larger, for at most three passes and
 twelve points per axis over the kit's grid. The three grid-cell centres
-predicted worst in each mode are then simulated and compared with the
-tables. `make lib` prints a table of the passes, grids and centres. The CI
-sample is rebuilt on the grids of the committed libraries.
+predicted worst in each written group are then simulated for each of its
+modes and compared with the tables. `make lib` prints a table of the
+passes, grids and centres. The CI sample is rebuilt on the grids of the
+committed libraries.
+
+The side states of one related pin, output and sense whose four tables
+agree at every entry within 2 % or 1 ps, whichever is larger, share one
+timing group. Its tables are the entry-by-entry maximum of its modes, and
+its `when` is the OR of their states, minimised with the states in which
+the arc does not exist as don't-cares. `--merge PERCENT,PS` of `lib` sets
+another tolerance, which the library's header comment then names, but
+only the default is signed off. `lib` prints the groups before and after
+merging for each cell and corner (`reports/merge.md`). The measured modes
+of each corner are written to `build/modes/` for the written-arcs check.
 
 Each command puts every deck of its cells and corners into one pool with
 one worker per core. Decks of an earlier stage run first (truth table, then
@@ -46,7 +57,7 @@ corners left 333 MB in the cache (`reports/performance.md`). Deleting
 names another cache folder, and `DACORNER_WORKERS` another number of
 workers.
 
-Five more commands measure the method itself and its libraries.
+Six more commands measure the method itself and its libraries.
 
 | Command | What it prints |
 |---|---|
@@ -55,6 +66,7 @@ Five more commands measure the method itself and its libraries.
 | `python -m dacorner leakage --corner CORNER` | the input vector of each written cell whose leakage lies furthest from the kit's |
 | `python -m dacorner histogram --corner CORNER` | writes `reports/kit_CORNER.md` and `build/histograms/kit_CORNER.png`, the error against the kit's tables per arc class, from the last `signoff run` |
 | `python -m dacorner corners` | every corner with its PVT and whether it is extrapolated |
+| `python -m dacorner written --lib LIB --modes JSON` | every group of a written library against the measured modes of its corner, at every grid point |
 
 ## 2 Tools
 

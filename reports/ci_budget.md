@@ -4,46 +4,55 @@
 
 Clean clones ran `.ci/run` whole on the 8-core development machine, each
 held to two cores by `taskset -c 0,1`, with an empty HOME and `CI=true`,
-under `/usr/bin/time`, and with nothing else running but the one test run
-named below. Each line of the output was stamped with its time, which gives
-the wall time of each step. All four runs exited 0. The run of commit
-d952124 ended with `SIGNOFF PASS`, and the three others with `SIGNOFF
-OPEN`, with `lock`, `rebuilt`, `reference`, `logic` and `arcs` passed and
-`liberty` open only on pending rows. In the first minute of the run of
-d952124 a test run of about 10 s on the same machine shared its cores.
+and under `/usr/bin/time`. All five runs exited 0. The runs of commits
+f52d361 and d952124 ended with `SIGNOFF PASS`, and the three others with
+`SIGNOFF OPEN`, with `lock`, `rebuilt`, `reference`, `logic` and `arcs`
+passed and `liberty` open only on pending rows.
 
-The four runs are the following. Commit d952124 holds all eight cells at
-all eleven corners. Commit b0fd1f9 holds six cells at the eleven corners
-on refined grids, and `signoff` judges every corner. Commit bb6ec4f holds
-the one pool of issue 9, with one corner written, and commit 991a53d is the
-last one before that pool. The runs of bb6ec4f and 991a53d were made one
-after the other.
+The five runs are the following. Commit f52d361 merges the timing groups
+within 2 % or 1 ps, checks the written groups after the sample and plants
+the two `when_swap` faults. Commit d952124 holds all eight cells at all
+eleven corners, unmerged. Commit b0fd1f9 holds six cells at the eleven
+corners on refined grids, and `signoff` judges every corner. Commit bb6ec4f
+holds the one pool of issue 9, with one corner written, and commit 991a53d
+is the last one before that pool. The runs of bb6ec4f and 991a53d were made
+one after the other.
+
+The steps of the run of f52d361 were timed from the times at which each
+step wrote its last file (`build/venv/installed`, `.pytest_cache`,
+`build/modes/`, `build/signoff/dacorner/report.json`). Those of the older
+runs were timed by stamping each line of the output. During the run of
+f52d361 a few unit tests of under a second and two runs of under a minute
+that read every deck from the cache ran on cores 4 to 7. In the first minute of
+the run of d952124 a test run of about 10 s shared its cores.
 
 ## 2 Steps
 
 The time of each step is given in the following table, against the budget
 table of the architecture document, section 12. The sample is one whole
 corner, typ_1p20V_25C, with every built cell on the grids of `lib/`,
-eight cells at d952124 and six before.
+eight cells from d952124 on and six before.
 
-| Step | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
-|---|---|---|---|---|---|
-| install (`make install`, a new venv from PyPI) | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
-| tool check (`make tools`) | 0.5 | 0.4 | 0.4 | 0.5 | |
-| unit tests (`make test`) | 11.5 | 9.7 | 11.1 | 8.5 | |
-| sample rebuild, one corner (`make sample`) | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
-| `signoff run` (`make signoff`), corners judged | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
-| benches and faults | not built | not built | not built | not built | 1,300 |
-| whole `.ci/run` | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+| Step | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
+|---|---|---|---|---|---|---|
+| install (`make install`, a new venv from PyPI) | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
+| tool check and unit tests (`make test`) | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
+| sample rebuild, one corner (`make sample`) | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
+| written-arcs check (`make written`) | 1 | not built | not built | not built | not built | |
+| `signoff run` (`make signoff`), corners judged | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
+| faults, within `signoff run` | 10, two | not built | not built | not built | not built | 500 |
+| benches | not built | not built | not built | not built | not built | 800 |
+| whole `.ci/run` | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
 
-The whole run of d952124 took 22.2 minutes against the limit of 60 minutes,
-and used 2,566.3 CPU-seconds. Its sample rebuild took 1,974.6 CPU-seconds
-in the pool's table, of which a221oi_1 and nor4_2 took 309.1. The sample
-rebuild of b0fd1f9 took 1,564.7 CPU-seconds, 36 % more than at bb6ec4f,
-because refinement added points at typ_1p20V_25C to every cell but inv_8,
-and mux4_1 went from 9 x 9 to 11 x 10 points. On two cores the pool kept
-1.95 cores busy, and between bb6ec4f and 991a53d it shortened the sample
-rebuild by 29 s, or 5 %.
+The whole run of f52d361 took 24.0 minutes against the limit of 60 minutes,
+and used 2,779.8 CPU-seconds. Its sample rebuild took 2,249.8 CPU-seconds
+in the pool's table, against 1,974.6 at d952124 for the same decks on the
+same grids, so the machine ran about 14 % slower than in that run. The
+merge cut the `arcs` items from 9,902 to 5,206, and `signoff run` took
+40 s less, faults included. The sample rebuild of b0fd1f9 took 1,564.7
+CPU-seconds, 36 % more than at bb6ec4f, because refinement added points at
+typ_1p20V_25C to every cell but inv_8, and mux4_1 went from 9 x 9 to
+11 x 10 points. On two cores the pool kept 1.93 cores busy.
 
 ## 3 Earlier figures
 
@@ -60,16 +69,16 @@ project's. The CPU-seconds of section 2 stand as the measure from now on.
 ## 4 Outlook
 
 The CI run still to come is projected in the following table from the
-measurements of d952124 and from the budgets of the architecture document,
-section 12, for the benches and faults that are not built.
+measurements of f52d361 and from the budgets of the architecture document,
+section 12, for the benches and the vth_scale fault that are not built.
 
 | Step | Wall on 2 cores (s) | Source |
 |---|---|---|
-| install and unit tests | 30 | measured |
-| sample rebuild, eight cells at typ_1p20V_25C | 1,030 | measured |
-| `signoff run` at eleven corners, eight cells | 271 | measured |
+| install, unit tests and written-arcs check | 38 | measured |
+| sample rebuild, eight cells at typ_1p20V_25C | 1,169 | measured |
+| `signoff run` at eleven corners, eight cells, with two faults | 231 | measured |
 | solver, playback and timed-path benches | 400 | budget of 800 CPU-s |
-| faults, each in its copy | 250 | budget of 500 CPU-s |
-| whole `.ci/run` | 1,981 | |
+| vth_scale fault in its copy | 240 | rest of the budget of 500 CPU-s |
+| whole `.ci/run` | 2,078 | |
 
-This comes to about 33 minutes, within the limit of 60.
+This comes to about 35 minutes, within the limit of 60.

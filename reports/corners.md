@@ -38,15 +38,28 @@ them as extrapolated.
 
 The median error of the written tables against the kit's at each shipped
 corner is given in the following table, from the `reference` check of the
-`signoff run` at commit d952124 (SIGNOFF PASS, with all eight cells at all
-eleven corners). The sign-off allows a median of 25 %. The histograms of
-each corner by arc class are in `reports/kit_CORNER.md`.
+CI run of commit f52d361 on 2 cores (SIGNOFF PASS, with all eight cells at
+all eleven corners and merged groups). The sign-off allows a median of
+25 %. The histograms of each corner by arc class are in
+`reports/kit_CORNER.md`. The entries of mux4_1 and their median were
+computed from `models/reference.CORNER.csv` of the same run.
 
-| Corner | Median error (%) | Entries compared |
-|---|---|---|
-| typ_1p20V_25C | 2.24 | 60,728 |
-| typ_1p50V_25C | 2.56 | 67,700 |
-| slow_1p08V_125C | 1.90 | 59,400 |
-| slow_1p35V_125C | 2.11 | 65,188 |
-| fast_1p32V_m40C | 2.66 | 69,660 |
-| fast_1p65V_m40C | 2.55 | 78,416 |
+| Corner | Median error (%) | Entries compared | Entries of mux4_1 | Median of mux4_1 (%) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 3.31 | 37,128 | 7,040 | 1.68 |
+| typ_1p50V_25C | 3.49 | 42,120 | 8,228 | 1.69 |
+| slow_1p08V_125C | 2.76 | 32,864 | 6,720 | 1.45 |
+| slow_1p35V_125C | 2.89 | 39,180 | 7,744 | 1.56 |
+| fast_1p32V_m40C | 3.60 | 43,956 | 8,228 | 1.90 |
+| fast_1p65V_m40C | 3.50 | 50,332 | 8,976 | 1.92 |
+
+Before the merge the medians lay between 1.90 % and 2.66 %, over 59,400 to
+78,416 entries (libraries of commit d952124). To find the cause, the
+`reference` check alone was run again on the libraries of commit d94e313,
+which equal those of d952124, and the two CSV files of typ_1p20V_25C were
+compared. mux4_1 gave 29,920 of 60,728 entries with its 68 groups and a
+median of 1.44 %. It now gives 7,040 of 37,128 with 16 groups and a median
+of 1.68 %. The other seven cells gave a median of 4.08 % before and 4.00 %
+now, each cell within 0.2 points of its former figure. The rise of the
+whole median therefore comes from the smaller share of mux4_1, whose tables
+lie closest to the kit's.

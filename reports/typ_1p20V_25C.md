@@ -10,20 +10,24 @@ the 20 % to 80 % slew thresholds and `slew_derate_from_library : 1` are
 those of the kit's Liberty header.
 
 The cells, their timing groups and their grids are listed in the following
-table. A conditional group is one side-input state with its `when` and an
-equal `sdf_cond`. A topological group is the unconditional group of a
-control input for one sense.
+table. Each side-input state under which the output depends on the input
+is a mode. Modes of one input, output and sense whose tables agree within
+2 % or 1 ps are merged into one group (`reports/merge.md`). A conditional
+group has a `when` and an equal `sdf_cond`. A plain group needs no
+condition, because its input has one sensitising state or all its states
+merged. A topological group is the unconditional group of a control input
+for one sense.
 
-| Cell | Conditional groups | Topological groups | Slew indexes | Load indexes |
-|---|---|---|---|---|
-| sg13g2_inv_8 | 0 (one arc, no side input) | 0 | 14 | 19 |
-| sg13g2_buf_1 | 0 (one arc, no side input) | 0 | 12 | 11 |
-| sg13g2_nand2_1 | 2 | 0 | 16 | 17 |
-| sg13g2_o21ai_1 | 5 | 0 | 16 | 17 |
-| sg13g2_xnor2_1 | 4 | 0 | 13 | 15 |
-| sg13g2_mux4_1 | 64 | 4 | 11 | 10 |
-| sg13g2_a221oi_1 | 21 | 0 | 15 | 12 |
-| sg13g2_nor4_2 | 4 | 0 | 15 | 14 |
+| Cell | Modes | Conditional groups | Plain groups | Topological groups | Slew indexes | Load indexes |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_8 | 1 | 0 | 1 | 0 | 14 | 19 |
+| sg13g2_buf_1 | 1 | 0 | 1 | 0 | 12 | 11 |
+| sg13g2_nand2_1 | 2 | 0 | 2 | 0 | 16 | 17 |
+| sg13g2_o21ai_1 | 5 | 3 | 2 | 0 | 16 | 17 |
+| sg13g2_xnor2_1 | 4 | 4 | 0 | 0 | 13 | 15 |
+| sg13g2_mux4_1 | 64 | 8 | 4 | 4 | 11 | 10 |
+| sg13g2_a221oi_1 | 21 | 20 | 0 | 0 | 15 | 12 |
+| sg13g2_nor4_2 | 4 | 0 | 4 | 0 | 15 | 14 |
 
 The control inputs S0 and S1 of mux4 each carry one `positive_unate` and one
 `negative_unate` topological group. At every grid point each holds the
@@ -111,15 +115,19 @@ written as 41.8 pW against 162.4 pW in the kit, a ratio of 3.89.
 
 ## 5 Sign-off figures
 
-The figures below come from `signoff run signoff/dacorner.toml` at commit
-d952124, on the 8-core development machine, which judged all eleven corners
-and ended with SIGNOFF PASS. The worst `arcs` share was computed from the
-figures printed in the items of `build/signoff/dacorner/report.json`.
+The figures below come from the `signoff run signoff/dacorner.toml` of the
+CI run of commit f52d361, on two cores of the development machine, which
+judged all eleven corners and ended with SIGNOFF PASS. The worst `arcs`
+share was computed from the figures printed in the items of
+`build/signoff/dacorner/report.json`. Where an item gives a range over the
+side states that a group's `when` allows, the share is taken against the
+largest value of the range, since the group must give the slowest state.
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit median error, plain netlists | 2.24 % over 60,728 entries, inv_8 furthest at 8.3 % | 25 % |
-| `arcs` items passed at this corner | 901 of 901 | all |
-| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.55 (a221oi_1 C1 to Y, fall delay between grid points) | 1 |
+| kit median error, plain netlists | 3.31 % over 37,128 entries, inv_8 furthest at 8.3 % (`reports/corners.md`) | 25 % |
+| `arcs` items passed at this corner | 477 of 477 | all |
+| worst `arcs` delay or slew, as a share of 5 % or 2 ps | 0.43 (mux4_1 S0 to X, positive topological group, rise slew between grid points) | 1 |
 | `logic` items passed at all corners | 88 of 88 | all |
 | `rebuilt` | 1 of 1 passed | 1 % or 0.5 ps |
+| `faults` | 2 of 2 caught, both plant `when_swap` | all |
