@@ -35,7 +35,8 @@ INV_8_GATE_F = COX_F_PER_M2 * (5.92e-6 + 8.96e-6) * 0.13e-6
 
 def build(tmp_path, cell):
     arguments = ["lib", "--corner", CORNER, "--cell", cell, "--out", str(tmp_path / "out"),
-                 "--grid-from", str(CASES / "grid"), "--work", str(tmp_path / "work")]
+                 "--grid-from", str(CASES / "grid"), "--work", str(tmp_path / "work"),
+                 "--modes", str(tmp_path / "modes")]
     return dacorner.cli.main(arguments)
 
 

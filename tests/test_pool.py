@@ -108,7 +108,8 @@ def test_failed_deck_in_mixed_pool_stops_the_command(tmp_path, monkeypatch, caps
 
     monkeypatch.setattr(dacorner.cells.arcs, "render", broken_for_nand2)
     arguments = ["lib", "--corner", CORNERS[0], "--corner", CORNERS[1], "--cell", CELLS[0], "--cell", CELLS[1],
-                 "--out", str(tmp_path / "out"), "--grid-from", str(CASES / "grid"), "--work", str(tmp_path / "work")]
+                 "--out", str(tmp_path / "out"), "--grid-from", str(CASES / "grid"), "--work", str(tmp_path / "work"),
+                 "--modes", str(tmp_path / "modes")]
 
     assert dacorner.cli.main(arguments) == 1
     message = capsys.readouterr().err

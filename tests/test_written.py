@@ -3,6 +3,7 @@
 # Written-arcs check against the measured modes
 # ----------------------------------------------------------------------------
 
+import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -134,6 +135,19 @@ def test_garbled_modes_file_fails(text, tmp_path):
     (tmp_path / "garbled.json").write_text(text)
     with pytest.raises(DacornerError, match="garbled"):
         check_written(library, tmp_path / "garbled.json")
+
+
+def test_modes_of_another_grid_fail(tmp_path):
+    library, modes = written(tmp_path)
+    data = json.loads(modes.read_text())
+    for entry in data["cells"].values():
+        entry["slews"] = entry["slews"][:2]
+        for mode in entry["modes"]:
+            mode["tables"] = {name: table[:2] for name, table in mode["tables"].items()}
+    modes.write_text(json.dumps(data))
+    problems, _ = check_written(library, modes)
+
+    assert "sg13g2_mux4_1: the written grid is not the grid of the modes" in problems
 
 
 def test_missing_library_fails(tmp_path):

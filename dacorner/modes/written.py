@@ -96,8 +96,10 @@ def check_cell(library, name, entry):
     """Problems of one cell's written groups against its modes, and the count of groups checked."""
     cell = read_cell(library, name)
     template = read_templates(library).get(f"delay_{name}")
-    if template is None or not (np.allclose(template["indexes"][0], entry["slews"], rtol=1e-9, atol=0)
-                                and np.allclose(template["indexes"][1], entry["loads"], rtol=1e-9, atol=0)):
+    same = lambda written, measured: (len(written) == len(measured)
+                                      and np.allclose(written, measured, rtol=1e-9, atol=0))
+    if template is None or not (same(template["indexes"][0], entry["slews"])
+                                and same(template["indexes"][1], entry["loads"])):
         return [f"{name}: the written grid is not the grid of the modes"], 0
     problems, groups = [], _groups(cell)
     keys = dict.fromkeys((mode["pin"], mode["output"]) for mode in entry["modes"])
@@ -108,7 +110,7 @@ def check_cell(library, name, entry):
         modes = [mode for mode in entry["modes"] if (mode["pin"], mode["output"]) == (pin, output)]
         mine = [group for group in groups if (group["pin"], group["output"]) == (pin, output)]
         conditional = [group for group in mine if group["when"]]
-        cover = {index: [] for index in range(len(modes))}
+        cover = {id(mode): [] for mode in modes}
         for group in mine:
             topological = not group["when"] and bool(conditional)
             covered = [mode for mode in _covered(group, modes) if not topological or mode["sense"] == group["sense"]]
@@ -118,7 +120,7 @@ def check_cell(library, name, entry):
                 continue
             if not topological:
                 for mode in covered:
-                    cover[modes.index(mode)].append(group["when"])
+                    cover[id(mode)].append(group["when"])
             others = sorted({mode["sense"] for mode in covered} - {group["sense"]})
             if others:
                 problems.append(f"{label}: covers a {others[0]} state")
@@ -127,8 +129,9 @@ def check_cell(library, name, entry):
             for table in TABLES:
                 if not _same(group["tables"][table], expected[table]):
                     problems.append(f"{label}: {table} differs from its modes")
-        for index, whens in cover.items():
-            state = "&".join(f"{key}={value}" for key, value in modes[index]["state"].items()) or "no side input"
+        for mode in modes:
+            whens = cover[id(mode)]
+            state = "&".join(f"{key}={value}" for key, value in mode["state"].items()) or "no side input"
             if len(whens) != 1:
                 problems.append(f"{name} {pin} to {output} state {state}: covered by {len(whens)} groups")
     return problems, len(groups)
