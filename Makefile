@@ -17,7 +17,7 @@ SAMPLE_ARGS   := $(foreach corner,$(SAMPLE),--corner $(corner))
 
 export TMPDIR ?= /tmp
 
-.PHONY: install tools lib sample written test signoff check
+.PHONY: install tools lib sample fit written test signoff check
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -40,6 +40,15 @@ tools: install
 # Every cell at every corner is one command, so that all decks share one pool.
 lib: tools
 	$(PY) -m dacorner lib $(CORNER_ARGS) $(CELL_ARGS) --out lib
+
+# Fits of both device types at every corner, committed under models/fitted.
+fit: tools
+	$(PY) -m dacorner fit $(CORNER_ARGS) $(CELL_ARGS)
+
+# The fitted model compiled for ngspice.
+build/models/ekv_fit.osdi: models/ekv_fit.va
+	mkdir -p build/models
+	openvaf $< -o $@
 
 # The CI sample is simulated on the grids of the committed libraries.
 sample: tools

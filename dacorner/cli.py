@@ -19,7 +19,13 @@ from dacorner.cells.characterise import CellTask, characterise_all, simulate_cen
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.refine import PASSES, confirmed, interval_ratings, refined_axis, worst_centres
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
+from dacorner.fit.files import write_fits
+from dacorner.fit.fit import fit_kind
+from dacorner.fit.playback import bench
+from dacorner.fit.report import render_report
+from dacorner.fit.sweeps import sweep_all
 from dacorner.kit.cells import CELLS_TOML, load_cell
+from dacorner.kit.devices import KINDS, geometries
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, read_templates
 from dacorner.modes.groups import DEFAULT_TOLERANCE, Tolerance, excess, merged_groups, timing_groups
@@ -267,16 +273,37 @@ def histogram_report(corner_name, signoff, out, png_folder=ROOT / "build" / "his
     corner, _, _, _ = setting(corner_name)
     if not corner.shipped:
         raise DacornerError(f"corner {corner_name} is not shipped by the kit, so it has no kit tables")
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if found.returncode != 0:
-        raise DacornerError(f"the commit of {ROOT} is not known, so the report cannot name its run")
     png = Path(png_folder) / f"kit_{corner_name}.png"
-    run = (f"Made by `python -m dacorner histogram --corner {corner_name}` at commit {found.stdout.strip()}, "
+    run = (f"Made by `python -m dacorner histogram --corner {corner_name}` at commit {commit()}, "
            f"from the `signoff run` report in `{os.path.relpath(signoff, ROOT)}`.")
     Path(out).mkdir(parents=True, exist_ok=True)
     path = Path(out) / f"kit_{corner_name}.md"
     path.write_text(render_histograms(corner_name, signoff, png, run))
     return path
+
+
+def fit_devices(corner_names, cells, out, report, work=ROOT / "build" / "fit"):
+    """Sweeps of every geometry of the cells at every corner, one fit file per corner and the residual report."""
+    corners = [setting(name)[0] for name in corner_names]
+    found, pool = sweep_all(list(geometries(cells).values()), corners, work, "fit sweeps")
+    fits, paths = [], []
+    for corner in corners:
+        sweeps = [sweep for (name, _), sweep in found.items() if name == corner.name]
+        mine = [fit_kind(kind, sweeps, corner) for kind in KINDS]
+        paths.append(write_fits(Path(out) / f"{corner.name}.toml", mine))
+        fits += mine
+    run = (f"Made by `python -m dacorner fit` at commit {commit()}, with every corner of the locked list "
+           f"and the geometries of {len(cells)} cells.")
+    Path(report).parent.mkdir(parents=True, exist_ok=True)
+    Path(report).write_text(render_report(fits, run))
+    return paths, pool
+
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DacornerError(f"the commit of {ROOT} is not known, so the report cannot name its run")
+    return found.stdout.strip()
 
 
 def corner_report():
@@ -319,6 +346,14 @@ def main(argv=None):
                            help="folder of the signoff run to read")
     histogram.add_argument("--out", default=ROOT / "reports", help="folder of the report")
     corners = commands.add_parser("corners", help="print every corner with its PVT and whether it is extrapolated")
+    fit = commands.add_parser("fit", help="sweep and fit the transistors of the cells at each corner")
+    fit.add_argument("--corner", action="append", required=True)
+    fit.add_argument("--cell", action="append", required=True)
+    fit.add_argument("--out", default=ROOT / "models" / "fitted", help="folder of the fit files")
+    fit.add_argument("--report", default=ROOT / "reports" / "devices.md", help="residual report to write")
+    fit.add_argument("--work", default=ROOT / "build" / "fit", help="folder of the sweep runs")
+    playback = commands.add_parser("playback", help="signoff bench: a cell with PSP and with the fitted model")
+    playback.add_argument("--cell", required=True)
     arguments = parser.parse_args(argv)
     try:
         check_tools()
@@ -348,6 +383,14 @@ def main(argv=None):
             print(f"wrote {histogram_report(arguments.corner, arguments.signoff, arguments.out)}")
         if arguments.command == "corners":
             print(corner_report())
+        if arguments.command == "playback":
+            print(bench(arguments.cell, setting))
+        if arguments.command == "fit":
+            paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
+                                      arguments.work)
+            print(f"{pool.label}\n{pool.report()}\n")
+            for path in paths + [Path(arguments.report)]:
+                print(f"wrote {path}")
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
         return 1

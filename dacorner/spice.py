@@ -33,6 +33,12 @@ def render(template, **values):
     return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
 
 
+def kit_setup(corner):
+    """The lines that load the kit's device models and cell netlists at a corner."""
+    values = model_values(corner)
+    return f".lib {values['models']} mos_{values['process']}\n.include {values['cells']}"
+
+
 def model_values(corner):
     """Template values that load the kit's models and cells at a corner."""
     root = kit_root()
@@ -105,11 +111,12 @@ def cache_key(deck, init, environment, folder):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", osdi=()):
     """Run a deck in its own folder with the kit's .spiceinit; the log's text, or a stop.
 
     A deck whose key is in the cache is not simulated again, and its log is
-    copied from the cache. Only a run that passed is kept.
+    copied from the cache. Only a run that passed is kept. Each file of osdi
+    is loaded too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -119,6 +126,7 @@ def run(deck, folder, name="deck"):
     # The kit's start-up file with one line added: ngspice's OpenMP threads busy-wait,
     # so several runs side by side slow each other tenfold unless each keeps one thread.
     init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    init += "".join(f"osdi '{Path(path).resolve()}'\n" for path in osdi)
     (folder / ".spiceinit").write_text(init)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)

@@ -5,8 +5,7 @@
 * One arc and side state at a list of points
 * ----------------------------------------------------------------------------
 
-.lib @models@ mos_@process@
-.include @cells@
+@setup@
 .temp @temp@
 .option seed=1
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from dacorner import DacornerError
 from dacorner.logic import sdf_string, when_string
-from dacorner.spice import model_values, records, render, run
+from dacorner.spice import kit_setup, model_values, records, render, run
 
 # ---------------------------------------------------------------------------
 # Stimulus constants
@@ -117,6 +117,8 @@ class ArcJob:
     window: Window = None
     step: float = None
     reltol: float = RELTOL
+    setup: str = None
+    osdi: tuple = ()
 
     @property
     def name(self):
@@ -167,7 +169,8 @@ def arc_deck(job, points, scale=1):
     corner = job.corner
     sides = "\n".join(f"v{pin} {pin} 0 {corner.vdd if level else 0:g}" for pin, level in job.state.items())
     times = [timing(job, slew, load, scale) for slew, load in points]
-    return render("arc.sp", cell=job.cell.name, pin=job.pin, output=job.output, when=when_string(job.state) or "always",
+    return render("arc.sp", setup=job.setup or kit_setup(corner), cell=job.cell.name, pin=job.pin,
+                  output=job.output, when=when_string(job.state) or "always",
                   corner=corner.name, sides=sides, ports=" ".join(job.cell.ports),
                   slews=" ".join(f"{slew * NS:.6g}" for slew, _ in points),
                   loads=" ".join(f"{load * PF:.6g}" for _, load in points),
@@ -209,7 +212,7 @@ def read_points(text, points, where):
 
 
 def run_points(job, points, scale, name):
-    text = run(arc_deck(job, points, scale), job.folder / job.name, name)
+    text = run(arc_deck(job, points, scale), job.folder / job.name, name, job.osdi)
     return read_points(text, points, f"arc deck {job.folder / job.name / name}.sp")
 
 

@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# dacorner/fit/fit.py
+# Model fits to the sweeps, with held-out points
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import lmfit
+import numpy as np
+
+from dacorner import DacornerError
+from dacorner.fit.model import (CURRENT, GATE, JUNCTION, PARAMETERS, Terminals, capacitance, current,
+                                thermal_voltage)
+
+# ----------------------------------------------------------------------------
+# Fit settings
+# ----------------------------------------------------------------------------
+
+HELD_OUT    = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
+FIT_FLOOR_A = 1e-6
+FLOOR_A     = 1e-8
+EVALUATIONS = 4000
+SCALE       = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cj": 1e-3,
+               "cjsw": 1e-10}
+
+
+@dataclass
+class Points:
+    """Bias points of one kind of sweep over several geometries."""
+    w: np.ndarray
+    l: np.ndarray
+    ng: np.ndarray
+    ad: np.ndarray
+    as_: np.ndarray
+    pd: np.ndarray
+    ps: np.ndarray
+    bias: Terminals
+    value: np.ndarray
+    held_point: np.ndarray
+    held_geometry: np.ndarray
+    node: np.ndarray = None
+
+    def subset(self, mask):
+        pick = lambda array: None if array is None else np.asarray(array)[mask]
+        return Points(*(pick(getattr(self, name)) for name in ("w", "l", "ng", "ad", "as_", "pd", "ps")),
+                      Terminals(*(pick(getattr(self.bias, f"v{name}")) for name in "gdsb")),
+                      pick(self.value), pick(self.held_point), pick(self.held_geometry), pick(self.node))
+
+
+@dataclass
+class Fit:
+    kind: str
+    corner: str
+    temperature: float
+    parameters: dict
+    geometries: list
+    held_out: tuple
+    figures: dict = field(default_factory=dict)
+
+
+def _points(sweeps, kind, table):
+    """The rows of one table of every sweep of a kind, with geometry and hold-out flags."""
+    columns = {name: [] for name in ("w", "l", "ng", "ad", "as_", "pd", "ps", "vg", "vd", "vs", "vb", "value",
+                                     "held_point", "held_geometry", "node")}
+    for sweep in sweeps:
+        geometry, instance = sweep.geometry, sweep.instance
+        if geometry.kind != kind:
+            continue
+        rows = getattr(sweep, table)
+        count = len(rows)
+        held = (geometry.w, geometry.l, geometry.ng) == HELD_OUT[kind]
+        for name, number in (("w", geometry.w), ("l", geometry.l), ("ng", geometry.ng), ("ad", instance.ad),
+                             ("as_", instance.as_), ("pd", instance.pd), ("ps", instance.ps)):
+            columns[name].append(np.full(count, float(number)))
+        columns["held_point"].append(rows[:, 1] % 2 == 1)
+        columns["held_geometry"].append(np.full(count, held))
+        if table == "current":
+            vg, vd, vb, vs, node = rows[:, 2], rows[:, 3], rows[:, 4], np.zeros(count), np.full(count, "d")
+        elif table == "gate":
+            vg, vd, vb, vs, node = rows[:, 2], rows[:, 3], np.zeros(count), np.zeros(count), np.full(count, "g")
+        else:
+            drain = rows[:, 0] == 0
+            vg, vb = np.zeros(count), np.zeros(count)
+            vd, vs = np.where(drain, rows[:, 2], 0.0), np.where(drain, 0.0, rows[:, 2])
+            node = np.where(drain, "d", "s")
+        for name, array in (("vg", vg), ("vd", vd), ("vs", vs), ("vb", vb), ("value", rows[:, -1]), ("node", node)):
+            columns[name].append(array)
+    if not columns["w"]:
+        raise DacornerError(f"no sweep of {kind} to fit")
+    joined = {name: np.concatenate(arrays) for name, arrays in columns.items()}
+    return Points(joined["w"], joined["l"], joined["ng"], joined["ad"], joined["as_"], joined["pd"], joined["ps"],
+                  Terminals(joined["vg"], joined["vd"], joined["vs"], joined["vb"]), joined["value"],
+                  joined["held_point"], joined["held_geometry"], joined["node"])
+
+
+def predicted(parameters, kind, points, table, ut):
+    """The model's value at every point of a table: drain current, or the capacitance of the node."""
+    if table == "current":
+        return current(parameters, kind, points.w, points.l, points.ng, points.bias, ut)
+    values = np.zeros(len(points.value))
+    for node in np.unique(points.node):
+        mask = points.node == node
+        part = points.subset(mask)
+        values[mask] = capacitance(parameters, kind, part.w, part.l, part.ng, part.ad, part.as_, part.pd, part.ps,
+                                   part.bias, ut, str(node))
+    return values
+
+
+def relative_errors(model, measured, floor):
+    """Relative error at each point whose measured magnitude is above the floor."""
+    model, measured = np.asarray(model, float), np.asarray(measured, float)
+    if model.shape != measured.shape:
+        raise DacornerError("model and measured values differ in count")
+    keep = np.abs(measured) > floor
+    return (model[keep] - measured[keep]) / np.abs(measured[keep])
+
+
+def error_figures(errors):
+    """RMS and worst relative error in percent, and the count of points."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0:
+        raise DacornerError("no point to rate the fit on")
+    return (float(np.sqrt(np.mean(errors ** 2)) * 100), float(np.max(np.abs(errors)) * 100), int(errors.size))
+
+
+def _solve(names, fixed, kind, points, table, ut, floor):
+    column = 0 if kind == "sg13_lv_nmos" else 1
+    parameters = lmfit.Parameters()
+    for name in names:
+        start, least, greatest = PARAMETERS[name][column], PARAMETERS[name][2], PARAMETERS[name][3]
+        scale = SCALE.get(name, 1.0)
+        parameters.add(name, value=start / scale, min=least / scale, max=greatest / scale)
+    # Parameters not fitted yet take their starting values, which the later fits replace.
+    starts = {name: entry[column] for name, entry in PARAMETERS.items()}
+    physical = lambda values: {**starts, **fixed,
+                               **{name: value * SCALE.get(name, 1.0) for name, value in values.items()}}
+
+    def residual(values):
+        model = predicted(physical(values.valuesdict()), kind, points, table, ut)
+        return (model - points.value) / np.maximum(np.abs(points.value), floor)
+
+    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=EVALUATIONS)
+    if not np.all(np.isfinite(residual(result.params))):
+        raise DacornerError(f"the {table} fit of {kind} gave a value that is not a number")
+    return physical(result.params.valuesdict())
+
+
+def fit_kind(kind, sweeps, corner):
+    """Current, then gate, then junction parameters of one device type at one corner."""
+    ut = thermal_voltage(corner.temp)
+    tables = {table: _points(sweeps, kind, table) for table in ("current", "gate", "junction")}
+    fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
+    parameters = _solve(CURRENT, {}, kind, fitted["current"], "current", ut, FIT_FLOOR_A)
+    parameters = _solve(GATE, parameters, kind, fitted["gate"], "gate", ut, 0.0)
+    parameters = _solve(JUNCTION, parameters, kind, fitted["junction"], "junction", ut, 0.0)
+
+    figures = {}
+    for table, points in tables.items():
+        model = predicted(parameters, kind, points, table, ut)
+        floor = FLOOR_A if table == "current" else 0.0
+        for label, mask in (("fitted", ~points.held_point & ~points.held_geometry),
+                            ("held-out points", points.held_point & ~points.held_geometry),
+                            ("held-out geometry", points.held_geometry)):
+            figures[(table, label)] = error_figures(relative_errors(model[mask], points.value[mask], floor))
+    geometries = sorted({(sweep.geometry.w, sweep.geometry.l, sweep.geometry.ng) for sweep in sweeps
+                         if sweep.geometry.kind == kind})
+    return Fit(kind, corner.name, corner.temp, parameters, geometries, HELD_OUT[kind], figures)

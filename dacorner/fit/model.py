@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# dacorner/fit/model.py
+# EKV-style charge-based transistor model
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN_Q = 8.617333262e-5
+LOWER_FC    = 0.5
+LEAK_S      = 1e-12
+
+# ----------------------------------------------------------------------------
+# Parameters: start for nMOS, start for pMOS, least, greatest
+# ----------------------------------------------------------------------------
+
+PARAMETERS = {
+    "vto":    (0.40,    0.40,    0.0,    1.0),
+    "gamma":  (0.50,    0.50,    0.05,   2.0),
+    "phi":    (0.80,    0.80,    0.1,    3.0),
+    "kp":     (3e-4,    8e-5,    1e-6,   5e-3),
+    "theta":  (0.50,    0.50,    0.0,    5.0),
+    "ucrit":  (5e6,     1e7,     1e5,    1e9),
+    "clm":    (0.10,    0.10,    0.0,    2.0),
+    "sigma":  (0.05,    0.05,    0.0,    0.5),
+    "roll":   (0.0,     0.0,    -1.0,    1.0),
+    "nfac":   (1.0,     1.0,     0.5,    2.0),
+    "dl":     (0.0,     0.0,    -4e-8,   6e-8),
+    "dw":     (0.0,     0.0,    -1e-7,   2e-7),
+    "cox":    (1e-2,    1e-2,    1e-3,   5e-2),
+    "cgo":    (3e-10,   3e-10,   0.0,    3e-9),
+    "cj":     (1e-3,    1e-3,    1e-5,   1e-2),
+    "cjsw":   (1e-10,   1e-10,   0.0,    1e-8),
+    "pb":     (0.80,    0.80,    0.2,    2.0),
+    "mj":     (0.40,    0.40,    0.05,   0.95),
+    "mjsw":   (0.30,    0.30,    0.05,   0.95),
+}
+
+CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "nfac", "dl", "dw")
+REFERENCE_L = 1e-7
+GATE        = ("cox", "cgo")
+JUNCTION    = ("cj", "cjsw", "pb", "mj", "mjsw")
+SIGN        = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}
+
+
+@dataclass(frozen=True)
+class Terminals:
+    """Bias of one or many points, in V."""
+    vg: object
+    vd: object
+    vs: object
+    vb: object
+
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN_Q * (temperature_c + 273.15)
+
+
+def softplus(value):
+    return np.logaddexp(0.0, value)
+
+
+def _core(p, sign, w, l, ng, bias, ut):
+    """Normalised-frame quantities shared by the current and the charges."""
+    vgb = sign * (np.asarray(bias.vg, float) - bias.vb)
+    vdb = sign * (np.asarray(bias.vd, float) - bias.vb)
+    vsb = sign * (np.asarray(bias.vs, float) - bias.vb)
+    swapped = vdb < vsb
+    low, high = np.minimum(vsb, vdb), np.maximum(vsb, vdb)
+    vds = high - low
+    weff, leff = w - ng * p["dw"], l - p["dl"]
+
+    # pinch-off voltage and slope factor, with roll-off and DIBL on the threshold
+    short = REFERENCE_L / leff
+    threshold = p["vto"] - (p["roll"] + p["sigma"] * vds) * short
+    shifted = vgb - threshold + p["phi"] + p["gamma"] * np.sqrt(p["phi"])
+    positive = np.maximum(shifted, 0.0)
+    vp = np.where(shifted > 0, positive - p["phi"] - p["gamma"] * (np.sqrt(positive + p["gamma"] ** 2 / 4)
+                                                                    - p["gamma"] / 2), -p["phi"])
+    slope = p["nfac"] * (1 + p["gamma"] / (2 * np.sqrt(p["phi"] + vp + 4 * ut)))
+
+    # forward and reverse normalised currents
+    forward = softplus((vp - low) / (2 * ut))
+    reverse = softplus((vp - high) / (2 * ut))
+    return dict(vgb=vgb, vdb=vdb, vsb=vsb, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp, slope=slope,
+                i_f=forward ** 2, i_r=reverse ** 2, vdsat=2 * ut * forward)
+
+
+def current(p, kind, w, l, ng, bias, ut):
+    """Drain current into the drain terminal, in A."""
+    sign = SIGN[kind]
+    core = _core(p, sign, w, l, ng, bias, ut)
+    specific = 2 * core["slope"] * p["kp"] * core["weff"] / core["leff"] * ut ** 2
+    knee = core["vdsat"] + 4 * ut
+    vdeff = core["vds"] / (1 + (core["vds"] / knee) ** 4) ** 0.25
+    mobility = 1 + p["theta"] * core["vdsat"]
+    velocity = 1 + vdeff / (p["ucrit"] * core["leff"])
+    modulation = 1 + p["clm"] * (core["vds"] - vdeff)
+    ids = specific * (core["i_f"] - core["i_r"]) * modulation / (mobility * velocity)
+    leak = LEAK_S * (np.asarray(bias.vd, float) - bias.vb)
+    return sign * np.where(core["swapped"], -ids, ids) + leak
+
+
+def junction_charge(v, area, perimeter, p):
+    """Depletion charge of a reverse-biased junction, linear below -FC times PB."""
+    total = 0.0
+    for density, size, grading in ((p["cj"], area, p["mj"]), (p["cjsw"], perimeter, p["mjsw"])):
+        corner = -LOWER_FC * p["pb"]
+        clipped = np.maximum(v, corner)
+        charge = p["pb"] / (1 - grading) * ((1 + clipped / p["pb"]) ** (1 - grading) - 1)
+        below = (v - clipped) * (1 - LOWER_FC) ** (-grading)
+        total = total + density * size * (charge + below)
+    return total
+
+
+def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
+    """Charges on gate, drain, source and bulk, in C; they sum to zero."""
+    sign = SIGN[kind]
+    core = _core(p, sign, w, l, ng, bias, ut)
+    area = p["cox"] * core["weff"] * core["leff"]
+    q_f, q_r = np.sqrt(0.25 + core["i_f"]) - 0.5, np.sqrt(0.25 + core["i_r"]) - 0.5
+    profile = 2 / 3 * (q_f ** 2 + q_f * q_r + q_r ** 2) / (q_f + q_r + 1e-30)
+    inversion = -area * 2 * core["slope"] * ut * profile
+    depletion = -area * p["gamma"] * (np.sqrt(p["phi"] + core["vp"] + 4 * ut) - 2 * np.sqrt(ut))
+    vgs, vgd = core["vgb"] - core["vsb"], core["vgb"] - core["vdb"]
+    overlap = p["cgo"] * core["weff"]
+    drain_junction = junction_charge(core["vdb"], ad, pd, p)
+    source_junction = junction_charge(core["vsb"], as_, ps, p)
+    gate = -(inversion + depletion) + overlap * (vgs + vgd)
+    drain = inversion / 2 - overlap * vgd + drain_junction
+    source = inversion / 2 - overlap * vgs + source_junction
+    bulk = depletion - drain_junction - source_junction
+    return tuple(sign * charge for charge in (gate, drain, source, bulk))
+
+
+def capacitance(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut, node, step=1e-4):
+    """The node's own capacitance, dQ/dV of that node, in F, by central difference."""
+    index = "gdsb".index(node)
+    values = [np.asarray(getattr(bias, f"v{name}"), float) for name in "gdsb"]
+    ups, downs = list(values), list(values)
+    ups[index], downs[index] = values[index] + step, values[index] - step
+    high = charges(p, kind, w, l, ng, ad, as_, pd, ps, Terminals(*ups), ut)[index]
+    low = charges(p, kind, w, l, ng, ad, as_, pd, ps, Terminals(*downs), ut)[index]
+    return (high - low) / (2 * step)

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# dacorner/fit/report.py
+# Fit residuals per device type and corner
+# ----------------------------------------------------------------------------
+
+from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT
+
+QUANTITIES = (("current", "drain current above 10 nA"), ("gate", "gate capacitance Cgg"),
+              ("junction", "drain and source capacitance"))
+SETS       = ("fitted", "held-out points", "held-out geometry")
+
+
+def figure(values):
+    rms, worst, count = values
+    return f"{rms:.2f} / {worst:.2f} ({count})"
+
+
+def residual_table(fits):
+    """One row per corner, device type and quantity: RMS / worst relative error in % (points) per set."""
+    lines = ["| Corner | Device | Quantity | Fitted | Held-out points | Held-out geometry |",
+             "|---|---|---|---|---|---|"]
+    for fit in sorted(fits, key=lambda fit: (fit.corner, fit.kind)):
+        for quantity, label in QUANTITIES:
+            lines.append(f"| {fit.corner} | {fit.kind} | {label} | "
+                         + " | ".join(figure(fit.figures[(quantity, name)]) for name in SETS) + " |")
+    return "\n".join(lines)
+
+
+def render_report(fits, run):
+    held = " and ".join(f"{kind} W = {w * 1e6:g} um, L = {l * 1e6:g} um, ng = {ng}"
+                        for kind, (w, l, ng) in sorted(HELD_OUT.items()))
+    return f"""# Device fits at every corner
+
+## 1 Design
+
+`python -m dacorner fit` sweeps every transistor geometry of the eight cells
+in ngspice with the kit's PSP models at each corner (`decks/iv.sp`,
+`decks/cv.sp`). The transfer curves sweep VGS in 25 steps at five levels
+of VDS and three of VBS, and the output curves sweep VDS at six levels of
+VGS. Gate capacitance is taken at 1 MHz over 13 levels of VGS at VDS of 0
+and VDD, and drain and source capacitance over seven levels of reverse
+bias with the device off. It fits one parameter set per device type and corner of
+the EKV-style charge-based model of `dacorner/fit/model.py`, whose
+equations `models/ekv_fit.va` repeats for OpenVAF. The drain current is
+fitted first, then the gate capacitance, then the drain and source
+capacitance, each by lmfit's least-squares method from fixed starting
+values within bounds, with at most {EVALUATIONS} evaluations. The relative
+current error of the fit is taken against the measured current or
+{FIT_FLOOR_A * 1e6:g} uA, whichever is larger, so that the fit follows the currents that
+switch a cell. Every second bias point of each curve and one whole geometry
+per type are held out of the fit ({held}). The parameters are in
+`models/fitted/CORNER.toml`.
+
+## 2 Residuals
+
+{run} The table below gives, for each corner, device type and
+quantity, the RMS and the worst relative error in percent with the count
+of points, on the fitted points, on the held-out points of the fitted
+geometries and on the held-out geometry. Drain current is rated only where
+its magnitude is above {FLOOR_A * 1e9:g} nA.
+
+{residual_table(fits)}
+"""

@@ -68,6 +68,19 @@ Six more commands measure the method itself and its libraries.
 | `python -m dacorner corners` | every corner with its PVT and whether it is extrapolated |
 | `python -m dacorner written --lib LIB --modes JSON` | every group of a written library against the measured modes of its corner, at every grid point |
 
+`make fit` sweeps every transistor geometry of the eight cells with the
+kit's PSP models at each corner and fits one EKV-style model per device
+type and corner (`dacorner/fit/`). It writes `models/fitted/CORNER.toml`,
+which is committed, and `reports/devices.md` with the residuals on fitted
+and held-out points. The same equations are in `models/ekv_fit.va`, which
+`make build/models/ekv_fit.osdi` compiles with OpenVAF. `python -m dacorner
+playback --cell CELL` is a bench for `signoff`. It simulates the cell at
+three points off its grid, once with the kit's PSP netlist and once with
+every transistor replaced by the fitted model, and prints the worst delay
+and slew error as a share of 5 % or 2 ps. It is not yet part of
+`signoff/dacorner.toml`, because the fits miss that bound
+(`reports/devices.md`, section 3).
+
 ## 2 Tools
 
 The project needs the following tools of the machine image. `make` stops
@@ -91,5 +104,6 @@ yet. No release is made while that list holds a row.
 The stages of the flow are Python packages under `dacorner/`, following the
 plan in the architecture document, section 1. Deck templates are in
 `decks/`, the control inputs of each cell in `cells/cells.toml`, the written
-libraries in `lib/`, short reports in `reports/` and the design review table
-in `doc/design_review.rst`. Everything generated goes to `build/`.
+libraries in `lib/`, the fitted model and its parameters in `models/`, short
+reports in `reports/` and the design review table in
+`doc/design_review.rst`. Everything generated goes to `build/`.
