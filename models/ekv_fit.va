@@ -33,7 +33,6 @@ module ekv_fit(d, g, s, b);
     parameter real    clm    = 0.1     from [0:inf);
     parameter real    sigma  = 0.05;
     parameter real    roll   = 0.0;
-    parameter real    nfac   = 1.0     from (0:inf);
     parameter real    dl     = 0.0;
     parameter real    dw     = 0.0;
     parameter real    cox    = 1e-2    from [0:inf);
@@ -85,7 +84,7 @@ module ekv_fit(d, g, s, b);
             vp = shifted - phi - gamma * (sqrt(shifted + gamma * gamma / 4) - gamma / 2);
         else
             vp = -phi;
-        slope = nfac * (1 + gamma / (2 * sqrt(phi + vp + 4 * ut)));
+        slope = 1 + gamma / (2 * sqrt(phi + vp + 4 * ut));
 
         // forward and reverse normalised currents
         forward = ln(1 + limexp((vp - low) / (2 * ut)));

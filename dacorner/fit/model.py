@@ -25,7 +25,6 @@ PARAMETERS = {
     "clm":    (0.10,    0.10,    0.0,    2.0),
     "sigma":  (0.05,    0.05,    0.0,    0.5),
     "roll":   (0.0,     0.0,    -1.0,    1.0),
-    "nfac":   (1.0,     1.0,     0.5,    2.0),
     "dl":     (0.0,     0.0,    -4e-8,   6e-8),
     "dw":     (0.0,     0.0,    -1e-7,   2e-7),
     "cox":    (1e-2,    1e-2,    1e-3,   5e-2),
@@ -37,7 +36,7 @@ PARAMETERS = {
     "mjsw":   (0.30,    0.30,    0.05,   0.95),
 }
 
-CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "nfac", "dl", "dw")
+CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "dl", "dw")
 REFERENCE_L = 1e-7
 GATE        = ("cox", "cgo")
 JUNCTION    = ("cj", "cjsw", "pb", "mj", "mjsw")
@@ -78,7 +77,7 @@ def _core(p, sign, w, l, ng, bias, ut):
     positive = np.maximum(shifted, 0.0)
     vp = np.where(shifted > 0, positive - p["phi"] - p["gamma"] * (np.sqrt(positive + p["gamma"] ** 2 / 4)
                                                                     - p["gamma"] / 2), -p["phi"])
-    slope = p["nfac"] * (1 + p["gamma"] / (2 * np.sqrt(p["phi"] + vp + 4 * ut)))
+    slope = 1 + p["gamma"] / (2 * np.sqrt(p["phi"] + vp + 4 * ut))
 
     # forward and reverse normalised currents
     forward = softplus((vp - low) / (2 * ut))
