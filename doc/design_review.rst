@@ -68,7 +68,11 @@ which case the pending row of the sign-off that stands for it is named.
      - ``make fit`` writes the fits of every corner to ``models/fitted/``.
        They are committed, and the benches read them.
      - The solver and playback benches at every corner on a clean clone.
-     - Not built yet. Pending rows ``plan:fit`` and ``plan:playback``.
+     - Partly built. ``make fit`` writes and commits the fits of all eleven
+       corners, and ``python -m dacorner playback`` reads them at every
+       corner. The playback misses its bound at every corner
+       (``reports/devices.md``, section 3), so it is not yet a bench of the
+       sign-off. Pending row ``plan:playback``.
    * - R3
      - The CI budget counted only the sample rebuild. The sign-off at eleven
        corners, the benches and the rerun of each fault in its copy were
@@ -167,10 +171,11 @@ which case the pending row of the sign-off that stands for it is named.
      - The numerics bench, with a case just past each limit.
      - Not built yet. Pending row ``plan:solver``.
 
-Five findings are built, R3, R4, R5, R6 and R9, for the eight cells at the
-eleven corners. The other five, R1, R2, R7, R8 and
-R10, are not built yet. Their fixes stand in the plan, and neither the fix
-nor its test exists in the project.
+Six findings are built, R3, R4, R5, R6, R7 and R9, for the eight cells at
+the eleven corners. R2 is partly built, since its fits exist and its
+playback misses its bound. The other three, R1, R8 and R10, are not built
+yet. Their fixes stand in the plan, and neither the fix nor its test exists
+in the project.
 
 3 Second review
 ===============
