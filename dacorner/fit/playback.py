@@ -11,16 +11,16 @@ import numpy as np
 
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import NS, ArcJob, settle
+from dacorner.cells.midpoints import excess
 from dacorner.fit.files import FITTED, read_fits, refuse_outside, spice_models
 from dacorner.kit.cells import load_cell
+from dacorner.kit.corners import arc_bound
 from dacorner.kit.devices import instances
 from dacorner.kit.liberty import read_templates
 from dacorner.logic import side_states, table_of
 
 OSDI       = ROOT / "build" / "models" / "ekv_fit.osdi"
 LIBRARIES  = ROOT / "lib"
-BOUND_PCT  = 5.0
-BOUND_NS   = 0.002
 
 # slew in ns and load in pF, none of them an index of a written grid
 POINTS = ((0.031, 0.0043), (0.42, 0.027), (1.7, 0.17))
@@ -37,8 +37,8 @@ class Comparison:
 
     @property
     def excess(self):
-        """Error as a share of 5 % or 2 ps, whichever is larger; above 1 misses."""
-        return abs(self.fitted - self.reference) / max(abs(self.reference) * BOUND_PCT / 100, BOUND_NS)
+        """Error as a share of the arc bound, 5 % or 2 ps, whichever is larger; above 1 misses."""
+        return excess(self.fitted, self.reference, *arc_bound())
 
 
 def worst(comparisons, quantity):
