@@ -33,17 +33,22 @@ module ekv_fit(d, g, s, b);
     parameter real    clm    = 0.1     from [0:inf);
     parameter real    sigma  = 0.05;
     parameter real    roll   = 0.0;
+    parameter real    vdibl  = 0.5     from (0:inf);
+    parameter real    spread = 1.0     from (0:inf);
+    parameter real    sharp  = 4.0     from (0:inf);
     parameter real    dl     = 0.0;
     parameter real    dw     = 0.0;
     parameter real    cox    = 1e-2    from [0:inf);
     parameter real    cgo    = 3e-10   from [0:inf);
+    parameter real    cgf    = 0       from [0:inf);
     parameter real    cj     = 1e-3    from [0:inf);
     parameter real    cjsw   = 1e-10   from [0:inf);
     parameter real    pb     = 0.8     from (0:inf);
     parameter real    mj     = 0.4     from (0:1);
     parameter real    mjsw   = 0.3     from (0:1);
+    parameter real    cdf    = 0       from [0:inf);
 
-    real ut, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
+    real ut, width, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
     real forward, reverse, i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
     real q_f, q_r, profile, area, inversion, depletion, vgs, vgd, overlap;
     real drain_junction, source_junction, qg, qd, qs, qb;
@@ -78,7 +83,7 @@ module ekv_fit(d, g, s, b);
 
         // pinch-off voltage and slope factor, with roll-off and DIBL on the threshold
         short     = 1e-7 / leff;
-        threshold = vto - (roll + sigma * vds) * short;
+        threshold = vto - (roll + sigma * vdibl * (1 - exp(-vds / vdibl))) * short;
         shifted   = vgb - threshold + phi + gamma * sqrt(phi);
         if (shifted > 0)
             vp = shifted - phi - gamma * (sqrt(shifted + gamma * gamma / 4) - gamma / 2);
@@ -86,17 +91,18 @@ module ekv_fit(d, g, s, b);
             vp = -phi;
         slope = 1 + gamma / (2 * sqrt(phi + vp + 4 * ut));
 
-        // forward and reverse normalised currents
-        forward = ln(1 + limexp((vp - low) / (2 * ut)));
-        reverse = ln(1 + limexp((vp - high) / (2 * ut)));
+        // forward and reverse normalised currents on a spread thermal voltage
+        width   = spread * ut;
+        forward = ln(1 + limexp((vp - low) / (2 * width)));
+        reverse = ln(1 + limexp((vp - high) / (2 * width)));
         i_f   = forward * forward;
         i_r   = reverse * reverse;
-        vdsat = 2 * ut * forward;
+        vdsat = 2 * width * forward;
 
         // drain current with velocity saturation, mobility and length modulation
-        specific   = 2 * slope * kp * weff / leff * ut * ut;
-        knee       = vdsat + 4 * ut;
-        vdeff      = vds / pow(1 + pow(vds / knee, 4), 0.25);
+        specific   = 2 * slope * kp * weff / leff * width * width;
+        knee       = vdsat + 4 * width;
+        vdeff      = vds / pow(1 + pow(vds / knee, sharp), 1 / sharp);
         mobility   = 1 + theta * vdsat;
         velocity   = 1 + vdeff / (ucrit * leff);
         modulation = 1 + clm * (vds - vdeff);
@@ -109,13 +115,13 @@ module ekv_fit(d, g, s, b);
         q_r = sqrt(0.25 + i_r) - 0.5;
         profile   = 2.0 / 3.0 * (q_f * q_f + q_f * q_r + q_r * q_r) / (q_f + q_r + 1e-30);
         area      = cox * weff * leff;
-        inversion = -area * 2 * slope * ut * profile;
+        inversion = -area * 2 * slope * width * profile;
         depletion = -area * gamma * (sqrt(phi + vp + 4 * ut) - 2 * sqrt(ut));
         vgs = vgb - vsb;
         vgd = vgb - vdb;
-        overlap = cgo * weff;
-        drain_junction  = junction(vdb, ad, cj, mj, pb) + junction(vdb, pd, cjsw, mjsw, pb);
-        source_junction = junction(vsb, as, cj, mj, pb) + junction(vsb, ps, cjsw, mjsw, pb);
+        overlap = cgo * weff + cgf / 2;
+        drain_junction  = junction(vdb, ad, cj, mj, pb) + junction(vdb, pd, cjsw, mjsw, pb) + cdf * vdb;
+        source_junction = junction(vsb, as, cj, mj, pb) + junction(vsb, ps, cjsw, mjsw, pb) + cdf * vsb;
         qg = -(inversion + depletion) + overlap * (vgs + vgd);
         qd = inversion / 2 - overlap * vgd + drain_junction;
         qs = inversion / 2 - overlap * vgs + source_junction;

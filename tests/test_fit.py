@@ -28,10 +28,11 @@ RAMP      = np.linspace(0.0, VDD, STEPS + 1)
 UT        = model.thermal_voltage(REFERENCE.temp)
 
 # Known parameters, off every start
-KNOWN = {"vto":   0.35,    "gamma": 0.45,    "phi":   0.9,     "kp":    2.5e-4,  "theta": 0.3,
-         "ucrit": 2e7,     "clm":   0.05,    "sigma": 0.08,    "roll":  0.1,
-         "dl":    1e-8,    "dw":    2e-8,    "cox":   8e-3,    "cgo":   4e-10,   "cj":    2e-3,
-         "cjsw":  1.5e-10, "pb":    0.9,     "mj":    0.45,    "mjsw":  0.35}
+KNOWN = {"vto":    0.35,    "gamma":  0.45,    "phi":    0.9,     "kp":     2.5e-4,  "theta":  0.3,
+         "ucrit":  2e7,     "clm":    0.05,    "sigma":  0.08,    "roll":   0.1,     "vdibl":  0.7,
+         "spread": 1.3,     "dl":     1e-8,    "dw":     2e-8,    "cox":    8e-3,    "cgo":    4e-10,
+         "cj":     2e-3,    "cjsw":   1.5e-10, "pb":     0.9,     "mj":     0.45,    "mjsw":   0.35,
+         "cgf":    2e-16,   "cdf":    1e-16,   "sharp":  3.0}
 
 # Two lengths, held-out geometry included
 GEOMETRIES = [(0.55e-6, 0.13e-6, 1), HELD_OUT[NMOS], (0.74e-6, 0.13e-6, 1), (0.74e-6, 0.15e-6, 1)]

@@ -17,11 +17,12 @@ from dacorner.fit.model import (CURRENT, GATE, JUNCTION, PARAMETERS, Terminals, 
 # ----------------------------------------------------------------------------
 
 HELD_OUT    = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
-FIT_FLOOR_A = 1e-6
+FIT_FLOOR_A = 1e-5
 FLOOR_A     = 1e-8
+STRONG_A    = 1e-5
 EVALUATIONS = 4000
 SCALE       = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cj": 1e-3,
-               "cjsw": 1e-10}
+               "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
 
 
 @dataclass
@@ -155,13 +156,15 @@ def fit_kind(kind, sweeps, corner):
     parameters = _solve(JUNCTION, parameters, kind, fitted["junction"], "junction", ut, 0.0)
 
     figures = {}
-    for table, points in tables.items():
+    rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in tables] + \
+            [("strong", "current", STRONG_A)]
+    for name, table, floor in rated:
+        points = tables[table]
         model = predicted(parameters, kind, points, table, ut)
-        floor = FLOOR_A if table == "current" else 0.0
         for label, mask in (("fitted", ~points.held_point & ~points.held_geometry),
                             ("held-out points", points.held_point & ~points.held_geometry),
                             ("held-out geometry", points.held_geometry)):
-            figures[(table, label)] = error_figures(relative_errors(model[mask], points.value[mask], floor))
+            figures[(name, label)] = error_figures(relative_errors(model[mask], points.value[mask], floor))
     geometries = sorted({(sweep.geometry.w, sweep.geometry.l, sweep.geometry.ng) for sweep in sweeps
                          if sweep.geometry.kind == kind})
     return Fit(kind, corner.name, corner.temp, parameters, geometries, HELD_OUT[kind], figures)

@@ -25,21 +25,27 @@ PARAMETERS = {
     "clm":    (0.10,    0.10,    0.0,    2.0),
     "sigma":  (0.05,    0.05,    0.0,    0.5),
     "roll":   (0.0,     0.0,    -1.0,    1.0),
+    "vdibl":  (0.5,     0.5,     0.05,   5.0),
+    "spread": (1.0,     1.0,     0.5,    3.0),
+    "sharp":  (4.0,     4.0,     1.0,    10.0),
     "dl":     (0.0,     0.0,    -4e-8,   6e-8),
     "dw":     (0.0,     0.0,    -1e-7,   2e-7),
     "cox":    (1e-2,    1e-2,    1e-3,   5e-2),
     "cgo":    (3e-10,   3e-10,   0.0,    3e-9),
+    "cgf":    (0.0,     0.0,     0.0,    5e-15),
     "cj":     (1e-3,    1e-3,    1e-5,   1e-2),
     "cjsw":   (1e-10,   1e-10,   0.0,    1e-8),
     "pb":     (0.80,    0.80,    0.2,    2.0),
     "mj":     (0.40,    0.40,    0.05,   0.95),
     "mjsw":   (0.30,    0.30,    0.05,   0.95),
+    "cdf":    (0.0,     0.0,     0.0,    5e-15),
 }
 
-CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "dl", "dw")
+CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "vdibl", "spread", "sharp",
+               "dl", "dw")
 REFERENCE_L = 1e-7
-GATE        = ("cox", "cgo")
-JUNCTION    = ("cj", "cjsw", "pb", "mj", "mjsw")
+GATE        = ("cox", "cgo", "cgf")
+JUNCTION    = ("cj", "cjsw", "pb", "mj", "mjsw", "cdf")
 SIGN        = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}
 
 
@@ -70,29 +76,34 @@ def _core(p, sign, w, l, ng, bias, ut):
     vds = high - low
     weff, leff = w - ng * p["dw"], l - p["dl"]
 
-    # pinch-off voltage and slope factor, with roll-off and DIBL on the threshold
+    # Pinch-off voltage and slope factor, with roll-off and DIBL on the
+    # threshold. DIBL levels off above a drain bias of about vdibl, as the
+    # constant-current threshold of the kit's devices does.
     short = REFERENCE_L / leff
-    threshold = p["vto"] - (p["roll"] + p["sigma"] * vds) * short
+    threshold = p["vto"] - (p["roll"] + p["sigma"] * p["vdibl"] * (1 - np.exp(-vds / p["vdibl"]))) * short
     shifted = vgb - threshold + p["phi"] + p["gamma"] * np.sqrt(p["phi"])
     positive = np.maximum(shifted, 0.0)
     vp = np.where(shifted > 0, positive - p["phi"] - p["gamma"] * (np.sqrt(positive + p["gamma"] ** 2 / 4)
                                                                     - p["gamma"] / 2), -p["phi"])
     slope = 1 + p["gamma"] / (2 * np.sqrt(p["phi"] + vp + 4 * ut))
 
-    # forward and reverse normalised currents
-    forward = softplus((vp - low) / (2 * ut))
-    reverse = softplus((vp - high) / (2 * ut))
+    # Forward and reverse normalised currents. The thermal voltage is spread
+    # by a factor, which widens moderate inversion and the subthreshold slope
+    # and leaves the strong-inversion current as it is.
+    width = p["spread"] * ut
+    forward = softplus((vp - low) / (2 * width))
+    reverse = softplus((vp - high) / (2 * width))
     return dict(vgb=vgb, vdb=vdb, vsb=vsb, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp, slope=slope,
-                i_f=forward ** 2, i_r=reverse ** 2, vdsat=2 * ut * forward)
+                width=width, i_f=forward ** 2, i_r=reverse ** 2, vdsat=2 * width * forward)
 
 
 def current(p, kind, w, l, ng, bias, ut):
     """Drain current into the drain terminal, in A."""
     sign = SIGN[kind]
     core = _core(p, sign, w, l, ng, bias, ut)
-    specific = 2 * core["slope"] * p["kp"] * core["weff"] / core["leff"] * ut ** 2
-    knee = core["vdsat"] + 4 * ut
-    vdeff = core["vds"] / (1 + (core["vds"] / knee) ** 4) ** 0.25
+    specific = 2 * core["slope"] * p["kp"] * core["weff"] / core["leff"] * core["width"] ** 2
+    knee = core["vdsat"] + 4 * core["width"]
+    vdeff = core["vds"] / (1 + (core["vds"] / knee) ** p["sharp"]) ** (1 / p["sharp"])
     mobility = 1 + p["theta"] * core["vdsat"]
     velocity = 1 + vdeff / (p["ucrit"] * core["leff"])
     modulation = 1 + p["clm"] * (core["vds"] - vdeff)
@@ -120,12 +131,15 @@ def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
     area = p["cox"] * core["weff"] * core["leff"]
     q_f, q_r = np.sqrt(0.25 + core["i_f"]) - 0.5, np.sqrt(0.25 + core["i_r"]) - 0.5
     profile = 2 / 3 * (q_f ** 2 + q_f * q_r + q_r ** 2) / (q_f + q_r + 1e-30)
-    inversion = -area * 2 * core["slope"] * ut * profile
+    inversion = -area * 2 * core["slope"] * core["width"] * profile
     depletion = -area * p["gamma"] * (np.sqrt(p["phi"] + core["vp"] + 4 * ut) - 2 * np.sqrt(ut))
     vgs, vgd = core["vgb"] - core["vsb"], core["vgb"] - core["vdb"]
-    overlap = p["cgo"] * core["weff"]
-    drain_junction = junction_charge(core["vdb"], ad, pd, p)
-    source_junction = junction_charge(core["vsb"], as_, ps, p)
+    # Overlap scales with width. The fringe of each device, to the gate and to
+    # the bulk, does not, since the kit's wide multi-finger devices hold less
+    # capacitance per width than its narrow ones.
+    overlap = p["cgo"] * core["weff"] + p["cgf"] / 2
+    drain_junction = junction_charge(core["vdb"], ad, pd, p) + p["cdf"] * core["vdb"]
+    source_junction = junction_charge(core["vsb"], as_, ps, p) + p["cdf"] * core["vsb"]
     gate = -(inversion + depletion) + overlap * (vgs + vgd)
     drain = inversion / 2 - overlap * vgd + drain_junction
     source = inversion / 2 - overlap * vgs + source_junction

@@ -3,10 +3,10 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT
+from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A
 
-QUANTITIES = (("current", "drain current above 10 nA"), ("gate", "gate capacitance Cgg"),
-              ("junction", "drain and source capacitance"))
+QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
+              ("gate", "gate capacitance Cgg"), ("junction", "drain and source capacitance"))
 SETS       = ("fitted", "held-out points", "held-out geometry")
 
 
@@ -56,8 +56,9 @@ per type are held out of the fit ({held}). The parameters are in
 {run} The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
-geometries and on the held-out geometry. Drain current is rated only where
-its magnitude is above {FLOOR_A * 1e9:g} nA.
+geometries and on the held-out geometry. Drain current is rated where its
+magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
+{STRONG_A * 1e6:g} uA, where a switching cell draws it.
 
 {residual_table(fits)}
 """
