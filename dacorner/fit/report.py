@@ -58,7 +58,9 @@ quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
 magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
-{STRONG_A * 1e6:g} uA, where a switching cell draws it.
+{STRONG_A * 1e6:g} uA, where a switching cell draws it. The errors above
+{FLOOR_A * 1e9:g} nA come mostly from subthreshold points, which the fit
+weights only as much as an error of the floor of {FIT_FLOOR_A * 1e6:g} uA.
 
 {residual_table(fits)}
 """
