@@ -70,7 +70,8 @@ which case the pending row of the sign-off that stands for it is named.
      - The solver and playback benches at every corner on a clean clone.
      - Partly built. ``make fit`` writes and commits the fits of all eleven
        corners, and ``python -m dacorner playback`` reads them at every
-       corner. The playback misses its bound at every corner
+       corner. Six of its 176 figures, at fast_1p65V_m40C,
+       slow_1p08V_m55C and fast_1p32V_m55C, miss their bound
        (``reports/devices.md``, section 3), so it is not yet a bench of the
        sign-off. Pending row ``plan:playback``.
    * - R3

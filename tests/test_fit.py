@@ -13,10 +13,12 @@ from dacorner import ROOT, DacornerError
 from dacorner.fit import model
 from dacorner.fit.files import read_fits, refuse_outside, spice_models, write_fits
 from dacorner.fit.fit import HELD_OUT, Fit, error_figures, fit_kind, relative_errors
-from dacorner.fit.playback import OSDI, Comparison, off_grid, worst
+from dacorner.fit.playback import OSDI, Comparison, compare, off_grid, worst
 from dacorner.fit.sweeps import (BODIES, CV_DRAINS, CV_GATES, DRAINS, GATES, REVERSES, STEPS, Sweep, read_cv,
                                  read_iv)
-from dacorner.kit.corners import Corner
+from dacorner.kit import kit_root, stdcell_file
+from dacorner.kit.cells import load_cell
+from dacorner.kit.corners import Corner, corner
 from dacorner.kit.devices import Geometry, Instance
 from dacorner.spice import records, run
 
@@ -285,3 +287,23 @@ def test_one_point_against_ngspice(tmp_path, osdi, kind, width):
     capacitance = model.capacitance(parameters, kind, width, 0.13e-6, 1, *size, bias, UT, "g")
     assert records(text, "current", 1)[0][0] == pytest.approx(float(current), rel=1e-4)
     assert records(text, "gate", 1)[0][0] == pytest.approx(float(capacitance), rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Playback against PSP
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nor4_2 A to Y with B, C, D low, input fall at 0.031 ns and "
+                                       "0.0043 pF, fast_1p65V_m40C: fitted 54.6 ps against 58.1 ps, 1.21 times "
+                                       "5 % or 2 ps")
+def test_nor4_rising_delay_within_the_bound(tmp_path, osdi, header):
+    fast = corner("fast_1p65V_m40C")
+    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    psp = tmp_path / "header.spice"
+    psp.write_text(f"* fast_1p65V_m40C\n.lib {models} mos_ff\n.temp -40\n")
+    netlist = stdcell_file("spice", "sg13g2_stdcell.spice")
+    cell = load_cell("sg13g2_nor4_2", header.path)
+    found = compare(cell, fast, header.thresholds, psp, netlist, tmp_path / "run", points=((0.031, 0.0043),),
+                    osdi=osdi)
+
+    assert worst(found, "delay").excess <= 1

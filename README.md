@@ -78,8 +78,8 @@ playback --cell CELL` is a bench for `signoff`. It simulates the cell at
 three points off its grid, once with the kit's PSP netlist and once with
 every transistor replaced by the fitted model, and prints the worst delay
 and slew error as a share of 5 % or 2 ps. It is not yet part of
-`signoff/dacorner.toml`, because the fits miss that bound
-(`reports/devices.md`, section 3).
+`signoff/dacorner.toml`, because six of its 176 figures at three corners
+miss that bound (`reports/devices.md`, section 3).
 
 ## 2 Tools
 

@@ -4,12 +4,14 @@
 
 Clean clones ran `.ci/run` whole on the 8-core development machine, each
 held to two cores by `taskset -c 0,1`, with an empty HOME and `CI=true`,
-and under `/usr/bin/time`. All five runs exited 0. The runs of commits
-f52d361 and d952124 ended with `SIGNOFF PASS`, and the three others with
+and under `/usr/bin/time`. All six runs exited 0. The runs of commits
+44348c6, f52d361 and d952124 ended with `SIGNOFF PASS`, and the three others with
 `SIGNOFF OPEN`, with `lock`, `rebuilt`, `reference`, `logic` and `arcs`
 passed and `liberty` open only on pending rows.
 
-The five runs are the following. Commit f52d361 merges the timing groups
+The six runs are the following. Commit 44348c6 adds the device fits, the
+playback command and their tests, and leaves the sign-off as it was at
+f52d361. Commit f52d361 merges the timing groups
 within 2 % or 1 ps, checks the written groups after the sample and plants
 the two `when_swap` faults. Commit d952124 holds all eight cells at all
 eleven corners, unmerged. Commit b0fd1f9 holds six cells at the eleven
@@ -18,12 +20,14 @@ holds the one pool of issue 9, with one corner written, and commit 991a53d
 is the last one before that pool. The runs of bb6ec4f and 991a53d were made
 one after the other.
 
-The steps of the run of f52d361 were timed from the times at which each
+The steps of the runs of 44348c6 and f52d361 were timed from the times at which each
 step wrote its last file (`build/venv/installed`, `.pytest_cache`,
 `build/modes/`, `build/signoff/dacorner/report.json`). Those of the older
 runs were timed by stamping each line of the output. During the run of
 f52d361 a few unit tests of under a second and two runs of under a minute
-that read every deck from the cache ran on cores 4 to 7. In the first minute of
+that read every deck from the cache ran on cores 4 to 7. During the run of
+44348c6 model fits of a few seconds each and two single-cell playback runs
+of under a minute ran on cores 2 to 7. In the first minute of
 the run of d952124 a test run of about 10 s shared its cores.
 
 ## 2 Steps
@@ -33,18 +37,20 @@ table of the architecture document, section 12. The sample is one whole
 corner, typ_1p20V_25C, with every built cell on the grids of `lib/`,
 eight cells from d952124 on and six before.
 
-| Step | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
-|---|---|---|---|---|---|---|
-| install (`make install`, a new venv from PyPI) | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
-| tool check and unit tests (`make test`) | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
-| sample rebuild, one corner (`make sample`) | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
-| written-arcs check (`make written`) | 1 | not built | not built | not built | not built | |
-| `signoff run` (`make signoff`), corners judged | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
-| faults, within `signoff run` | 10, two | not built | not built | not built | not built | 500 |
-| benches | not built | not built | not built | not built | not built | 800 |
-| whole `.ci/run` | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+| Step | Wall (s), 44348c6 | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
+|---|---|---|---|---|---|---|---|
+| install (`make install`, a new venv from PyPI) | 31 | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
+| tool check and unit tests (`make test`) | 27 | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
+| sample rebuild, one corner (`make sample`) | 1,031 | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
+| written-arcs check (`make written`) | with the sample | 1 | not built | not built | not built | not built | |
+| `signoff run` (`make signoff`), corners judged | 224, eleven | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
+| faults, within `signoff run` | 19, two | 10, two | not built | not built | not built | not built | 500 |
+| benches | not built | not built | not built | not built | not built | not built | 800 |
+| whole `.ci/run` | 1,312.8 | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
 
-The whole run of f52d361 took 24.0 minutes against the limit of 60 minutes,
+The whole run of 44348c6 took 21.9 minutes and 2,530.6 CPU-seconds, with
+a sample rebuild of 2,012.2 CPU-seconds in the pool's table. The whole run
+of f52d361 took 24.0 minutes against the limit of 60 minutes,
 and used 2,779.8 CPU-seconds. Its sample rebuild took 2,249.8 CPU-seconds
 in the pool's table, against 1,974.6 at d952124 for the same decks on the
 same grids, so the machine ran about 14 % slower than in that run. The

@@ -15,125 +15,163 @@ fitted first, then the gate capacitance, then the drain and source
 capacitance, each by lmfit's least-squares method from fixed starting
 values within bounds, with at most 4000 evaluations. The relative
 current error of the fit is taken against the measured current or
-1 uA, whichever is larger, so that the fit follows the currents that
+10 uA, whichever is larger, so that the fit follows the currents that
 switch a cell. Every second bias point of each curve and one whole geometry
 per type are held out of the fit (sg13_lv_nmos W = 0.64 um, L = 0.13 um, ng = 1 and sg13_lv_pmos W = 1 um, L = 0.13 um, ng = 1). The parameters are in
 `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-Made by `python -m dacorner fit` at commit 11e8819, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+Made by `python -m dacorner fit` at commit 069e957, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
-geometries and on the held-out geometry. Drain current is rated only where
-its magnitude is above 10 nA.
+geometries and on the held-out geometry. Drain current is rated where its
+magnitude is above 10 nA, as the plan asks, and again above
+10 uA, where a switching cell draws it. The errors above
+10 nA come mostly from subthreshold points, which the fit
+weights only as much as an error of the floor of 10 uA.
 
 | Corner | Device | Quantity | Fitted | Held-out points | Held-out geometry |
 |---|---|---|---|---|---|
-| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 nA | 22.65 / 92.72 (1105) | 23.06 / 93.11 (1068) | 21.51 / 82.95 (428) |
-| fast_1p32V_m40C | sg13_lv_nmos | gate capacitance Cgg | 13.48 / 42.83 (70) | 13.03 / 33.73 (60) | 11.08 / 19.07 (26) |
-| fast_1p32V_m40C | sg13_lv_nmos | drain and source capacitance | 10.48 / 26.88 (40) | 10.31 / 23.86 (30) | 7.08 / 8.00 (14) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 17.12 / 89.91 (1115) | 17.89 / 90.12 (1080) | 15.61 / 79.98 (435) |
-| fast_1p32V_m40C | sg13_lv_pmos | gate capacitance Cgg | 8.77 / 24.76 (70) | 9.11 / 24.38 (60) | 6.69 / 15.34 (26) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain and source capacitance | 8.58 / 25.51 (40) | 8.25 / 21.44 (30) | 5.55 / 6.97 (14) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 nA | 23.66 / 94.14 (1094) | 23.72 / 93.90 (1054) | 22.27 / 85.93 (423) |
-| fast_1p32V_m55C | sg13_lv_nmos | gate capacitance Cgg | 13.51 / 42.94 (70) | 12.96 / 33.89 (60) | 11.12 / 18.98 (26) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain and source capacitance | 10.52 / 27.04 (40) | 10.35 / 23.98 (30) | 7.11 / 8.03 (14) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 nA | 17.37 / 93.52 (1102) | 18.24 / 90.78 (1069) | 15.87 / 80.91 (430) |
-| fast_1p32V_m55C | sg13_lv_pmos | gate capacitance Cgg | 8.84 / 25.37 (70) | 9.08 / 23.51 (60) | 6.76 / 15.69 (26) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain and source capacitance | 8.66 / 25.77 (40) | 8.33 / 21.68 (30) | 5.61 / 7.04 (14) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 nA | 19.67 / 91.29 (1140) | 20.20 / 90.80 (1103) | 19.05 / 87.88 (444) |
-| fast_1p65V_m40C | sg13_lv_nmos | gate capacitance Cgg | 13.18 / 38.39 (70) | 14.22 / 50.49 (60) | 10.91 / 18.58 (26) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain and source capacitance | 11.20 / 29.96 (40) | 10.98 / 26.29 (30) | 7.56 / 8.67 (14) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 nA | 15.10 / 88.04 (1151) | 15.23 / 90.88 (1112) | 13.69 / 78.21 (450) |
-| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 8.86 / 21.53 (70) | 8.98 / 28.17 (60) | 6.68 / 15.99 (26) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain and source capacitance | 9.52 / 29.15 (40) | 9.14 / 24.32 (30) | 6.14 / 8.10 (14) |
-| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 nA | 6.87 / 35.77 (1064) | 6.80 / 29.42 (1028) | 6.13 / 22.63 (404) |
-| slow_0p90V_125C | sg13_lv_nmos | gate capacitance Cgg | 14.15 / 35.22 (70) | 14.15 / 32.16 (60) | 12.18 / 17.08 (26) |
-| slow_0p90V_125C | sg13_lv_nmos | drain and source capacitance | 9.10 / 20.74 (40) | 9.06 / 19.37 (30) | 6.10 / 7.20 (14) |
-| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 nA | 6.42 / 42.69 (1093) | 6.72 / 43.70 (1059) | 4.48 / 22.20 (418) |
-| slow_0p90V_125C | sg13_lv_pmos | gate capacitance Cgg | 8.24 / 18.31 (70) | 8.22 / 17.37 (60) | 5.89 / 10.97 (26) |
-| slow_0p90V_125C | sg13_lv_pmos | drain and source capacitance | 6.19 / 16.53 (40) | 6.07 / 14.55 (30) | 3.93 / 4.59 (14) |
-| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 nA | 7.81 / 35.55 (1104) | 7.99 / 35.04 (1066) | 7.38 / 30.68 (424) |
-| slow_1p08V_125C | sg13_lv_nmos | gate capacitance Cgg | 14.00 / 34.45 (70) | 14.09 / 38.33 (60) | 11.90 / 17.76 (26) |
-| slow_1p08V_125C | sg13_lv_nmos | drain and source capacitance | 9.19 / 21.58 (40) | 9.13 / 19.89 (30) | 6.14 / 7.31 (14) |
-| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 nA | 6.31 / 45.62 (1127) | 6.32 / 41.93 (1088) | 4.53 / 24.28 (435) |
-| slow_1p08V_125C | sg13_lv_pmos | gate capacitance Cgg | 8.27 / 18.66 (70) | 8.21 / 18.43 (60) | 5.94 / 11.83 (26) |
-| slow_1p08V_125C | sg13_lv_pmos | drain and source capacitance | 6.48 / 17.97 (40) | 6.31 / 15.56 (30) | 4.12 / 4.86 (14) |
-| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 nA | 7.63 / 37.76 (1132) | 7.71 / 36.19 (1095) | 7.15 / 30.61 (433) |
-| slow_1p08V_150C | sg13_lv_nmos | gate capacitance Cgg | 13.93 / 34.52 (70) | 13.94 / 37.81 (60) | 11.81 / 17.67 (26) |
-| slow_1p08V_150C | sg13_lv_nmos | drain and source capacitance | 9.13 / 21.41 (40) | 9.07 / 19.77 (30) | 6.05 / 7.31 (14) |
-| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 nA | 7.64 / 71.38 (1163) | 7.70 / 66.80 (1124) | 4.38 / 23.28 (445) |
-| slow_1p08V_150C | sg13_lv_pmos | gate capacitance Cgg | 8.21 / 18.22 (70) | 8.14 / 18.22 (60) | 5.83 / 11.70 (26) |
-| slow_1p08V_150C | sg13_lv_pmos | drain and source capacitance | 6.35 / 17.59 (40) | 6.18 / 15.24 (30) | 4.01 / 4.75 (14) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 18.32 / 68.74 (929) | 18.56 / 66.97 (888) | 16.72 / 57.13 (351) |
-| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 14.49 / 38.84 (70) | 14.20 / 31.89 (60) | 12.63 / 18.37 (26) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain and source capacitance | 9.88 / 23.52 (40) | 9.78 / 21.46 (30) | 6.85 / 7.68 (14) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 11.13 / 58.81 (931) | 11.34 / 58.14 (894) | 9.29 / 43.73 (357) |
-| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 8.90 / 21.58 (70) | 8.90 / 19.90 (60) | 6.73 / 13.40 (26) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain and source capacitance | 7.37 / 20.53 (40) | 7.16 / 17.75 (30) | 4.79 / 5.60 (14) |
-| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 9.03 / 39.88 (1142) | 9.15 / 46.46 (1105) | 8.44 / 33.30 (440) |
-| slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 14.04 / 41.98 (70) | 13.77 / 36.76 (60) | 11.67 / 18.23 (26) |
-| slow_1p35V_125C | sg13_lv_nmos | drain and source capacitance | 9.59 / 23.49 (40) | 9.49 / 21.32 (30) | 6.37 / 7.56 (14) |
-| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 nA | 6.58 / 50.64 (1160) | 6.45 / 47.70 (1121) | 4.73 / 28.76 (449) |
-| slow_1p35V_125C | sg13_lv_pmos | gate capacitance Cgg | 8.44 / 20.55 (70) | 8.42 / 19.53 (60) | 5.99 / 12.98 (26) |
-| slow_1p35V_125C | sg13_lv_pmos | drain and source capacitance | 7.01 / 20.31 (40) | 6.77 / 17.28 (30) | 4.45 / 5.31 (14) |
-| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 nA | 18.04 / 225.84 (1051) | 17.76 / 164.47 (1014) | 15.39 / 65.31 (403) |
-| typ_1p00V_25C | sg13_lv_nmos | gate capacitance Cgg | 14.11 / 36.69 (70) | 14.34 / 40.71 (60) | 11.88 / 18.93 (26) |
-| typ_1p00V_25C | sg13_lv_nmos | drain and source capacitance | 10.57 / 25.14 (40) | 10.48 / 23.04 (30) | 7.21 / 7.98 (14) |
-| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 nA | 13.18 / 69.41 (1069) | 13.03 / 70.04 (1027) | 11.06 / 50.06 (412) |
-| typ_1p00V_25C | sg13_lv_pmos | gate capacitance Cgg | 8.51 / 19.75 (70) | 8.47 / 20.40 (60) | 6.13 / 12.43 (26) |
-| typ_1p00V_25C | sg13_lv_pmos | drain and source capacitance | 6.90 / 19.18 (40) | 6.71 / 16.52 (30) | 4.46 / 5.22 (14) |
-| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 nA | 17.46 / 79.13 (1093) | 17.66 / 80.16 (1054) | 16.15 / 64.00 (422) |
-| typ_1p20V_25C | sg13_lv_nmos | gate capacitance Cgg | 13.86 / 38.64 (70) | 13.70 / 39.09 (60) | 11.64 / 18.29 (26) |
-| typ_1p20V_25C | sg13_lv_nmos | drain and source capacitance | 9.88 / 24.22 (40) | 9.77 / 21.86 (30) | 6.69 / 7.55 (14) |
-| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 nA | 11.85 / 73.20 (1099) | 12.37 / 68.01 (1065) | 10.24 / 57.81 (427) |
-| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 8.64 / 22.27 (70) | 8.56 / 20.87 (60) | 6.29 / 13.53 (26) |
-| typ_1p20V_25C | sg13_lv_pmos | drain and source capacitance | 7.55 / 21.72 (40) | 7.30 / 18.49 (30) | 4.87 / 5.88 (14) |
-| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 nA | 16.84 / 80.42 (1132) | 17.05 / 81.48 (1094) | 15.38 / 67.13 (438) |
-| typ_1p50V_25C | sg13_lv_nmos | gate capacitance Cgg | 13.84 / 43.72 (70) | 13.80 / 39.20 (60) | 11.38 / 18.79 (26) |
-| typ_1p50V_25C | sg13_lv_nmos | drain and source capacitance | 10.43 / 26.74 (40) | 10.27 / 23.80 (30) | 7.03 / 7.97 (14) |
-| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 nA | 11.14 / 67.07 (1142) | 11.16 / 77.05 (1101) | 9.10 / 58.01 (443) |
-| typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 8.73 / 22.92 (70) | 8.89 / 24.47 (60) | 6.40 / 14.30 (26) |
-| typ_1p50V_25C | sg13_lv_pmos | drain and source capacitance | 8.31 / 24.81 (40) | 7.99 / 20.87 (30) | 5.34 / 6.65 (14) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 nA | 90.27 / 1018.50 (1105) | 95.19 / 903.95 (1068) | 55.34 / 374.70 (428) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 uA | 3.40 / 19.94 (887) | 3.45 / 22.50 (848) | 3.09 / 9.51 (322) |
+| fast_1p32V_m40C | sg13_lv_nmos | gate capacitance Cgg | 6.03 / 15.65 (70) | 5.58 / 10.97 (60) | 4.68 / 9.89 (26) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain and source capacitance | 2.86 / 7.60 (40) | 2.62 / 5.34 (30) | 0.97 / 1.60 (14) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 20.97 / 154.28 (1115) | 21.35 / 133.88 (1080) | 16.67 / 108.91 (435) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.14 / 17.64 (895) | 3.20 / 20.46 (854) | 2.82 / 11.05 (335) |
+| fast_1p32V_m40C | sg13_lv_pmos | gate capacitance Cgg | 5.42 / 12.54 (70) | 5.33 / 12.43 (60) | 4.52 / 8.13 (26) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain and source capacitance | 4.18 / 12.31 (40) | 3.77 / 8.82 (30) | 2.15 / 3.28 (14) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 nA | 107.62 / 1190.41 (1094) | 106.03 / 1119.91 (1054) | 60.70 / 506.92 (423) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.55 / 21.22 (877) | 3.58 / 20.94 (839) | 3.16 / 9.55 (318) |
+| fast_1p32V_m55C | sg13_lv_nmos | gate capacitance Cgg | 6.06 / 16.27 (70) | 5.61 / 11.51 (60) | 4.71 / 10.29 (26) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain and source capacitance | 2.90 / 7.74 (40) | 2.66 / 5.45 (30) | 1.00 / 1.63 (14) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 nA | 21.91 / 167.14 (1102) | 23.35 / 157.28 (1069) | 17.66 / 104.55 (430) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 uA | 3.18 / 19.01 (889) | 3.28 / 20.91 (843) | 2.84 / 12.06 (331) |
+| fast_1p32V_m55C | sg13_lv_pmos | gate capacitance Cgg | 5.53 / 13.26 (70) | 5.36 / 12.09 (60) | 4.60 / 8.02 (26) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain and source capacitance | 4.25 / 12.53 (40) | 3.84 / 9.00 (30) | 2.19 / 3.35 (14) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 nA | 90.73 / 907.04 (1140) | 86.70 / 1018.35 (1103) | 54.58 / 402.11 (444) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 uA | 4.01 / 27.34 (992) | 3.95 / 21.90 (956) | 3.58 / 12.62 (378) |
+| fast_1p65V_m40C | sg13_lv_nmos | gate capacitance Cgg | 6.23 / 12.64 (70) | 6.77 / 16.91 (60) | 5.28 / 11.06 (26) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain and source capacitance | 3.29 / 9.13 (40) | 3.00 / 6.42 (30) | 1.27 / 1.86 (14) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 nA | 27.01 / 238.57 (1151) | 28.35 / 253.50 (1112) | 22.22 / 171.36 (450) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.61 / 23.81 (998) | 3.70 / 25.50 (957) | 3.26 / 14.60 (384) |
+| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 5.85 / 13.18 (70) | 6.42 / 18.23 (60) | 5.17 / 11.60 (26) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain and source capacitance | 5.07 / 15.29 (40) | 4.62 / 11.12 (30) | 2.78 / 4.35 (14) |
+| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 nA | 23.71 / 126.33 (1064) | 24.42 / 117.22 (1028) | 20.52 / 85.70 (404) |
+| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 uA | 2.15 / 11.85 (555) | 2.19 / 10.48 (512) | 2.03 / 4.90 (170) |
+| slow_0p90V_125C | sg13_lv_nmos | gate capacitance Cgg | 4.29 / 9.57 (70) | 4.33 / 9.39 (60) | 3.31 / 6.86 (26) |
+| slow_0p90V_125C | sg13_lv_nmos | drain and source capacitance | 1.73 / 3.64 (40) | 1.67 / 2.81 (30) | 0.27 / 0.51 (14) |
+| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 nA | 6.29 / 28.66 (1093) | 6.46 / 29.63 (1059) | 5.89 / 21.35 (418) |
+| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 uA | 2.02 / 7.32 (535) | 2.02 / 6.82 (488) | 1.83 / 4.80 (163) |
+| slow_0p90V_125C | sg13_lv_pmos | gate capacitance Cgg | 4.11 / 9.42 (70) | 4.14 / 10.60 (60) | 2.86 / 4.36 (26) |
+| slow_0p90V_125C | sg13_lv_pmos | drain and source capacitance | 2.37 / 6.01 (40) | 2.21 / 4.45 (30) | 0.75 / 1.03 (14) |
+| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 nA | 27.87 / 163.72 (1104) | 28.48 / 154.25 (1066) | 23.91 / 111.90 (424) |
+| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 uA | 2.41 / 14.62 (714) | 2.47 / 12.94 (668) | 2.20 / 6.59 (241) |
+| slow_1p08V_125C | sg13_lv_nmos | gate capacitance Cgg | 4.70 / 10.90 (70) | 4.86 / 10.87 (60) | 3.78 / 8.11 (26) |
+| slow_1p08V_125C | sg13_lv_nmos | drain and source capacitance | 1.90 / 4.26 (40) | 1.82 / 3.18 (30) | 0.33 / 0.67 (14) |
+| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 nA | 6.67 / 34.83 (1127) | 6.83 / 32.90 (1088) | 6.22 / 26.37 (435) |
+| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 uA | 2.23 / 10.04 (701) | 2.26 / 9.70 (659) | 1.92 / 5.19 (238) |
+| slow_1p08V_125C | sg13_lv_pmos | gate capacitance Cgg | 4.49 / 11.27 (70) | 4.47 / 9.91 (60) | 3.22 / 5.36 (26) |
+| slow_1p08V_125C | sg13_lv_pmos | drain and source capacitance | 2.69 / 7.15 (40) | 2.47 / 5.18 (30) | 0.94 / 1.36 (14) |
+| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 nA | 26.96 / 140.13 (1132) | 27.59 / 158.66 (1095) | 22.78 / 112.11 (433) |
+| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 uA | 2.28 / 12.90 (732) | 2.34 / 13.13 (692) | 2.06 / 6.23 (245) |
+| slow_1p08V_150C | sg13_lv_nmos | gate capacitance Cgg | 4.72 / 10.99 (70) | 4.85 / 11.25 (60) | 3.81 / 8.21 (26) |
+| slow_1p08V_150C | sg13_lv_nmos | drain and source capacitance | 1.90 / 4.14 (40) | 1.82 / 3.12 (30) | 0.33 / 0.59 (14) |
+| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 nA | 6.47 / 50.26 (1163) | 6.39 / 47.61 (1124) | 5.40 / 22.79 (445) |
+| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 uA | 2.18 / 8.86 (726) | 2.17 / 9.32 (680) | 1.89 / 4.93 (248) |
+| slow_1p08V_150C | sg13_lv_pmos | gate capacitance Cgg | 4.45 / 11.02 (70) | 4.41 / 10.07 (60) | 3.16 / 5.36 (26) |
+| slow_1p08V_150C | sg13_lv_pmos | drain and source capacitance | 2.63 / 6.95 (40) | 2.42 / 5.05 (30) | 0.89 / 1.28 (14) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 126.88 / 1101.22 (929) | 123.56 / 878.33 (888) | 92.79 / 392.24 (351) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.60 / 17.52 (598) | 3.58 / 13.52 (557) | 3.32 / 9.06 (204) |
+| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 5.18 / 15.85 (70) | 4.88 / 12.29 (60) | 3.98 / 9.25 (26) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain and source capacitance | 2.00 / 5.05 (40) | 1.86 / 3.63 (30) | 0.52 / 1.06 (14) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 23.80 / 109.60 (931) | 24.53 / 106.69 (894) | 22.72 / 92.89 (357) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 uA | 2.72 / 14.62 (593) | 2.76 / 11.95 (551) | 2.30 / 6.88 (207) |
+| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 5.11 / 13.29 (70) | 4.88 / 10.98 (60) | 3.97 / 6.69 (26) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain and source capacitance | 3.09 / 8.49 (40) | 2.81 / 6.14 (30) | 1.24 / 1.78 (14) |
+| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 31.68 / 208.30 (1142) | 31.73 / 216.69 (1105) | 25.14 / 134.98 (440) |
+| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 uA | 2.74 / 17.68 (865) | 2.76 / 16.59 (826) | 2.51 / 6.00 (311) |
+| slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 5.64 / 13.14 (70) | 5.39 / 13.43 (60) | 4.51 / 10.27 (26) |
+| slow_1p35V_125C | sg13_lv_nmos | drain and source capacitance | 2.18 / 5.27 (40) | 2.05 / 3.81 (30) | 0.45 / 0.90 (14) |
+| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 nA | 10.14 / 54.73 (1160) | 10.49 / 57.22 (1121) | 9.47 / 47.49 (449) |
+| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 uA | 2.51 / 13.96 (858) | 2.56 / 14.54 (814) | 2.14 / 6.56 (310) |
+| slow_1p35V_125C | sg13_lv_pmos | gate capacitance Cgg | 5.08 / 12.15 (70) | 5.06 / 12.92 (60) | 3.79 / 6.74 (26) |
+| slow_1p35V_125C | sg13_lv_pmos | drain and source capacitance | 3.14 / 8.80 (40) | 2.84 / 6.29 (30) | 1.25 / 1.83 (14) |
+| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 nA | 48.01 / 361.46 (1051) | 49.75 / 337.88 (1014) | 34.86 / 200.99 (403) |
+| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 uA | 2.95 / 15.76 (660) | 2.91 / 15.90 (618) | 2.71 / 7.32 (228) |
+| typ_1p00V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.90 / 12.39 (70) | 4.91 / 11.32 (60) | 3.75 / 6.97 (26) |
+| typ_1p00V_25C | sg13_lv_nmos | drain and source capacitance | 2.05 / 4.86 (40) | 1.93 / 3.52 (30) | 0.47 / 0.98 (14) |
+| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 nA | 10.67 / 63.26 (1069) | 10.63 / 64.63 (1027) | 9.00 / 41.63 (412) |
+| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 uA | 2.49 / 11.28 (657) | 2.51 / 11.21 (613) | 2.21 / 6.57 (227) |
+| typ_1p00V_25C | sg13_lv_pmos | gate capacitance Cgg | 4.55 / 10.60 (70) | 4.67 / 12.34 (60) | 3.50 / 5.53 (26) |
+| typ_1p00V_25C | sg13_lv_pmos | drain and source capacitance | 2.92 / 7.97 (40) | 2.66 / 5.72 (30) | 1.17 / 1.70 (14) |
+| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 nA | 59.63 / 516.05 (1093) | 58.91 / 433.53 (1054) | 43.54 / 271.09 (422) |
+| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 uA | 2.94 / 15.62 (805) | 2.93 / 18.17 (765) | 2.71 / 7.70 (291) |
+| typ_1p20V_25C | sg13_lv_nmos | gate capacitance Cgg | 5.30 / 11.11 (70) | 5.56 / 13.32 (60) | 4.22 / 8.12 (26) |
+| typ_1p20V_25C | sg13_lv_nmos | drain and source capacitance | 2.29 / 5.71 (40) | 2.13 / 4.05 (30) | 0.60 / 1.19 (14) |
+| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 nA | 11.93 / 78.59 (1099) | 12.50 / 74.72 (1065) | 10.31 / 54.41 (427) |
+| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 uA | 2.64 / 14.41 (802) | 2.64 / 14.15 (761) | 2.23 / 6.28 (293) |
+| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 5.04 / 12.96 (70) | 4.89 / 10.68 (60) | 3.90 / 6.48 (26) |
+| typ_1p20V_25C | sg13_lv_pmos | drain and source capacitance | 3.37 / 9.53 (40) | 3.05 / 6.80 (30) | 1.49 / 2.14 (14) |
+| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 nA | 63.57 / 535.62 (1132) | 62.80 / 546.27 (1094) | 43.06 / 320.21 (438) |
+| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 uA | 3.33 / 17.95 (941) | 3.41 / 23.42 (900) | 3.05 / 7.73 (350) |
+| typ_1p50V_25C | sg13_lv_nmos | gate capacitance Cgg | 6.15 / 13.72 (70) | 5.81 / 13.56 (60) | 4.88 / 10.40 (26) |
+| typ_1p50V_25C | sg13_lv_nmos | drain and source capacitance | 2.70 / 7.17 (40) | 2.48 / 5.05 (30) | 0.83 / 1.45 (14) |
+| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 nA | 17.23 / 106.57 (1142) | 17.04 / 113.28 (1101) | 13.85 / 85.62 (443) |
+| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 uA | 3.01 / 19.85 (937) | 3.04 / 19.18 (901) | 2.62 / 12.65 (356) |
+| typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 5.53 / 11.89 (70) | 5.71 / 15.45 (60) | 4.52 / 8.68 (26) |
+| typ_1p50V_25C | sg13_lv_pmos | drain and source capacitance | 4.01 / 11.74 (40) | 3.61 / 8.39 (30) | 1.95 / 2.93 (14) |
 
 ## 3 Playback
 
 `python -m dacorner playback` was run by `signoff run --only spec` at all
-eleven corners in a scratch copy of commit 11e8819, whose configuration
+eleven corners in a scratch copy of commit 069e957 and its fits, whose configuration
 had eight `[[bench]]` entries, one per cell, and a delay and a slew
 `[[spec]]` row for each with a bound of 1. The committed configuration has
 no such entries yet. For each input, output and sense the bench takes the
 first sensitising side state, and it simulates three points off the cell's
 grid, (0.031 ns, 0.0043 pF), (0.42 ns, 0.027 pF) and (1.7 ns, 0.17 pF),
-with both edges. The figure is the worst error of the fitted model against
-PSP as a share of 5 % or 2 ps, whichever is larger.
+with both edges, once with the kit's PSP netlist and once with the fitted
+model. The figure is the worst error of the fitted model against PSP as a
+share of 5 % or 2 ps, whichever is larger.
 
 The worst figure per corner over the eight cells is given in the following
-table. Two of the 16 rows held at every corner, the slew row of inv_8 and
-the delay row of buf_1.
+table. 13 of the 16 rows held at every corner, and 170 of the 176 figures
+are within the bound.
 
 | Corner | Worst delay | Cell | Worst slew | Cell | Cells within both |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.15 | o21ai_1 | 2.61 | o21ai_1 | 3 of 8 |
-| typ_1p50V_25C | 1.46 | inv_8 | 1.42 | xnor2_1 | 2 of 8 |
-| slow_1p08V_125C | 1.03 | mux4_1 | 1.20 | xnor2_1 | 4 of 8 |
-| slow_1p35V_125C | 1.15 | mux4_1 | 1.31 | nand2_1 | 6 of 8 |
-| fast_1p32V_m40C | 1.51 | o21ai_1 | 2.80 | o21ai_1 | 1 of 8 |
-| fast_1p65V_m40C | 2.47 | inv_8 | 1.67 | o21ai_1 | 1 of 8 |
-| typ_1p00V_25C | 1.65 | o21ai_1 | 3.38 | o21ai_1 | 1 of 8 |
-| slow_0p90V_125C | 1.03 | inv_8 | 0.97 | nand2_1 | 6 of 8 |
-| slow_1p08V_150C (extrapolated) | 1.03 | mux4_1 | 1.04 | nand2_1 | 5 of 8 |
-| slow_1p08V_m55C (extrapolated) | 2.71 | o21ai_1 | 5.07 | o21ai_1 | 1 of 8 |
-| fast_1p32V_m55C (extrapolated) | 1.62 | o21ai_1 | 3.03 | o21ai_1 | 1 of 8 |
+| typ_1p20V_25C | 0.81 | nor4_2 | 0.77 | nand2_1 | 8 of 8 |
+| typ_1p50V_25C | 0.99 | nor4_2 | 0.78 | xnor2_1 | 8 of 8 |
+| slow_1p08V_125C | 0.46 | mux4_1 | 0.74 | nand2_1 | 8 of 8 |
+| slow_1p35V_125C | 0.61 | a221oi_1 | 0.85 | nand2_1 | 8 of 8 |
+| fast_1p32V_m40C | 1.00 | nor4_2 | 0.74 | xnor2_1 | 8 of 8 |
+| fast_1p65V_m40C | 1.21 | nor4_2 | 0.87 | a221oi_1 | 6 of 8 |
+| typ_1p00V_25C | 0.63 | nor4_2 | 0.74 | o21ai_1 | 8 of 8 |
+| slow_0p90V_125C | 0.39 | o21ai_1 | 0.62 | o21ai_1 | 8 of 8 |
+| slow_1p08V_150C (extrapolated) | 0.48 | o21ai_1 | 0.74 | nand2_1 | 8 of 8 |
+| slow_1p08V_m55C (extrapolated) | 1.29 | nor4_2 | 1.36 | o21ai_1 | 5 of 8 |
+| fast_1p32V_m55C (extrapolated) | 1.01 | nor4_2 | 0.80 | o21ai_1 | 7 of 8 |
 
-The worst slew, 5.07 times the bound, is o21ai_1 from A2 with A1 low and B1
-high, rising input at 1.7 ns and 0.17 pF, 1,764.7 ps fitted against
-1,407.8 ps. At typ_1p20V_25C the fitted nMOS current above 10 uA is off
-by 9.2 % RMS. In the linear region at VDS of 0.06 V it goes from 1 % to 4 %
-high at VGS of 0.65 V to 0.7 V to 23 % and 24 % low at 1.1 V to 1.15 V, in
-the 0.74 um devices of both lengths, which is where a falling output
-spends its last part. The nMOS fit ends with phi, theta, clm, dl, cj, mj
-and mjsw at a bound. The playback therefore stays out of the sign-off, and
-the row `plan:playback` stays in `signoff/pending`, until a model with a better
-strong-inversion form meets the bound.
+The six figures past the bound are listed in the following table.
+
+| Row | Corner | Figure | Worst arc |
+|---|---|---|---|
+| o21ai_1 slew | slow_1p08V_m55C | 1.36 | A2 to Y, A1 low, B1 high, input rise at 1.7 ns and 0.17 pF, 1,503.3 ps against 1,407.8 ps |
+| nor4_2 delay | slow_1p08V_m55C | 1.29 | A to Y, B, C, D low, input fall at 0.031 ns and 0.0043 pF, 180.9 ps against 193.4 ps |
+| nor4_2 delay | fast_1p65V_m40C | 1.21 | same arc and point, 54.6 ps against 58.1 ps |
+| a221oi_1 delay | fast_1p65V_m40C | 1.14 | A1 to Y, A2 high, B1, B2, C1 low, input fall at 0.031 ns and 0.0043 pF, 51.1 ps against 54.2 ps |
+| a221oi_1 delay | slow_1p08V_m55C | 1.12 | same arc and point, 160.8 ps against 170.4 ps |
+| nor4_2 delay | fast_1p32V_m55C | 1.01 | A to Y, B, C, D low, input fall at 0.031 ns and 0.0043 pF, 77.0 ps against 81.1 ps |
+
+The delays past the bound are rising outputs through a stack of pMOS
+devices into a small load, where the fitted model is fast. At
+fast_1p65V_m40C the fitted pMOS current above 10 uA at VDS of -0.41 V is
+on average 2.9 % high under body bias of 0.41 V and 4.8 % high under
+0.82 V, against 1.5 % low without body bias, and the upper devices of a
+stack see body bias. Two of the
+three corners with misses lie outside the temperature range of the kit's
+models. The playback therefore stays out of the sign-off, and the row
+`plan:playback` stays in `signoff/pending`, until the misses are closed.
+No bound is widened for them. `tests/test_fit.py` holds the nor4_2 miss at
+fast_1p65V_m40C as a listed miss (a strict xfail).
