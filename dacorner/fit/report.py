@@ -48,8 +48,11 @@ values within bounds, with at most {EVALUATIONS} evaluations. The relative
 current error of the fit is taken against the measured current or
 {FIT_FLOOR_A * 1e6:g} uA, whichever is larger, so that the fit follows the currents that
 switch a cell. Every second bias point of each curve and one whole geometry
-per type are held out of the fit ({held}). The parameters are in
-`models/fitted/CORNER.toml`.
+per type are held out of the fit ({held}). Held-out points take part in no
+fit stage. The form of the model, however, was chosen while looking at the
+errors over all points of typ_1p20V_25C, fast_1p65V_m40C and
+slow_1p08V_m55C, so they are not unseen by its design. The parameters are
+in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
