@@ -148,7 +148,10 @@ def _solve(names, fixed, kind, points, table, ut, floor):
 
 def fit_kind(kind, sweeps, corner):
     """Current, then gate, then junction parameters of one device type at one corner."""
+    # The sweeps come back from the pool in any order; sorted, the sums and so the fit do not depend on it.
     ut = thermal_voltage(corner.temp)
+    sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
+                                               sweep.geometry.w))
     tables = {table: _points(sweeps, kind, table) for table in ("current", "gate", "junction")}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     parameters = _solve(CURRENT, {}, kind, fitted["current"], "current", ut, FIT_FLOOR_A)
