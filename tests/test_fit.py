@@ -87,6 +87,14 @@ def test_fit_recovers_known_currents():
         assert recovered[name] == pytest.approx(KNOWN[name], rel=0.02)
 
 
+def test_fit_does_not_depend_on_sweep_order():
+    sweeps = [synthetic_sweep(*geometry) for geometry in GEOMETRIES]
+    forward = fit_kind(NMOS, sweeps, REFERENCE).parameters
+    backward = fit_kind(NMOS, sweeps[::-1], REFERENCE).parameters
+
+    assert forward == backward
+
+
 # ----------------------------------------------------------------------------
 # Error figures
 # ----------------------------------------------------------------------------
