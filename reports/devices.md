@@ -17,12 +17,15 @@ values within bounds, with at most 4000 evaluations. The relative
 current error of the fit is taken against the measured current or
 10 uA, whichever is larger, so that the fit follows the currents that
 switch a cell. Every second bias point of each curve and one whole geometry
-per type are held out of the fit (sg13_lv_nmos W = 0.64 um, L = 0.13 um, ng = 1 and sg13_lv_pmos W = 1 um, L = 0.13 um, ng = 1). The parameters are in
-`models/fitted/CORNER.toml`.
+per type are held out of the fit (sg13_lv_nmos W = 0.64 um, L = 0.13 um, ng = 1 and sg13_lv_pmos W = 1 um, L = 0.13 um, ng = 1). Held-out points take part in no
+fit stage. The form of the model, however, was chosen while looking at the
+errors over all points of typ_1p20V_25C, fast_1p65V_m40C and
+slow_1p08V_m55C, so they are not unseen by its design. The parameters are
+in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-Made by `python -m dacorner fit` at commit 069e957, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+Made by `python -m dacorner fit` at commit 200a0bb, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
@@ -37,14 +40,14 @@ weights only as much as an error of the floor of 10 uA.
 | fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 uA | 3.40 / 19.94 (887) | 3.45 / 22.50 (848) | 3.09 / 9.51 (322) |
 | fast_1p32V_m40C | sg13_lv_nmos | gate capacitance Cgg | 6.03 / 15.65 (70) | 5.58 / 10.97 (60) | 4.68 / 9.89 (26) |
 | fast_1p32V_m40C | sg13_lv_nmos | drain and source capacitance | 2.86 / 7.60 (40) | 2.62 / 5.34 (30) | 0.97 / 1.60 (14) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 20.97 / 154.28 (1115) | 21.35 / 133.88 (1080) | 16.67 / 108.91 (435) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 20.97 / 154.28 (1115) | 21.35 / 133.87 (1080) | 16.67 / 108.91 (435) |
 | fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.14 / 17.64 (895) | 3.20 / 20.46 (854) | 2.82 / 11.05 (335) |
 | fast_1p32V_m40C | sg13_lv_pmos | gate capacitance Cgg | 5.42 / 12.54 (70) | 5.33 / 12.43 (60) | 4.52 / 8.13 (26) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain and source capacitance | 4.18 / 12.31 (40) | 3.77 / 8.82 (30) | 2.15 / 3.28 (14) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain and source capacitance | 4.18 / 12.31 (40) | 3.77 / 8.81 (30) | 2.15 / 3.28 (14) |
 | fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 nA | 107.62 / 1190.41 (1094) | 106.03 / 1119.91 (1054) | 60.70 / 506.92 (423) |
 | fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.55 / 21.22 (877) | 3.58 / 20.94 (839) | 3.16 / 9.55 (318) |
 | fast_1p32V_m55C | sg13_lv_nmos | gate capacitance Cgg | 6.06 / 16.27 (70) | 5.61 / 11.51 (60) | 4.71 / 10.29 (26) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain and source capacitance | 2.90 / 7.74 (40) | 2.66 / 5.45 (30) | 1.00 / 1.63 (14) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain and source capacitance | 2.90 / 7.75 (40) | 2.66 / 5.45 (30) | 1.00 / 1.63 (14) |
 | fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 nA | 21.91 / 167.14 (1102) | 23.35 / 157.28 (1069) | 17.66 / 104.55 (430) |
 | fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 uA | 3.18 / 19.01 (889) | 3.28 / 20.91 (843) | 2.84 / 12.06 (331) |
 | fast_1p32V_m55C | sg13_lv_pmos | gate capacitance Cgg | 5.53 / 13.26 (70) | 5.36 / 12.09 (60) | 4.60 / 8.02 (26) |
@@ -55,7 +58,7 @@ weights only as much as an error of the floor of 10 uA.
 | fast_1p65V_m40C | sg13_lv_nmos | drain and source capacitance | 3.29 / 9.13 (40) | 3.00 / 6.42 (30) | 1.27 / 1.86 (14) |
 | fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 nA | 27.01 / 238.57 (1151) | 28.35 / 253.50 (1112) | 22.22 / 171.36 (450) |
 | fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.61 / 23.81 (998) | 3.70 / 25.50 (957) | 3.26 / 14.60 (384) |
-| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 5.85 / 13.18 (70) | 6.42 / 18.23 (60) | 5.17 / 11.60 (26) |
+| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 5.85 / 13.17 (70) | 6.42 / 18.23 (60) | 5.17 / 11.60 (26) |
 | fast_1p65V_m40C | sg13_lv_pmos | drain and source capacitance | 5.07 / 15.29 (40) | 4.62 / 11.12 (30) | 2.78 / 4.35 (14) |
 | slow_0p90V_125C | sg13_lv_nmos | drain current above 10 nA | 23.71 / 126.33 (1064) | 24.42 / 117.22 (1028) | 20.52 / 85.70 (404) |
 | slow_0p90V_125C | sg13_lv_nmos | drain current above 10 uA | 2.15 / 11.85 (555) | 2.19 / 10.48 (512) | 2.03 / 4.90 (170) |
@@ -72,7 +75,7 @@ weights only as much as an error of the floor of 10 uA.
 | slow_1p08V_125C | sg13_lv_pmos | drain current above 10 nA | 6.67 / 34.83 (1127) | 6.83 / 32.90 (1088) | 6.22 / 26.37 (435) |
 | slow_1p08V_125C | sg13_lv_pmos | drain current above 10 uA | 2.23 / 10.04 (701) | 2.26 / 9.70 (659) | 1.92 / 5.19 (238) |
 | slow_1p08V_125C | sg13_lv_pmos | gate capacitance Cgg | 4.49 / 11.27 (70) | 4.47 / 9.91 (60) | 3.22 / 5.36 (26) |
-| slow_1p08V_125C | sg13_lv_pmos | drain and source capacitance | 2.69 / 7.15 (40) | 2.47 / 5.18 (30) | 0.94 / 1.36 (14) |
+| slow_1p08V_125C | sg13_lv_pmos | drain and source capacitance | 2.69 / 7.14 (40) | 2.47 / 5.18 (30) | 0.94 / 1.36 (14) |
 | slow_1p08V_150C | sg13_lv_nmos | drain current above 10 nA | 26.96 / 140.13 (1132) | 27.59 / 158.66 (1095) | 22.78 / 112.11 (433) |
 | slow_1p08V_150C | sg13_lv_nmos | drain current above 10 uA | 2.28 / 12.90 (732) | 2.34 / 13.13 (692) | 2.06 / 6.23 (245) |
 | slow_1p08V_150C | sg13_lv_nmos | gate capacitance Cgg | 4.72 / 10.99 (70) | 4.85 / 11.25 (60) | 3.81 / 8.21 (26) |
@@ -80,7 +83,7 @@ weights only as much as an error of the floor of 10 uA.
 | slow_1p08V_150C | sg13_lv_pmos | drain current above 10 nA | 6.47 / 50.26 (1163) | 6.39 / 47.61 (1124) | 5.40 / 22.79 (445) |
 | slow_1p08V_150C | sg13_lv_pmos | drain current above 10 uA | 2.18 / 8.86 (726) | 2.17 / 9.32 (680) | 1.89 / 4.93 (248) |
 | slow_1p08V_150C | sg13_lv_pmos | gate capacitance Cgg | 4.45 / 11.02 (70) | 4.41 / 10.07 (60) | 3.16 / 5.36 (26) |
-| slow_1p08V_150C | sg13_lv_pmos | drain and source capacitance | 2.63 / 6.95 (40) | 2.42 / 5.05 (30) | 0.89 / 1.28 (14) |
+| slow_1p08V_150C | sg13_lv_pmos | drain and source capacitance | 2.63 / 6.96 (40) | 2.42 / 5.05 (30) | 0.89 / 1.28 (14) |
 | slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 126.88 / 1101.22 (929) | 123.56 / 878.33 (888) | 92.79 / 392.24 (351) |
 | slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.60 / 17.52 (598) | 3.58 / 13.52 (557) | 3.32 / 9.06 (204) |
 | slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 5.18 / 15.85 (70) | 4.88 / 12.29 (60) | 3.98 / 9.25 (26) |
@@ -92,7 +95,7 @@ weights only as much as an error of the floor of 10 uA.
 | slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 31.68 / 208.30 (1142) | 31.73 / 216.69 (1105) | 25.14 / 134.98 (440) |
 | slow_1p35V_125C | sg13_lv_nmos | drain current above 10 uA | 2.74 / 17.68 (865) | 2.76 / 16.59 (826) | 2.51 / 6.00 (311) |
 | slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 5.64 / 13.14 (70) | 5.39 / 13.43 (60) | 4.51 / 10.27 (26) |
-| slow_1p35V_125C | sg13_lv_nmos | drain and source capacitance | 2.18 / 5.27 (40) | 2.05 / 3.81 (30) | 0.45 / 0.90 (14) |
+| slow_1p35V_125C | sg13_lv_nmos | drain and source capacitance | 2.18 / 5.27 (40) | 2.05 / 3.81 (30) | 0.44 / 0.90 (14) |
 | slow_1p35V_125C | sg13_lv_pmos | drain current above 10 nA | 10.14 / 54.73 (1160) | 10.49 / 57.22 (1121) | 9.47 / 47.49 (449) |
 | slow_1p35V_125C | sg13_lv_pmos | drain current above 10 uA | 2.51 / 13.96 (858) | 2.56 / 14.54 (814) | 2.14 / 6.56 (310) |
 | slow_1p35V_125C | sg13_lv_pmos | gate capacitance Cgg | 5.08 / 12.15 (70) | 5.06 / 12.92 (60) | 3.79 / 6.74 (26) |
@@ -111,12 +114,12 @@ weights only as much as an error of the floor of 10 uA.
 | typ_1p20V_25C | sg13_lv_nmos | drain and source capacitance | 2.29 / 5.71 (40) | 2.13 / 4.05 (30) | 0.60 / 1.19 (14) |
 | typ_1p20V_25C | sg13_lv_pmos | drain current above 10 nA | 11.93 / 78.59 (1099) | 12.50 / 74.72 (1065) | 10.31 / 54.41 (427) |
 | typ_1p20V_25C | sg13_lv_pmos | drain current above 10 uA | 2.64 / 14.41 (802) | 2.64 / 14.15 (761) | 2.23 / 6.28 (293) |
-| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 5.04 / 12.96 (70) | 4.89 / 10.68 (60) | 3.90 / 6.48 (26) |
+| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 5.04 / 12.96 (70) | 4.89 / 10.68 (60) | 3.90 / 6.49 (26) |
 | typ_1p20V_25C | sg13_lv_pmos | drain and source capacitance | 3.37 / 9.53 (40) | 3.05 / 6.80 (30) | 1.49 / 2.14 (14) |
 | typ_1p50V_25C | sg13_lv_nmos | drain current above 10 nA | 63.57 / 535.62 (1132) | 62.80 / 546.27 (1094) | 43.06 / 320.21 (438) |
 | typ_1p50V_25C | sg13_lv_nmos | drain current above 10 uA | 3.33 / 17.95 (941) | 3.41 / 23.42 (900) | 3.05 / 7.73 (350) |
 | typ_1p50V_25C | sg13_lv_nmos | gate capacitance Cgg | 6.15 / 13.72 (70) | 5.81 / 13.56 (60) | 4.88 / 10.40 (26) |
-| typ_1p50V_25C | sg13_lv_nmos | drain and source capacitance | 2.70 / 7.17 (40) | 2.48 / 5.05 (30) | 0.83 / 1.45 (14) |
+| typ_1p50V_25C | sg13_lv_nmos | drain and source capacitance | 2.70 / 7.17 (40) | 2.48 / 5.06 (30) | 0.83 / 1.45 (14) |
 | typ_1p50V_25C | sg13_lv_pmos | drain current above 10 nA | 17.23 / 106.57 (1142) | 17.04 / 113.28 (1101) | 13.85 / 85.62 (443) |
 | typ_1p50V_25C | sg13_lv_pmos | drain current above 10 uA | 3.01 / 19.85 (937) | 3.04 / 19.18 (901) | 2.62 / 12.65 (356) |
 | typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 5.53 / 11.89 (70) | 5.71 / 15.45 (60) | 4.52 / 8.68 (26) |
@@ -125,7 +128,7 @@ weights only as much as an error of the floor of 10 uA.
 ## 3 Playback
 
 `python -m dacorner playback` was run by `signoff run --only spec` at all
-eleven corners in a scratch copy of commit 069e957 and its fits, whose configuration
+eleven corners in a scratch copy of commit 200a0bb and its fits, whose configuration
 had eight `[[bench]]` entries, one per cell, and a delay and a slew
 `[[spec]]` row for each with a bound of 1. The committed configuration has
 no such entries yet. For each input, output and sense the bench takes the
