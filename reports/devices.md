@@ -136,7 +136,9 @@ first sensitising side state, and it simulates three points off the cell's
 grid, (0.031 ns, 0.0043 pF), (0.42 ns, 0.027 pF) and (1.7 ns, 0.17 pF),
 with both edges, once with the kit's PSP netlist and once with the fitted
 model. The figure is the worst error of the fitted model against PSP as a
-share of 5 % or 2 ps, whichever is larger.
+share of 5 % or 2 ps, whichever is larger. The model's form was changed
+between runs of this bench, so its points are not unseen by the design of
+the model, although no parameter is fitted to them.
 
 The worst figure per corner over the eight cells is given in the following
 table. 13 of the 16 rows held at every corner, and 170 of the 176 figures
