@@ -58,11 +58,8 @@ def deck_values(instance, corner):
                 reverses=levels(REVERSES, corner.vdd, sign)), **model_values(corner)}
 
 
-def _render(template, instance, corner, models=None):
-    values = deck_values(instance, corner)
-    if models is not None:
-        values["models"] = models
-    return render(template, **values)
+def _render(template, instance, corner):
+    return render(template, **deck_values(instance, corner))
 
 
 def _curves(rows, where, fixed=2):
@@ -115,12 +112,12 @@ def read_cv(text, where):
 
 def sweep(job):
     """Both decks of one geometry at one corner."""
-    instance, corner, folder, models = job
+    instance, corner, folder = job
     where = f"{instance.geometry.label} at {corner.name}"
     name = f"{instance.geometry.kind}_w{instance.geometry.w * 1e9:.0f}_l{instance.geometry.l * 1e9:.0f}_" \
            f"ng{instance.geometry.ng}"
-    iv = run(_render("iv.sp", instance, corner, models), Path(folder) / name, "iv")
-    cv = run(_render("cv.sp", instance, corner, models), Path(folder) / name, "cv")
+    iv = run(_render("iv.sp", instance, corner), Path(folder) / name, "iv")
+    cv = run(_render("cv.sp", instance, corner), Path(folder) / name, "cv")
     gate, junction = read_cv(cv, f"C-V deck of {where}")
     return Sweep(instance.geometry, instance, read_iv(iv, f"I-V deck of {where}"), gate, junction)
 
@@ -131,7 +128,7 @@ def sweep_all(instances, corners, folder, label="sweeps"):
     for corner in corners:
         for instance in instances:
             key = (corner.name, instance.geometry)
-            pool.submit(sweep, (instance, corner, Path(folder) / corner.name, None),
+            pool.submit(sweep, (instance, corner, Path(folder) / corner.name),
                         lambda result, key=key: found.__setitem__(key, result), 0, 1,
                         (instance.geometry.label, corner.name))
     pool.run()
