@@ -14,7 +14,7 @@ from dacorner.cells.arcs import ArcJob, Mode, Window, read_points, run_arc, timi
 from dacorner.cells.characterise import WINDOW_STAGE, arc_jobs, deck_cost, window_probes
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.pool import Pool
-from dacorner.cli import grid, setting
+from dacorner.cells.library import grid, setting
 from dacorner.kit import kit_root
 from dacorner.kit.cells import load_cell
 from dacorner.spice import render, run

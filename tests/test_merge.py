@@ -11,7 +11,7 @@ import pytest
 
 from dacorner import DacornerError
 from dacorner.cells.arcs import Mode
-from dacorner.cli import merge_table
+from dacorner.cells.library import merge_table
 from dacorner.logic import expression, side_states, table_of, vectors
 from dacorner.modes.groups import (DEFAULT_TOLERANCE, TimingGroup, Tolerance, clusters, excess, merge,
                                    merged_groups)

@@ -9,12 +9,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-import dacorner.cli
+import dacorner.cells.library
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import CellTask
-from dacorner.cells.refine import (centre_ratings, confirmed, interval_errors, interval_ratings, predicted_errors,
-                                   refined_axis, second_differences, worst_centres)
+from dacorner.cells.refine import (Centre, centre_ratings, confirmed, interval_errors, interval_ratings,
+                                   predicted_errors, refined_axis, second_differences, worst_centres)
 from dacorner.cells.midpoints import excess
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound, corner
@@ -158,8 +158,8 @@ def test_worst_centres_in_both_orders(slews, expected):
     table = np.outer(0.01 + 0.5 * slews ** 2, np.ones(len(LOADS)))
     centres = worst_centres([table], slews, LOADS, count=3)
 
-    assert [round(slew, 6) for slew, _, _ in centres] == expected
-    assert centres[0][2] >= centres[1][2] > centres[2][2]
+    assert [round(centre.slew, 6) for centre in centres] == expected
+    assert centres[0].predicted >= centres[1].predicted > centres[2].predicted
 
 
 def group_of(table, sense="negative_unate"):
@@ -169,7 +169,7 @@ def group_of(table, sense="negative_unate"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_confirmed_excess_by_hand(order):
     table = quadratic_in_slew(0.0, 0.1) + 0.001 * np.arange(3)[None, :]
-    centres = [(0.2, 0.015, 0.5)]
+    centres = [Centre(0.2, 0.015, 0.5)]
 
     # The table gives 0.1005 ns at the centre. Against the slower mode at
     # 0.1 ns that is 0.5 ps of a 2 ps allowance; against the faster at
@@ -179,8 +179,8 @@ def test_confirmed_excess_by_hand(order):
     rows = confirmed(group_of(table), SLEWS, LOADS, centres, simulated, (5.0, 0.002))
 
     assert len(rows) == 4
-    assert all(row[4] == pytest.approx(0.25, rel=1e-6) for row in rows)
-    assert all(row[5] == pytest.approx(1.5 / 4.95, rel=1e-6) for row in rows)
+    assert all(row.own == pytest.approx(0.25, rel=1e-6) for row in rows)
+    assert all(row.bound == pytest.approx(1.5 / 4.95, rel=1e-6) for row in rows)
 
 
 def test_confirmed_takes_the_edge_of_the_group_sense():
@@ -188,11 +188,11 @@ def test_confirmed_takes_the_edge_of_the_group_sense():
     # one from the falling input, where 0.1 ns against 0.2 ns is 100 ps of 4 ps.
     table = np.full((3, 3), 0.1)
     simulated = [{(0.2, 0.015): ((0.1e-9, 0.1e-9), (0.2e-9, 0.2e-9))}]
-    rows = {sense: confirmed(group_of(table, sense), SLEWS, LOADS, [(0.2, 0.015, 0.5)], simulated, (5.0, 0.002))
-            for sense in ("positive_unate", "negative_unate")}
+    rows = {sense: confirmed(group_of(table, sense), SLEWS, LOADS, [Centre(0.2, 0.015, 0.5)], simulated,
+                             (5.0, 0.002)) for sense in ("positive_unate", "negative_unate")}
 
-    assert rows["positive_unate"][0][4] == pytest.approx(0.0, abs=1e-9)
-    assert rows["negative_unate"][0][4] == pytest.approx(25.0, rel=1e-6)
+    assert rows["positive_unate"][0].own == pytest.approx(0.0, abs=1e-9)
+    assert rows["negative_unate"][0].own == pytest.approx(25.0, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -235,6 +235,7 @@ def test_prediction_where_the_curvature_turns(reference, header, tmp_path):
 class Result:
     def __init__(self, task, rows):
         slews, loads = np.array(task.slews), np.array(task.loads)
+        self.slews, self.loads = slews, loads
         self.modes = [mode_of(np.outer(rows(slews), np.ones(len(loads))), slews)]
         self.modes[0].loads = tuple(loads)
 
@@ -245,18 +246,27 @@ class Result:
     (lambda slews: 0.001 * np.exp(slews / 0.02), 3, 15, True),
 ])
 def test_passes_stop_when_nothing_is_asked_or_after_three(rows, passes, slews, misses, monkeypatch):
-    monkeypatch.setattr(dacorner.cli, "characterise_all", lambda tasks, label: ([Result(task, rows) for task in tasks],
-                                                                                None))
+    extended = []
+    monkeypatch.setattr(dacorner.cells.library, "characterise_all",
+                        lambda tasks, label: ([Result(task, rows) for task in tasks], None))
+
+    def extend(pairs, name, label):
+        extended.append([(tuple(previous.slews), task.slews) for task, previous in pairs])
+        return [Result(task, rows) for task, _ in pairs], None
+
+    monkeypatch.setattr(dacorner.cells.library, "extend_all", extend)
     task = CellTask(None, None, {}, tuple(SLEWS), tuple(LOADS), Path("run"))
-    results, pools, notes = dacorner.cli.refine({("sg13g2_inv_8", "typ_1p20V_25C"): task},
-                                                {("sg13g2_inv_8", "typ_1p20V_25C"): (SLEWS, LOADS)}, "passes",
-                                                DEFAULT_TOLERANCE)
+    results, pools, notes = dacorner.cells.library.refine({("sg13g2_inv_8", "typ_1p20V_25C"): task},
+                                                          {("sg13g2_inv_8", "typ_1p20V_25C"): (SLEWS, LOADS)},
+                                                          "passes", DEFAULT_TOLERANCE)
     note = notes[("sg13g2_inv_8", "typ_1p20V_25C")]
 
     # A flat table asks for nothing, 0.05 s^2 asks once for 0.5 ns (2 ps predicted there),
     # and the steep exponential still misses after three passes with twelve points added.
+    # Each later pass is handed the grid of the pass before it.
     assert (note.passes, note.slews, len(pools)) == (passes, slews, passes)
     assert (note.worst > 1) == misses
+    assert all(set(earlier) < set(grid) for calls in extended for earlier, grid in calls)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -264,38 +274,45 @@ def test_confirmation_keeps_the_worst_group_in_both_orders(order, monkeypatch):
     # Flat 0.1 ns tables, simulated 2.5 % high for A and 8 % high for B at every centre
     simulated = {"A": 0.1025e-9, "B": 0.108e-9}
 
-    def centres(pairs, choose, label):
+    def centres(pairs, choose, label, folder):
         answers = []
         for task, result in pairs:
             for mode, points in choose(result):
                 edges = ((simulated[mode.pin], simulated[mode.pin]),) * 2
-                answers.append((task, mode, points, {(slew, load): edges for slew, load, _ in points}))
+                answers.append((task, mode, points, {(point.slew, point.load): edges for point in points}))
         return answers, None
 
-    monkeypatch.setattr(dacorner.cli, "simulate_centres", centres)
+    monkeypatch.setattr(dacorner.cells.library, "simulate_centres", centres)
     key, flat = ("sg13g2_nand2_1", "typ_1p20V_25C"), np.full((3, 3), 0.1)
     modes = [Mode(key[0], pin, "Y", {other: 1}, "negative_unate", *[flat] * 6)
              for pin, other in (("A", "B"), ("B", "A"))][::order]
     result = SimpleNamespace(cell=SimpleNamespace(name=key[0]), corner=SimpleNamespace(name=key[1]),
                              slews=SLEWS, loads=LOADS, modes=modes)
-    notes = {key: dacorner.cli.Refinement(1, 3, 3, 0.0, 0)}
-    dacorner.cli.confirm({key: (SimpleNamespace(tally=key), result)}, notes, "centres", DEFAULT_TOLERANCE)
+    figures, _ = dacorner.cells.library.confirm({key: (SimpleNamespace(tally=key), result)}, [key], {}, "centres",
+                                                DEFAULT_TOLERANCE)
+    note = dacorner.cells.library.Refinement(1, 3, 3, 0.0, 0, figures=figures[key])
 
     # B: 8 ps against 2 % of 108 ps (2.16 ps) and against 5 % of it (5.4 ps), at 3 centres and 4 tables
-    assert notes[key].confirmed == pytest.approx(8 / 2.16, rel=1e-9)
-    assert notes[key].together == pytest.approx(8 / 5.4, rel=1e-9)
-    assert (notes[key].missed, notes[key].together_missed) == (24, 12)
+    assert note.confirmed == pytest.approx(8 / 2.16, rel=1e-9)
+    assert note.together == pytest.approx(8 / 5.4, rel=1e-9)
+    assert (note.missed, note.together_missed) == (24, 12)
+    assert note.worst_figure("own").pin == "B"
 
 
 # ----------------------------------------------------------------------------
 # Interpolation against the arc bound
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: nor4_2 D cell_fall at slow_1p35V_125C, centre of 1.8852 ns to "
-                                       "2.5074 ns and 0.001 pF to 0.006725 pF, 1.29 times 5 % or 2 ps in make lib")
-def test_nor4_centre_within_the_arc_bound(header, tmp_path):
+def test_nor4_centre_within_the_arc_bound_or_listed(header, tmp_path):
+    # On the grid of f52d361 this centre missed by 1.29 times 5 % or 2 ps. The
+    # cell must now meet the bound there or be left out and listed.
     library = ROOT / "lib" / "dacorner_slow_1p35V_125C.lib"
-    slews, loads = (np.array(axis) for axis in read_templates(library)["delay_sg13g2_nor4_2"]["indexes"])
+    templates = read_templates(library)
+    if "delay_sg13g2_nor4_2" not in templates:
+        pending = (ROOT / "signoff" / "pending").read_text()
+        assert "dacorner:liberty:sg13g2_nor4_2/slow_1p35V_125C/present" in pending
+        return
+    slews, loads = (np.array(axis) for axis in templates["delay_sg13g2_nor4_2"]["indexes"])
     pin = next(pin for pin in read_cell(library, "sg13g2_nor4_2").get_groups("pin") if str(pin.args[0]) == "Y")
     group = next(timing for timing in pin.get_groups("timing") if unquote(timing["related_pin"]) == "D")
     table = np.array(group.get_groups("cell_fall")[0].get_array("values"))

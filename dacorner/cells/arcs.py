@@ -216,16 +216,29 @@ def run_points(job, points, scale, name):
     return read_points(text, points, f"arc deck {job.folder / job.name / name}.sp")
 
 
-def join_modes(parts):
-    """One mode from the decks of its slew rows, in row order."""
+def join_modes(parts, slews=None, loads=None):
+    """One mode on a grid from decks of its points, each deck a block of slews by loads.
+
+    Without a grid, the parts are whole slew rows and are stacked in order.
+    """
     first = parts[0]
-    stack = lambda name: np.vstack([getattr(part, name) for part in parts])
-    if any((part.pin, part.output, part.state, part.sense, part.loads) !=
-           (first.pin, first.output, first.state, first.sense, first.loads) for part in parts):
+    if any((part.pin, part.output, part.state, part.sense) != (first.pin, first.output, first.state, first.sense)
+           for part in parts):
         raise DacornerError(f"{first.cell} {first.pin} {first.when}: the decks of one mode belong to different arcs")
-    return Mode(first.cell, first.pin, first.output, dict(first.state), first.sense,
-                *(stack(name) for name in ("delay_up", "slew_up", "delay_down", "slew_down", "charge_up", "charge_down")),
-                tuple(slew for part in parts for slew in part.slews), first.loads,
+    slews = tuple(slew for part in parts for slew in part.slews) if slews is None else tuple(slews)
+    loads = tuple(first.loads) if loads is None else tuple(loads)
+    names = ("delay_up", "slew_up", "delay_down", "slew_down", "charge_up", "charge_down")
+    found = {}
+    for part in parts:
+        for row, slew in enumerate(part.slews):
+            for column, load in enumerate(part.loads):
+                found[(slew, load)] = [getattr(part, name)[row, column] for name in names]
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in found]
+    if missing:
+        raise DacornerError(f"{first.cell} {first.pin} {first.when}: no deck holds the point {missing[0]}")
+    tables = [np.array([[found[(slew, load)][index] for load in loads] for slew in slews])
+              for index in range(len(names))]
+    return Mode(first.cell, first.pin, first.output, dict(first.state), first.sense, *tables, slews, loads,
                 sum(part.transients for part in parts))
 
 

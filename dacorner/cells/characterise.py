@@ -42,6 +42,7 @@ class CellResult:
     modes: list
     capacitance: dict
     window: object = None
+    dc: object = None
 
 
 @dataclass
@@ -104,6 +105,28 @@ def cut(jobs):
     return pieces
 
 
+def added_blocks(jobs, slews, loads, name):
+    """Decks of a refinement pass for each job, holding only the points that the grid of slews by loads lacks.
+
+    New slews are simulated over every load and new loads over the earlier
+    slews, each block cut into whole slew rows as the first pass is. The
+    decks of a pass depend only on the two grids, so a build that stops in a
+    later pass reads every deck before it from the cache.
+    """
+    new_slews = tuple(slew for slew in jobs[0].slews if slew not in set(slews)) if jobs else ()
+    new_loads = tuple(load for load in jobs[0].loads if load not in set(loads)) if jobs else ()
+    blocks = [("rows", new_slews, jobs[0].loads if jobs else ()), ("columns", tuple(slews), new_loads)]
+    pieces = [[] for _ in jobs]
+    for block, block_slews, block_loads in blocks:
+        if not block_slews or not block_loads:
+            continue
+        cuts = cut([replace(job, slews=block_slews, loads=block_loads, folder=job.folder / name / block)
+                    for job in jobs])
+        for index, piece in enumerate(cuts):
+            pieces[index] += piece
+    return pieces
+
+
 def deck_cost(job):
     """Points times devices, and a fixed-step deck as many times more as its step is finer than 20 ps."""
     fixed = MIN_STEP_S / job.step if job.step else 1
@@ -156,7 +179,32 @@ class CellRun:
         point = capacitance_point(task.slews, task.loads)
         capacitance = {pin: pin_capacitance(modes, pin, task.corner.vdd, point) for pin in task.cell.inputs}
         self.result = CellResult(task.cell, task.corner, np.array(task.slews), np.array(task.loads),
-                                 self.dc.functions, self.dc.leakage_pw, modes, capacitance, self.window)
+                                 self.dc.functions, self.dc.leakage_pw, modes, capacitance, self.window, self.dc)
+
+
+class ExtendRun(CellRun):
+    """A refinement pass of one cell: its earlier result, and decks of the points that its grid adds."""
+
+    def __init__(self, task, pool, previous, name):
+        super().__init__(task, pool)
+        self.previous, self.name = previous, name
+
+    def start(self):
+        task, previous = self.task, self.previous
+        self.dc, self.window = previous.dc, previous.window
+        self.jobs = [replace(job, window=self.window) for job in
+                     arc_jobs(task.cell, task.corner, task.thresholds, self.dc.tables, task.slews, task.loads,
+                              task.folder / task.cell.name)]
+        pieces = added_blocks(self.jobs, tuple(previous.slews), tuple(previous.loads), self.name)
+        flat = [piece for job in pieces for piece in job]
+        self.gather(flat, lambda parts: self.after_pass(pieces, parts), GRID_STAGE)
+
+    def after_pass(self, pieces, parts):
+        modes, start = [], 0
+        for earlier, job in zip(self.previous.modes, pieces):
+            modes.append(join_modes([earlier] + parts[start:start + len(job)], self.task.slews, self.task.loads))
+            start += len(job)
+        self.finish(modes)
 
 
 def run_cells(runs, pool):
@@ -176,6 +224,15 @@ def characterise_all(tasks, label):
     return run_cells([CellRun(task, pool) for task in tasks], pool), pool
 
 
+def extend_all(pairs, name, label):
+    """A refinement pass of each (task, earlier result) in one pool, its decks in folders called name.
+
+    The results come in pair order.
+    """
+    pool = Pool(label)
+    return run_cells([ExtendRun(task, pool, previous, name) for task, previous in pairs], pool), pool
+
+
 # ---------------------------------------------------------------------------
 # Confirmation at the worst centres
 # ---------------------------------------------------------------------------
@@ -190,12 +247,12 @@ def run_centres(centres):
     return settle(centres.job, list(centres.points), "centres")
 
 
-def simulate_centres(pairs, choose, label):
+def simulate_centres(pairs, choose, label, folder="centres"):
     """Modes of each task's result at the centres that choose(result) names, from one pool.
 
-    choose gives (mode, centres) pairs. The answer holds, in the order of the
-    pairs and of those choices, the task, the mode, its centres and the two
-    edges simulated at each of them.
+    choose gives (mode, centres) pairs, each centre with a slew and a load.
+    The answer holds, in the order of the pairs and of those choices, the
+    task, the mode, its centres and the two edges simulated at each of them.
     """
     pool, answers = Pool(label), []
 
@@ -205,9 +262,9 @@ def simulate_centres(pairs, choose, label):
     for task, result in pairs:
         for mode, points in choose(result):
             job = ArcJob(task.cell, task.corner, task.thresholds, mode.pin, mode.output, mode.state, mode.sense,
-                         task.slews, task.loads, task.folder / task.cell.name / "centres", result.window)
+                         task.slews, task.loads, task.folder / task.cell.name / folder, result.window)
             answers.append((task, mode, points, None))
-            pool.submit(run_centres, Centres(job, tuple((slew, load) for slew, load, _ in points)),
+            pool.submit(run_centres, Centres(job, tuple((point.slew, point.load) for point in points)),
                         lambda found, slot=len(answers) - 1: keep(slot, found), CENTRE_STAGE,
                         len(points) * task.cell.devices, task.tally, lambda found: found[1])
     pool.run()

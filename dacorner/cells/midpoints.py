@@ -11,6 +11,11 @@ HALF_BOUND_PCT = 2.0
 HALF_BOUND_NS  = 0.001
 
 
+def written_index(value):
+    """An index as the Liberty writer keeps it, six significant digits."""
+    return float(f"{float(value):.6g}")
+
+
 def fine_grid(indexes):
     """The indexes with the midpoint of every interval put between them."""
     indexes = np.asarray(indexes, float)
@@ -60,7 +65,9 @@ def added_points(indexes, worst):
     """Midpoints of the intervals that miss, and quarter points where the miss is fourfold.
 
     Interpolation error falls about fourfold each time an interval is halved,
-    so an interval rated above 4 is split twice in one pass.
+    so an interval rated above 4 is split twice in one pass. Each point is
+    rounded to the six significant digits that the Liberty writer keeps, so
+    that the written grid is the simulated one.
     """
     points = []
     for low, high, value in zip(indexes[:-1], indexes[1:], worst):
@@ -68,4 +75,4 @@ def added_points(indexes, worst):
             points.append((low + high) / 2)
         if value > 4:
             points += [(3 * low + high) / 4, (low + 3 * high) / 4]
-    return sorted(round(float(point), 6) for point in points)
+    return sorted(written_index(point) for point in points)

@@ -3,10 +3,12 @@
 # Grid refinement predicted from second differences
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.cells.midpoints import added_points, excess
+from dacorner.cells.midpoints import added_points, excess, written_index
 from dacorner.modes.groups import TABLES
 from dacorner.modes.interpolate import bilinear
 
@@ -14,9 +16,43 @@ from dacorner.modes.interpolate import bilinear
 # Refinement limits
 # ---------------------------------------------------------------------------
 
-PASSES      = 3
-ADDED_LIMIT = 12
-CENTRES     = 3
+PASSES       = 3
+ADDED_LIMIT  = 12
+CENTRES      = 3
+SPLIT_PASSES = 6
+SPLIT_LIMIT  = 16
+
+
+@dataclass(frozen=True)
+class Centre:
+    """A grid-cell centre and its predicted rating against 2 % or 1 ps."""
+    slew: float
+    load: float
+    predicted: float
+
+
+@dataclass(frozen=True)
+class CentreFigure:
+    """One table of a written group at one centre against its simulated modes.
+
+    own rates the interpolated table against the largest simulated value by
+    2 % or 1 ps. bound rates it against each mode by the arc bound and keeps
+    the worst, so it holds interpolation and merge together.
+    """
+    pin: str
+    output: str
+    sense: str
+    when: str
+    table: str
+    slew: float
+    load: float
+    predicted: float
+    own: float
+    bound: float
+
+    def describe(self):
+        condition = f" when {self.when}" if self.when else ""
+        return f"{self.pin} to {self.output}{condition} {self.table} at {self.slew:.6g} ns, {self.load:.6g} pF"
 
 
 def second_differences(values, indexes):
@@ -103,13 +139,28 @@ def refined_axis(indexes, worst, kit_indexes):
     return np.unique(np.r_[indexes, chosen]), left_out
 
 
+def centres_of(tables, slews, loads, cells):
+    """The centres of the given grid cells with their predicted rating over the tables."""
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    ratings = np.max([centre_ratings(table, slews, loads) for table in tables], axis=0)
+    return [Centre((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2,
+                   float(ratings[row, column])) for row, column in cells]
+
+
 def worst_centres(tables, slews, loads, count=CENTRES):
     """The grid-cell centres predicted worst over a group's tables, worst first."""
-    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
-    worst = np.max([centre_ratings(table, slews, loads) for table in tables], axis=0)
-    cells = sorted(np.ndindex(worst.shape), key=lambda cell: (-worst[cell], cell))[:count]
-    return [((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2, float(worst[row, column]))
-            for row, column in cells]
+    ratings = np.max([centre_ratings(table, slews, loads) for table in tables], axis=0)
+    cells = sorted(np.ndindex(ratings.shape), key=lambda cell: (-ratings[cell], cell))[:count]
+    return centres_of(tables, slews, loads, cells)
+
+
+def grid_cell(slews, loads, slew, load):
+    """The grid cell that holds a point strictly inside it, or None on a grid line or outside."""
+    row = int(np.searchsorted(slews, slew)) - 1
+    column = int(np.searchsorted(loads, load)) - 1
+    inside = (0 <= row < len(slews) - 1 and 0 <= column < len(loads) - 1 and slews[row] < slew < slews[row + 1]
+              and loads[column] < load < loads[column + 1])
+    return (row, column) if inside else None
 
 
 def simulated_tables(sense, up, down):
@@ -122,17 +173,56 @@ def confirmed(group, slews, loads, centres, simulated, bound):
     """Each centre and table of a written group against the simulation of every mode it stands for.
 
     simulated holds, for each of the group's modes, the two edges at each
-    centre. A row gives the table, the centre, the prediction, the excess
-    over 2 % or 1 ps of interpolation against the largest simulated value,
-    and the worst excess over the arc bound (percent, ns) of interpolation
-    and merge together against each mode.
+    centre, keyed by its slew and load.
     """
-    rows = []
-    for slew, load, predicted in centres:
-        values = np.array([simulated_tables(group.sense, *edges[(slew, load)]) for edges in simulated])
+    figures = []
+    for centre in centres:
+        values = np.array([simulated_tables(group.sense, *edges[(centre.slew, centre.load)]) for edges in simulated])
         for index, table in enumerate(group.tables()):
-            interpolated = bilinear(table, slews, loads, slew, load)
+            interpolated = bilinear(table, slews, loads, centre.slew, centre.load)
             together = max(excess(interpolated, value, *bound) for value in values[:, index])
-            rows.append((TABLES[index], slew, load, predicted, excess(interpolated, values[:, index].max()),
-                         together))
-    return rows
+            figures.append(CentreFigure(group.pin, group.output, group.sense, group.when, TABLES[index], centre.slew, centre.load,
+                                        centre.predicted, excess(interpolated, values[:, index].max()), together))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Splitting at centres past the arc bound
+# ---------------------------------------------------------------------------
+
+def split_axis(indexes, points, kit_indexes):
+    """The axis with the midpoint of each interval that holds one of points, at most 16 over the kit's grid.
+
+    points are (value, figure) pairs. Where the limit cuts, the intervals of
+    the worst figures are split first. The second value is the count of
+    midpoints that the limit left out.
+    """
+    indexes = np.asarray(indexes, float)
+    room = SPLIT_LIMIT - (len(indexes) - len(kit_indexes))
+    chosen, left_out = [], 0
+    for value, _ in sorted(points, key=lambda point: (-point[1], point[0])):
+        interval = int(np.searchsorted(indexes, value)) - 1
+        if not 0 <= interval < len(indexes) - 1:
+            raise DacornerError(f"centre {value:g} lies outside the axis {list(indexes)}")
+        middle = written_index((indexes[interval] + indexes[interval + 1]) / 2)
+        if middle in chosen or middle in indexes:
+            continue
+        if len(chosen) < room:
+            chosen.append(middle)
+        else:
+            left_out += 1
+    return np.unique(np.r_[indexes, chosen]), left_out
+
+
+def sub_centres(slews, loads, new_slews, new_loads, centre):
+    """The centres of the new grid's cells that lie inside the old grid cell of a centre."""
+    old = grid_cell(slews, loads, centre.slew, centre.load)
+    if old is None:
+        raise DacornerError(f"centre ({centre.slew:g}, {centre.load:g}) lies on a grid line")
+    row, column = old
+    inside_slews = [index for index in range(len(new_slews) - 1)
+                    if slews[row] <= new_slews[index] and new_slews[index + 1] <= slews[row + 1]]
+    inside_loads = [index for index in range(len(new_loads) - 1)
+                    if loads[column] <= new_loads[index] and new_loads[index + 1] <= loads[column + 1]]
+    return [((new_slews[one] + new_slews[one + 1]) / 2, (new_loads[two] + new_loads[two + 1]) / 2)
+            for one in inside_slews for two in inside_loads]

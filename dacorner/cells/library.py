@@ -1,0 +1,349 @@
+# ----------------------------------------------------------------------------
+# dacorner/cells/library.py
+# Refined grids, confirmed centres and written libraries
+# ----------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from dacorner import ROOT, DacornerError
+from dacorner.cells.characterise import CellTask, characterise_all, extend_all, simulate_centres
+from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, grid_cell, interval_ratings,
+                                   refined_axis, split_axis, sub_centres, worst_centres)
+from dacorner.kit.cells import CELLS_TOML, load_cell
+from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
+from dacorner.kit.liberty import cell_grid, read_templates
+from dacorner.modes.groups import DEFAULT_TOLERANCE, excess, merged_groups, timing_groups
+from dacorner.modes.written import write_modes
+from dacorner.views.liberty import template_name, write_liberty
+
+REFERENCE_CORNER = "typ_1p20V_25C"
+
+
+# ----------------------------------------------------------------------------
+# Corners and grids
+# ----------------------------------------------------------------------------
+
+def setting(corner_name):
+    """The corner, the shipped headers, their common header and the kit Liberty to read cells from."""
+    table = corner_table()
+    if corner_name not in table:
+        raise DacornerError(f"corner {corner_name!r} is not in the locked list")
+    corner = table[corner_name]
+    headers = shipped_headers()
+    kit_lib = headers[corner.name if corner.shipped else REFERENCE_CORNER].path
+    return corner, headers, common_header(headers), kit_lib
+
+
+def grid_additions(cell):
+    entry = tomllib.loads(CELLS_TOML.read_text()).get(cell, {})
+    return entry.get("slews_added", []), entry.get("loads_added", [])
+
+
+def kit_grid(cell, corner, headers):
+    """The kit's grid of the cell, from the corner's own header where the kit ships it."""
+    header = headers[corner.name if corner.shipped else REFERENCE_CORNER]
+    return cell_grid(header.path, cell)
+
+
+def library_grids(grid_from, corner):
+    """The grid of every cell written in a committed library of the corner."""
+    path = Path(grid_from) / f"dacorner_{corner.name}.lib"
+    if not path.is_file():
+        raise DacornerError(f"{path}: no library to take the grids from")
+    return {name: (np.array(template["indexes"][0]), np.array(template["indexes"][1]))
+            for name, template in read_templates(path).items()}
+
+
+def grid(cell, corner, headers, grid_from):
+    """The cell's grid: from a committed library, or the kit's grid with the project's added points."""
+    if grid_from is not None:
+        found = library_grids(grid_from, corner).get(template_name(cell))
+        if found is None:
+            raise DacornerError(f"{Path(grid_from) / f'dacorner_{corner.name}.lib'}: no template "
+                                f"{template_name(cell)} to take the grid from")
+        return found
+    slews, loads = kit_grid(cell, corner, headers)
+    slews_added, loads_added = grid_additions(cell)
+    return np.unique(np.r_[slews, slews_added]), np.unique(np.r_[loads, loads_added])
+
+
+# ----------------------------------------------------------------------------
+# Refinement notes
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Refinement:
+    """What the refinement of one cell at one corner did, and its last confirmed figures."""
+    passes: int
+    slews: int
+    loads: int
+    worst: float
+    left_out: int
+    splits: int = 0
+    split_out: int = 0
+    figures: list = field(default_factory=list)
+
+    @property
+    def confirmed(self):
+        return max((figure.own for figure in self.figures), default=0.0)
+
+    @property
+    def missed(self):
+        return sum(figure.own > 1 for figure in self.figures)
+
+    @property
+    def together(self):
+        return max((figure.bound for figure in self.figures), default=0.0)
+
+    @property
+    def together_missed(self):
+        return sum(figure.bound > 1 for figure in self.figures)
+
+    def worst_figure(self, kind):
+        return max(self.figures, key=lambda figure: (getattr(figure, kind), figure.describe()))
+
+
+def refinement_table(notes):
+    """One row per cell and corner: passes, grid, worst prediction and the confirmed centres."""
+    lines = ["| Cell | Corner | Passes | Splits | Slews | Loads | Worst predicted | Points left out | "
+             "Worst confirmed centre | Centre figures past 2 % or 1 ps | Worst with merge | "
+             "Centre figures past the arc bound |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    corners = corner_table()
+    for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
+        shown = f"{corner} (extrapolated)" if corners[corner].extrapolated else corner
+        lines.append(f"| {cell} | {shown} | {note.passes} | {note.splits} | {note.slews} | {note.loads} | "
+                     f"{note.worst:.2f} | {note.left_out + note.split_out} | {note.confirmed:.2f} | {note.missed} | "
+                     f"{note.together:.2f} | {note.together_missed} |")
+    return "\n".join(lines)
+
+
+def pending_rows(notes, left_out):
+    """Rows for signoff/pending: each cell left out, and each written cell with centres past 2 % or 1 ps."""
+    percent, floor_ns = arc_bound()
+    rows = []
+    for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
+        if (cell, corner) in left_out:
+            figure = note.worst_figure("bound")
+            rows.append(f"dacorner:liberty:{cell}/{corner}/present".ljust(53) +
+                        f"left out: {figure.describe()} is {figure.bound:.2f} times {percent:g} % or "
+                        f"{floor_ns * 1e3:g} ps after {note.splits} split passes, "
+                        f"{note.together_missed} centre figures past")
+        elif note.missed:
+            figure = note.worst_figure("own")
+            rows.append(f"miss:refine/{cell}/{corner}".ljust(53) +
+                        f"{note.missed} centre figures past 2 % or 1 ps, worst {figure.own:.2f} times it, "
+                        f"{figure.describe()}")
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Prediction passes
+# ----------------------------------------------------------------------------
+
+def refine(tasks, kit_grids, label, tolerance):
+    """Prediction passes over every cell and corner, each pass one pool.
+
+    A pass rates every interval by prediction from the second differences
+    of the merged tables and of every mode's own, and the cells that ask for
+    points simulate those points alone, at most three passes in all. The
+    modes are rated too, because between grid points the slowest mode of a
+    merged group, against which signoff holds it, may be any of its sources.
+    """
+    keys = list(tasks)
+    found, pool = characterise_all([tasks[key] for key in keys], f"{label} pass 1")
+    results, pools, notes = {key: (tasks[key], result) for key, result in zip(keys, found)}, [pool], {}
+    pending = keys
+    for number in range(1, PASSES + 1):
+        following = {}
+        for key in pending:
+            task, result = results[key]
+            tables = [table for mode in result.modes for table in mode.tables()]
+            tables += [table for group in merged_groups(result.modes, tolerance) for table in group.tables()]
+            slew_worst, load_worst = interval_ratings(tables, task.slews, task.loads)
+            slews, slews_out = refined_axis(np.array(task.slews), slew_worst, kit_grids[key][0])
+            loads, loads_out = refined_axis(np.array(task.loads), load_worst, kit_grids[key][1])
+            notes[key] = Refinement(number, len(task.slews), len(task.loads),
+                                    float(max(slew_worst.max(), load_worst.max())), slews_out + loads_out)
+            if number < PASSES and (len(slews) > len(task.slews) or len(loads) > len(task.loads)):
+                following[key] = replace(task, slews=tuple(slews), loads=tuple(loads))
+        if not following:
+            break
+        pending = list(following)
+        found, pool = extend_all([(following[key], results[key][1]) for key in pending], f"pass{number + 1}",
+                                 f"{label} pass {number + 1}")
+        pools.append(pool)
+        results.update({key: (following[key], result) for key, result in zip(pending, found)})
+    return results, pools, notes
+
+
+# ----------------------------------------------------------------------------
+# Confirmation and splitting
+# ----------------------------------------------------------------------------
+
+def confirm(results, keys, carried, label, tolerance, folder="centres"):
+    """Each merged group of the keyed cells at its three centres predicted worst and its carried centres.
+
+    carried maps a key to (pin, output, sense, slew, load) points that the
+    last split left inside a failed grid cell. Every mode of a group is
+    simulated at its centres. The answer maps each key to its figures.
+    """
+    plans = {}
+    for key in keys:
+        _, result = results[key]
+        plan = []
+        for group in merged_groups(result.modes, tolerance):
+            centres = worst_centres(group.tables(), result.slews, result.loads)
+            extra = [grid_cell(result.slews, result.loads, slew, load)
+                     for pin, output, sense, slew, load in carried.get(key, ())
+                     if (pin, output, sense) == (group.pin, group.output, group.sense)]
+            taken = {grid_cell(result.slews, result.loads, centre.slew, centre.load) for centre in centres}
+            cells = list(dict.fromkeys(cell for cell in extra if cell is not None and cell not in taken))
+            plan.append((group, centres + centres_of(group.tables(), result.slews, result.loads, cells)))
+        plans[key] = plan
+
+    def choose(result):
+        return [(mode, centres) for group, centres in plans[(result.cell.name, result.corner.name)]
+                for state in group.states for mode in result.modes
+                if (mode.pin, mode.output, mode.sense, mode.state) == (group.pin, group.output, group.sense, state)]
+
+    answers, pool = simulate_centres([results[key] for key in keys], choose, label, folder)
+    simulated = {(task.tally, mode.pin, mode.output, mode.sense, str(mode.state)): found
+                 for task, mode, _, found in answers}
+    bound, figures = arc_bound(), {}
+    for key in keys:
+        _, result = results[key]
+        figures[key] = []
+        for group, centres in plans[key]:
+            edges = [simulated[(key, group.pin, group.output, group.sense, str(state))] for state in group.states]
+            figures[key] += confirmed(group, result.slews, result.loads, centres, edges, bound)
+    return figures, pool
+
+
+def split(result, figures, kit_grid):
+    """The grid with both intervals of every centre past the arc bound split, and the centres to carry.
+
+    The answer holds the slews, the loads, the points that the limit left
+    out and the (pin, output, sense, slew, load) centres of the new grid
+    cells inside each failed one.
+    """
+    failed = [figure for figure in figures if figure.bound > 1]
+    slews, slews_out = split_axis(result.slews, [(figure.slew, figure.bound) for figure in failed], kit_grid[0])
+    loads, loads_out = split_axis(result.loads, [(figure.load, figure.bound) for figure in failed], kit_grid[1])
+    carried = [(figure.pin, figure.output, figure.sense, slew, load) for figure in failed
+               for slew, load in sub_centres(result.slews, result.loads, slews, loads, figure)]
+    return slews, loads, slews_out + loads_out, list(dict.fromkeys(carried))
+
+
+def confirm_and_split(results, notes, kit_grids, label, tolerance):
+    """Centres of every cell confirmed, and a centre past the arc bound split and confirmed again.
+
+    At most six split passes run, and at most sixteen points are added per
+    axis over the kit's grid. The answer is the set of keys whose groups
+    still lie past the arc bound, and the pools.
+    """
+    keys, carried, pools = list(results), {}, []
+    for number in range(SPLIT_PASSES + 1):
+        figures, pool = confirm(results, keys, carried, f"{label} centres {number + 1}", tolerance,
+                                f"centres{number + 1}")
+        pools.append(pool)
+        for key in keys:
+            notes[key].figures = figures[key]
+        failing = [key for key in keys if notes[key].together_missed]
+        if not failing or number == SPLIT_PASSES:
+            break
+        following, carried = {}, {}
+        for key in failing:
+            task, result = results[key]
+            slews, loads, left_out, carried[key] = split(result, notes[key].figures, kit_grids[key])
+            notes[key].split_out = left_out
+            if len(slews) > len(result.slews) or len(loads) > len(result.loads):
+                following[key] = replace(task, slews=tuple(slews), loads=tuple(loads))
+                notes[key].splits += 1
+        if not following:
+            break
+        keys = list(following)
+        found, pool = extend_all([(following[key], results[key][1]) for key in keys], f"split{number + 1}",
+                                 f"{label} split {number + 1}")
+        pools.append(pool)
+        for key, result in zip(keys, found):
+            results[key] = following[key], result
+            notes[key].slews, notes[key].loads = len(result.slews), len(result.loads)
+    return {key for key, note in notes.items() if note.together_missed}, pools
+
+
+# ----------------------------------------------------------------------------
+# Libraries
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Build:
+    """What a library build wrote and found."""
+    paths: list
+    pools: list
+    notes: dict
+    merges: str
+    rows: list
+    left_out: set
+    skipped: list
+
+
+def merge_table(results, tolerance):
+    """Groups of each cell and corner before and after the merge, and the largest excess over a source."""
+    lines = ["| Cell | Corner | Groups before | Groups after | Topological groups | Largest excess (ps) | "
+             "Largest excess (%) |",
+             "|---|---|---|---|---|---|---|"]
+    for result in sorted(results, key=lambda result: (result.corner.name, result.cell.name)):
+        merged = merged_groups(result.modes, tolerance)
+        topological = len(timing_groups(result.modes, result.cell.control, tolerance)) - len(merged)
+        figures = [excess(group) for group in merged]
+        lines.append(f"| {result.cell.name} | {result.corner.name} | {len(result.modes)} | {len(merged)} | "
+                     f"{topological} | {max(ns for ns, _ in figures) * 1e3:.3f} | "
+                     f"{max(pct for _, pct in figures):.2f} |")
+    return "\n".join(lines)
+
+
+def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run",
+                    tolerance=DEFAULT_TOLERANCE, modes=ROOT / "build" / "modes"):
+    """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner.
+
+    A cell whose groups still lie past the arc bound after the split passes
+    is left out of its corner's library, and its row for signoff/pending is
+    in the answer. With grids from a library, a cell that the library does
+    not hold is skipped. The measured modes of each corner go to the modes
+    folder for the written-arcs check.
+    """
+    tasks, kit_grids, settings, skipped = {}, {}, {}, []
+    for corner_name in corner_names:
+        corner, headers, header, kit_lib = setting(corner_name)
+        settings[corner.name] = corner, header
+        held = library_grids(grid_from, corner) if grid_from is not None else None
+        for name in cells:
+            if held is not None and template_name(name) not in held:
+                skipped.append((name, corner.name))
+                continue
+            slews, loads = held[template_name(name)] if held is not None else grid(name, corner, headers, None)
+            tasks[(name, corner.name)] = CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews),
+                                                  tuple(loads), Path(work) / corner.name)
+            kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
+    label = "lib " + " ".join(corner_names)
+    left_out = set()
+    if grid_from is None:
+        results, pools, notes = refine(tasks, kit_grids, label, tolerance)
+        left_out, more = confirm_and_split(results, notes, kit_grids, label, tolerance)
+        pools += more
+    else:
+        found, pool = characterise_all(list(tasks.values()), label)
+        results, pools, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, [pool], {}
+    paths = []
+    for name, (corner, header) in settings.items():
+        mine = [result for key, (_, result) in results.items() if key[1] == name and key not in left_out]
+        written = [(result, timing_groups(result.modes, result.cell.control, tolerance)) for result in mine]
+        paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written, tolerance))
+        write_modes(Path(modes) / f"dacorner_{name}.json", mine)
+    merges = merge_table([result for _, result in results.values()], tolerance)
+    return Build(paths, pools, notes, merges, pending_rows(notes, left_out), left_out, skipped)

@@ -25,9 +25,21 @@ differences of every mode's tables and adds a point where the prediction
 exceeds 2 % or 1 ps, whichever is larger, for at most three passes and
 twelve points per axis over the kit's grid. The three grid-cell centres
 predicted worst in each written group are then simulated for each of its
-modes and compared with the tables. `make lib` prints a table of the
-passes, grids and centres. The CI sample is rebuilt on the grids of the
-committed libraries.
+modes and compared with the tables. A centre past the arc bound of 5 % or
+2 ps splits both of its intervals, and the centres of the new grid cells
+inside it are confirmed again, for at most six split passes and sixteen
+points per axis over the kit's grid. A pass simulates only the points that
+it adds. Every added index is rounded to the six significant digits that
+the Liberty writer keeps, so the written grid is the simulated one.
+
+A cell whose groups still lie past the arc bound after the split passes is
+left out of that corner's library. The build still exits 0, since only a
+failed run stops it, and it never edits `signoff/pending`. It prints the
+row to add, `dacorner:liberty:CELL/CORNER/present` with the worst figure,
+and a `miss:refine/CELL/CORNER` row for each written cell whose centres lie
+past 2 % or 1 ps. `make lib` prints a table of the passes, grids and
+centres. The CI sample is rebuilt on the grids of the committed libraries,
+and only for the cells that the committed library of its corner holds.
 
 The side states of one related pin, output and sense whose four tables
 agree at every entry within 2 % or 1 ps, whichever is larger, share one
@@ -57,7 +69,9 @@ corners left 333 MB in the cache (`reports/performance.md`). Deleting
 names another cache folder, and `DACORNER_WORKERS` another number of
 workers.
 
-Six more commands measure the method itself and its libraries.
+Six more commands measure the method itself and its libraries. `written`,
+`leakage`, `corners` and `histogram` run no simulator and need none of the
+tools of section 2.
 
 | Command | What it prints |
 |---|---|
