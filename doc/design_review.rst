@@ -390,7 +390,52 @@ the following table.
        confirmation at three centres a mode are in
        ``tests/test_refine.py`` and ``reports/refinement.md``.
 
-6 Not changed
+6 Refinement to the arc bound
+============================
+
+The review of the third change of the plan (dacorner design review,
+section 4) found five faults, T1 to T5. The landing it reviewed also wrote
+nor4_2 at slow_1p35V_125C, fast_1p32V_m40C and typ_1p50V_25C, although
+confirmed centres of its input D cell_fall table lay 1.29, 1.10 and 1.05
+times past the arc bound of 5 % or 2 ps. The plan's section 6 now splits
+both intervals of such a centre and confirms the new centres again, and
+leaves out a cell that still misses. T3 and T5 concern that refinement and
+the sample that rebuilds it. T1, T2 and T4 belong to the CI centre gate and
+to the benches of the fitted models, and are not built yet.
+
+The two findings, their fixes and the test or run that covers each are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - No.
+     - Fault and failing case
+     - Fix
+     - Test or run
+   * - T3
+     - A cell left out at one corner broke the checks that run at every
+       corner. A cell missing at the sample corner would leave the sample
+       without a grid, the chain and the mapped design would not link, and
+       ABC cannot map without an inverter and a buffer.
+     - The sample rebuilds only the cells that the committed library of
+       its corner holds, and names the others as skipped. The chain and
+       the mapped design are not built yet and stand under
+       ``plan:timed_paths`` and ``plan:mapping``.
+     - ``tests/test_split.py``, where a sample on a case library without
+       buf_1 rebuilds inv_8 and writes no buf_1.
+   * - T5
+     - Three splits of 0.001 to 0.006725 pF give 0.001715625 pF, seven
+       digits. The build simulated that value and the writer kept six, so
+       the CI sample would run another grid.
+     - Every added index, of a prediction pass or of a split, is rounded to
+       the six significant digits that the Liberty writer keeps before it
+       is simulated.
+     - ``tests/test_split.py``, where that axis and a slew axis are split,
+       written as a template and read back unchanged.
+
+7 Not changed
 =============
 
 No requirement was eased by the plan's review or by issues 6 and 9. The 25 % kit
