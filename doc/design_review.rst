@@ -103,7 +103,8 @@ which case the pending row of the sign-off that stands for it is named.
      - Built. One case of the prediction is a listed miss in
        ``tests/test_refine.py``: inv_8 into 2.4 pF over the slews 0.6408,
        1.263 and 2.5074 ns predicts 4.35 ps at 1.8852 ns against 13.09 ps
-       simulated.
+       simulated. It stands in ``signoff/pending`` as
+       ``miss:refine/sg13g2_inv_8/prediction``.
    * - R5
      - Tables refined one by one gave the modes of one pin different indexes.
        Merging entry by entry then had nothing to compare, and the Liberty
@@ -233,9 +234,11 @@ table.
        is in ``dacorner/cells/midpoints.py`` and its case in
        ``tests/test_interpolate.py``. The full build now predicts on the
        merged tables and rates every confirmed centre of a merged group
-       against each of its modes by 5 % or 2 ps. Three figures of 6,420 miss
-       that bound, all nor4_2, which merges nothing, up to 1.29 times it
-       (``reports/refinement.md``, listed miss in ``tests/test_refine.py``).
+       against each of its modes by 5 % or 2 ps. Three figures of 6,420
+       missed that bound at commit f52d361, all nor4_2, which merges
+       nothing, up to 1.29 times it. A centre past that bound now splits
+       its grid cell, and after one split at each of the three corners no
+       confirmed figure lies past it (``reports/refinement.md``, section 3).
 
 4 Faults in the first landing
 =============================
@@ -382,11 +385,12 @@ the following table.
        Refinement predicts from second differences and confirms only the
        three centres predicted worst per mode.
      - ``tests/test_cache.py``, where an unchanged deck hits and a changed
-       deck or included model file misses. The full build of eight cells at
-       eleven corners on the committed grids took 32.6 minutes on 8 cores,
-       and with three refinement passes it is projected at no more than
-       1.7 hours (``reports/performance.md``, section 5). A rerun of the
-       sample on a filled cache took 3.3 s. The prediction and the
+       deck or included model file misses. A refinement pass simulates
+       only the points that it adds, and ``tests/test_split.py`` counts the
+       transients of a pass that adds one slew and one load. The full build
+       of eight cells at eleven corners, refined and split, took 2.05 hours
+       on 8 cores from an empty cache (``reports/performance.md``, section
+       6). A rerun of the sample on a filled cache took 3.3 s. The prediction and the
        confirmation at three centres a mode are in
        ``tests/test_refine.py`` and ``reports/refinement.md``.
 

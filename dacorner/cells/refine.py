@@ -181,8 +181,9 @@ def confirmed(group, slews, loads, centres, simulated, bound):
         for index, table in enumerate(group.tables()):
             interpolated = bilinear(table, slews, loads, centre.slew, centre.load)
             together = max(excess(interpolated, value, *bound) for value in values[:, index])
-            figures.append(CentreFigure(group.pin, group.output, group.sense, group.when, TABLES[index], centre.slew, centre.load,
-                                        centre.predicted, excess(interpolated, values[:, index].max()), together))
+            figures.append(CentreFigure(group.pin, group.output, group.sense, group.when, TABLES[index],
+                                        centre.slew, centre.load, centre.predicted,
+                                        excess(interpolated, values[:, index].max()), together))
     return figures
 
 

@@ -64,7 +64,8 @@ reads through its `.lib` and `.include` cards, the OSDI models and the
 ngspice program. A deck with the same key is not simulated again, so a
 build that stopped resumes where it stopped, and a changed deck, model or
 netlist is simulated afresh. The full build of eight cells at eleven
-corners left 333 MB in the cache (`reports/performance.md`). Deleting
+corners left 580 MB in the cache and took 2.05 hours on 8 cores
+(`reports/performance.md`, section 6). Deleting
 `build/cache/` forces every deck to be simulated again. `DACORNER_CACHE`
 names another cache folder, and `DACORNER_WORKERS` another number of
 workers.

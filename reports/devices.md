@@ -179,4 +179,5 @@ three corners with misses lie outside the temperature range of the kit's
 models. The playback therefore stays out of the sign-off, and the row
 `plan:playback` stays in `signoff/pending`, until the misses are closed.
 No bound is widened for them. `tests/test_fit.py` holds the nor4_2 miss at
-fast_1p65V_m40C as a listed miss (a strict xfail).
+fast_1p65V_m40C as a listed miss (a strict xfail), which stands in
+`signoff/pending` as `miss:playback/sg13g2_nor4_2/fast_1p65V_m40C`.

@@ -27,8 +27,9 @@ default says so in its header comment.
 ## 2 Group counts
 
 The table below is the merge table printed by the full build of commit
-f52d361 (`make lib`, with every deck read from the result cache of the
-build before it). For each cell and corner it gives the modes, which are
+64f2468 (`make lib`), equal entry for entry to that of commit f52d361.
+nor4_2 at three corners has a finer grid than at f52d361 and merges
+nothing on either. For each cell and corner it gives the modes, which are
 the groups before merging, the conditional and plain groups written after
 merging, the topological groups, and the largest amount by which a merged
 entry exceeds its smallest source, in ps and in percent of that source.

@@ -111,3 +111,42 @@ pass) + 925 (run 6 after its first pass), or 6,410 s. That is 1.8 hours on
 8 cores, within the 3 hours of the architecture document, section 12. A
 pass that adds a point changes every deck of that cell, so the cache saves
 nothing between passes.
+
+## 6 Full build with passes of new points
+
+Since commit 64f2468 a refinement pass simulates only the points that it
+adds and keeps those of the passes before it, and a centre past the arc
+bound splits its grid cell (`reports/refinement.md`). Run 7 is the full
+build of eight cells at eleven corners at that commit on 8 cores, in two
+parts made one after the other with nothing else running but short unit
+tests. Part 1 simulated every first-pass deck into an empty cache, with
+the decks that `make lib` makes in its first pass. Part 2 is `make lib`
+itself, which read those decks from the cache. The stages are given in the
+following table, from the pool's tables and `/usr/bin/time`.
+
+| Stage of run 7 | Wall (s) | CPU (s) | Cores busy |
+|---|---|---|---|
+| part 1, first pass into an empty cache | 4,604.0 | 35,866.9 | 7.79 |
+| part 2, first pass read from the cache | 74.2 | 5.3 | |
+| part 2, second pass, new points only | 1,982.7 | 15,601.5 | 7.87 |
+| part 2, third pass, new points only | 475.4 | 3,687.8 | 7.76 |
+| part 2, three centres a group and the centres of split cells | 165.6 | 1,292.0 | 7.80 |
+| part 2, one split pass of nor4_2 at three corners | 7.4 | 53.3 | 7.22 |
+| part 2, whole `make lib` | 2,863.7 | 21,682.9 | 7.57 |
+
+The full build from an empty cache therefore took 4,604 + 2,864 - 74, or
+7,394 s, 2.05 hours on 8 cores, within the 3 hours of the architecture
+document, section 12. The cache held 580 MB afterwards.
+
+The machine ran much slower than in runs 1 to 6. The first pass of run 7
+spent 25.7 ms a transient on inv_8 and 259.6 ms on mux4_1 over the eleven
+corners, against 10.4 ms and 111.5 ms in run 3 on the same decks, and one
+mux4_1 deck of 162 transients, run alone on the idle machine right after
+part 1, took 44.7 s, or 276 ms a transient. The CPU-seconds of runs 3 and
+7 are therefore not comparable, but the shares within run 7 are. In its
+second pass mux4_1 ran 45,312 transients, 39 % of the 116,864 of its first
+pass, where the build of f52d361 ran the whole grid again. Had every pass
+simulated its whole grid, the second pass alone would have cost more than
+the first, since 81 of the 88 cell and corner pairs ran one, mux4_1 at
+every corner among them, each on a larger grid than its first.
+
