@@ -265,7 +265,7 @@ def test_passes_stop_when_nothing_is_asked_or_after_three(rows, passes, slews, m
     # and the steep exponential still misses after three passes with twelve points added.
     # Each later pass is handed the grid of the pass before it.
     assert (note.passes, note.slews, len(pools)) == (passes, slews, passes)
-    assert (note.worst > 1) == misses
+    assert (note.predicted > 1) == misses
     assert all(set(earlier) < set(grid) for calls in extended for earlier, grid in calls)
 
 
@@ -293,9 +293,9 @@ def test_confirmation_keeps_the_worst_group_in_both_orders(order, monkeypatch):
     note = dacorner.cells.library.Refinement(1, 3, 3, 0.0, 0, figures=figures[key])
 
     # B: 8 ps against 2 % of 108 ps (2.16 ps) and against 5 % of it (5.4 ps), at 3 centres and 4 tables
-    assert note.confirmed == pytest.approx(8 / 2.16, rel=1e-9)
-    assert note.together == pytest.approx(8 / 5.4, rel=1e-9)
-    assert (note.missed, note.together_missed) == (24, 12)
+    assert note.worst("own") == pytest.approx(8 / 2.16, rel=1e-9)
+    assert note.worst("bound") == pytest.approx(8 / 5.4, rel=1e-9)
+    assert (note.past("own"), note.past("bound")) == (24, 12)
     assert note.worst_figure("own").pin == "B"
 
 

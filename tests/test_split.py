@@ -76,7 +76,7 @@ def test_centre_past_the_bound_splits_and_is_confirmed_again(monkeypatch):
     assert (note.splits, extended, left_out) == (1, ["split1"], set())
     assert {(round(figure.slew, 6), round(figure.load, 6)) for figure in note.figures} >= \
         {(0.6, 0.0125), (0.6, 0.0175), (0.8, 0.0125), (0.8, 0.0175)}
-    assert note.together == pytest.approx(0.02 / 0.051, rel=1e-6)
+    assert note.worst("bound") == pytest.approx(0.02 / 0.051, rel=1e-6)
 
 
 def test_group_that_never_passes_leaves_its_cell_out_and_prints_its_row(monkeypatch):
@@ -87,7 +87,7 @@ def test_group_that_never_passes_leaves_its_cell_out_and_prints_its_row(monkeypa
 
     assert left_out == {KEY} and note.splits == 6 and len(extended) == 6
     assert len(rows) == 1 and rows[0].startswith("dacorner:liberty:sg13g2_inv_8/typ_1p20V_25C/present ")
-    assert f"is {note.together:.2f} times 5 % or 2 ps after 6 split passes" in rows[0]
+    assert f"is {note.worst('bound'):.2f} times 5 % or 2 ps after 6 split passes" in rows[0]
 
 
 def test_written_cell_past_its_own_target_gets_a_miss_row():

@@ -81,27 +81,19 @@ class Refinement:
     passes: int
     slews: int
     loads: int
-    worst: float
+    predicted: float
     left_out: int
     splits: int = 0
     split_out: int = 0
     figures: list = field(default_factory=list)
 
-    @property
-    def confirmed(self):
-        return max((figure.own for figure in self.figures), default=0.0)
+    def worst(self, kind):
+        """The largest centre figure of a kind, own or bound."""
+        return max((getattr(figure, kind) for figure in self.figures), default=0.0)
 
-    @property
-    def missed(self):
-        return sum(figure.own > 1 for figure in self.figures)
-
-    @property
-    def together(self):
-        return max((figure.bound for figure in self.figures), default=0.0)
-
-    @property
-    def together_missed(self):
-        return sum(figure.bound > 1 for figure in self.figures)
+    def past(self, kind):
+        """The count of centre figures of a kind past 1."""
+        return sum(getattr(figure, kind) > 1 for figure in self.figures)
 
     def worst_figure(self, kind):
         return max(self.figures, key=lambda figure: (getattr(figure, kind), figure.describe()))
@@ -117,8 +109,8 @@ def refinement_table(notes):
     for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
         shown = f"{corner} (extrapolated)" if corners[corner].extrapolated else corner
         lines.append(f"| {cell} | {shown} | {note.passes} | {note.splits} | {note.slews} | {note.loads} | "
-                     f"{note.worst:.2f} | {note.left_out + note.split_out} | {note.confirmed:.2f} | {note.missed} | "
-                     f"{note.together:.2f} | {note.together_missed} |")
+                     f"{note.predicted:.2f} | {note.left_out + note.split_out} | {note.worst('own'):.2f} | "
+                     f"{note.past('own')} | {note.worst('bound'):.2f} | {note.past('bound')} |")
     return "\n".join(lines)
 
 
@@ -132,11 +124,11 @@ def pending_rows(notes, left_out):
             rows.append(f"dacorner:liberty:{cell}/{corner}/present".ljust(53) +
                         f"left out: {figure.describe()} is {figure.bound:.2f} times {percent:g} % or "
                         f"{floor_ns * 1e3:g} ps after {note.splits} split passes, "
-                        f"{note.together_missed} centre figures past")
-        elif note.missed:
+                        f"{note.past('bound')} centre figures past")
+        elif note.past("own"):
             figure = note.worst_figure("own")
             rows.append(f"miss:refine/{cell}/{corner}".ljust(53) +
-                        f"{note.missed} centre figures past 2 % or 1 ps, worst {figure.own:.2f} times it, "
+                        f"{note.past('own')} centre figures past 2 % or 1 ps, worst {figure.own:.2f} times it, "
                         f"{figure.describe()}")
     return rows
 
@@ -174,11 +166,16 @@ def refine(tasks, kit_grids, label, tolerance):
         if not following:
             break
         pending = list(following)
-        found, pool = extend_all([(following[key], results[key][1]) for key in pending], f"pass{number + 1}",
-                                 f"{label} pass {number + 1}")
-        pools.append(pool)
-        results.update({key: (following[key], result) for key, result in zip(pending, found)})
+        pools.append(extend(results, following, f"pass{number + 1}", f"{label} pass {number + 1}"))
     return results, pools, notes
+
+
+def extend(results, following, name, label):
+    """Each keyed cell simulated at the points that its task's larger grid adds, in one pool."""
+    keys = list(following)
+    found, pool = extend_all([(following[key], results[key][1]) for key in keys], name, label)
+    results.update({key: (following[key], result) for key, result in zip(keys, found)})
+    return pool
 
 
 # ----------------------------------------------------------------------------
@@ -253,7 +250,7 @@ def confirm_and_split(results, notes, kit_grids, label, tolerance):
         pools.append(pool)
         for key in keys:
             notes[key].figures = figures[key]
-        failing = [key for key in keys if notes[key].together_missed]
+        failing = [key for key in keys if notes[key].past("bound")]
         if not failing or number == SPLIT_PASSES:
             break
         following, carried = {}, {}
@@ -267,13 +264,10 @@ def confirm_and_split(results, notes, kit_grids, label, tolerance):
         if not following:
             break
         keys = list(following)
-        found, pool = extend_all([(following[key], results[key][1]) for key in keys], f"split{number + 1}",
-                                 f"{label} split {number + 1}")
-        pools.append(pool)
-        for key, result in zip(keys, found):
-            results[key] = following[key], result
-            notes[key].slews, notes[key].loads = len(result.slews), len(result.loads)
-    return {key for key, note in notes.items() if note.together_missed}, pools
+        pools.append(extend(results, following, f"split{number + 1}", f"{label} split {number + 1}"))
+        for key in keys:
+            notes[key].slews, notes[key].loads = len(following[key].slews), len(following[key].loads)
+    return {key for key, note in notes.items() if note.past("bound")}, pools
 
 
 # ----------------------------------------------------------------------------
