@@ -4,12 +4,16 @@
 
 Clean clones ran `.ci/run` whole on the 8-core development machine, each
 held to two cores by `taskset -c 0,1`, with an empty HOME and `CI=true`,
-and under `/usr/bin/time`. All six runs exited 0. The runs of commits
-44348c6, f52d361 and d952124 ended with `SIGNOFF PASS`, and the three others with
-`SIGNOFF OPEN`, with `lock`, `rebuilt`, `reference`, `logic` and `arcs`
-passed and `liberty` open only on pending rows.
+and under `/usr/bin/time`. All seven runs exited 0. The runs of commits
+a5db68f, 44348c6, f52d361 and d952124 ended with `SIGNOFF PASS`, and the
+three others with `SIGNOFF OPEN`, with `lock`, `rebuilt`, `reference`,
+`logic` and `arcs` passed and `liberty` open only on pending rows.
 
-The six runs are the following. Commit 44348c6 adds the device fits, the
+The seven runs are the following. Commit a5db68f holds the libraries of
+the refinement to the arc bound, in which nor4_2 was split at three
+corners, and a pending list that names each miss. Its library of
+typ_1p20V_25C, which the sample rebuilds, is the same as at 44348c6 to the
+byte. Commit 44348c6 adds the device fits, the
 playback command and their tests, and leaves the sign-off as it was at
 f52d361. Commit f52d361 merges the timing groups
 within 2 % or 1 ps, checks the written groups after the sample and plants
@@ -20,14 +24,16 @@ holds the one pool of issue 9, with one corner written, and commit 991a53d
 is the last one before that pool. The runs of bb6ec4f and 991a53d were made
 one after the other.
 
-The steps of the runs of 44348c6 and f52d361 were timed from the times at which each
+The steps of the runs of a5db68f, 44348c6 and f52d361 were timed from the times at which each
 step wrote its last file (`build/venv/installed`, `.pytest_cache`,
 `build/modes/`, `build/signoff/dacorner/report.json`). Those of the older
 runs were timed by stamping each line of the output. During the run of
 f52d361 a few unit tests of under a second and two runs of under a minute
 that read every deck from the cache ran on cores 4 to 7. During the run of
 44348c6 model fits of a few seconds each and two single-cell playback runs
-of under a minute ran on cores 2 to 7. In the first minute of
+of under a minute ran on cores 2 to 7. During the run of a5db68f three
+unit-test runs of under a minute each ran beside it, two of them held to
+cores 2 to 7 and one of 3 s, which ran no simulator, on any core. In the first minute of
 the run of d952124 a test run of about 10 s shared its cores.
 
 ## 2 Steps
@@ -37,16 +43,25 @@ table of the architecture document, section 12. The sample is one whole
 corner, typ_1p20V_25C, with every built cell on the grids of `lib/`,
 eight cells from d952124 on and six before.
 
-| Step | Wall (s), 44348c6 | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
-|---|---|---|---|---|---|---|---|
-| install (`make install`, a new venv from PyPI) | 31 | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
-| tool check and unit tests (`make test`) | 27 | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
-| sample rebuild, one corner (`make sample`) | 1,031 | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
-| written-arcs check (`make written`) | with the sample | 1 | not built | not built | not built | not built | |
-| `signoff run` (`make signoff`), corners judged | 224, eleven | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
-| faults, within `signoff run` | 19, two | 10, two | not built | not built | not built | not built | 500 |
-| benches | not built | not built | not built | not built | not built | not built | 800 |
-| whole `.ci/run` | 1,312.8 | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+| Step | Wall (s), a5db68f | Wall (s), 44348c6 | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
+|---|---|---|---|---|---|---|---|---|
+| install (`make install`, a new venv from PyPI) | 43 | 31 | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
+| tool check and unit tests (`make test`) | 59 | 27 | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
+| sample rebuild, one corner (`make sample`) | 2,451 | 1,031 | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
+| written-arcs check (`make written`) | with the sample | with the sample | 1 | not built | not built | not built | not built | |
+| `signoff run` (`make signoff`), corners judged | 603, eleven | 224, eleven | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
+| faults, within `signoff run` | 49, two | 19, two | 10, two | not built | not built | not built | not built | 500 |
+| benches | not built | not built | not built | not built | not built | not built | not built | 800 |
+| whole `.ci/run` | 3,162.3 | 1,312.8 | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+
+The whole run of a5db68f took 52.7 minutes against the limit of 60, and
+6,145.8 CPU-seconds, with a sample rebuild of 4,755.9 CPU-seconds in the
+pool's table against 2,012.2 at 44348c6 for the same decks on the same
+grids. The machine took 2.1 to 2.8 times as long a transient as before,
+over the eight cells in the first pass of the full build
+(`reports/performance.md`, section 6), and `signoff run` took 603 s
+against 224, so the rise is the machine's and not the project's. The
+margin to 60 minutes is 7.3 minutes.
 
 The whole run of 44348c6 took 21.9 minutes and 2,530.6 CPU-seconds, with
 a sample rebuild of 2,012.2 CPU-seconds in the pool's table. The whole run
@@ -75,16 +90,24 @@ project's. The CPU-seconds of section 2 stand as the measure from now on.
 ## 4 Outlook
 
 The CI run still to come is projected in the following table from the
-measurements of f52d361 and from the budgets of the architecture document,
-section 12, for the benches and the vth_scale fault that are not built.
+measurements of a5db68f and from the budgets of the architecture document,
+section 12, for the benches and the vth_scale fault that are not built,
+scaled by the 2.4 times that the machine now takes.
 
 | Step | Wall on 2 cores (s) | Source |
 |---|---|---|
-| install, unit tests and written-arcs check | 38 | measured |
-| sample rebuild, eight cells at typ_1p20V_25C | 1,169 | measured |
-| `signoff run` at eleven corners, eight cells, with two faults | 231 | measured |
-| solver, playback and timed-path benches | 400 | budget of 800 CPU-s |
-| vth_scale fault in its copy | 240 | rest of the budget of 500 CPU-s |
-| whole `.ci/run` | 2,078 | |
+| install, unit tests and written-arcs check | 103 | measured |
+| sample rebuild, eight cells at typ_1p20V_25C | 2,451 | measured |
+| `signoff run` at eleven corners, eight cells, with two faults | 603 | measured |
+| solver, playback and timed-path benches | 960 | budget of 800 CPU-s, times 2.4 |
+| vth_scale fault in its copy | 580 | rest of the budget of 500 CPU-s, times 2.4 |
+| whole `.ci/run` | 4,697 | |
 
-This comes to about 35 minutes, within the limit of 60.
+This comes to about 78 minutes, past the limit of 60. On the machine of
+the runs before a5db68f the same steps came to about 35 minutes. Before
+the benches are added, the cost of the sample has to fall, which the
+architecture document, section 12, allows through the pool, the settling
+windows and the solver, and never through a gate. The settling window
+after each edge is sized from the slowest edge at the largest slew and
+applied at every slew, which is where the largest share of the simulated
+time goes (73 % in the architecture document, section 12).

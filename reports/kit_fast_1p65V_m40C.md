@@ -3,7 +3,7 @@
 ## 1 Run
 
 Made by `python -m dacorner histogram --corner fast_1p65V_m40C` at commit
-f52d361, from the `signoff run` report in `build/signoff/dacorner`. The
+a5db68f, from the `signoff run` report in `build/signoff/dacorner`. The
 `reference` check of `signoff` compared 50332 table entries of the written
 library with the kit's at this corner, and their median error is 3.50 %.
 The `arcs` check passed 485 of its 485 items at this corner. The plot is

@@ -3,7 +3,7 @@
 ## 1 Run
 
 Made by `python -m dacorner histogram --corner slow_1p08V_125C` at commit
-f52d361, from the `signoff run` report in `build/signoff/dacorner`. The
+a5db68f, from the `signoff run` report in `build/signoff/dacorner`. The
 `reference` check of `signoff` compared 32864 table entries of the written
 library with the kit's at this corner, and their median error is 2.76 %.
 The `arcs` check passed 461 of its 461 items at this corner. The plot is

@@ -3,7 +3,7 @@
 ## 1 Run
 
 Made by `python -m dacorner histogram --corner typ_1p20V_25C` at commit
-f52d361, from the `signoff run` report in `build/signoff/dacorner`. The
+a5db68f, from the `signoff run` report in `build/signoff/dacorner`. The
 `reference` check of `signoff` compared 37128 table entries of the written
 library with the kit's at this corner, and their median error is 3.31 %.
 The `arcs` check passed 477 of its 477 items at this corner. The plot is

@@ -142,7 +142,9 @@ The machine ran much slower than in runs 1 to 6. The first pass of run 7
 spent 25.7 ms a transient on inv_8 and 259.6 ms on mux4_1 over the eleven
 corners, against 10.4 ms and 111.5 ms in run 3 on the same decks, and one
 mux4_1 deck of 162 transients, run alone on the idle machine right after
-part 1, took 44.7 s, or 276 ms a transient. The CPU-seconds of runs 3 and
+part 1, took 44.7 s, or 276 ms a transient. Over the eight cells the first
+pass took 2.1 (buf_1) to 2.8 (o21ai_1) times as long a transient as run 3.
+The CPU-seconds of runs 3 and
 7 are therefore not comparable, but the shares within run 7 are. In its
 second pass mux4_1 ran 45,312 transients, 39 % of the 116,864 of its first
 pass, where the build of f52d361 ran the whole grid again. Had every pass
