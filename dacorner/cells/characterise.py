@@ -113,9 +113,12 @@ def added_blocks(jobs, slews, loads, name):
     decks of a pass depend only on the two grids, so a build that stops in a
     later pass reads every deck before it from the cache.
     """
-    new_slews = tuple(slew for slew in jobs[0].slews if slew not in set(slews)) if jobs else ()
-    new_loads = tuple(load for load in jobs[0].loads if load not in set(loads)) if jobs else ()
-    blocks = [("rows", new_slews, jobs[0].loads if jobs else ()), ("columns", tuple(slews), new_loads)]
+    if not jobs:
+        return []
+    old_slews, old_loads = set(slews), set(loads)
+    new_slews = tuple(slew for slew in jobs[0].slews if slew not in old_slews)
+    new_loads = tuple(load for load in jobs[0].loads if load not in old_loads)
+    blocks = [("rows", new_slews, jobs[0].loads), ("columns", tuple(slews), new_loads)]
     pieces = [[] for _ in jobs]
     for block, block_slews, block_loads in blocks:
         if not block_slews or not block_loads:
