@@ -49,7 +49,7 @@ def written_report(library, modes):
 def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
     """Simulate every mode at the interval midpoints of each cell's grid and rate each interval."""
     corner, headers, header, kit_lib = setting(corner_name)
-    grids = {name: grid(name, corner, headers, None) for name in cells}
+    grids = {name: grid(name, corner, headers) for name in cells}
     tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(fine_grid(slews)),
                       tuple(fine_grid(loads)), Path(work) / corner.name) for name, (slews, loads) in grids.items()]
     results, _ = characterise_all(tasks, f"midpoints {corner_name}")
@@ -71,7 +71,7 @@ def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     """Every mode at the four grid corners against a 0.1 ps fixed-step run, worst per cell."""
     corner, headers, header, kit_lib = setting(corner_name)
     tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds,
-                      *(tuple(axis) for axis in grid(name, corner, headers, None)), Path(work) / corner.name)
+                      *(tuple(axis) for axis in grid(name, corner, headers)), Path(work) / corner.name)
              for name in cells]
     lines = ["| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
              "|---|---|---|---|---|---|---|"]

@@ -398,8 +398,8 @@ the following table.
 ============================
 
 The review of the third change of the plan (dacorner design review,
-section 4) found five faults, T1 to T5. The landing it reviewed also wrote
-nor4_2 at slow_1p35V_125C, fast_1p32V_m40C and typ_1p50V_25C, although
+section 4) found five faults, T1 to T5. The libraries of commit f52d361
+held nor4_2 at slow_1p35V_125C, fast_1p32V_m40C and typ_1p50V_25C, although
 confirmed centres of its input D cell_fall table lay 1.29, 1.10 and 1.05
 times past the arc bound of 5 % or 2 ps. The plan's section 6 now splits
 both intervals of such a centre and confirms the new centres again, and

@@ -151,7 +151,7 @@ def test_nor4_window_at_the_lowest_supply(tmp_path):
     # window taken from the index range alone ended near 13.1 ns.
     low, headers, header, kit_lib = setting("slow_0p90V_125C")
     nor4 = load_cell("sg13g2_nor4_2", kit_lib)
-    slews, loads = grid(nor4.name, low, headers, None)
+    slews, loads = grid(nor4.name, low, headers)
     tables = characterise_dc(nor4, low, tmp_path / "dc", kit_verilog=False).tables
     jobs = arc_jobs(nor4, low, header.thresholds, tables, slews, loads, tmp_path)
     pool, probes = Pool("nor4_2 window"), []

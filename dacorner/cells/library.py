@@ -58,14 +58,8 @@ def library_grids(grid_from, corner):
             for name, template in read_templates(path).items()}
 
 
-def grid(cell, corner, headers, grid_from):
-    """The cell's grid: from a committed library, or the kit's grid with the project's added points."""
-    if grid_from is not None:
-        found = library_grids(grid_from, corner).get(template_name(cell))
-        if found is None:
-            raise DacornerError(f"{Path(grid_from) / f'dacorner_{corner.name}.lib'}: no template "
-                                f"{template_name(cell)} to take the grid from")
-        return found
+def grid(cell, corner, headers):
+    """The kit's grid of the cell with the project's added points."""
     slews, loads = kit_grid(cell, corner, headers)
     slews_added, loads_added = grid_additions(cell)
     return np.unique(np.r_[slews, slews_added]), np.unique(np.r_[loads, loads_added])
@@ -320,7 +314,7 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
             if held is not None and template_name(name) not in held:
                 skipped.append((name, corner.name))
                 continue
-            slews, loads = held[template_name(name)] if held is not None else grid(name, corner, headers, None)
+            slews, loads = held[template_name(name)] if held is not None else grid(name, corner, headers)
             tasks[(name, corner.name)] = CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews),
                                                   tuple(loads), Path(work) / corner.name)
             kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
