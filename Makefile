@@ -50,7 +50,8 @@ build/models/ekv_fit.osdi: models/ekv_fit.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-# The CI sample is simulated on the grids of the committed libraries.
+# The CI sample is simulated on the grids of the committed libraries, and the
+# centres of every written group are checked in both libraries.
 sample: tools
 	$(PY) -m dacorner lib $(SAMPLE_ARGS) $(CELL_ARGS) --out build/lib --grid-from lib
 

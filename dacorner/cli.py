@@ -12,7 +12,7 @@ from pathlib import Path
 
 from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all
-from dacorner.cells.library import build_libraries, grid, refinement_table, setting
+from dacorner.cells.library import build_libraries, centre_table, grid, refinement_table, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.fit.files import write_fits
@@ -198,6 +198,16 @@ def main(argv=None):
             if build.rows:
                 print("\nrows for signoff/pending, which the build does not edit:")
                 print("\n".join(build.rows))
+            if build.centres is not None:
+                print(f"\n{centre_table(build.centres)}\n")
+                past, count = build.centres.past(), len(build.centres.figures())
+                for library, (cell, corner), figure in past:
+                    print(f"{library} {cell} at {corner}: {figure.describe()} is {figure.bound:.2f} times "
+                          f"the arc bound")
+                if past or not count:
+                    print(f"centre check: FAIL, {len(past)} of {count} figures past the arc bound")
+                    return 1
+                print(f"centre check: PASS, {count} figures within the arc bound")
         if arguments.command == "written":
             problems, verdict = written_report(arguments.lib, arguments.modes)
             print("\n".join(problems + [verdict]))

@@ -20,12 +20,17 @@ simulation.
 
 This document restates those findings as the project's own table, with the
 status of each fix in the present state of the project. Built now are the kit
-stage, the cells stage (DC truth table, arcs, pin capacitance and leakage), the
-refinement of the grids, the modes stage without merging and the Liberty
-writer. They run at all eleven corners for the eight cells of the plan
-(inv_8, buf_1, nand2_1, o21ai_1, xnor2_1, mux4_1, a221oi_1 and nor4_2).
+stage, the cells stage (DC truth table, arcs, pin capacitance and leakage),
+the refinement of the grids with its split passes, the merge of the modes
+into timing groups, the Liberty writer, the CI sample with its centre check,
+and the device fits with their playback command. They run at all eleven
+corners for the eight cells of the plan (inv_8, buf_1, nand2_1, o21ai_1,
+xnor2_1, mux4_1, a221oi_1 and nor4_2). The transient solver, the timed
+paths, the mapping, SDF and SPEF, the power tables and the Verilog models
+are not built yet.
 
-The plan, its review and issues 3, 6, 8 and 9 were read for this document. The
+The plan, its review and the cases from a second review of the plan were
+read for this document. The
 measurements that enter it are the CI time in ``reports/ci_budget.md``, the
 build times in ``reports/performance.md``, the midpoint runs of
 ``python -m dacorner midpoints`` at typ_1p20V_25C named in section 3, and
@@ -143,7 +148,16 @@ which case the pending row of the sign-off that stands for it is named.
        ``A0&!A1&A2&!A3`` at typ_1p20V_25C, which differ by 45 % at the
        smallest slew and load. The planted copy fails the ``liberty`` item
        ``sg13g2_mux4_1/typ_1p20V_25C/senses``, and ``make written`` prints
-       ``covers a negative_unate state`` (``reports/merge.md``).
+       ``covers a negative_unate state`` (``reports/merge.md``). That swap
+       is caught by the sense of the group alone, so
+       ``tests/faults/when_swap_sense.patch`` exchanges the conditions of
+       the negative S0 groups ``(!A0&A1&!A3&S1)|(!A1&!A2&A3&!S1)`` and
+       ``A0&!A1&A2&!A3``, 154.3 ps against 167.1 ps at the smallest slew
+       and load. ``make written`` prints ``cell_rise differs from its
+       modes`` on the planted copy, and ``signoff`` fails its ``arcs`` item
+       ``sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X@A0&!A1&A2&!A3/rise``, where
+       the table gives 251.6 ps against 275.2 ps from ngspice. Both are
+       ``[[fault]]`` entries.
    * - R8
      - Subtracting the load's CV² on every edge makes the energy of a falling
        output negative. At inv_8 with 2.4 pF, rise plus fall comes to
@@ -182,8 +196,8 @@ in the project.
 3 Second review
 ===============
 
-Issue 6 holds two cases from a second review of the plan, for which nothing
-was simulated. The project read both against the plan, and ran the midpoint
+A second review of the plan gave two cases, for which nothing was
+simulated (Cases from a second review of the plan). The project read both against the plan, and ran the midpoint
 simulations of case 2 at typ_1p20V_25C. Both cases hold against the plan as
 written.
 
@@ -223,8 +237,8 @@ table.
        simulation.
      - Each grid-cell centre is simulated together with the interval
        midpoints, and a centre that misses 2 % or 1 ps while neither of its
-       intervals does marks both for a point. The refinement of issue 3
-       carries this to the merged tables, with the whole budget of 5 % or
+       intervals does marks both for a point. The refinement of the full
+       build carries this to the merged tables, with the whole budget of 5 % or
        2 ps for interpolation and merge together.
      - Case shown and rule built. In the midpoint runs on the grids
        before the last pass, the o21ai_1 centre at 0.2517 ns and 2.4 fF was
@@ -243,9 +257,10 @@ table.
 4 Faults in the first landing
 =============================
 
-Issue 8 names three faults in what landed at typ_1p20V_25C, and finding S1
-of the review of the changed plan (dacorner design review, section 3) names
-a fourth case of one of them. All four are built in the arc and DC decks.
+The review of the first landing (dacorner design review, section 3, last
+paragraph) measured three faults in what landed at typ_1p20V_25C, and
+finding S1 of the review of the changed plan (dacorner design review,
+section 3) names a fourth case of one of them. All four are built in the arc and DC decks.
 
 The faults, their fixes and the test or run that covers each are given in
 the following table.
@@ -322,8 +337,8 @@ the following table.
 ==============================
 
 Findings S2 to S5 of the review of the changed plan (dacorner design review,
-section 3) concern the cost of the build and of CI, and issue 9 adds the
-idle cores of the first build as I1. S3 and S4 belong to the timed-path
+section 3) concern the cost of the build and of CI, and the review of the
+first landing adds the idle cores of the first build as I1. S3 and S4 belong to the timed-path
 bench, which is not built yet.
 
 The findings, their fixes and the test or run that covers each are given in
@@ -442,7 +457,8 @@ given in the following table.
 7 Not changed
 =============
 
-No requirement was eased by the plan's review or by issues 6 and 9. The 25 % kit
+No requirement was eased by the plan's reviews or by the cases of the
+second review. The 25 % kit
 median, the 5 % or 2 ps bound on points the fit never saw and the 10 % bound
 on whole paths stand as the specification gives them. No gate is moved to
 fewer corners to meet the CI time, and this document changes no limit of the

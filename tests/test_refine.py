@@ -286,7 +286,7 @@ def test_confirmation_keeps_the_worst_group_in_both_orders(order, monkeypatch):
     key, flat = ("sg13g2_nand2_1", "typ_1p20V_25C"), np.full((3, 3), 0.1)
     modes = [Mode(key[0], pin, "Y", {other: 1}, "negative_unate", *[flat] * 6)
              for pin, other in (("A", "B"), ("B", "A"))][::order]
-    result = SimpleNamespace(cell=SimpleNamespace(name=key[0]), corner=SimpleNamespace(name=key[1]),
+    result = SimpleNamespace(cell=SimpleNamespace(name=key[0], control=[]), corner=SimpleNamespace(name=key[1]),
                              slews=SLEWS, loads=LOADS, modes=modes)
     figures, _ = dacorner.cells.library.confirm({key: (SimpleNamespace(tally=key), result)}, [key], {}, "centres",
                                                 DEFAULT_TOLERANCE)

@@ -96,6 +96,15 @@ def swapped(groups):
     return groups
 
 
+def swapped_within_sense(groups):
+    """The conditions of the two slowest negative S0 groups exchanged, so that each keeps its sense."""
+    first, second = s0(groups, "negative_unate")[-2:]
+    one, other = groups[first], groups[second]
+    groups[first] = replace(one, when=other.when, sdf_cond=other.sdf_cond)
+    groups[second] = replace(other, when=one.when, sdf_cond=one.sdf_cond)
+    return groups
+
+
 def doubled(groups):
     return groups + [groups[s0(groups, "positive_unate")[0]]]
 
@@ -107,6 +116,7 @@ def dropped(groups):
 @pytest.mark.parametrize("change, says", [
     (lowered, "cell_fall differs from its modes"),
     (swapped, "covers a"),
+    (swapped_within_sense, "cell_rise differs from its modes"),
     (doubled, "covered by 2 groups"),
     (dropped, "covered by 0 groups"),
 ])
@@ -161,8 +171,9 @@ def test_missing_library_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("change, status, says", [
-    (None,    0, "written arcs: PASS"),
-    (swapped, 1, "covers a negative_unate state"),
+    (None,                 0, "written arcs: PASS"),
+    (swapped,              1, "covers a negative_unate state"),
+    (swapped_within_sense, 1, "differs from its modes"),
 ])
 def test_command_verdict(change, status, says, tmp_path, capsys):
     library, modes = written(tmp_path, change)

@@ -15,9 +15,9 @@ from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, 
                                    refined_axis, split_axis, sub_centres, worst_centres)
 from dacorner.kit.cells import CELLS_TOML, load_cell
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
-from dacorner.kit.liberty import cell_grid, read_templates
-from dacorner.modes.groups import DEFAULT_TOLERANCE, excess, merged_groups, timing_groups
-from dacorner.modes.written import write_modes
+from dacorner.kit.liberty import cell_grid, read_cell, read_templates
+from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, excess, merged_groups, timing_groups
+from dacorner.modes.written import write_modes, written_groups
 from dacorner.views.liberty import template_name, write_liberty
 
 REFERENCE_CORNER = "typ_1p20V_25C"
@@ -176,18 +176,18 @@ def extend(results, following, name, label):
 # Confirmation and splitting
 # ----------------------------------------------------------------------------
 
-def confirm(results, keys, carried, label, tolerance, folder="centres"):
-    """Each merged group of the keyed cells at its three centres predicted worst and its carried centres.
+def centre_plans(results, keys, carried, tolerance):
+    """Each written group of the keyed cells with its three centres predicted worst and its carried centres.
 
-    carried maps a key to (pin, output, sense, slew, load) points that the
-    last split left inside a failed grid cell. Every mode of a group is
-    simulated at its centres. The answer maps each key to its figures.
+    The groups are those that the library writes, topological ones among
+    them. carried maps a key to (pin, output, sense, slew, load) points that
+    the last split left inside a failed grid cell.
     """
     plans = {}
     for key in keys:
         _, result = results[key]
         plan = []
-        for group in merged_groups(result.modes, tolerance):
+        for group in timing_groups(result.modes, result.cell.control, tolerance):
             centres = worst_centres(group.tables(), result.slews, result.loads)
             extra = [grid_cell(result.slews, result.loads, slew, load)
                      for pin, output, sense, slew, load in carried.get(key, ())
@@ -196,23 +196,55 @@ def confirm(results, keys, carried, label, tolerance, folder="centres"):
             cells = list(dict.fromkeys(cell for cell in extra if cell is not None and cell not in taken))
             plan.append((group, centres + centres_of(group.tables(), result.slews, result.loads, cells)))
         plans[key] = plan
+    return plans
 
+
+def simulate_plans(results, plans, label, folder):
+    """Every mode of the planned groups at the centres of all the groups that hold it, in one pool.
+
+    A mode of a topological group is also in a merged group, and both sets
+    of centres go into its one deck, so that no two decks share a folder.
+    The answer maps (key, pin, output, sense, state) to the two edges at
+    each centre.
+    """
     def choose(result):
-        return [(mode, centres) for group, centres in plans[(result.cell.name, result.corner.name)]
-                for state in group.states for mode in result.modes
-                if (mode.pin, mode.output, mode.sense, mode.state) == (group.pin, group.output, group.sense, state)]
+        wanted = {}
+        for group, centres in plans[(result.cell.name, result.corner.name)]:
+            for state in group.states:
+                for mode in result.modes:
+                    if (mode.pin, mode.output, mode.sense, mode.state) == (group.pin, group.output, group.sense, state):
+                        wanted.setdefault(id(mode), (mode, {}))[1].update(
+                            {(centre.slew, centre.load): centre for centre in centres})
+        return [(mode, list(points.values())) for mode, points in wanted.values()]
 
-    answers, pool = simulate_centres([results[key] for key in keys], choose, label, folder)
+    answers, pool = simulate_centres([results[key] for key in plans], choose, label, folder)
     simulated = {(task.tally, mode.pin, mode.output, mode.sense, str(mode.state)): found
                  for task, mode, _, found in answers}
-    bound, figures = arc_bound(), {}
-    for key in keys:
-        _, result = results[key]
-        figures[key] = []
-        for group, centres in plans[key]:
-            edges = [simulated[(key, group.pin, group.output, group.sense, str(state))] for state in group.states]
-            figures[key] += confirmed(group, result.slews, result.loads, centres, edges, bound)
-    return figures, pool
+    return simulated, pool
+
+
+def rated(result, key, plan, simulated, tables_of=None):
+    """The centre figures of every planned group of one cell, against the arc bound and 2 % or 1 ps.
+
+    tables_of, where given, maps a group to the tables to rate in place of
+    its own.
+    """
+    bound, figures = arc_bound(), []
+    for group, centres in plan:
+        edges = [simulated[(key, group.pin, group.output, group.sense, str(state))] for state in group.states]
+        tables = tables_of(group) if tables_of else None
+        figures += confirmed(group, result.slews, result.loads, centres, edges, bound, tables)
+    return figures
+
+
+def confirm(results, keys, carried, label, tolerance, folder="centres"):
+    """Each written group of the keyed cells at its three centres predicted worst and its carried centres.
+
+    The answer maps each key to its figures.
+    """
+    plans = centre_plans(results, keys, carried, tolerance)
+    simulated, pool = simulate_plans(results, plans, label, folder)
+    return {key: rated(results[key][1], key, plans[key], simulated) for key in keys}, pool
 
 
 def split(result, figures, kit_grid):
@@ -265,6 +297,86 @@ def confirm_and_split(results, notes, kit_grids, label, tolerance):
 
 
 # ----------------------------------------------------------------------------
+# Centre check of the CI sample
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CentreCheck:
+    """Centre figures of a rebuilt corner for its own tables and for those of the committed library."""
+    plans: dict
+    rebuilt: dict
+    committed: dict
+
+    def figures(self):
+        return [figure for found in (self.rebuilt, self.committed) for figures in found.values() for figure in figures]
+
+    def past(self):
+        """Every figure past the arc bound, as (library, key, figure), worst first."""
+        found = [(library, key, figure) for library, figures in (("rebuilt", self.rebuilt),
+                                                                 ("committed", self.committed))
+                 for key, mine in figures.items() for figure in mine if figure.bound > 1]
+        return sorted(found, key=lambda item: (-item[2].bound, item[0], item[1], item[2].describe()))
+
+
+def committed_tables(library, name, slews, loads):
+    """The four tables of each timing group of a cell in a committed library, keyed by pin, output, sense and when."""
+    held = {}
+    for group in written_groups(read_cell(library, name)):
+        key = (group["pin"], group["output"], group["sense"], group["when"])
+        if key in held:
+            raise DacornerError(f"{library}: {name} holds two groups {key}")
+        tables = [group["tables"][table] for table in TABLES]
+        if any(table.shape != (len(slews), len(loads)) for table in tables):
+            raise DacornerError(f"{library}: a table of {name} {key} does not fit its grid")
+        held[key] = tables
+    return held
+
+
+def check_centres(results, grid_from, label, tolerance):
+    """The three centres predicted worst of every written group of the rebuilt cells, simulated and rated.
+
+    The centres come from the rebuilt tables. Both the rebuilt and the
+    committed tables are interpolated there, since the rebuilt check lets
+    the two differ by 1 %.
+    """
+    keys = list(results)
+    plans = centre_plans(results, keys, {}, tolerance)
+    simulated, pool = simulate_plans(results, plans, label, "centres")
+    rebuilt, committed = {}, {}
+    for key in keys:
+        result = results[key][1]
+        library = Path(grid_from) / f"dacorner_{key[1]}.lib"
+        held = committed_tables(library, key[0], result.slews, result.loads)
+
+        def tables_of(group):
+            found = held.get((group.pin, group.output, group.sense, group.when))
+            if found is None:
+                raise DacornerError(f"{library}: {key[0]} has no group {group.pin} to {group.output} "
+                                    f"{group.sense} when {group.when or 'always'!r}")
+            return found
+
+        rebuilt[key] = rated(result, key, plans[key], simulated)
+        committed[key] = rated(result, key, plans[key], simulated, tables_of)
+    return CentreCheck(plans, rebuilt, committed), pool
+
+
+def centre_table(check):
+    """One row per cell and corner: groups, centres and the worst figure of the rebuilt and committed tables."""
+    percent, floor_ns = arc_bound()
+    lines = [f"| Cell | Corner | Groups | Centres | Figures | Worst, rebuilt | Worst, committed | Worst case | "
+             f"Figures past {percent:g} % or {floor_ns * 1e3:g} ps |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for key in sorted(check.plans, key=lambda key: (key[1], key[0])):
+        plan, figures = check.plans[key], check.rebuilt[key] + check.committed[key]
+        worst = max(figures, key=lambda figure: (figure.bound, figure.describe()))
+        lines.append(f"| {key[0]} | {key[1]} | {len(plan)} | {sum(len(centres) for _, centres in plan)} | "
+                     f"{len(figures)} | {max(figure.bound for figure in check.rebuilt[key]):.2f} | "
+                     f"{max(figure.bound for figure in check.committed[key]):.2f} | {worst.describe()} | "
+                     f"{sum(figure.bound > 1 for figure in figures)} |")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Libraries
 # ----------------------------------------------------------------------------
 
@@ -278,6 +390,7 @@ class Build:
     rows: list
     left_out: set
     skipped: list
+    centres: CentreCheck = None
 
 
 def merge_table(results, tolerance):
@@ -302,8 +415,9 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
     A cell whose groups still lie past the arc bound after the split passes
     is left out of its corner's library, and its row for signoff/pending is
     in the answer. With grids from a library, a cell that the library does
-    not hold is skipped. The measured modes of each corner go to the modes
-    folder for the written-arcs check.
+    not hold is skipped, and the centres of every written group are checked
+    instead. The measured modes of each corner go to the modes folder for
+    the written-arcs check.
     """
     tasks, kit_grids, settings, skipped = {}, {}, {}, []
     for corner_name in corner_names:
@@ -319,14 +433,16 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
                                                   tuple(loads), Path(work) / corner.name)
             kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
     label = "lib " + " ".join(corner_names)
-    left_out = set()
+    left_out, centres = set(), None
     if grid_from is None:
         results, pools, notes = refine(tasks, kit_grids, label, tolerance)
         left_out, more = confirm_and_split(results, notes, kit_grids, label, tolerance)
         pools += more
     else:
         found, pool = characterise_all(list(tasks.values()), label)
-        results, pools, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, [pool], {}
+        results, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, {}
+        centres, more = check_centres(results, grid_from, f"{label} centres", tolerance)
+        pools = [pool, more]
     paths = []
     for name, (corner, header) in settings.items():
         mine = [result for key, (_, result) in results.items() if key[1] == name and key not in left_out]
@@ -334,4 +450,4 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
         paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written, tolerance))
         write_modes(Path(modes) / f"dacorner_{name}.json", mine)
     merges = merge_table([result for _, result in results.values()], tolerance)
-    return Build(paths, pools, notes, merges, pending_rows(notes, left_out), left_out, skipped)
+    return Build(paths, pools, notes, merges, pending_rows(notes, left_out), left_out, skipped, centres)

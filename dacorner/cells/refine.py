@@ -37,7 +37,8 @@ class CentreFigure:
 
     own rates the interpolated table against the largest simulated value by
     2 % or 1 ps. bound rates it against each mode by the arc bound and keeps
-    the worst, so it holds interpolation and merge together.
+    the worst, so it holds interpolation and merge together. A topological
+    group is rated against the slowest mode of its sense alone.
     """
     pin: str
     output: str
@@ -49,9 +50,10 @@ class CentreFigure:
     predicted: float
     own: float
     bound: float
+    topological: bool = False
 
     def describe(self):
-        condition = f" when {self.when}" if self.when else ""
+        condition = f" when {self.when}" if self.when else f" {self.sense} topological" if self.topological else ""
         return f"{self.pin} to {self.output}{condition} {self.table} at {self.slew:.6g} ns, {self.load:.6g} pF"
 
 
@@ -169,21 +171,38 @@ def simulated_tables(sense, up, down):
     return rising[0] * 1e9, rising[1] * 1e9, falling[0] * 1e9, falling[1] * 1e9
 
 
-def confirmed(group, slews, loads, centres, simulated, bound):
-    """Each centre and table of a written group against the simulation of every mode it stands for.
+def held_values(group, values):
+    """The simulated rows that a group's tables are rated against, one row of four tables per mode.
+
+    A topological group holds at each point the slowest mode of its sense
+    and that mode's slew, so only the slowest mode's row is kept, for rise
+    and fall apart. Its other modes may be faster by far more than the arc
+    bound.
+    """
+    if not group.topological:
+        return values
+    rise, fall = int(np.argmax(values[:, 0])), int(np.argmax(values[:, 2]))
+    return np.array([[values[rise, 0], values[rise, 1], values[fall, 2], values[fall, 3]]])
+
+
+def confirmed(group, slews, loads, centres, simulated, bound, tables=None):
+    """Each centre and table of a written group against the simulation of the modes it stands for.
 
     simulated holds, for each of the group's modes, the two edges at each
-    centre, keyed by its slew and load.
+    centre, keyed by its slew and load. tables, where given, are rated in
+    place of the group's own, such as those of a committed library.
     """
+    tables = group.tables() if tables is None else tables
     figures = []
     for centre in centres:
         values = np.array([simulated_tables(group.sense, *edges[(centre.slew, centre.load)]) for edges in simulated])
-        for index, table in enumerate(group.tables()):
+        held = held_values(group, values)
+        for index, table in enumerate(tables):
             interpolated = bilinear(table, slews, loads, centre.slew, centre.load)
-            together = max(excess(interpolated, value, *bound) for value in values[:, index])
+            together = max(excess(interpolated, value, *bound) for value in held[:, index])
             figures.append(CentreFigure(group.pin, group.output, group.sense, group.when, TABLES[index],
                                         centre.slew, centre.load, centre.predicted,
-                                        excess(interpolated, values[:, index].max()), together))
+                                        excess(interpolated, held[:, index].max()), together, group.topological))
     return figures
 
 

@@ -28,6 +28,7 @@ class TimingGroup:
     fall_transition: np.ndarray
     states: list = field(default_factory=list)
     sources: list = field(default_factory=list)
+    topological: bool = False
 
     def tables(self):
         return [np.asarray(getattr(self, name), float) for name in TABLES]
@@ -166,7 +167,7 @@ def topological_group(groups):
     cell_fall, fall_transition = slowest([g.cell_fall for g in groups], [g.fall_transition for g in groups])
     return TimingGroup(groups[0].pin, groups[0].output, senses.pop(), "", "",
                        cell_rise, rise_transition, cell_fall, fall_transition,
-                       [state for group in groups for state in group.states])
+                       [state for group in groups for state in group.states], topological=True)
 
 
 def merged_groups(modes, tolerance=DEFAULT_TOLERANCE):

@@ -55,7 +55,8 @@ def _same(written, measured):
     return np.vectorize(_written)(written).tolist() == np.vectorize(_written)(measured).tolist()
 
 
-def _groups(cell):
+def written_groups(cell):
+    """Every timing group of a parsed cell with its pin, output, sense, condition and four tables."""
     found = []
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -64,7 +65,10 @@ def _groups(cell):
                 groups = timing.get_groups(name)
                 if len(groups) != 1:
                     raise DacornerError(f"{cell.args[0]}: a timing group holds {len(groups)} {name} tables")
-                tables[name] = np.array(groups[0].get_array("values"), float)
+                try:
+                    tables[name] = np.array(groups[0].get_array("values"), float)
+                except ValueError:
+                    raise DacornerError(f"{cell.args[0]}: a {name} table is garbled") from None
             found.append({"output": unquote(pin.args[0]), "pin": unquote(timing["related_pin"]),
                           "sense": unquote(timing["timing_sense"]),
                           "when": unquote(timing["when"]) if timing["when"] is not None else "",
@@ -101,7 +105,7 @@ def check_cell(library, name, entry):
     if template is None or not (same(template["indexes"][0], entry["slews"])
                                 and same(template["indexes"][1], entry["loads"])):
         return [f"{name}: the written grid is not the grid of the modes"], 0
-    problems, groups = [], _groups(cell)
+    problems, groups = [], written_groups(cell)
     keys = dict.fromkeys((mode["pin"], mode["output"]) for mode in entry["modes"])
     for group in groups:
         if (group["pin"], group["output"]) not in keys:

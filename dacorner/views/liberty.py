@@ -36,10 +36,10 @@ def _table(lines, name, template, values, indent):
     lines.append(f"{pad}}}")
 
 
-def _header(lines, name, corner, header, tolerance):
+def _header(lines, name, corner, header, tolerance, generator):
     units = header.units
     capacitance = re.fullmatch(r"([\d.]+)(\w+)", units["capacitive_load_unit"])
-    comment = f"written by dacorner ({GENERATOR}) from its own ngspice runs of the kit netlists"
+    comment = f"written by dacorner ({generator}) from its own ngspice runs of the kit netlists"
     if corner.extrapolated:
         comment += f"; extrapolated: {corner.temp:g} C lies outside the -40 C to 125 C range of the kit models"
     if tolerance != DEFAULT_TOLERANCE:
@@ -113,11 +113,11 @@ def _cell(lines, result, groups):
     lines.append("  }")
 
 
-def write_liberty(path, corner, header, cells, tolerance=DEFAULT_TOLERANCE):
+def write_liberty(path, corner, header, cells, tolerance=DEFAULT_TOLERANCE, generator=GENERATOR):
     """cells: (CellResult, timing groups) pairs, written in the given order."""
     name = f"dacorner_{corner.name}"
     lines = []
-    _header(lines, name, corner, header, tolerance)
+    _header(lines, name, corner, header, tolerance, generator)
     for result, _ in cells:
         _template(lines, result)
     for result, groups in cells:

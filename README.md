@@ -2,8 +2,12 @@
 
 dacorner re-characterises IHP SG13G2 standard cells with ngspice 45 at the
 kit's corners and at PVT points that the kit does not ship. It writes NLDM
-Liberty with one conditional timing group per side-input state, and every
-number in it comes from the project's own ngspice runs of the kit's netlists.
+Liberty for eight cells at eleven corners. Each side-input state under
+which the output depends on an input is measured as a mode, modes whose
+tables agree within 2 % or 1 ps share one conditional timing group, and
+each select input of mux4 also carries one topological group per sense.
+Every number in the libraries comes from the project's own ngspice runs of
+the kit's netlists.
 
 ## 1 Commands
 
@@ -12,7 +16,7 @@ The two commands below build and check the project.
 | Command | What it does |
 |---|---|
 | `make lib` | installs the Python packages and writes every Liberty file under `lib/` |
-| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/`, checks the written groups of its corner against the modes it measured, and runs `signoff run signoff/dacorner.toml` whole |
+| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/` and checks its centres, checks the written groups of its corner against the modes it measured, and runs `signoff run signoff/dacorner.toml` whole |
 
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
@@ -38,8 +42,18 @@ failed run stops it, and it never edits `signoff/pending`. It prints the
 row to add, `dacorner:liberty:CELL/CORNER/present` with the worst figure,
 and a `miss:refine/CELL/CORNER` row for each written cell whose centres lie
 past 2 % or 1 ps. `make lib` prints a table of the passes, grids and
-centres. The CI sample is rebuilt on the grids of the committed libraries,
-and only for the cells that the committed library of its corner holds.
+centres.
+
+A conditional or merged group is rated at a centre against each of its
+modes. A topological group holds at each point the slowest mode of its
+sense with that mode's slew, so it is rated against that mode alone.
+
+The CI sample, `make sample`, rebuilds typ_1p20V_25C on the grids of the
+committed library, for the cells that library holds. It then simulates,
+with the routine and the list of groups of `make lib`, the three centres
+predicted worst of every written group, and interpolates both the rebuilt
+and the committed tables there. It prints a table of the worst figure of
+each cell and fails on any figure past 5 % or 2 ps.
 
 The side states of one related pin, output and sense whose four tables
 agree at every entry within 2 % or 1 ps, whichever is larger, share one
