@@ -156,8 +156,8 @@ which case the pending row of the sign-off that stands for it is named.
        and load. ``make written`` prints ``cell_rise differs from its
        modes`` on the planted copy, and ``signoff`` fails its ``arcs`` item
        ``sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X@A0&!A1&A2&!A3/rise``, where
-       the table gives 251.6 ps against 275.2 ps from ngspice. Both are
-       ``[[fault]]`` entries.
+       the table gives 251.6 ps against 275.2 ps from ngspice in the CI
+       run of commit 3a42208. Both are ``[[fault]]`` entries.
    * - R8
      - Subtracting the load's CV² on every edge makes the energy of a falling
        output negative. At inv_8 with 2.4 pF, rise plus fall comes to
@@ -409,8 +409,8 @@ the following table.
        confirmation at three centres a mode are in
        ``tests/test_refine.py`` and ``reports/refinement.md``.
 
-6 Refinement to the arc bound
-============================
+6 Review of the third change
+===========================
 
 The review of the third change of the plan (dacorner design review,
 section 4) found five faults, T1 to T5. The libraries of commit f52d361
@@ -418,11 +418,12 @@ held nor4_2 at slow_1p35V_125C, fast_1p32V_m40C and typ_1p50V_25C, although
 confirmed centres of its input D cell_fall table lay 1.29, 1.10 and 1.05
 times past the arc bound of 5 % or 2 ps. The plan's section 6 now splits
 both intervals of such a centre and confirms the new centres again, and
-leaves out a cell that still misses. T3 and T5 concern that refinement and
-the sample that rebuilds it. T1, T2 and T4 belong to the CI centre gate and
-to the benches of the fitted models, and are not built yet.
+leaves out a cell that still misses. T1, T3 and T5 concern that
+refinement, its centre check in CI and the sample that rebuilds it, and
+are built. T2 and T4 belong to the solver and playback benches, which are
+not built yet.
 
-The two findings, their fixes and the test or run that covers each are
+The five findings, their fixes and the test or run that covers each are
 given in the following table.
 
 .. list-table::
@@ -433,6 +434,39 @@ given in the following table.
      - Fault and failing case
      - Fix
      - Test or run
+   * - T1
+     - The planned CI centre gate rated every written group against each
+       of its modes. The negative S0 topological group of mux4 at
+       typ_1p20V_25C equals its slowest mode, while another mode of that
+       sense is 154.3 ps against 167.1 ps at the smallest point, so a
+       correct library would fail, and ``make lib`` held to the same rule
+       would split mux4 at every corner.
+     - A conditional or merged group is rated against each of its modes,
+       a topological group against the slowest mode of its sense with that
+       mode's slew. ``make lib`` and the CI sample share one routine and
+       one list of groups, the groups that the library writes. The sample
+       interpolates the committed and the rebuilt tables at the three
+       centres predicted worst of every written group, and any figure past
+       5 % or 2 ps fails CI.
+     - ``tests/test_centres.py``, where a sample of buf_1 passes on the
+       committed library and fails on a copy lowered by 10 % at the four
+       grid points of one centre, a topological group passes against a
+       mode 20 % faster in both orders, and the figure is taken just past
+       5 %, just past 2 ps and just under both. The full build of commit
+       3a42208 confirmed the topological groups of mux4 at every corner,
+       none past the arc bound (``reports/refinement.md``), and the CI
+       figures of typ_1p20V_25C are in ``reports/typ_1p20V_25C.md``,
+       section 6.
+   * - T2
+     - A corner left the solver's unseen-point row only when playback
+       missed it, although the solver adds up to 1 % or 0.2 ps to the
+       playback error and two corners pass playback at 0.99 and 1.00 of
+       the bound.
+     - A corner leaves the unseen-point row when playback or the solver
+       misses, with both figures listed, and the numerics row stays at
+       every corner.
+     - The solver benches at every corner, with a case just past each
+       limit. Not built yet. Pending row ``plan:solver``.
    * - T3
      - A cell left out at one corner broke the checks that run at every
        corner. A cell missing at the sample corner would leave the sample
@@ -444,6 +478,17 @@ given in the following table.
        ``plan:timed_paths`` and ``plan:mapping``.
      - ``tests/test_split.py``, where a sample on a case library without
        buf_1 rebuilds inv_8 and writes no buf_1.
+   * - T4
+     - The misses of the fitted model were put down to the output-node
+       capacitance alone. The worst committed playback miss, the o21ai_1
+       slew at slow_1p08V_m55C into 0.17 pF, cannot come from a node under
+       1 % of the load, and the stack devices carry 0.4 V to 0.8 V of body
+       bias, where the fitted pMOS is 2.9 % to 4.8 % strong.
+     - Both causes are named. The current is fitted at the body biases
+       that the stacks see, and a remedy is judged on the playback points
+       of all eleven corners.
+     - The playback rows at every corner. Not built yet. Pending row
+       ``plan:playback``.
    * - T5
      - Three splits of 0.001 to 0.006725 pF give 0.001715625 pF, seven
        digits. The build simulated that value and the writer kept six, so

@@ -164,7 +164,7 @@ def test_nor4_window_at_the_lowest_supply(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Each edge from its operating point (issue 8, item 2)
+# Each edge from its operating point (design review L2)
 # ----------------------------------------------------------------------------
 
 def test_mux4_falling_select_from_its_operating_point(reference, header, tmp_path):

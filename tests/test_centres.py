@@ -12,8 +12,9 @@ import pytest
 
 import dacorner.cli
 from dacorner import ROOT, DacornerError
-from dacorner.cells.library import build_libraries, committed_tables, library_grids, setting
-from dacorner.cells.refine import Centre, confirmed
+from dacorner.cells.library import (CentreCheck, build_libraries, centre_table, committed_tables, library_grids,
+                                   setting)
+from dacorner.cells.refine import Centre, CentreFigure, confirmed
 from dacorner.kit.corners import arc_bound
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TimingGroup
 
@@ -190,3 +191,24 @@ def test_sample_with_no_cell_to_rebuild_fails(tmp_path, capsys):
 
     assert sample_command(tmp_path, "sg13g2_buf_1") == 1
     assert "centre check: FAIL, 0 of 0 figures" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Centre table
+# ----------------------------------------------------------------------------
+
+def figure(bound, when="", table="cell_rise"):
+    return CentreFigure("S1", "X", "positive_unate", when, table, 0.5, 0.01, 0.5, bound / 2, bound)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centre_table_names_the_worst_in_both_orders(order):
+    key = ("sg13g2_mux4_1", CORNER)
+    rebuilt = [figure(0.4), figure(1.02, "(!A2&!S0)|(!A3&S0)", "cell_fall")][::order]
+    committed = [figure(0.9), figure(0.3)][::order]
+    check = CentreCheck({key: [(None, [Centre(0.5, 0.01, 0.5)])]}, {key: rebuilt}, {key: committed})
+    row = centre_table(check).splitlines()[2]
+
+    assert row == (f"| sg13g2_mux4_1 | {CORNER} | 1 | 1 | 4 | 1.02 | 0.90 | "
+                   "S1 to X when (!A2&!S0)\\|(!A3&S0) cell_fall at 0.5 ns, 0.01 pF | 1 |")
+    assert [(library, figure.bound) for library, _, figure in check.past()] == [("rebuilt", 1.02)]

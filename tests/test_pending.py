@@ -19,6 +19,7 @@ def test_committed_list_names_every_case():
     "is 1.29 times 5 % or 2 ps after 6 split passes",
     "miss:refine/sg13g2_a221oi_1/typ_1p20V_25C  50 centre figures past 2 % or 1 ps, worst 1.82 times it",
     "miss:refine/sg13g2_inv_8/prediction  predicts 4.35 ps against 13.09 ps, outside the factor of 2 of the test",
+    "miss:ci_time/two_cores  .ci/run took 65.8 min on 2 cores, past the limit of 60 min",
 ])
 def test_named_rows_pass(row):
     assert row_problems(row) == []
@@ -31,6 +32,8 @@ def test_named_rows_pass(row):
     ("miss:refine/sg13g2_inv_8/typ_1p20V_25C  worst 1.47 times the target", "no bound"),
     ("dacorner:liberty:sg13g2_nor4_2/slow_1p35V_125C/present  left out", "no measured figure"),
     ("miss:refine/sg13g2_inv_8/typ_1p20V_25C", "no reason"),
+    ("miss:ci_time/two_cores  .ci/run took longer than its limit on 2 cores", "no measured figure"),
+    ("miss:ci_time/two_cores  .ci/run took 65.8 min on 2 cores, past the limit", "no bound"),
 ])
 def test_rows_that_name_nothing_or_give_no_figure_fail(row, problem):
     assert any(problem in found for found in row_problems(row))

@@ -369,9 +369,10 @@ def centre_table(check):
     for key in sorted(check.plans, key=lambda key: (key[1], key[0])):
         plan, figures = check.plans[key], check.rebuilt[key] + check.committed[key]
         worst = max(figures, key=lambda figure: (figure.bound, figure.describe()))
+        shown = worst.describe().replace("|", "\\|")
         lines.append(f"| {key[0]} | {key[1]} | {len(plan)} | {sum(len(centres) for _, centres in plan)} | "
                      f"{len(figures)} | {max(figure.bound for figure in check.rebuilt[key]):.2f} | "
-                     f"{max(figure.bound for figure in check.committed[key]):.2f} | {worst.describe()} | "
+                     f"{max(figure.bound for figure in check.committed[key]):.2f} | {shown} | "
                      f"{sum(figure.bound > 1 for figure in figures)} |")
     return "\n".join(lines)
 

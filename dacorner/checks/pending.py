@@ -9,8 +9,8 @@ from pathlib import Path
 from dacorner import DacornerError
 
 NAME    = "dacorner"
-FIGURE  = re.compile(r"\d+(?:\.\d+)?\s*(?:times|%|ps|ns|fF|pF|pW)")
-BOUND   = re.compile(r"\d+(?:\.\d+)?\s*% or \d+(?:\.\d+)?\s*ps|factor of \d+(?:\.\d+)?")
+FIGURE  = re.compile(r"\d+(?:\.\d+)?\s*(?:times|%|ps|ns|fF|pF|pW|min)")
+BOUND   = re.compile(r"\d+(?:\.\d+)?\s*% or \d+(?:\.\d+)?\s*ps|factor of \d+(?:\.\d+)?|limit of \d+\s*min")
 MISSING = re.compile(rf"^{NAME}:liberty:[^/*]+/[^/*]+/present$")
 
 

@@ -158,3 +158,15 @@ smallest slew and load. In the planted copy `signoff` fails the item
 `liberty:sg13g2_mux4_1/typ_1p20V_25C/senses`, and the written-arcs check
 prints `covers a negative_unate state`. The `faults` check of the CI run
 of commit f52d361 caught both.
+
+That swap is caught by the sense of the groups alone. Two more entries
+plant `tests/faults/when_swap_sense.patch`, written by the same script,
+which exchanges the conditions of the negative S0 groups
+`(!A0&A1&!A3&S1)|(!A1&!A2&A3&!S1)` and `A0&!A1&A2&!A3`, whose `cell_rise`
+is 154.3 ps and 167.1 ps at the smallest slew and load. Each group then
+keeps its sense and holds the tables of the other's modes. The
+written-arcs check prints `cell_rise differs from its modes`, and
+`signoff` fails the item
+`arcs:sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X@A0&!A1&A2&!A3/rise`, 251.6 ps
+in the table against 275.2 ps from ngspice. The `faults` check of the CI
+run of commit 3a42208 caught all four.

@@ -17,14 +17,19 @@ misses while neither of its intervals does marks both intervals. At most
 three prediction passes run, and at most twelve points are added per axis
 over the kit's grid.
 
-On the grid that the prediction leaves, the three centres of each merged
+On the grid that the prediction leaves, the three centres of each written
 group predicted worst on its tables are simulated for every mode that the
-group stands for. Two figures are kept at each centre and table. The first
-rates the interpolated table against the largest value simulated over
-those modes by 2 % or 1 ps, the refinement's own target. The second rates
-it against each of those modes by the arc bound of the specification,
-5 % or 2 ps, so that it holds the error of interpolation and merge
-together.
+group stands for. The written groups are the merged conditional groups
+and the topological groups of the select inputs of mux4. Two figures are
+kept at each centre and table. The first rates the interpolated table
+against the largest value simulated over those modes by 2 % or 1 ps, the
+refinement's own target. The second rates it against each of those modes
+by the arc bound of the specification, 5 % or 2 ps, so that it holds the
+error of interpolation and merge together. A topological group holds at
+each point the slowest mode of its sense with that mode's slew, so both
+of its figures rate it against that mode alone. The CI sample runs the
+same routine on the same list of groups (`reports/typ_1p20V_25C.md`,
+section 6).
 
 A centre past the arc bound splits both of its intervals. The cell is
 simulated at the new points alone, and its groups are confirmed again at
@@ -45,10 +50,13 @@ in any pass.
 
 ## 2 Run
 
-The table below is the one printed by the full build of commit 64f2468
-(`make lib`). Its first pass read every deck from the cache of a run of
-the same first-pass decks made just before it (`reports/performance.md`,
-section 5). For each cell and corner the table gives the prediction
+The table below is the one printed by the full build of commit 3a42208
+(`make lib`), the first to confirm the topological groups. It read every
+ngspice deck of its passes and splits from the cache of the build of commit
+64f2468 (`reports/performance.md`, section 6), and simulated only the
+centre decks of mux4 whose modes gained centres from a topological group,
+at six corners. The libraries that it wrote equal those of 64f2468 to
+the byte. For each cell and corner the table gives the prediction
 passes run, the split passes, the final grid, the worst predicted rating
 of an interval on the grid that the prediction left (above 1 misses), the
 points that the limits left out, the worst centre figure against 2 % or
@@ -85,7 +93,7 @@ those of the last confirmation of each cell.
 | sg13g2_a221oi_1 | slow_0p90V_125C | 3 | 0 | 15 | 12 | 1.24 | 0 | 2.22 | 37 | 0.89 | 0 |
 | sg13g2_buf_1 | slow_0p90V_125C | 2 | 0 | 10 | 10 | 0.90 | 0 | 0.78 | 0 | 0.31 | 0 |
 | sg13g2_inv_8 | slow_0p90V_125C | 1 | 0 | 14 | 19 | 0.81 | 0 | 0.74 | 0 | 0.35 | 0 |
-| sg13g2_mux4_1 | slow_0p90V_125C | 2 | 0 | 10 | 9 | 0.67 | 0 | 1.16 | 1 | 0.46 | 0 |
+| sg13g2_mux4_1 | slow_0p90V_125C | 2 | 0 | 10 | 9 | 0.67 | 0 | 1.16 | 2 | 0.46 | 0 |
 | sg13g2_nand2_1 | slow_0p90V_125C | 2 | 0 | 16 | 17 | 0.58 | 0 | 0.62 | 0 | 0.25 | 0 |
 | sg13g2_nor4_2 | slow_0p90V_125C | 3 | 0 | 15 | 12 | 1.13 | 0 | 2.22 | 15 | 0.89 | 0 |
 | sg13g2_o21ai_1 | slow_0p90V_125C | 2 | 0 | 14 | 15 | 0.61 | 0 | 0.70 | 0 | 0.28 | 0 |
@@ -125,7 +133,7 @@ those of the last confirmation of each cell.
 | sg13g2_a221oi_1 | typ_1p00V_25C | 3 | 0 | 15 | 12 | 1.13 | 0 | 1.72 | 54 | 0.74 | 0 |
 | sg13g2_buf_1 | typ_1p00V_25C | 2 | 0 | 11 | 10 | 0.65 | 0 | 0.58 | 0 | 0.23 | 0 |
 | sg13g2_inv_8 | typ_1p00V_25C | 1 | 0 | 14 | 19 | 0.71 | 0 | 0.84 | 0 | 0.33 | 0 |
-| sg13g2_mux4_1 | typ_1p00V_25C | 2 | 0 | 11 | 9 | 0.70 | 0 | 1.47 | 5 | 0.59 | 0 |
+| sg13g2_mux4_1 | typ_1p00V_25C | 2 | 0 | 11 | 9 | 0.70 | 0 | 1.47 | 9 | 0.59 | 0 |
 | sg13g2_nand2_1 | typ_1p00V_25C | 2 | 0 | 15 | 16 | 0.63 | 0 | 0.72 | 0 | 0.29 | 0 |
 | sg13g2_nor4_2 | typ_1p00V_25C | 3 | 0 | 14 | 12 | 1.21 | 0 | 2.10 | 23 | 0.84 | 0 |
 | sg13g2_o21ai_1 | typ_1p00V_25C | 2 | 0 | 15 | 16 | 0.62 | 0 | 0.68 | 0 | 0.27 | 0 |
@@ -141,7 +149,7 @@ those of the last confirmation of each cell.
 | sg13g2_a221oi_1 | typ_1p50V_25C | 3 | 0 | 16 | 14 | 1.15 | 0 | 1.63 | 17 | 0.81 | 0 |
 | sg13g2_buf_1 | typ_1p50V_25C | 2 | 0 | 13 | 12 | 0.53 | 0 | 0.60 | 0 | 0.29 | 0 |
 | sg13g2_inv_8 | typ_1p50V_25C | 2 | 0 | 15 | 19 | 0.63 | 0 | 0.69 | 0 | 0.28 | 0 |
-| sg13g2_mux4_1 | typ_1p50V_25C | 2 | 0 | 11 | 11 | 0.81 | 0 | 0.72 | 0 | 0.29 | 0 |
+| sg13g2_mux4_1 | typ_1p50V_25C | 2 | 0 | 11 | 11 | 0.81 | 0 | 0.88 | 0 | 0.35 | 0 |
 | sg13g2_nand2_1 | typ_1p50V_25C | 2 | 0 | 15 | 16 | 0.61 | 0 | 0.70 | 0 | 0.28 | 0 |
 | sg13g2_nor4_2 | typ_1p50V_25C | 3 | 1 | 17 | 16 | 1.54 | 0 | 1.14 | 3 | 0.57 | 0 |
 | sg13g2_o21ai_1 | typ_1p50V_25C | 2 | 0 | 16 | 18 | 0.62 | 0 | 0.68 | 0 | 0.27 | 0 |
@@ -169,16 +177,18 @@ f52d361, which simulated every point again in each pass.
 Against the refinement's own 2 % or 1 ps, the six cells built first ended
 with no interval predicted to miss, 59 cell and corner pairs after two
 passes and 7 after one. Their centres confirm this except for mux4_1 at
-typ_1p00V_25C, where 5 centre figures lie past with the worst at 1.47, and
-at slow_0p90V_125C, where 1 lies past at 1.16. a221oi_1 and nor4_2 ran all
+typ_1p00V_25C, where 9 centre figures lie past with the worst at 1.47, and
+at slow_0p90V_125C, where 2 lie past with the worst at 1.16. The
+topological groups added 4 and 1 of these, and no figure of a topological
+group lies past the arc bound at any corner. a221oi_1 and nor4_2 ran all
 three prediction passes at every corner and still miss. Their worst
 predicted rating lies between 1.04 and 2.12, and the limit of twelve
 points left one point out, for nor4_2 at fast_1p65V_m40C. Their centres
 lie past 2 % or 1 ps at every corner except for nor4_2 at fast_1p32V_m40C
 and fast_1p65V_m40C, up to 2.42 times that for a221oi_1 at
-slow_1p08V_m55C. In all, 465 centre figures of the 88 pairs lie past,
-against 474 at f52d361, the change being nor4_2 at the three corners that
-were split.
+slow_1p08V_m55C. In all, 470 centre figures of the 88 pairs lie past,
+against 465 at 64f2468, which confirmed no topological group, and 474 at
+f52d361, before nor4_2 was split at three corners.
 
 Each written cell and corner with centre figures past 2 % or 1 ps stands
 in `signoff/pending` as a row `miss:refine/CELL/CORNER` with its count and
