@@ -30,10 +30,9 @@ def edges(rise_delay, rise_slew, fall_delay, fall_slew):
     return {POINT: ((rise_delay * 1e-9, rise_slew * 1e-9), (fall_delay * 1e-9, fall_slew * 1e-9))}
 
 
-def flat_group(value, topological=False, states=({},)):
+def flat_group(value):
     table = np.full((3, 3), value)
-    return TimingGroup("A", "Y", "positive_unate", "", "", table, table, table, table, list(states),
-                       topological=topological)
+    return TimingGroup("A", "Y", "positive_unate", "", "", table, table, table, table, [{}])
 
 
 # ----------------------------------------------------------------------------

@@ -34,8 +34,8 @@ def fake_result(task, delay):
     slews, loads = np.array(task.slews), np.array(task.loads)
     table = np.outer([delay(slew) for slew in slews], np.ones(len(loads)))
     mode = Mode(KEY[0], "A", "Y", {}, "negative_unate", *[table] * 4, table * 0, table * 0, tuple(slews), tuple(loads))
-    return SimpleNamespace(cell=SimpleNamespace(name=KEY[0], control=[]), corner=SimpleNamespace(name=KEY[1]), slews=slews,
-                           loads=loads, modes=[mode])
+    return SimpleNamespace(cell=SimpleNamespace(name=KEY[0], control=[]), corner=SimpleNamespace(name=KEY[1]),
+                           slews=slews, loads=loads, modes=[mode])
 
 
 def split_run(delay, monkeypatch):

@@ -97,7 +97,7 @@ def swapped(groups):
 
 
 def swapped_within_sense(groups):
-    """The conditions of the two slowest negative S0 groups exchanged, so that each keeps its sense."""
+    """The conditions of the last two negative S0 groups, whose tables differ, exchanged within their sense."""
     first, second = s0(groups, "negative_unate")[-2:]
     one, other = groups[first], groups[second]
     groups[first] = replace(one, when=other.when, sdf_cond=other.sdf_cond)

@@ -9,7 +9,7 @@ import numpy as np
 
 from dacorner import DacornerError
 from dacorner.cells.midpoints import added_points, excess, written_index
-from dacorner.modes.groups import TABLES
+from dacorner.modes.groups import TABLES, slowest
 from dacorner.modes.interpolate import bilinear
 
 # ---------------------------------------------------------------------------
@@ -181,8 +181,9 @@ def held_values(group, values):
     """
     if not group.topological:
         return values
-    rise, fall = int(np.argmax(values[:, 0])), int(np.argmax(values[:, 2]))
-    return np.array([[values[rise, 0], values[rise, 1], values[fall, 2], values[fall, 3]]])
+    cell_rise, rise_transition = slowest(values[:, 0], values[:, 1])
+    cell_fall, fall_transition = slowest(values[:, 2], values[:, 3])
+    return np.array([[cell_rise, rise_transition, cell_fall, fall_transition]])
 
 
 def confirmed(group, slews, loads, centres, simulated, bound, tables=None):
