@@ -14,12 +14,14 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all
 from dacorner.cells.library import build_libraries, centre_table, grid, refinement_table, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
+from dacorner.cells.pool import workers
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
 from dacorner.fit.playback import bench
 from dacorner.fit.report import render_report
 from dacorner.fit.sweeps import sweep_all
+from dacorner.guards import locked, writable
 from dacorner.kit.cells import load_cell
 from dacorner.kit.devices import KINDS, geometries
 from dacorner.kit.corners import corner_table
@@ -143,44 +145,54 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacorner")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("tools", help="check that the machine's tools are present")
-    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per corner")
-    lib.add_argument("--corner", action="append", required=True)
-    lib.add_argument("--cell", action="append", required=True)
-    lib.add_argument("--out", required=True)
-    lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated")
-    lib.add_argument("--work", default=ROOT / "build" / "run", help="folder of the run folders")
+    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per corner",
+                              description="Characterise cells and write one Liberty file per corner. A library "
+                                          "already in the output folder is only replaced by a build of all its "
+                                          "cells.")
+    lib.add_argument("--corner", action="append", required=True,
+                     help="corner of the locked list, such as typ_1p20V_25C (repeat for more)")
+    lib.add_argument("--cell", action="append", required=True,
+                     help="kit cell declared in cells/cells.toml, such as sg13g2_nand2_1 (repeat for more)")
+    lib.add_argument("--out", required=True, help="folder of the written dacorner_CORNER.lib files")
+    lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated, without refinement, "
+                                         "and whose tables are checked at the worst centres")
+    lib.add_argument("--work", default=ROOT / "build" / "run",
+                     help="folder of the run folders, locked while the build runs (default build/run)")
     lib.add_argument("--merge", default="2,1", help="merge tolerance PERCENT,PS (default 2,1)")
-    lib.add_argument("--modes", default=ROOT / "build" / "modes", help="folder of the measured modes")
+    lib.add_argument("--modes", default=ROOT / "build" / "modes",
+                     help="folder of the measured modes, locked while the build runs (default build/modes)")
     written = commands.add_parser("written", help="check every written group against its measured modes")
     written.add_argument("--lib", required=True, help="Liberty file to check")
     written.add_argument("--modes", required=True, help="measured modes of the same corner")
     midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
-    midpoints.add_argument("--corner", required=True)
-    midpoints.add_argument("--cell", action="append", required=True)
+    midpoints.add_argument("--corner", required=True, help="corner of the locked list")
+    midpoints.add_argument("--cell", action="append", required=True, help="kit cell (repeat for more)")
     stepcheck = commands.add_parser("stepcheck", help="compare the arc deck with a fixed-step run at the grid corners")
-    stepcheck.add_argument("--corner", required=True)
-    stepcheck.add_argument("--cell", action="append", required=True)
+    stepcheck.add_argument("--corner", required=True, help="corner of the locked list")
+    stepcheck.add_argument("--cell", action="append", required=True, help="kit cell (repeat for more)")
     leakage = commands.add_parser("leakage", help="compare written leakage with the kit's, worst vector per cell")
-    leakage.add_argument("--corner", required=True)
+    leakage.add_argument("--corner", required=True, help="corner of the locked list")
     leakage.add_argument("--lib", default=ROOT / "lib", help="folder of the written libraries")
     histogram = commands.add_parser("histogram", help="write the kit error histograms of a shipped corner")
-    histogram.add_argument("--corner", required=True)
+    histogram.add_argument("--corner", required=True, help="corner shipped by the kit")
     histogram.add_argument("--signoff", default=ROOT / "build" / "signoff" / "dacorner",
                            help="folder of the signoff run to read")
     histogram.add_argument("--out", default=ROOT / "reports", help="folder of the report")
     corners = commands.add_parser("corners", help="print every corner with its PVT and whether it is extrapolated")
     fit = commands.add_parser("fit", help="sweep and fit the transistors of the cells at each corner")
-    fit.add_argument("--corner", action="append", required=True)
-    fit.add_argument("--cell", action="append", required=True)
+    fit.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
+    fit.add_argument("--cell", action="append", required=True,
+                     help="kit cell whose transistor geometries are swept (repeat for more)")
     fit.add_argument("--out", default=ROOT / "models" / "fitted", help="folder of the fit files")
     fit.add_argument("--report", default=ROOT / "reports" / "devices.md", help="residual report to write")
     fit.add_argument("--work", default=ROOT / "build" / "fit", help="folder of the sweep runs")
     playback = commands.add_parser("playback", help="signoff bench: a cell with PSP and with the fitted model")
-    playback.add_argument("--cell", required=True)
+    playback.add_argument("--cell", required=True, help="kit cell to simulate both ways")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command in SIMULATING:
             check_tools()
+            workers()
         if arguments.command == "lib":
             build = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
                                     arguments.work, Tolerance.parse(arguments.merge), arguments.modes)
@@ -214,9 +226,11 @@ def main(argv=None):
             if problems:
                 return 1
         if arguments.command == "midpoints":
-            print(midpoint_report(arguments.corner, arguments.cell))
+            with locked([(ROOT / "build" / "midpoints", "work")]):
+                print(midpoint_report(arguments.corner, arguments.cell))
         if arguments.command == "stepcheck":
-            print(step_report(arguments.corner, arguments.cell))
+            with locked([(ROOT / "build" / "stepcheck", "work")]):
+                print(step_report(arguments.corner, arguments.cell))
         if arguments.command == "leakage":
             print(render_leakage(arguments.corner, arguments.lib))
         if arguments.command == "histogram":
@@ -226,12 +240,17 @@ def main(argv=None):
         if arguments.command == "playback":
             print(bench(arguments.cell, setting))
         if arguments.command == "fit":
-            paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
-                                      arguments.work)
+            writable(arguments.out, "output")
+            with locked([(arguments.work, "work")]):
+                paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
+                                          arguments.work)
             print(f"{pool.label}\n{pool.report()}\n")
             for path in paths + [Path(arguments.report)]:
                 print(f"wrote {path}")
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"dacorner: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0

@@ -9,9 +9,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from dacorner import ROOT, DacornerError
+from dacorner.guards import end_with_parent
 from dacorner.kit import KIT, kit_root
 
 DECKS = ROOT / "decks"
@@ -21,6 +23,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"^Too (few|many) parameters|doAnalyses: |singular matrix", re.I | re.M)
 INCLUDE = re.compile(r"^\s*\.(?:lib\s+['\"]?([^'\"\s]+)['\"]?\s+\w|inc(?:lude)?\s+['\"]?([^'\"\s]+))", re.I | re.M)
 OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.I | re.M)
+ENTRY_HEAD = b"* dacorner cache entry, sha256 of the log below "
 
 
 def render(template, **values):
@@ -107,6 +110,42 @@ def cache_key(deck, init, environment, folder):
     return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()
 
 
+def entry_path(key):
+    return cache_folder() / key[:2] / f"{key}.entry"
+
+
+def write_entry(kept, log):
+    """The log under its digest, written under a temporary name and renamed, so no reader sees half an entry."""
+    body = log.read_bytes()
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    partial = kept.with_suffix(f".{os.getpid()}.part")
+    partial.write_bytes(ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
+    os.replace(partial, kept)
+
+
+def read_entry(kept):
+    """The log that a cache entry holds, or None when there is none.
+
+    An entry whose log does not match its digest is moved aside under the
+    suffix .rejected and named on stderr, and the deck is simulated again.
+    """
+    try:
+        data = kept.read_bytes()
+    except FileNotFoundError:
+        return None
+    head, _, body = data.partition(b"\n")
+    if head == ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode():
+        return body
+    aside = kept.with_suffix(".rejected")
+    try:
+        os.replace(kept, aside)
+    except FileNotFoundError:
+        pass
+    print(f"dacorner: cache entry {kept} does not match its digest; moved to {aside.name} and simulated again",
+          file=sys.stderr, flush=True)
+    return None
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -115,8 +154,8 @@ def run(deck, folder, name="deck", osdi=()):
     """Run a deck in its own folder with the kit's .spiceinit; the log's text, or a stop.
 
     A deck whose key is in the cache is not simulated again, and its log is
-    copied from the cache. Only a run that passed is kept. Each file of osdi
-    is loaded too.
+    copied from the cache entry once the entry matches its digest. Only a
+    run that passed is kept. Each file of osdi is loaded too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,17 +172,18 @@ def run(deck, folder, name="deck", osdi=()):
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
 
     # cached result
-    key = cache_key(deck, init, environment, folder)
-    kept = cache_folder() / key[:2] / f"{key}.log"
-    if kept.is_file():
-        shutil.copyfile(kept, log)
+    kept = entry_path(cache_key(deck, init, environment, folder))
+    body = read_entry(kept)
+    if body is not None:
+        log.write_bytes(body)
         return log.read_text(errors="replace")
 
     # ngspice buffers its output but not its notes, so a note on the shared
     # stream could split a result line. The notes are put after the output.
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
-                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, errors="replace")
+                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, errors="replace",
+                                preexec_fn=end_with_parent)
         stream.write(result.stderr)
     text = log.read_text(errors="replace")
     found = ERROR.search(text)
@@ -151,11 +191,7 @@ def run(deck, folder, name="deck", osdi=()):
         reason = found[0].strip() if found else f"exit code {result.returncode}"
         raise DacornerError(f"ngspice failed ({reason}): deck {path}, log {log}")
 
-    # Written under a temporary name and renamed, so that a reader never sees half a log.
-    kept.parent.mkdir(parents=True, exist_ok=True)
-    partial = kept.with_suffix(f".{os.getpid()}.part")
-    shutil.copyfile(log, partial)
-    os.replace(partial, kept)
+    write_entry(kept, log)
     return text
 
 

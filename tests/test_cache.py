@@ -92,3 +92,53 @@ def test_missing_include_fails(counted, tmp_path):
     with pytest.raises(DacornerError, match="include .*nowhere.lib.* is not found"):
         run(DECK.format(library=tmp_path / "nowhere.lib"), tmp_path / "run", "case")
     assert not counted
+
+
+# ----------------------------------------------------------------------------
+# Entries that do not match their digest
+# ----------------------------------------------------------------------------
+
+def scaled(body, factor):
+    """The log with its current line multiplied, as one edited figure in a log would be."""
+    lines = body.decode().splitlines(keepends=True)
+    index = next(index for index, line in enumerate(lines) if line.startswith("current"))
+    lines[index] = f"current {current(lines[index]) * factor:.6g}\n"
+    return "".join(lines).encode()
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda body: scaled(body, 1.005),
+    lambda body: scaled(body, 2),
+    lambda body: body[:len(body) // 2],
+    lambda body: b"",
+])
+def test_spoiled_entry_is_moved_aside_and_simulated_again(spoil, counted, tmp_path, capfd):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    kept = next((tmp_path / "cache").glob("*/*.entry"))
+    head, _, body = kept.read_bytes().partition(b"\n")
+    spoiled = head + b"\n" + spoil(body)
+    assert spoiled != kept.read_bytes()
+    kept.write_bytes(spoiled)
+
+    text = run(deck, tmp_path / "second", "case")
+    assert len(counted) == 2
+    assert current(text) == pytest.approx(1e-3, rel=1e-6)
+    assert f"cache entry {kept} does not match its digest" in capfd.readouterr().err
+    assert kept.with_suffix(".rejected").read_bytes() == spoiled
+
+    # the entry written again is read
+    run(deck, tmp_path / "third", "case")
+    assert len(counted) == 2
+
+
+@pytest.mark.parametrize("spoil", [lambda data: data.partition(b"\n")[2], lambda data: b"", lambda data: b"\n"])
+def test_entry_without_its_digest_is_not_read(spoil, counted, tmp_path, capfd):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    kept = next((tmp_path / "cache").glob("*/*.entry"))
+    kept.write_bytes(spoil(kept.read_bytes()))
+
+    run(deck, tmp_path / "second", "case")
+    assert len(counted) == 2
+    assert "does not match its digest" in capfd.readouterr().err

@@ -160,6 +160,20 @@ def test_modes_of_another_grid_fail(tmp_path):
     assert "sg13g2_mux4_1: the written grid is not the grid of the modes" in problems
 
 
+def test_library_cell_without_modes_fails(tmp_path, capsys):
+    result = mux4_result()
+    other = replace(result, cell=replace(result.cell, name="sg13g2_mux2_1"))
+    groups = timing_groups(result.modes, result.cell.control)
+    library = write_liberty(tmp_path / "dacorner_typ_1p20V_25C.lib", CORNER, read_header(CASES / "header.lib"),
+                            [(result, groups), (other, groups)])
+    modes = write_modes(tmp_path / "modes.json", [result])
+    problems, _ = check_written(library, modes)
+
+    assert problems == [f"sg13g2_mux2_1: the library holds the cell, but {modes} has no measured mode of it"]
+    assert main(["written", "--lib", str(library), "--modes", str(modes)]) == 1
+    assert "written arcs: FAIL, 1 problems" in capsys.readouterr().out
+
+
 def test_missing_library_fails(tmp_path):
     _, modes = written(tmp_path)
     with pytest.raises(DacornerError, match="missing"):

@@ -3,7 +3,6 @@
 # Refined grids, confirmed centres and written libraries
 # ----------------------------------------------------------------------------
 
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -13,11 +12,14 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all, extend_all, simulate_centres
 from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, grid_cell, interval_ratings,
                                    refined_axis, split_axis, sub_centres, worst_centres)
-from dacorner.kit.cells import CELLS_TOML, load_cell
+from dacorner.cells.pool import workers
+from dacorner.guards import locked, writable
+from dacorner.kit.cells import cell_entries, load_cell
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
-from dacorner.kit.liberty import cell_grid, read_cell, read_templates
+from dacorner.kit.liberty import cell_grid, library_cells, read_cell, read_templates
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, excess, merged_groups, timing_groups
 from dacorner.modes.written import write_modes, written_groups
+from dacorner.spice import cache_folder
 from dacorner.views.liberty import template_name, write_liberty
 
 REFERENCE_CORNER = "typ_1p20V_25C"
@@ -39,7 +41,7 @@ def setting(corner_name):
 
 
 def grid_additions(cell):
-    entry = tomllib.loads(CELLS_TOML.read_text()).get(cell, {})
+    entry = cell_entries().get(cell, {})
     return entry.get("slews_added", []), entry.get("loads_added", [])
 
 
@@ -409,6 +411,19 @@ def merge_table(results, tolerance):
     return "\n".join(lines)
 
 
+def dropped_cells(out, corner_names, tasks):
+    """Refuse a build that would write a library of fewer cells over one in the output folder."""
+    for name in corner_names:
+        path = Path(out) / f"dacorner_{name}.lib"
+        if not path.is_file():
+            continue
+        built = {cell for cell, corner in tasks if corner == name}
+        dropped = [cell for cell in library_cells(path) if cell not in built]
+        if dropped:
+            raise DacornerError(f"{path} holds {', '.join(dropped)}, which this build would drop; "
+                                f"build every cell of it, or give another --out folder")
+
+
 def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run",
                     tolerance=DEFAULT_TOLERANCE, modes=ROOT / "build" / "modes"):
     """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner.
@@ -418,8 +433,18 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
     in the answer. With grids from a library, a cell that the library does
     not hold is skipped, and the centres of every written group are checked
     instead. The measured modes of each corner go to the modes folder for
-    the written-arcs check.
+    the written-arcs check. Bad settings, a folder that cannot be written or
+    is in use, and a library that the build would shrink all stop it before
+    its first simulation.
     """
+    workers()
+    writable(out, "output")
+    writable(cache_folder(), "cache")
+    with locked([(work, "work"), (modes, "modes")]):
+        return locked_build(corner_names, cells, out, grid_from, work, tolerance, modes)
+
+
+def locked_build(corner_names, cells, out, grid_from, work, tolerance, modes):
     tasks, kit_grids, settings, skipped = {}, {}, {}, []
     for corner_name in corner_names:
         corner, headers, header, kit_lib = setting(corner_name)
@@ -433,6 +458,7 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
             tasks[(name, corner.name)] = CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews),
                                                   tuple(loads), Path(work) / corner.name)
             kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
+    dropped_cells(out, settings, tasks)
     label = "lib " + " ".join(corner_names)
     left_out, centres = set(), None
     if grid_from is None:

@@ -14,10 +14,17 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 
 from dacorner import DacornerError
+from dacorner.guards import end_with_parent
 
 
 def workers():
-    return int(os.environ.get("DACORNER_WORKERS", len(os.sched_getaffinity(0))))
+    """DACORNER_WORKERS, or one worker per core this process may use."""
+    value = os.environ.get("DACORNER_WORKERS")
+    if value is None:
+        return len(os.sched_getaffinity(0))
+    if not value.strip().isdigit() or int(value) < 1:
+        raise DacornerError(f"DACORNER_WORKERS is {value!r}; it must be a whole number of at least 1")
+    return int(value)
 
 
 def progress(done, total, label, stream=sys.stderr, width=40):
@@ -96,9 +103,13 @@ class Pool:
                         cost(argument), tally, count)
 
     def run(self):
-        """Run until no deck is left; the first failure cancels the rest and stops the command."""
+        """Run until no deck is left; the first failure cancels the rest and stops the command.
+
+        Every worker is killed by the kernel when this process ends, so a
+        command stopped by any signal leaves no worker behind.
+        """
         start, size = time.perf_counter(), workers()
-        with ProcessPoolExecutor(max_workers=size) as executor:
+        with ProcessPoolExecutor(max_workers=size, initializer=end_with_parent, initargs=(os.getpid(),)) as executor:
             running = {}
             while self.ready or running:
                 while self.ready and len(running) < size:

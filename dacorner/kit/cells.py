@@ -6,6 +6,7 @@
 import re
 import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from dacorner import ROOT, DacornerError
 from dacorner.kit import stdcell_file
@@ -56,14 +57,31 @@ def lef_area(cell, lef=None):
     return round(float(size[1]) * float(size[2]), 6)
 
 
+def cell_entries(path=CELLS_TOML):
+    """Every cell's entry of cells.toml; a garbled file is named with the line of its fault."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DacornerError(f"{path} is missing") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        # tomllib names no line for a fault that only the end of the file shows
+        last = f"(at line {len(text.splitlines())}, the end of the file)"
+        raise DacornerError(f"{path} is not valid TOML: {str(error).replace('(at end of document)', last)}") from None
+
+
 def control_inputs(cell, path=CELLS_TOML):
-    table = tomllib.loads(path.read_text())
+    table = cell_entries(path)
     if cell not in table:
         raise DacornerError(f"{path}: cell {cell} is not declared")
-    return list(table[cell].get("control", []))
+    control = table[cell].get("control", [])
+    if not isinstance(control, list) or not all(isinstance(pin, str) for pin in control):
+        raise DacornerError(f"{path}: control of {cell} must be a list of input names")
+    return control
 
 
-def load_cell(name, kit_lib):
+def load_cell(name, kit_lib, cells_toml=CELLS_TOML):
     """A cell of the kit, its pins split by direction against the kit's Liberty."""
     ports = subckt_ports(name)
     signals = [port for port in ports if port not in SUPPLIES]
@@ -72,4 +90,9 @@ def load_cell(name, kit_lib):
         raise DacornerError(f"cell {name}: subcircuit pins {signals} differ from Liberty pins {sorted(directions)}")
     outputs = [pin for pin in signals if directions[pin] == "output"]
     inputs = [pin for pin in signals if directions[pin] == "input"]
-    return Cell(name, ports, inputs, outputs, lef_area(name), subckt_devices(name), control_inputs(name), functions)
+    control = control_inputs(name, cells_toml)
+    unknown = [pin for pin in control if pin not in inputs]
+    if unknown:
+        raise DacornerError(f"{cells_toml}: control input {', '.join(unknown)} of {name} is not an input of the cell "
+                            f"({', '.join(inputs)})")
+    return Cell(name, ports, inputs, outputs, lef_area(name), subckt_devices(name), control, functions)

@@ -135,6 +135,12 @@ def read_header(path):
                   process_scale, units, thresholds, _templates(library))
 
 
+def library_cells(path):
+    """Names of the cells of a Liberty file whose header parses, in file order."""
+    _header_group(path)
+    return re.findall(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)", _text(path), re.M)
+
+
 def read_cell(path, cell):
     """The parsed group of one cell of a Liberty file."""
     text = _text(path)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.kit.liberty import read_cell, read_templates, unquote
+from dacorner.kit.liberty import library_cells, read_cell, read_templates, unquote
 from dacorner.logic import expression
 from dacorner.modes.groups import TABLES, slowest
 
@@ -142,9 +142,16 @@ def check_cell(library, name, entry):
 
 
 def check_written(library, modes_path):
-    """Every written group of every measured cell at every grid point, with the count of groups checked."""
-    problems, count = [], 0
-    for name, entry in read_modes(modes_path).items():
+    """Every written group of every measured cell at every grid point, with the count of groups checked.
+
+    A cell of the library that has no measured modes is a problem too, so a
+    narrowed build cannot pass for the whole library.
+    """
+    measured = read_modes(modes_path)
+    problems = [f"{name}: the library holds the cell, but {modes_path} has no measured mode of it"
+                for name in library_cells(library) if name not in measured]
+    count = 0
+    for name, entry in measured.items():
         found, checked = check_cell(library, name, entry)
         problems += found
         count += checked

@@ -21,6 +21,25 @@ The two commands below build and check the project.
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
 
+`make install` makes the Python environment `build/venv` with the
+packages of `pyproject.toml`, and every other target calls it first. The
+project's commands are run with that environment's python, as
+`build/venv/bin/python -m dacorner`, because the system's python lacks
+`lmfit` and the other packages. The kit is read from
+`$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT is `/opt/pdk` when it is not set.
+
+One cell at one corner is one command, written to a folder of its own.
+
+    build/venv/bin/python -m dacorner lib --corner typ_1p20V_25C --cell sg13g2_nand2_1 --out build/one
+
+`build/venv/bin/python -m dacorner lib --help` explains each option. A
+library already in the output folder is only replaced by a build of all
+its cells, so the command above refuses `--out lib` and names the seven
+cells that it would drop. A library meant for Yosys must hold an inverter
+and a buffer. ABC stops on a library without either of them ("ABC failed
+with status B") and on a library of fewer than three kinds of cell
+(`reports/reliability.md`, section 3).
+
 The full build writes one library for each of the eleven corners of the
 locked list. It starts each cell on the kit's grid with the points of
 `cells/cells.toml` added and refines that grid at each corner. Each pass
@@ -77,16 +96,29 @@ the deck text, the start-up file, the digest of every file that the deck
 reads through its `.lib` and `.include` cards, the OSDI models and the
 ngspice program. A deck with the same key is not simulated again, so a
 build that stopped resumes where it stopped, and a changed deck, model or
-netlist is simulated afresh. The full build of eight cells at eleven
+netlist is simulated afresh. Each entry holds the SHA-256 of its log,
+which is checked on every read. An entry that does not match it is named
+on stderr, moved aside with the suffix `.rejected` and its deck simulated
+again. The full build of eight cells at eleven
 corners left 580 MB in the cache and took 2.05 hours on 8 cores
 (`reports/performance.md`, section 6). Deleting
 `build/cache/` forces every deck to be simulated again. `DACORNER_CACHE`
 names another cache folder, and `DACORNER_WORKERS` another number of
-workers.
+workers, a whole number of at least 1.
 
-Six more commands measure the method itself and its libraries. `written`,
-`leakage`, `corners` and `histogram` run no simulator and need none of the
-tools of section 2.
+A build locks its work and modes folders with an flock on the file
+`.dacorner.lock` in each, which the kernel releases however the build
+ends, and a second build on either folder is refused at once. Its pool
+workers and their ngspice runs are killed by the kernel when the build
+ends, by any means. A bad worker count, an output, work or cache folder
+that cannot be written, a garbled `cells/cells.toml`, named with the line
+of its fault, and a control input that the cell does not have each stop
+the build with one line before its first simulation.
+
+Six more commands measure the method itself and its libraries. In the
+table below, `python` is the environment's `build/venv/bin/python`.
+`written`, `leakage`, `corners` and `histogram` run no simulator and need
+none of the tools of section 2.
 
 | Command | What it prints |
 |---|---|
@@ -95,7 +127,7 @@ tools of section 2.
 | `python -m dacorner leakage --corner CORNER` | the input vector of each written cell whose leakage lies furthest from the kit's |
 | `python -m dacorner histogram --corner CORNER` | writes `reports/kit_CORNER.md` and `build/histograms/kit_CORNER.png`, the error against the kit's tables per arc class, from the last `signoff run` |
 | `python -m dacorner corners` | every corner with its PVT and whether it is extrapolated |
-| `python -m dacorner written --lib LIB --modes JSON` | every group of a written library against the measured modes of its corner, at every grid point |
+| `python -m dacorner written --lib LIB --modes JSON` | every group of a written library against the measured modes of its corner, at every grid point, failing on a cell of the library without measured modes |
 
 `make fit` sweeps every transistor geometry of the eight cells with the
 kit's PSP models at each corner and fits one EKV-style model per device
