@@ -253,4 +253,7 @@ def main(argv=None):
     except OSError as error:
         print(f"dacorner: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("dacorner: stopped by SIGINT", file=sys.stderr)
+        return 130
     return 0

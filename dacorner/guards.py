@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # dacorner/guards.py
-# Folder locks, writable folders and child processes
+# Folder locks, whole writes and child processes
 # ----------------------------------------------------------------------------
 
 import ctypes
@@ -28,6 +28,16 @@ def writable(folder, role):
     except OSError as error:
         raise DacornerError(f"{role} folder {folder} is not writable ({error.strerror})") from None
     return folder
+
+
+def write_whole(path, text):
+    """Text written under a temporary name and renamed, so no reader and no stopped build sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.part")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
 
 
 @contextmanager

@@ -16,7 +16,7 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.library import dropped_cells
 from dacorner.cells.pool import workers
 from dacorner.cli import main
-from dacorner.guards import LOCK_NAME, locked
+from dacorner.guards import LOCK_NAME, locked, write_whole
 from dacorner.kit import stdcell_file
 from dacorner.kit.cells import cell_entries, load_cell
 
@@ -79,6 +79,15 @@ def test_garbled_library_in_the_output_folder_is_refused(tmp_path):
     (tmp_path / f"dacorner_{CORNER}.lib").write_text("library (dacorner {\n")
     with pytest.raises(DacornerError, match="not valid Liberty"):
         dropped_cells(tmp_path, [CORNER], {})
+
+
+def test_whole_write_replaces_the_file_and_leaves_no_part(tmp_path):
+    path = tmp_path / "library" / f"dacorner_{CORNER}.lib"
+    write_whole(path, "first\n")
+    write_whole(path, "second\n")
+
+    assert path.read_text() == "second\n"
+    assert sorted(entry.name for entry in path.parent.iterdir()) == [path.name]
 
 
 # ----------------------------------------------------------------------------

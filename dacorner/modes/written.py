@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import DacornerError
+from dacorner.guards import write_whole
 from dacorner.kit.liberty import library_cells, read_cell, read_templates, unquote
 from dacorner.logic import expression
 from dacorner.modes.groups import TABLES, slowest
@@ -24,10 +25,7 @@ def write_modes(path, results):
             "modes": [{"pin": mode.pin, "output": mode.output, "state": mode.state, "sense": mode.sense,
                        "tables": {name: np.asarray(table, float).tolist() for name, table in zip(TABLES, mode.tables())}}
                       for mode in result.modes]}
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"generator": "python -m dacorner lib", "cells": cells}) + "\n")
-    return path
+    return write_whole(path, json.dumps({"generator": "python -m dacorner lib", "cells": cells}) + "\n")
 
 
 def read_modes(path):

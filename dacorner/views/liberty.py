@@ -7,6 +7,7 @@ import re
 
 import numpy as np
 
+from dacorner.guards import write_whole
 from dacorner.kit.liberty import THRESHOLD_KEYS
 from dacorner.logic import vectors, when_string
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES
@@ -123,6 +124,4 @@ def write_liberty(path, corner, header, cells, tolerance=DEFAULT_TOLERANCE, gene
     for result, groups in cells:
         _cell(lines, result, groups)
     lines.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_whole(path, "\n".join(lines) + "\n")
