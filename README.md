@@ -38,7 +38,7 @@ its cells, so the command above refuses `--out lib` and names the seven
 cells that it would drop. A library meant for Yosys must hold an inverter
 and a buffer. ABC stops on a library without either of them ("ABC failed
 with status B") and on a library of fewer than three kinds of cell
-(`reports/reliability.md`, section 3).
+(`reports/reliability.md`, section 5).
 
 The full build writes one library for each of the eleven corners of the
 locked list. It starts each cell on the kit's grid with the points of
@@ -166,5 +166,6 @@ The stages of the flow are Python packages under `dacorner/`, following the
 plan in the architecture document, section 1. Deck templates are in
 `decks/`, the control inputs of each cell in `cells/cells.toml`, the written
 libraries in `lib/`, the fitted model and its parameters in `models/`, short
-reports in `reports/` and the design review table in
-`doc/design_review.rst`. Everything generated goes to `build/`.
+reports in `reports/`, the script of the reliability cases in `scripts/`
+and the design review table in `doc/design_review.rst`. Everything
+generated goes to `build/`.

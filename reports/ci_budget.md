@@ -4,13 +4,15 @@
 
 Clean clones ran `.ci/run` whole on the 8-core development machine, each
 held to two cores by `taskset -c 0,1`, with an empty HOME and `CI=true`,
-and under `/usr/bin/time`. All eight runs exited 0. The runs of commits
-3a42208, a5db68f, 44348c6, f52d361 and d952124 ended with `SIGNOFF PASS`,
+and under `/usr/bin/time`. All nine runs exited 0. The runs of commits
+a901f17, 3a42208, a5db68f, 44348c6, f52d361 and d952124 ended with `SIGNOFF PASS`,
 and the three others with `SIGNOFF OPEN`, with `lock`, `rebuilt`,
 `reference`, `logic` and `arcs` passed and `liberty` open only on pending
 rows.
 
-The eight runs are the following. Commit 3a42208 adds the centre check
+The nine runs are the following. Commit a901f17 adds the guards of the
+build (`reports/reliability.md`, section 1) and leaves the sample, its
+libraries and the sign-off as they were at 3a42208. Commit 3a42208 adds the centre check
 after the sample rebuild (`reports/typ_1p20V_25C.md`, section 6) and the
 two `[[fault]]` entries of the swap within one sense, one of which runs
 the `arcs` check of `signoff` at all eleven corners in the planted copy.
@@ -29,7 +31,7 @@ holds the first build with one pool for every deck, with one corner
 written, and commit 991a53d is the last one before that pool. The runs of bb6ec4f and 991a53d were made
 one after the other.
 
-The steps of the runs of 3a42208, a5db68f, 44348c6 and f52d361 were timed
+The steps of the runs of a901f17, 3a42208, a5db68f, 44348c6 and f52d361 were timed
 from the times at which each step wrote its last file (`build/venv/installed`, `.pytest_cache`,
 `build/modes/`, `build/signoff/dacorner/report.json`). Those of the older
 runs were timed by stamping each line of the output. During the run of
@@ -40,7 +42,10 @@ of under a minute ran on cores 2 to 7. During the run of a5db68f three
 unit-test runs of under a minute each ran beside it, two of them held to
 cores 2 to 7 and one of 3 s, which ran no simulator, on any core. During
 the run of 3a42208 unit tests of under 10 s each and one ngspice operating
-point of under a second ran on cores 2 to 7. In the first minute of
+point of under a second ran on cores 2 to 7. During the unit tests and the
+first eight minutes of the sample rebuild of a901f17, the reliability
+cases of `scripts/reliability.sh` and two unit-test runs of under a minute
+ran on cores 2 to 7. In the first minute of
 the run of d952124 a test run of about 10 s shared its cores.
 
 ## 2 Steps
@@ -50,17 +55,26 @@ table of the architecture document, section 12. The sample is one whole
 corner, typ_1p20V_25C, with every built cell on the grids of `lib/`,
 eight cells from d952124 on and six before.
 
-| Step | Wall (s), 3a42208 | Wall (s), a5db68f | Wall (s), 44348c6 | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
-|---|---|---|---|---|---|---|---|---|---|
-| install (`make install`, a new venv from PyPI) | 42 | 43 | 31 | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
-| tool check and unit tests (`make test`) | 54 | 59 | 27 | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
-| sample rebuild, one corner (`make sample`) | 2,723 | 2,451 | 1,031 | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
-| centre check, within `make sample` | 81 | not built | not built | not built | not built | not built | not built | not built | |
-| written-arcs check (`make written`) | 6 | with the sample | with the sample | 1 | not built | not built | not built | not built | |
-| `signoff run` (`make signoff`), corners judged | 1,040, eleven | 603, eleven | 224, eleven | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
-| faults, within `signoff run` | 491, four | 49, two | 19, two | 10, two | not built | not built | not built | not built | 500 |
-| benches | not built | not built | not built | not built | not built | not built | not built | not built | 800 |
-| whole `.ci/run` | 3,946 | 3,162.3 | 1,312.8 | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+| Step | Wall (s), a901f17 | Wall (s), 3a42208 | Wall (s), a5db68f | Wall (s), 44348c6 | Wall (s), f52d361 | Wall (s), d952124 | Wall (s), b0fd1f9 | Wall (s), bb6ec4f | Wall (s), 991a53d | Budget (CPU-s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| install (`make install`, a new venv from PyPI) | 52 | 42 | 43 | 31 | 22 | 17.2 | 15.2 | 18.6 | 20.4 | 300 with the tests |
+| tool check and unit tests (`make test`) | 82 | 54 | 59 | 27 | 15 | 12.0 | 10.1 | 11.5 | 9.0 | |
+| sample rebuild, one corner (`make sample`) | 2,694 | 2,723 | 2,451 | 1,031 | 1,169 | 1,030.3 | 802.0 | 583.3 | 612.3 | 2,600 for eight cells |
+| centre check, within `make sample` | 74 | 81 | not built | not built | not built | not built | not built | not built | not built | |
+| written-arcs check (`make written`) | 6 | 6 | with the sample | with the sample | 1 | not built | not built | not built | not built | |
+| `signoff run` (`make signoff`), corners judged | 1,021, eleven | 1,040, eleven | 603, eleven | 224, eleven | 231, eleven | 271.3, eleven | 225.5, eleven | 22.5, one | 19.4, one | 1,500 for eleven corners |
+| faults, within `signoff run` | 505, four | 491, four | 49, two | 19, two | 10, two | not built | not built | not built | not built | 500 |
+| benches | not built | not built | not built | not built | not built | not built | not built | not built | not built | 800 |
+| whole `.ci/run` | 3,932 | 3,946 | 3,162.3 | 1,312.8 | 1,437.7 | 1,330.9 | 1,053.6 | 635.9 | 661.0 | |
+
+The whole run of a901f17 took 65.5 minutes and 7,281.1 CPU-seconds,
+against 65.8 minutes and 7,347.0 CPU-seconds at 3a42208, so the guards
+left the time of CI as it was. Its sample rebuild took 5,243.0 CPU-seconds
+in the pool's table, against 5,285.4, and the centre check 143.6 against
+158.2. The unit tests took 28 s longer, for 31 more tests, among them one
+that copies the project and runs it in a subprocess, and for the runs on
+the other cores. The run still misses the limit of 60 minutes, and
+`miss:ci_time/two_cores` stays.
 
 The whole run of 3a42208 took 65.8 minutes, past the limit of 60, and
 7,347.0 CPU-seconds. Its sample rebuild took 5,285.4 CPU-seconds in the
