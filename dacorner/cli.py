@@ -54,7 +54,8 @@ def midpoint_report(corner_name, cells, work=ROOT / "build" / "midpoints"):
     grids = {name: grid(name, corner, headers) for name in cells}
     tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(fine_grid(slews)),
                       tuple(fine_grid(loads)), Path(work) / corner.name) for name, (slews, loads) in grids.items()]
-    results, _ = characterise_all(tasks, f"midpoints {corner_name}")
+    with locked([(work, "work")]):
+        results, _ = characterise_all(tasks, f"midpoints {corner_name}")
     lines = []
     for result in results:
         name, (slews, loads) = result.cell.name, grids[result.cell.name]
@@ -78,7 +79,9 @@ def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     lines = ["| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
              "|---|---|---|---|---|---|---|"]
     misses = []
-    for task, rows in zip(tasks, step_check(tasks, f"stepcheck {corner_name}")):
+    with locked([(work, "work")]):
+        checked = step_check(tasks, f"stepcheck {corner_name}")
+    for task, rows in zip(tasks, checked):
         name = task.cell.name
         figures = []
         for kind in ("delay", "slew"):
@@ -110,7 +113,9 @@ def histogram_report(corner_name, signoff, out, png_folder=ROOT / "build" / "his
 def fit_devices(corner_names, cells, out, report, work=ROOT / "build" / "fit"):
     """Sweeps of every geometry of the cells at every corner, one fit file per corner and the residual report."""
     corners = [setting(name)[0] for name in corner_names]
-    found, pool = sweep_all(list(geometries(cells).values()), corners, work, "fit sweeps")
+    writable(out, "output")
+    with locked([(work, "work")]):
+        found, pool = sweep_all(list(geometries(cells).values()), corners, work, "fit sweeps")
     fits, paths = [], []
     for corner in corners:
         sweeps = [sweep for (name, _), sweep in found.items() if name == corner.name]
@@ -226,11 +231,9 @@ def main(argv=None):
             if problems:
                 return 1
         if arguments.command == "midpoints":
-            with locked([(ROOT / "build" / "midpoints", "work")]):
-                print(midpoint_report(arguments.corner, arguments.cell))
+            print(midpoint_report(arguments.corner, arguments.cell))
         if arguments.command == "stepcheck":
-            with locked([(ROOT / "build" / "stepcheck", "work")]):
-                print(step_report(arguments.corner, arguments.cell))
+            print(step_report(arguments.corner, arguments.cell))
         if arguments.command == "leakage":
             print(render_leakage(arguments.corner, arguments.lib))
         if arguments.command == "histogram":
@@ -240,10 +243,8 @@ def main(argv=None):
         if arguments.command == "playback":
             print(bench(arguments.cell, setting))
         if arguments.command == "fit":
-            writable(arguments.out, "output")
-            with locked([(arguments.work, "work")]):
-                paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
-                                          arguments.work)
+            paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
+                                      arguments.work)
             print(f"{pool.label}\n{pool.report()}\n")
             for path in paths + [Path(arguments.report)]:
                 print(f"wrote {path}")

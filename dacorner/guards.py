@@ -30,12 +30,15 @@ def writable(folder, role):
     return folder
 
 
-def write_whole(path, text):
-    """Text written under a temporary name and renamed, so no reader and no stopped build sees half a file."""
+def write_whole(path, content):
+    """Text or bytes written under a temporary name and renamed, so no reader and no stopped build sees half a file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f".{path.name}.{os.getpid()}.part")
-    partial.write_text(text)
+    if isinstance(content, bytes):
+        partial.write_bytes(content)
+    else:
+        partial.write_text(content)
     os.replace(partial, path)
     return path
 

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from dacorner import ROOT, DacornerError
-from dacorner.guards import end_with_parent
+from dacorner.guards import end_with_parent, write_whole
 from dacorner.kit import KIT, kit_root
 
 DECKS = ROOT / "decks"
@@ -115,12 +115,9 @@ def entry_path(key):
 
 
 def write_entry(kept, log):
-    """The log under its digest, written under a temporary name and renamed, so no reader sees half an entry."""
+    """The log under its digest, written whole."""
     body = log.read_bytes()
-    kept.parent.mkdir(parents=True, exist_ok=True)
-    partial = kept.with_suffix(f".{os.getpid()}.part")
-    partial.write_bytes(ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
-    os.replace(partial, kept)
+    write_whole(kept, ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
 
 
 def read_entry(kept):

@@ -167,19 +167,20 @@ done
 
 cp cells/cells.toml "$FOLDER/cells.toml"
 
-stamp toml
-sed -i 's/^control     = \["S0", "S1"\]/control     = ["S0", "S1"/' cells/cells.toml
-grep -n 'control     = \["S0", "S1"$' cells/cells.toml > "$OUT/toml.txt"
-$PY -m dacorner lib $ONE --out build/one >> "$OUT/toml.txt" 2>&1
-echo "exit $?" >> "$OUT/toml.txt"
-cp "$FOLDER/cells.toml" cells/cells.toml
+# one sed edit of cells.toml, the edited lines shown by grep, then the file restored
+edited_toml() {
+  local case=$1 edit=$2
+  shift 2
+  stamp "$case"
+  sed -i "$edit" cells/cells.toml
+  grep "$@" cells/cells.toml > "$OUT/$case.txt"
+  $PY -m dacorner lib $ONE --out build/one >> "$OUT/$case.txt" 2>&1
+  echo "exit $?" >> "$OUT/$case.txt"
+  cp "$FOLDER/cells.toml" cells/cells.toml
+}
 
-stamp control
-sed -i '/^\[sg13g2_nand2_1\]/{n;s/^control     = \[\]/control     = ["Q"]/}' cells/cells.toml
-grep -A1 '^\[sg13g2_nand2_1\]' cells/cells.toml > "$OUT/control.txt"
-$PY -m dacorner lib $ONE --out build/one >> "$OUT/control.txt" 2>&1
-echo "exit $?" >> "$OUT/control.txt"
-cp "$FOLDER/cells.toml" cells/cells.toml
+edited_toml toml 's/^control     = \["S0", "S1"\]/control     = ["S0", "S1"/' -n 'control     = \["S0", "S1"$'
+edited_toml control '/^\[sg13g2_nand2_1\]/{n;s/^control     = \[\]/control     = ["Q"]/}' -A1 '^\[sg13g2_nand2_1\]'
 
 for value in 0 abc; do
   stamp "workers $value"

@@ -12,7 +12,6 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all, extend_all, simulate_centres
 from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, grid_cell, interval_ratings,
                                    refined_axis, split_axis, sub_centres, worst_centres)
-from dacorner.cells.pool import workers
 from dacorner.guards import locked, writable
 from dacorner.kit.cells import cell_entries, load_cell
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
@@ -437,7 +436,6 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
     is in use, and a library that the build would shrink all stop it before
     its first simulation.
     """
-    workers()
     writable(out, "output")
     writable(cache_folder(), "cache")
     with locked([(work, "work"), (modes, "modes")]):
