@@ -29,15 +29,15 @@ guards its results while it runs. The guards are the following.
 
 ## 2 Cases
 
-Every case below was run by `scripts/reliability.sh /tmp/reliability` at
-commit 3185439, in a clean clone with an empty HOME and an empty cache,
+Every case below was run by `scripts/reliability.sh /tmp/reliability2` at
+commit 77fbaa7, in a clean clone with an empty HOME and an empty cache,
 held to six cores by `taskset -c 2-7`. Later commits change reports only.
 The first build, `lib --corner
-typ_1p20V_25C --cell sg13g2_nand2_1 --out build/one`, took 16.5 s and
+typ_1p20V_25C --cell sg13g2_nand2_1 --out build/one`, took 12.7 s and
 wrote a nand2_1 cell equal to the one in `lib/dacorner_typ_1p20V_25C.lib`.
 The following table gives each case and what the build did.
 
-| Case | What the build did at 3185439 |
+| Case | What the build did at 77fbaa7 |
 |---|---|
 | One delay in a cached log raised by 0.5 % (the falling edge of the B to Y deck at 0.3294 ns and 0.001 pF, 89.9482 ps written as 90.3979 ps) | named the entry on stderr as not matching its digest, moved it to `.rejected`, simulated the deck again and exited 0 with a library equal to the first build's to the byte |
 | The same delay doubled, to 179.896 ps | the same |
@@ -45,12 +45,12 @@ The following table gives each case and what the build did.
 | The entry emptied | the same |
 | `make lib CELLS=sg13g2_nand2_1 CORNERS=typ_1p20V_25C` | refused before any simulation with `lib/dacorner_typ_1p20V_25C.lib holds sg13g2_inv_8, sg13g2_buf_1, sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_mux4_1, sg13g2_a221oi_1, sg13g2_nor4_2, which this build would drop`, and no file of `lib/` changed |
 | `make written` after the one-cell build, whose modes are the only ones in `build/modes/` | `written arcs: FAIL, 7 problems in 2 groups`, one line for each of the seven cells without measured modes, exit 2 from make |
-| A second build of o21ai_1 on the work, cache and output folders of one started 5 s before | refused with `work folder .../build/run is in use by another build (process 28554)` after 5.0 s, most of it the start of Python, while the first build wrote its library and exited 0 |
-| SIGKILL of the build's main process | no worker and no ngspice run left 0.2 s after the signal (section 3) |
+| A second build of o21ai_1 on the work, cache and output folders of one started 5 s before | refused with `work folder .../build/run is in use by another build (process 2998)` after 6.9 s, most of it the start of Python, while the first build wrote its library and exited 0 |
+| SIGKILL of the build's main process | no worker and no ngspice run left 0.1 s after the signal (section 3) |
 | `cells/cells.toml` with the closing bracket of line 19 removed | `cells/cells.toml is not valid TOML: Unclosed array (at line 20, column 1)` on one line, exit 1 |
 | `control = ["Q"]` for sg13g2_nand2_1 | `control input Q of sg13g2_nand2_1 is not an input of the cell (A, B)` on one line, exit 1 |
 | `DACORNER_WORKERS=0`, and `abc` | `DACORNER_WORKERS is '0'; it must be a whole number of at least 1` on one line, exit 1, and the same for `abc` |
-| Output folder on a read-only bind mount | `output folder ... is not writable (Read-only file system)` on one line after 4.4 s, exit 1, with no work folder made |
+| Output folder on a read-only bind mount | `output folder ... is not writable (Read-only file system)` on one line after 2.3 s, exit 1, with no work folder made |
 | README and `lib --help` | the README gives the one-cell command, the environment's python, PDK_ROOT with its default `/opt/pdk` and what ABC needs of a library, and `lib --help` has a line for every option. The system's `python3 -m dacorner` stops with `No module named 'liberty'` |
 
 The tests of section 4 hold each case. The cache cases are written by the
@@ -61,27 +61,27 @@ by any other means.
 
 Each signal of the table below was sent to the main process of a build of
 xnor2_1, at a corner not yet in the cache, 20 s after the build started,
-when its six workers ran six ngspice runs. The script polled every 0.1 s
+when its six workers ran two or three ngspice runs. The script polled every 0.1 s
 until the main process, the workers and their ngspice runs had ended,
 and looked again 30 s later.
 
 | Signal | Exit | All ended after | Left 30 s later |
 |---|---|---|---|
-| SIGKILL | 137 | 0.2 s | none |
+| SIGKILL | 137 | 0.1 s | none |
 | SIGTERM | 143 | 0.2 s | none |
-| SIGINT | 130, with `dacorner: stopped by SIGINT` | 6.7 s | none |
+| SIGINT | 130, with `dacorner: stopped by SIGINT` | 2.5 s | none |
 
 SIGINT lets the decks that are running end before the pool closes, which
-took 6.7 s here and takes at most the time of one deck. The same SIGKILL
+took 2.5 s here and takes at most the time of one deck. The same SIGKILL
 case on commit 81f90c4, before this change, with eight workers, left all
 eight alive and idle 222 s after the signal, when they were killed with
 `pkill`.
 
 ## 4 Tests
 
-Each case has a test that fails at 81f90c4 and passes at 3185439. The
-cases of the following table were run both ways with the test files of
-3185439, and at 81f90c4 `dacorner/guards.py` was copied in so that the
+Each case has a test that fails at 81f90c4 and passes at 77fbaa7. The
+cases of the following table were run at 81f90c4 with the test files of
+a901f17, which 77fbaa7 leaves as they were, and at 81f90c4 `dacorner/guards.py` was copied in so that the
 test module loads.
 
 | Case | Test |
@@ -143,8 +143,10 @@ only, which is the only system that the project runs on.
 ## 7 Time of CI
 
 The guards read each cache entry whole once more for its digest and take
-two locks a build. A clean clone of a901f17, whose code is that of
-3185439, ran `.ci/run` on two cores in 65.5 minutes with `SIGNOFF PASS`,
+two locks a build. A clean clone of a901f17 ran `.ci/run` on two cores in 65.5 minutes with `SIGNOFF PASS`,
 against 65.8 minutes at 3a42208 before the guards
-(`reports/ci_budget.md`, section 2). Both runs miss the limit of 60
+(`reports/ci_budget.md`, section 2). Commit 77fbaa7 changes no step of CI.
+It writes cache entries through the same whole write as the libraries and
+moves the locks of `fit`, `midpoints` and `stepcheck` into the functions
+that know their work folders. Both runs miss the limit of 60
 minutes, which `miss:ci_time/two_cores` in `signoff/pending` names.
