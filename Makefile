@@ -67,7 +67,8 @@ written: tools
 test: tools
 	$(PY) -m pytest -q
 
-signoff:
+# The playback benches of the sign-off load the fitted model through OSDI.
+signoff: install build/models/ekv_fit.osdi
 	signoff run signoff/dacorner.toml
 
 check: test sample written signoff

@@ -18,6 +18,7 @@ from dacorner.cells.pool import workers
 from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
+from dacorner.fit.node import node_capacitance, node_table
 from dacorner.fit.playback import bench
 from dacorner.fit.report import render_report
 from dacorner.fit.sweeps import sweep_all
@@ -31,7 +32,7 @@ from dacorner.views.histogram import render_histograms
 from dacorner.views.leakage import render_leakage
 
 TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
-SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback"}
+SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "node"}
 
 
 def check_tools():
@@ -193,6 +194,10 @@ def main(argv=None):
     fit.add_argument("--work", default=ROOT / "build" / "fit", help="folder of the sweep runs")
     playback = commands.add_parser("playback", help="signoff bench: a cell with PSP and with the fitted model")
     playback.add_argument("--cell", required=True, help="kit cell to simulate both ways")
+    node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
+    node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
+    node.add_argument("--cell", action="append", required=True, help="kit cell of one output (repeat for more)")
+    node.add_argument("--work", default=ROOT / "build" / "node", help="folder of the node decks")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command in SIMULATING:
@@ -242,6 +247,9 @@ def main(argv=None):
             print(corner_report())
         if arguments.command == "playback":
             print(bench(arguments.cell, setting))
+        if arguments.command == "node":
+            print(node_table([row for corner in arguments.corner for cell in arguments.cell
+                              for row in node_capacitance(cell, corner, Path(arguments.work) / corner)]))
         if arguments.command == "fit":
             paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
                                       arguments.work)

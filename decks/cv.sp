@@ -19,9 +19,9 @@ xm d g s b @kind@ w=@w@ l=@l@ ng=@ng@ ad=@ad@ as=@as@ pd=@pd@ ps=@ps@ m=1
 .control
 * gate capacitance against gate bias at each drain bias
 alter vg ac = 1
-foreach vds @cv_drains@
+foreach vds @cv_ends@
   alter vd dc = $vds
-  foreach vgs @cv_gates@
+  foreach vgs @cv_levels@
     alter vg dc = $vgs
     ac lin 1 1e6 1e6
     let capacitance = imag(-i(vg)) / (2 * pi * 1e6)
@@ -33,17 +33,24 @@ alter vg ac = 0
 alter vg dc = 0
 alter vd dc = 0
 
-* drain and source against reverse bias, the gate and the other side at 0 V
+* drain node against drain bias with the gate at 0 V and at the rail, as
+* a switching output sees it: junction, overlap and the channel's share
 alter vd ac = 1
-foreach reverse @reverses@
-  alter vd dc = $reverse
-  ac lin 1 1e6 1e6
-  let capacitance = imag(-i(vd)) / (2 * pi * 1e6)
-  echo "drain 0 $reverse $&capacitance"
-  destroy all
+foreach vgs @cv_ends@
+  alter vg dc = $vgs
+  foreach vds @cv_levels@
+    alter vd dc = $vds
+    ac lin 1 1e6 1e6
+    let capacitance = imag(-i(vd)) / (2 * pi * 1e6)
+    echo "node $vgs $vds $&capacitance"
+    destroy all
+  end
 end
 alter vd ac = 0
 alter vd dc = 0
+alter vg dc = 0
+
+* source junction against reverse bias, the gate and the drain at 0 V
 alter vs ac = 1
 foreach reverse @reverses@
   alter vs dc = $reverse

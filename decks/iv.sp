@@ -37,20 +37,24 @@ foreach vbs @bodies@
 end
 alter vb dc = 0
 
-* output curves at each gate bias
-foreach vgs @gates@
-  alter vg dc = $vgs
-  dc vd 0 @rail@ @step@
-  let drain_v = v(d)
-  let drain   = -i(vd)
-  let k = 0
-  while k < length(drain_v)
-    let drain_vk = drain_v[k]
-    let drain_k  = drain[k]
-    echo "output 0 $vgs $&drain_vk $&drain_k"
-    let k = k + 1
+* output curves at each body and gate bias; the body-biased ones are the
+* upper devices of a stack
+foreach vbs @bodies@
+  alter vb dc = $vbs
+  foreach vgs @gates@
+    alter vg dc = $vgs
+    dc vd 0 @rail@ @step@
+    let drain_v = v(d)
+    let drain   = -i(vd)
+    let k = 0
+    while k < length(drain_v)
+      let drain_vk = drain_v[k]
+      let drain_k  = drain[k]
+      echo "output $vbs $vgs $&drain_vk $&drain_k"
+      let k = k + 1
+    end
+    destroy all
   end
-  destroy all
 end
 .endc
 .end

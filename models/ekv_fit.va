@@ -41,6 +41,9 @@ module ekv_fit(d, g, s, b);
     parameter real    cox    = 1e-2    from [0:inf);
     parameter real    cgo    = 3e-10   from [0:inf);
     parameter real    cgf    = 0       from [0:inf);
+    parameter real    cgl    = 0       from [0:inf);
+    parameter real    vov    = 0.5;
+    parameter real    wov    = 0.2     from (0:inf);
     parameter real    cj     = 1e-3    from [0:inf);
     parameter real    cjsw   = 1e-10   from [0:inf);
     parameter real    pb     = 0.8     from (0:inf);
@@ -50,7 +53,8 @@ module ekv_fit(d, g, s, b);
 
     real ut, width, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
     real forward, reverse, i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
-    real q_f, q_r, profile, area, inversion, depletion, vgs, vgd, overlap;
+    real q_f, q_r, shares, share_low, share_high, scale, inversion_low, inversion_high, inversion_drain;
+    real inversion_source, area, depletion, vgs, vgd, overlap_source, overlap_drain;
     real drain_junction, source_junction, qg, qd, qs, qb;
     integer swapped;
 
@@ -67,6 +71,16 @@ module ekv_fit(d, g, s, b);
         end
     endfunction
 
+    // gate charge over one edge of the channel, with the accumulating overlap
+    analog function real overlap;
+        input v, weff, cgo, cgf, cgl, vov, wov;
+        real v, weff, cgo, cgf, cgl, vov, wov;
+        begin
+            overlap = (cgo * weff + cgf / 2) * v
+                      + cgl * weff * wov * (max(v - vov, 0) / wov + ln(1 + exp(-abs(v - vov) / wov)));
+        end
+    endfunction
+
     analog begin
         ut = $vt;
 
@@ -74,9 +88,17 @@ module ekv_fit(d, g, s, b);
         vgb = type * V(g, b);
         vdb = type * V(d, b);
         vsb = type * V(s, b);
+        // Taken by branches, not min and max, so that at equal drain and
+        // source each end keeps its own derivative. With min and max both
+        // follow one terminal there and the conductance at VDS = 0 vanishes.
         swapped = vdb < vsb;
-        low  = min(vsb, vdb);
-        high = max(vsb, vdb);
+        if (swapped) begin
+            low  = vdb;
+            high = vsb;
+        end else begin
+            low  = vsb;
+            high = vdb;
+        end
         vds  = high - low;
         weff = w - ng * dw;
         leff = l - dl;
@@ -110,21 +132,33 @@ module ekv_fit(d, g, s, b);
         if (swapped)
             ids = -ids;
 
-        // charges: inversion split evenly, depletion, overlap and junctions
+        // charges: inversion split by Ward-Dutton, depletion, overlap and junctions
         q_f = sqrt(0.25 + i_f) - 0.5;
         q_r = sqrt(0.25 + i_r) - 0.5;
-        profile   = 2.0 / 3.0 * (q_f * q_f + q_f * q_r + q_r * q_r) / (q_f + q_r + 1e-30);
-        area      = cox * weff * leff;
-        inversion = -area * 2 * slope * width * profile;
+        shares     = 15 * (q_f + q_r) * (q_f + q_r) + 1e-30;
+        share_low  = (6 * q_f * q_f * q_f + 12 * q_f * q_f * q_r + 8 * q_f * q_r * q_r + 4 * q_r * q_r * q_r) / shares;
+        share_high = (6 * q_r * q_r * q_r + 12 * q_r * q_r * q_f + 8 * q_r * q_f * q_f + 4 * q_f * q_f * q_f) / shares;
+        area  = cox * weff * leff;
+        scale = -area * 2 * slope * width;
+        inversion_low  = scale * share_low;
+        inversion_high = scale * share_high;
+        if (swapped) begin
+            inversion_drain  = inversion_low;
+            inversion_source = inversion_high;
+        end else begin
+            inversion_drain  = inversion_high;
+            inversion_source = inversion_low;
+        end
         depletion = -area * gamma * (sqrt(phi + vp + 4 * ut) - 2 * sqrt(ut));
         vgs = vgb - vsb;
         vgd = vgb - vdb;
-        overlap = cgo * weff + cgf / 2;
+        overlap_source = overlap(vgs, weff, cgo, cgf, cgl, vov, wov);
+        overlap_drain  = overlap(vgd, weff, cgo, cgf, cgl, vov, wov);
         drain_junction  = junction(vdb, ad, cj, mj, pb) + junction(vdb, pd, cjsw, mjsw, pb) + cdf * vdb;
         source_junction = junction(vsb, as, cj, mj, pb) + junction(vsb, ps, cjsw, mjsw, pb) + cdf * vsb;
-        qg = -(inversion + depletion) + overlap * (vgs + vgd);
-        qd = inversion / 2 - overlap * vgd + drain_junction;
-        qs = inversion / 2 - overlap * vgs + source_junction;
+        qg = -(inversion_drain + inversion_source + depletion) + overlap_source + overlap_drain;
+        qd = inversion_drain - overlap_drain + drain_junction;
+        qs = inversion_source - overlap_source + source_junction;
         qb = depletion - drain_junction - source_junction;
 
         // A leak of 1 pS from each junction keeps a node between two off devices from floating.

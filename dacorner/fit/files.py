@@ -10,7 +10,7 @@ from pathlib import Path
 from dacorner import ROOT, DacornerError
 from dacorner.fit.fit import Fit
 from dacorner.fit.model import PARAMETERS, SIGN
-from dacorner.kit.devices import KINDS
+from dacorner.kit.devices import KINDS, instances
 
 FITTED    = ROOT / "models" / "fitted"
 GENERATOR = "python -m dacorner fit"
@@ -74,6 +74,22 @@ def refuse_outside(fits, geometries):
         if not covers(fit, geometry):
             raise DacornerError(f"{geometry.label}: the fit of {fit.corner} does not hold this geometry, "
                                 "and it is not extrapolated")
+
+
+def fitted_setup(corner, netlist, cell_name, library, fitted, osdi):
+    """The deck lines and OSDI models that put the corner's fitted models under the kit's cell netlist.
+
+    Every geometry of the cell must be held by the fits, and the model
+    library is written to the path given.
+    """
+    fits = read_fits(Path(fitted) / f"{corner.name}.toml")
+    refuse_outside(fits, [instance.geometry for instance in instances(cell_name, Path(netlist))])
+    if not Path(osdi).is_file():
+        raise DacornerError(f"{osdi} is missing; make build/models/ekv_fit.osdi compiles models/ekv_fit.va")
+    library = Path(library)
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text(spice_models(fits, corner.process))
+    return f".lib {library} mos_{corner.process}\n.include {netlist}", (osdi,)
 
 
 def spice_models(fits, process):

@@ -9,20 +9,24 @@ import lmfit
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.fit.model import (CURRENT, GATE, JUNCTION, PARAMETERS, Terminals, capacitance, current,
-                                thermal_voltage)
+from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capacitance, current, thermal_voltage
 
 # ----------------------------------------------------------------------------
 # Fit settings
 # ----------------------------------------------------------------------------
 
+# The current fit weighs an error against the measured current or 10 uA,
+# whichever is larger. Floors of 1 uA, 100 nA and 10 nA fit moderate inversion
+# better but put the playback of nMOS stacks past its bound at typ_1p20V_25C
+# (reports/devices.md, section 3).
 HELD_OUT    = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
 FIT_FLOOR_A = 1e-5
 FLOOR_A     = 1e-8
 STRONG_A    = 1e-5
 EVALUATIONS = 4000
-SCALE       = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cj": 1e-3,
-               "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
+SCALE       = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cgl": 1e-10,
+               "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
+NODES       = {"gate": "g", "node": "d", "source": "s"}
 
 
 @dataclass
@@ -76,14 +80,9 @@ def _points(sweeps, kind, table):
         columns["held_point"].append(rows[:, 1] % 2 == 1)
         columns["held_geometry"].append(np.full(count, held))
         if table == "current":
-            vg, vd, vb, vs, node = rows[:, 2], rows[:, 3], rows[:, 4], np.zeros(count), np.full(count, "d")
-        elif table == "gate":
-            vg, vd, vb, vs, node = rows[:, 2], rows[:, 3], np.zeros(count), np.zeros(count), np.full(count, "g")
+            vg, vd, vs, vb, node = rows[:, 2], rows[:, 3], np.zeros(count), rows[:, 4], np.full(count, "d")
         else:
-            drain = rows[:, 0] == 0
-            vg, vb = np.zeros(count), np.zeros(count)
-            vd, vs = np.where(drain, rows[:, 2], 0.0), np.where(drain, 0.0, rows[:, 2])
-            node = np.where(drain, "d", "s")
+            vg, vd, vs, vb, node = rows[:, 2], rows[:, 3], rows[:, 4], np.zeros(count), np.full(count, NODES[table])
         for name, array in (("vg", vg), ("vd", vd), ("vs", vs), ("vb", vb), ("value", rows[:, -1]), ("node", node)):
             columns[name].append(array)
     if not columns["w"]:
@@ -92,6 +91,16 @@ def _points(sweeps, kind, table):
     return Points(joined["w"], joined["l"], joined["ng"], joined["ad"], joined["as_"], joined["pd"], joined["ps"],
                   Terminals(joined["vg"], joined["vd"], joined["vs"], joined["vb"]), joined["value"],
                   joined["held_point"], joined["held_geometry"], joined["node"])
+
+
+def joined(tables):
+    """Points of several tables as one."""
+    fields = ("w", "l", "ng", "ad", "as_", "pd", "ps")
+    stack = lambda name: np.concatenate([getattr(points, name) for points in tables])
+    return Points(*(stack(name) for name in fields),
+                  Terminals(*(np.concatenate([getattr(points.bias, f"v{name}") for points in tables])
+                              for name in "gdsb")),
+                  stack("value"), stack("held_point"), stack("held_geometry"), stack("node"))
 
 
 def predicted(parameters, kind, points, table, ut):
@@ -147,16 +156,16 @@ def _solve(names, fixed, kind, points, table, ut, floor):
 
 
 def fit_kind(kind, sweeps, corner):
-    """Current, then gate, then junction parameters of one device type at one corner."""
+    """Current, then every capacitance parameter at once, of one device type at one corner."""
     # The sweeps come back from the pool in any order; sorted, the sums and so the fit do not depend on it.
     ut = thermal_voltage(corner.temp)
     sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
                                                sweep.geometry.w))
-    tables = {table: _points(sweeps, kind, table) for table in ("current", "gate", "junction")}
+    tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     parameters = _solve(CURRENT, {}, kind, fitted["current"], "current", ut, FIT_FLOOR_A)
-    parameters = _solve(GATE, parameters, kind, fitted["gate"], "gate", ut, 0.0)
-    parameters = _solve(JUNCTION, parameters, kind, fitted["junction"], "junction", ut, 0.0)
+    parameters = _solve(CAPACITANCE, parameters, kind, joined([fitted[table] for table in NODES]), "capacitance",
+                        ut, 0.0)
 
     figures = {}
     rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in tables] + \

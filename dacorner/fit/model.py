@@ -33,6 +33,9 @@ PARAMETERS = {
     "cox":    (1e-2,    1e-2,    1e-3,   5e-2),
     "cgo":    (3e-10,   3e-10,   0.0,    3e-9),
     "cgf":    (0.0,     0.0,     0.0,    5e-15),
+    "cgl":    (1e-10,   1e-10,   0.0,    3e-9),
+    "vov":    (0.5,     0.5,    -1.0,    2.0),
+    "wov":    (0.2,     0.2,     0.02,   1.0),
     "cj":     (1e-3,    1e-3,    1e-5,   1e-2),
     "cjsw":   (1e-10,   1e-10,   0.0,    1e-8),
     "pb":     (0.80,    0.80,    0.2,    2.0),
@@ -44,8 +47,7 @@ PARAMETERS = {
 CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "vdibl", "spread", "sharp",
                "dl", "dw")
 REFERENCE_L = 1e-7
-GATE        = ("cox", "cgo", "cgf")
-JUNCTION    = ("cj", "cjsw", "pb", "mj", "mjsw", "cdf")
+CAPACITANCE = ("cox", "cgo", "cgf", "cgl", "vov", "wov", "cj", "cjsw", "pb", "mj", "mjsw", "cdf")
 SIGN        = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}
 
 
@@ -72,7 +74,7 @@ def _core(p, sign, w, l, ng, bias, ut):
     vdb = sign * (np.asarray(bias.vd, float) - bias.vb)
     vsb = sign * (np.asarray(bias.vs, float) - bias.vb)
     swapped = vdb < vsb
-    low, high = np.minimum(vsb, vdb), np.maximum(vsb, vdb)
+    low, high = np.where(swapped, vdb, vsb), np.where(swapped, vsb, vdb)
     vds = high - low
     weff, leff = w - ng * p["dw"], l - p["dl"]
 
@@ -124,25 +126,44 @@ def junction_charge(v, area, perimeter, p):
     return total
 
 
+def overlap_charge(p, weff, voltage):
+    """Gate charge over one edge of the channel, per its gate-to-edge voltage.
+
+    The constant part is the overlap and the fringe. The part that grows
+    smoothly by cgl above about vov is the overlap region accumulating, which
+    the kit's devices show as a drain capacitance that rises with the gate.
+    """
+    return (p["cgo"] * weff + p["cgf"] / 2) * voltage + p["cgl"] * weff * p["wov"] * softplus(
+        (voltage - p["vov"]) / p["wov"])
+
+
+def partition(q_low, q_high):
+    """Ward-Dutton shares of the inversion profile at the low and the high end of the channel."""
+    total = 15 * (q_low + q_high) ** 2 + 1e-30
+    low = (6 * q_low ** 3 + 12 * q_low ** 2 * q_high + 8 * q_low * q_high ** 2 + 4 * q_high ** 3) / total
+    high = (6 * q_high ** 3 + 12 * q_high ** 2 * q_low + 8 * q_high * q_low ** 2 + 4 * q_low ** 3) / total
+    return low, high
+
+
 def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
     """Charges on gate, drain, source and bulk, in C; they sum to zero."""
     sign = SIGN[kind]
     core = _core(p, sign, w, l, ng, bias, ut)
     area = p["cox"] * core["weff"] * core["leff"]
     q_f, q_r = np.sqrt(0.25 + core["i_f"]) - 0.5, np.sqrt(0.25 + core["i_r"]) - 0.5
-    profile = 2 / 3 * (q_f ** 2 + q_f * q_r + q_r ** 2) / (q_f + q_r + 1e-30)
-    inversion = -area * 2 * core["slope"] * core["width"] * profile
+    scale = -area * 2 * core["slope"] * core["width"]
+    low, high = partition(q_f, q_r)
+    inversion_low, inversion_high = scale * low, scale * high
+    inversion_drain = np.where(core["swapped"], inversion_low, inversion_high)
+    inversion_source = np.where(core["swapped"], inversion_high, inversion_low)
     depletion = -area * p["gamma"] * (np.sqrt(p["phi"] + core["vp"] + 4 * ut) - 2 * np.sqrt(ut))
     vgs, vgd = core["vgb"] - core["vsb"], core["vgb"] - core["vdb"]
-    # Overlap scales with width. The fringe of each device, to the gate and to
-    # the bulk, does not, since the kit's wide multi-finger devices hold less
-    # capacitance per width than its narrow ones.
-    overlap = p["cgo"] * core["weff"] + p["cgf"] / 2
+    overlap_source, overlap_drain = overlap_charge(p, core["weff"], vgs), overlap_charge(p, core["weff"], vgd)
     drain_junction = junction_charge(core["vdb"], ad, pd, p) + p["cdf"] * core["vdb"]
     source_junction = junction_charge(core["vsb"], as_, ps, p) + p["cdf"] * core["vsb"]
-    gate = -(inversion + depletion) + overlap * (vgs + vgd)
-    drain = inversion / 2 - overlap * vgd + drain_junction
-    source = inversion / 2 - overlap * vgs + source_junction
+    gate = -(inversion_drain + inversion_source + depletion) + overlap_source + overlap_drain
+    drain = inversion_drain - overlap_drain + drain_junction
+    source = inversion_source - overlap_source + source_junction
     bulk = depletion - drain_junction - source_junction
     return tuple(sign * charge for charge in (gate, drain, source, bulk))
 

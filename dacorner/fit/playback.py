@@ -12,18 +12,22 @@ import numpy as np
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import NS, ArcJob, settle
 from dacorner.cells.midpoints import excess
-from dacorner.fit.files import FITTED, read_fits, refuse_outside, spice_models
+from dacorner.fit.files import FITTED, fitted_setup
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
-from dacorner.kit.devices import instances
 from dacorner.kit.liberty import read_templates
 from dacorner.logic import side_states, table_of
 
 OSDI       = ROOT / "build" / "models" / "ekv_fit.osdi"
 LIBRARIES  = ROOT / "lib"
 
-# slew in ns and load in pF, none of them an index of a written grid
-POINTS = ((0.031, 0.0043), (0.42, 0.027), (1.7, 0.17))
+# ----------------------------------------------------------------------------
+# Points: slew in ns, and load in pF or as a share of the cell's largest load
+# ----------------------------------------------------------------------------
+
+# Light loads are absolute, since there the cell's own capacitance weighs most.
+LIGHT  = ((0.031, 0.0043), (0.23,  0.0071))
+SHARES = ((0.42,  0.09),   (1.1,   0.17),   (0.075, 0.4),   (1.7,   0.57))
 
 
 @dataclass(frozen=True)
@@ -49,17 +53,19 @@ def worst(comparisons, quantity):
     return max(chosen, key=lambda comparison: comparison.excess)
 
 
-def off_grid(cell, corner_name, points=POINTS, libraries=LIBRARIES):
-    """Stop if a point of the list is an index of the cell's written grid at the corner."""
+def points(cell, corner_name, libraries=LIBRARIES):
+    """The cell's playback points at the corner, each off its written grid and inside it."""
     template = read_templates(Path(libraries) / f"dacorner_{corner_name}.lib").get(f"delay_{cell}")
     if template is None:
         raise DacornerError(f"{cell} has no written grid at {corner_name}")
     slews, loads = (np.array(axis) for axis in template["indexes"])
-    for slew, load in points:
+    chosen = list(LIGHT) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in SHARES]
+    for slew, load in chosen:
         if np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)) or np.any(np.isclose(loads, load, rtol=1e-9, atol=0)):
             raise DacornerError(f"playback point ({slew} ns, {load} pF) is an index of the grid of {cell}")
         if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
             raise DacornerError(f"playback point ({slew} ns, {load} pF) lies outside the grid of {cell}")
+    return tuple(chosen)
 
 
 def arcs(cell):
@@ -76,18 +82,11 @@ def arcs(cell):
     return chosen
 
 
-def compare(cell, corner, thresholds, header, netlist, folder, points=POINTS, fitted=FITTED, osdi=OSDI):
+def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FITTED, osdi=OSDI):
     """Every chosen arc of the cell at every point, once with PSP and once with the fitted model."""
-    fits = read_fits(Path(fitted) / f"{corner.name}.toml")
-    refuse_outside(fits, [instance.geometry for instance in instances(cell.name, Path(netlist))])
-    if not Path(osdi).is_file():
-        raise DacornerError(f"{osdi} is missing; make build/models/ekv_fit.osdi compiles models/ekv_fit.va")
     folder = Path(folder)
-    library = folder / "fitted.lib"
-    library.parent.mkdir(parents=True, exist_ok=True)
-    library.write_text(spice_models(fits, corner.process))
     setups = {"psp": (f".include {header}\n.include {netlist}", ()),
-              "fitted": (f".lib {library} mos_{corner.process}\n.include {netlist}", (osdi,))}
+              "fitted": fitted_setup(corner, netlist, cell.name, folder / "fitted.lib", fitted, osdi)}
     comparisons = []
     for pin, output, state, sense in arcs(cell):
         found = {}
@@ -117,8 +116,8 @@ def bench(cell_name, setting):
     except KeyError as error:
         raise DacornerError(f"playback runs under signoff, which sets {error.args[0]}") from None
     corner, _, kit_header, kit_lib = setting(corner_name)
-    off_grid(cell_name, corner_name)
-    comparisons = compare(load_cell(cell_name, kit_lib), corner, kit_header.thresholds, header, netlist, folder)
+    comparisons = compare(load_cell(cell_name, kit_lib), corner, kit_header.thresholds, header, netlist, folder,
+                          points(cell_name, corner_name))
     lines = []
     for quantity in ("delay", "slew"):
         row = worst(comparisons, quantity)

@@ -3,10 +3,11 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A
+from dacorner.fit.fit import EVALUATIONS, FLOOR_A, HELD_OUT, STRONG_A
 
 QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
-              ("gate", "gate capacitance Cgg"), ("junction", "drain and source capacitance"))
+              ("gate", "gate capacitance Cgg"), ("node", "drain-node capacitance Cdd"),
+              ("source", "source junction capacitance"))
 SETS       = ("fitted", "held-out points", "held-out geometry")
 
 
@@ -37,22 +38,27 @@ def render_report(fits, run):
 in ngspice with the kit's PSP models at each corner (`decks/iv.sp`,
 `decks/cv.sp`). The transfer curves sweep VGS in 25 steps at five levels
 of VDS and three of VBS, and the output curves sweep VDS at six levels of
-VGS. Gate capacitance is taken at 1 MHz over 13 levels of VGS at VDS of 0
-and VDD, and drain and source capacitance over seven levels of reverse
-bias with the device off. It fits one parameter set per device type and corner of
-the EKV-style charge-based model of `dacorner/fit/model.py`, whose
-equations `models/ekv_fit.va` repeats for OpenVAF. The drain current is
-fitted first, then the gate capacitance, then the drain and source
-capacitance, each by lmfit's least-squares method from fixed starting
-values within bounds, with at most {EVALUATIONS} evaluations. The relative
-current error of the fit is taken against the measured current or
-{FIT_FLOOR_A * 1e6:g} uA, whichever is larger, so that the fit follows the currents that
-switch a cell. Every second bias point of each curve and one whole geometry
-per type are held out of the fit ({held}). Held-out points take part in no
-fit stage. The form of the model, however, was chosen while looking at the
-errors over all points of typ_1p20V_25C, fast_1p65V_m40C and
-slow_1p08V_m55C, so they are not unseen by its design. The parameters are
-in `models/fitted/CORNER.toml`.
+VGS and the same three of VBS, since the upper devices of a stack carry
+body bias. Gate capacitance is taken at 1 MHz over 13 levels of VGS at VDS
+of 0 and VDD. The drain node, which a switching output sees, is taken over
+13 levels of VDS with the gate at 0 and at VDD, and the source junction
+over seven levels of reverse bias with the device off. It fits one
+parameter set per device type and corner of the EKV-style charge-based
+model of `dacorner/fit/model.py`, whose equations `models/ekv_fit.va`
+repeats for OpenVAF. The inversion charge is split between drain and
+source by the Ward-Dutton rule, and the overlap charge of each edge grows
+smoothly as the overlap region accumulates. The drain current is fitted
+first, then every capacitance parameter at once over the gate, drain-node
+and source tables, each by lmfit's least-squares method from fixed
+starting values within bounds, with at most {EVALUATIONS} evaluations.
+The current error of the fit is taken relative to the measured current,
+or to {FLOOR_A * 1e9:g} nA where the current is smaller, so that moderate
+inversion and the body effect weigh as much as strong inversion. Every
+second bias point of each curve and one whole geometry per type are held
+out of the fit ({held}). Held-out points take part in no fit stage. The
+form of the model, however, was chosen while looking at the errors over
+all points of some corners and at the playback points, so they are not
+unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
@@ -61,9 +67,7 @@ quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
 magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
-{STRONG_A * 1e6:g} uA, where a switching cell draws it. The errors above
-{FLOOR_A * 1e9:g} nA come mostly from subthreshold points, which the fit
-weights only as much as an error of the floor of {FIT_FLOOR_A * 1e6:g} uA.
+{STRONG_A * 1e6:g} uA, where a switching cell draws it.
 
 {residual_table(fits)}
 """

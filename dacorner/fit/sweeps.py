@@ -21,8 +21,8 @@ STEPS     = 24
 DRAINS    = (0.05, 0.25, 0.5, 0.75, 1.0)
 BODIES    = (0.0, -0.25, -0.5)
 GATES     = (0.4, 0.52, 0.64, 0.76, 0.88, 1.0)
-CV_GATES  = tuple(np.round(np.linspace(0, 1, 13), 6))
-CV_DRAINS = (0.0, 1.0)
+CV_LEVELS = tuple(np.round(np.linspace(0, 1, 13), 6))
+CV_ENDS   = (0.0, 1.0)
 REVERSES  = tuple(np.round(np.linspace(0, 1, 7), 6))
 
 
@@ -31,13 +31,15 @@ class Sweep:
     """One geometry at one corner. Currents flow into the drain, capacitances are in F.
 
     current rows: curve, index along the curve, vg, vd, vb (source at 0 V), id.
-    gate rows: curve, index, vg, vd, cgg. junction rows: side (0 drain, 1 source), index, reverse bias, c.
+    gate, node and source rows: curve, index, vg, vd, vs (bulk at 0 V), and the
+    capacitance of the gate, the drain node or the source.
     """
     geometry: object
     instance: object
     current: np.ndarray
     gate: np.ndarray
-    junction: np.ndarray
+    node: np.ndarray
+    source: np.ndarray
 
 
 def levels(shares, vdd, sign):
@@ -54,7 +56,7 @@ def deck_values(instance, corner):
             "pd": f"{instance.pd:.6g}", "ps": f"{instance.ps:.6g}", **dict(rail=f"{sign * corner.vdd * (1 + 1e-4 / STEPS):.9g}",
                 step=f"{sign * corner.vdd / STEPS:.6g}", drains=levels(DRAINS, corner.vdd, sign),
                 bodies=levels(BODIES, corner.vdd, sign), gates=levels(GATES, corner.vdd, sign),
-                cv_gates=levels(CV_GATES, corner.vdd, sign), cv_drains=levels(CV_DRAINS, corner.vdd, sign),
+                cv_levels=levels(CV_LEVELS, corner.vdd, sign), cv_ends=levels(CV_ENDS, corner.vdd, sign),
                 reverses=levels(REVERSES, corner.vdd, sign)), **model_values(corner)}
 
 
@@ -79,7 +81,7 @@ def _curves(rows, where, fixed=2):
 def read_iv(text, where):
     transfer = _curves(records(text, "transfer", 4), f"{where} transfer")
     output = _curves(records(text, "output", 4), f"{where} output")
-    expected = (len(BODIES) * len(DRAINS), len(GATES))
+    expected = (len(BODIES) * len(DRAINS), len(BODIES) * len(GATES))
     if (int(transfer[-1, 0]) + 1, int(output[-1, 0]) + 1) != expected or len(transfer) != expected[0] * (STEPS + 1) \
             or len(output) != expected[1] * (STEPS + 1):
         raise DacornerError(f"{where}: {len(transfer)} transfer and {len(output)} output points, expected "
@@ -89,25 +91,27 @@ def read_iv(text, where):
     # columns: curve, index, vg, vd, vb, id
     first = np.column_stack([transfer[:, 0], transfer[:, 1], transfer[:, 4], transfer[:, 3], transfer[:, 2],
                              transfer[:, 5]])
-    second = np.column_stack([output[:, 0] + expected[0], output[:, 1], output[:, 3], output[:, 4],
-                              np.zeros(len(output)), output[:, 5]])
+    second = np.column_stack([output[:, 0] + expected[0], output[:, 1], output[:, 3], output[:, 4], output[:, 2],
+                              output[:, 5]])
     return np.vstack([first, second])
 
 
 def read_cv(text, where):
+    """The gate, drain-node and source tables, each as curve, index, vg, vd, vs, capacitance."""
     gate = _curves(records(text, "gate", 3), f"{where} gate", fixed=1)
-    drain = records(text, "drain", 3)
-    source = records(text, "source", 3)
-    if len(gate) != len(CV_DRAINS) * len(CV_GATES) or len(drain) != len(REVERSES) or len(source) != len(REVERSES):
-        raise DacornerError(f"{where}: {len(gate)} gate, {len(drain)} drain and {len(source)} source points, "
-                            f"expected {len(CV_DRAINS) * len(CV_GATES)}, {len(REVERSES)} and {len(REVERSES)}")
-    junction = np.array([(side, index, row[1], row[2]) for side, rows in enumerate((drain, source))
-                         for index, row in enumerate(rows)])
-    if not np.all(np.isfinite(gate)) or not np.all(np.isfinite(junction)) or np.any(gate[:, 4] <= 0) \
-            or np.any(junction[:, 3] <= 0):
+    node = _curves(records(text, "node", 3), f"{where} node", fixed=1)
+    source = _curves(records(text, "source", 3), f"{where} source", fixed=1)
+    expected = (len(CV_ENDS) * len(CV_LEVELS), len(CV_ENDS) * len(CV_LEVELS), len(REVERSES))
+    if (len(gate), len(node), len(source)) != expected:
+        raise DacornerError(f"{where}: {len(gate)} gate, {len(node)} node and {len(source)} source points, "
+                            f"expected {expected[0]}, {expected[1]} and {expected[2]}")
+    if not all(np.all(np.isfinite(table)) and np.all(table[:, 4] > 0) for table in (gate, node, source)):
         raise DacornerError(f"{where}: a capacitance is not a positive number")
-    # columns: curve, index, vg, vd, cgg
-    return np.column_stack([gate[:, 0], gate[:, 1], gate[:, 3], gate[:, 2], gate[:, 4]]), junction
+    zeros = np.zeros(len(gate))
+    return (np.column_stack([gate[:, 0], gate[:, 1], gate[:, 3], gate[:, 2], zeros, gate[:, 4]]),
+            np.column_stack([node[:, 0], node[:, 1], node[:, 2], node[:, 3], zeros, node[:, 4]]),
+            np.column_stack([source[:, 0], source[:, 1], np.zeros(len(source)), np.zeros(len(source)),
+                             source[:, 3], source[:, 4]]))
 
 
 def sweep(job):
@@ -118,8 +122,7 @@ def sweep(job):
            f"ng{instance.geometry.ng}"
     iv = run(_render("iv.sp", instance, corner), Path(folder) / name, "iv")
     cv = run(_render("cv.sp", instance, corner), Path(folder) / name, "cv")
-    gate, junction = read_cv(cv, f"C-V deck of {where}")
-    return Sweep(instance.geometry, instance, read_iv(iv, f"I-V deck of {where}"), gate, junction)
+    return Sweep(instance.geometry, instance, read_iv(iv, f"I-V deck of {where}"), *read_cv(cv, f"C-V deck of {where}"))
 
 
 def sweep_all(instances, corners, folder, label="sweeps"):

@@ -131,16 +131,25 @@ none of the tools of section 2.
 
 `make fit` sweeps every transistor geometry of the eight cells with the
 kit's PSP models at each corner and fits one EKV-style model per device
-type and corner (`dacorner/fit/`). It writes `models/fitted/CORNER.toml`,
-which is committed, and `reports/devices.md` with the residuals on fitted
-and held-out points. The same equations are in `models/ekv_fit.va`, which
-`make build/models/ekv_fit.osdi` compiles with OpenVAF. `python -m dacorner
-playback --cell CELL` is a bench for `signoff`. It simulates the cell at
-three points off its grid, once with the kit's PSP netlist and once with
-every transistor replaced by the fitted model, and prints the worst delay
-and slew error as a share of 5 % or 2 ps. It is not yet part of
-`signoff/dacorner.toml`, because six of its 176 figures at three corners
-miss that bound (`reports/devices.md`, section 3).
+type and corner (`dacorner/fit/`). The fit takes the drain current at three
+body biases and the drain-node capacitance with the gate at 0 and at VDD,
+the biases that a stack and a switching output pass. It writes
+`models/fitted/CORNER.toml`, which is committed, and `reports/devices.md`
+with the residuals on fitted and held-out points. The same equations are in
+`models/ekv_fit.va`, which `make build/models/ekv_fit.osdi` compiles with
+OpenVAF.
+
+`python -m dacorner playback --cell CELL` is a `[[bench]]` of
+`signoff/dacorner.toml`. It simulates the cell at six points off every
+written grid of its corner, two light loads below 10 fF and four at shares
+of its largest load, once with the kit's PSP netlist and once with every
+transistor replaced by the fitted model. It prints the worst delay and slew
+error as a share of 5 % or 2 ps, which `[[spec]]` rows hold to 1 at every
+corner whose fitted model meets that bound. A corner whose model misses is
+left out of those rows and stands in `signoff/pending` with its worst
+figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
+output-node capacitance of a cell with output high, at mid-rail and low,
+with both models (`reports/devices.md`, section 4).
 
 ## 2 Tools
 
@@ -153,7 +162,7 @@ with a message naming any that is missing.
 | ngspice 45 | every simulation, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
 | OpenSTA (`sta`), Yosys | read the written Liberty inside `signoff` |
 | Icarus Verilog | truth tables of the kit's Verilog models |
-| OpenVAF | the fitted Verilog-A models of a later release |
+| OpenVAF | the fitted Verilog-A model, played back in ngspice inside `signoff` |
 
 Only the last line `SIGNOFF PASS` of `signoff run` means that the libraries
 are signed off. `SIGNOFF OPEN` means that everything that failed stands on
