@@ -3,7 +3,7 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import EVALUATIONS, FLOOR_A, HELD_OUT, STRONG_A
+from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A
 
 QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
               ("gate", "gate capacitance Cgg"), ("node", "drain-node capacitance Cdd"),
@@ -51,9 +51,9 @@ smoothly as the overlap region accumulates. The drain current is fitted
 first, then every capacitance parameter at once over the gate, drain-node
 and source tables, each by lmfit's least-squares method from fixed
 starting values within bounds, with at most {EVALUATIONS} evaluations.
-The current error of the fit is taken relative to the measured current,
-or to {FLOOR_A * 1e9:g} nA where the current is smaller, so that moderate
-inversion and the body effect weigh as much as strong inversion. Every
+The current error of the fit is taken against the measured current or
+{FIT_FLOOR_A * 1e6:g} uA, whichever is larger, so that the fit follows the
+currents that switch a cell (section 5 gives the smaller floors tried). Every
 second bias point of each curve and one whole geometry per type are held
 out of the fit ({held}). Held-out points take part in no fit stage. The
 form of the model, however, was chosen while looking at the errors over
@@ -67,7 +67,9 @@ quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
 magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
-{STRONG_A * 1e6:g} uA, where a switching cell draws it.
+{STRONG_A * 1e6:g} uA, where a switching cell draws it. The errors above
+{FLOOR_A * 1e9:g} nA come mostly from subthreshold points, which the fit
+weighs only as much as an error of {FIT_FLOOR_A * 1e6:g} uA.
 
 {residual_table(fits)}
 """

@@ -30,7 +30,7 @@ unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-Made by `python -m dacorner fit` at commit 6617752, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+Made by `python -m dacorner fit` at commit f3e29ab, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
