@@ -57,8 +57,8 @@ currents that switch a cell (section 5 gives the smaller floors tried). Every
 second bias point of each curve and one whole geometry per type are held
 out of the fit ({held}). Held-out points take part in no fit stage. The
 form of the model, however, was chosen while looking at the errors over
-all points of some corners and at the playback points, so they are not
-unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
+all points of typ_1p20V_25C and slow_1p08V_m55C and at the playback points
+of every corner, so they are not unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 

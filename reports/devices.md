@@ -19,9 +19,9 @@ smoothly as the overlap region accumulates. The drain current is fitted
 first, then every capacitance parameter at once over the gate, drain-node
 and source tables, each by lmfit's least-squares method from fixed
 starting values within bounds, with at most 4000 evaluations.
-The current error of the fit is taken relative to the measured current,
-or to 10 nA where the current is smaller, so that moderate
-inversion and the body effect weigh as much as strong inversion. Every
+The current error of the fit is taken against the measured current or
+10 uA, whichever is larger, so that the fit follows the
+currents that switch a cell (section 5 gives the smaller floors tried). Every
 second bias point of each curve and one whole geometry per type are held
 out of the fit (sg13_lv_nmos W = 0.64 um, L = 0.13 um, ng = 1 and sg13_lv_pmos W = 1 um, L = 0.13 um, ng = 1). Held-out points take part in no fit stage. The
 form of the model, however, was chosen while looking at the errors over
@@ -30,12 +30,14 @@ unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-Made by `python -m dacorner fit` at commit f3e29ab, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+Made by `python -m dacorner fit` at commit f36b484, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
 magnitude is above 10 nA, as the plan asks, and again above
-10 uA, where a switching cell draws it.
+10 uA, where a switching cell draws it. The errors above
+10 nA come mostly from subthreshold points, which the fit
+weighs only as much as an error of 10 uA.
 
 | Corner | Device | Quantity | Fitted | Held-out points | Held-out geometry |
 |---|---|---|---|---|---|
