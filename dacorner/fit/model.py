@@ -129,7 +129,9 @@ def junction_charge(v, area, perimeter, p):
 def overlap_charge(p, weff, voltage):
     """Gate charge over one edge of the channel, per its gate-to-edge voltage.
 
-    The constant part is the overlap and the fringe. The part that grows
+    The constant part is the overlap, which scales with width, and the
+    fringe, which does not, since the kit's wide multi-finger devices hold
+    less capacitance per width than its narrow ones. The part that grows
     smoothly by cgl above about vov is the overlap region accumulating, which
     the kit's devices show as a drain capacitance that rises with the gate.
     """

@@ -107,11 +107,10 @@ def read_cv(text, where):
                             f"expected {expected[0]}, {expected[1]} and {expected[2]}")
     if not all(np.all(np.isfinite(table)) and np.all(table[:, 4] > 0) for table in (gate, node, source)):
         raise DacornerError(f"{where}: a capacitance is not a positive number")
-    zeros = np.zeros(len(gate))
-    return (np.column_stack([gate[:, 0], gate[:, 1], gate[:, 3], gate[:, 2], zeros, gate[:, 4]]),
-            np.column_stack([node[:, 0], node[:, 1], node[:, 2], node[:, 3], zeros, node[:, 4]]),
-            np.column_stack([source[:, 0], source[:, 1], np.zeros(len(source)), np.zeros(len(source)),
-                             source[:, 3], source[:, 4]]))
+    zeros = lambda table: np.zeros(len(table))
+    return (np.column_stack([gate[:, 0], gate[:, 1], gate[:, 3], gate[:, 2], zeros(gate), gate[:, 4]]),
+            np.column_stack([node[:, 0], node[:, 1], node[:, 2], node[:, 3], zeros(node), node[:, 4]]),
+            np.column_stack([source[:, 0], source[:, 1], zeros(source), zeros(source), source[:, 3], source[:, 4]]))
 
 
 def sweep(job):
