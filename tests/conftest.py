@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # tests/conftest.py
-# Reference corner, its kit header and a result cache
+# Reference corner, kit header, result cache and fitted model
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 
 import pytest
 
+from dacorner import ROOT
+from dacorner.fit.playback import OSDI
 from dacorner.kit import stdcell_file
 from dacorner.kit.corners import corner
 from dacorner.kit.liberty import read_header
@@ -31,3 +34,15 @@ def reference():
 @pytest.fixture(scope="session")
 def header():
     return read_header(stdcell_file("lib", f"sg13g2_stdcell_{CORNER}.lib"))
+
+
+# A build copy missing or older than the source misses the last edit of the
+# model, so a fresh one is compiled for the session.
+@pytest.fixture(scope="session")
+def osdi(tmp_path_factory):
+    source = ROOT / "models" / "ekv_fit.va"
+    if OSDI.is_file() and OSDI.stat().st_mtime >= source.stat().st_mtime:
+        return OSDI
+    path = tmp_path_factory.mktemp("osdi") / "ekv_fit.osdi"
+    subprocess.run(["openvaf", str(source), "-o", str(path)], check=True)
+    return path

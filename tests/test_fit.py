@@ -4,16 +4,15 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
-from dacorner import ROOT, DacornerError
+from dacorner import DacornerError
 from dacorner.fit import model, playback
 from dacorner.fit.files import FITTED, read_fits, refuse_outside, spice_models, write_fits
 from dacorner.fit.fit import HELD_OUT, Fit, error_figures, fit_kind, relative_errors
-from dacorner.fit.playback import OSDI, Comparison, compare, points, worst
+from dacorner.fit.playback import Comparison, compare, points, worst
 from dacorner.fit.sweeps import (BODIES, CV_ENDS, CV_LEVELS, DRAINS, GATES, REVERSES, STEPS, Sweep, read_cv,
                                  read_iv)
 from dacorner.kit import kit_root, stdcell_file
@@ -367,17 +366,6 @@ def test_playback_points_without_a_grid_stop(tmp_path):
 # ----------------------------------------------------------------------------
 # Second simulation with OpenVAF and ngspice
 # ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    # A build copy older than the source misses the last edit of the model, so a fresh one is compiled.
-    source = ROOT / "models" / "ekv_fit.va"
-    if OSDI.is_file() and OSDI.stat().st_mtime >= source.stat().st_mtime:
-        return OSDI
-    path = tmp_path_factory.mktemp("osdi") / "ekv_fit.osdi"
-    subprocess.run(["openvaf", str(source), "-o", str(path)], check=True)
-    return path
-
 
 def point_deck(kind, device, library, bias):
     size = f"ad={device.ad:g} as={device.as_:g} pd={device.pd:g} ps={device.ps:g}"

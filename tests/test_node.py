@@ -15,12 +15,20 @@ DECK   = "run/psp/sg13g2_inv_8_typ_1p20V_25C.sp"
 GOOD   = ["node 0 1.08e-14", "node 1 8.78e-15", "node 2 9.68e-15"]
 
 
-def test_inv8_node_with_psp(tmp_path):
-    found = {row.bias: row for row in node_capacitance("sg13g2_inv_8", CORNER, tmp_path)}
+def test_inv8_node_with_psp(tmp_path, osdi):
+    found = {row.bias: row for row in node_capacitance("sg13g2_inv_8", CORNER, tmp_path, osdi=osdi)}
 
     assert list(found) == ["high", "mid-rail", "low"]
     assert all(5 < row.psp / FF < 40 for row in found.values())
     assert found["mid-rail"].psp != pytest.approx(found["high"].psp, rel=1e-3, abs=0)
+
+
+def test_stack_node_sees_its_inner_nodes(tmp_path, osdi):
+    # With the output high the nor4_2 pMOS stack carries no current. A model
+    # without conductance at zero VDS hides the inner nodes and reads 43 % low.
+    found = {row.bias: row for row in node_capacitance("sg13g2_nor4_2", CORNER, tmp_path, osdi=osdi)}
+
+    assert abs(found["high"].error) < 10
 
 
 @pytest.mark.parametrize("lines, message", [
