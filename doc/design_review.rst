@@ -75,10 +75,9 @@ which case the pending row of the sign-off that stands for it is named.
      - The solver and playback benches at every corner on a clean clone.
      - Built. ``make fit`` writes and commits the fits of all eleven
        corners, and the playback bench of the sign-off reads them at every
-       corner. Its rows hold at eight corners. fast_1p32V_m40C,
-       slow_1p08V_m55C and fast_1p32V_m55C miss and are left out of the
-       rows (``reports/devices.md``, section 3). Pending rows
-       ``miss:playback/CORNER``.
+       corner. Its rows hold at ten corners. slow_1p08V_m55C misses and is
+       left out of the rows (``reports/devices.md``, section 3). Pending row
+       ``miss:playback/slow_1p08V_m55C``.
    * - R3
      - The CI budget counted only the sample rebuild. The sign-off at eleven
        corners, the benches and the rerun of each fault in its copy were
@@ -188,7 +187,7 @@ which case the pending row of the sign-off that stands for it is named.
      - Not built yet. Pending row ``plan:solver``.
 
 Seven findings are built, R2, R3, R4, R5, R6, R7 and R9, for the eight
-cells at the eleven corners, R2 with three corners listed as misses. The
+cells at the eleven corners, R2 with one corner listed as a miss. The
 other three, R1, R8 and R10, are not built yet. Their fixes stand in the plan, and neither the fix nor its test exists
 in the project.
 
@@ -488,10 +487,11 @@ given in the following table.
        of all eleven corners.
      - The playback rows at every corner. Built. The fit takes output
        curves at three body biases, and the drain node with the gate at 0
-       and at VDD. Fits that weigh currents below 10 uA as themselves put
-       nMOS stacks past the bound at typ_1p20V_25C and were not adopted
+       and at VDD, and the model takes the charge-sheet relation for the
+       inversion charge. Fits that weigh currents below 10 uA as themselves
+       put nMOS stacks past the bound at typ_1p20V_25C and were not adopted
        (``reports/devices.md``, section 5). The o21ai_1 slew at
-       slow_1p08V_m55C still misses, 1.75 times the bound, and its corner
+       slow_1p08V_m55C still misses, 1.43 times the bound, and its corner
        stands under ``miss:playback/slow_1p08V_m55C``.
    * - T5
      - Three splits of 0.001 to 0.006725 pF give 0.001715625 pF, seven

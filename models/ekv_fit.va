@@ -52,7 +52,7 @@ module ekv_fit(d, g, s, b);
     parameter real    cdf    = 0       from [0:inf);
 
     real ut, width, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
-    real forward, reverse, i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
+    real i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
     real q_f, q_r, shares, share_low, share_high, scale, inversion_low, inversion_high, inversion_drain;
     real inversion_source, area, depletion, vgs, vgd, overlap_source, overlap_drain;
     real drain_junction, source_junction, qg, qd, qs, qb;
@@ -68,6 +68,23 @@ module ekv_fit(d, g, s, b);
             junction = density * size * (builtin / (1 - grading)
                        * (pow(1 + clipped / builtin, 1 - grading) - 1)
                        + (v - clipped) * pow(0.5, -grading));
+        end
+    endfunction
+
+    // normalised inversion charge from 2 q + ln q = drive, four Newton steps
+    analog function real charge;
+        input drive;
+        real drive, clipped, start, step;
+        integer k;
+        begin
+            clipped = max(drive, -600);
+            start   = max(clipped / 2, 0) + ln(1 + exp(-abs(clipped / 2)));
+            start   = start * start;
+            charge  = start / (0.5 + sqrt(0.25 + start));
+            for (k = 0; k < 4; k = k + 1) begin
+                step   = (2 * charge + ln(charge) - clipped) / (2 + 1 / charge);
+                charge = max(charge - step, charge / 10);
+            end
         end
     endfunction
 
@@ -115,11 +132,11 @@ module ekv_fit(d, g, s, b);
 
         // forward and reverse normalised currents on a spread thermal voltage
         width   = spread * ut;
-        forward = ln(1 + limexp((vp - low) / (2 * width)));
-        reverse = ln(1 + limexp((vp - high) / (2 * width)));
-        i_f   = forward * forward;
-        i_r   = reverse * reverse;
-        vdsat = 2 * width * forward;
+        q_f   = charge((vp - low) / width);
+        q_r   = charge((vp - high) / width);
+        i_f   = q_f * q_f + q_f;
+        i_r   = q_r * q_r + q_r;
+        vdsat = 2 * width * sqrt(i_f);
 
         // drain current with velocity saturation, mobility and length modulation
         specific   = 2 * slope * kp * weff / leff * width * width;
@@ -133,8 +150,6 @@ module ekv_fit(d, g, s, b);
             ids = -ids;
 
         // charges: inversion split by Ward-Dutton, depletion, overlap and junctions
-        q_f = sqrt(0.25 + i_f) - 0.5;
-        q_r = sqrt(0.25 + i_r) - 0.5;
         shares     = 15 * (q_f + q_r) * (q_f + q_r) + 1e-30;
         share_low  = (6 * q_f * q_f * q_f + 12 * q_f * q_f * q_r + 8 * q_f * q_r * q_r + 4 * q_r * q_r * q_r) / shares;
         share_high = (6 * q_r * q_r * q_r + 12 * q_r * q_r * q_f + 8 * q_r * q_f * q_f + 4 * q_f * q_f * q_f) / shares;

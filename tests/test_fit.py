@@ -144,6 +144,21 @@ def test_drain_node_holds_the_channel_share_with_the_gate_on():
     assert on - off > 0.01 * off
 
 
+def test_inversion_charge_by_hand():
+    # 2 q + ln q = 0 at q = 0.4263028; 2 q + ln q = 10 at q = 4.2737537
+    found = model.inversion_charge(np.array([0.0, 10.0]))
+    assert found == pytest.approx([0.4263028, 4.2737537], rel=1e-6, abs=0)
+
+
+def test_inversion_charge_meets_its_relation_everywhere():
+    drive = np.linspace(-600, 300, 90001)
+    charge = model.inversion_charge(drive)
+
+    assert np.max(np.abs(2 * charge + np.log(charge) - drive)) < 1e-12
+    assert np.all(np.diff(charge) > 0)
+    assert model.inversion_charge(-900.0) == model.inversion_charge(-600.0)
+
+
 # ----------------------------------------------------------------------------
 # Error figures
 # ----------------------------------------------------------------------------
@@ -448,8 +463,8 @@ def test_nor4_rising_delay_within_the_bound(tmp_path, osdi, header):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: o21ai_1 B1 to Y with A1 low and A2 high, input rise at "
-                                       "0.075 ns and 0.12 pF, slow_1p08V_m55C: slew fitted 1078.3 ps against "
-                                       "991.7 ps, 1.75 times 5 % or 2 ps")
+                                       "0.075 ns and 0.12 pF, slow_1p08V_m55C: slew fitted 1062.5 ps against "
+                                       "991.7 ps, 1.43 times 5 % or 2 ps")
 def test_o21ai_stack_slew_within_the_bound(tmp_path, osdi, header):
     found = playback_at("slow_1p08V_m55C", "sg13g2_o21ai_1", (0.075, 0.12), tmp_path, osdi, header)
 

@@ -10,6 +10,8 @@ import numpy as np
 BOLTZMANN_Q = 8.617333262e-5
 LOWER_FC    = 0.5
 LEAK_S      = 1e-12
+NEWTON      = 4
+DEEPEST     = -600.0
 
 # ----------------------------------------------------------------------------
 # Parameters: start for nMOS, start for pMOS, least, greatest
@@ -68,6 +70,22 @@ def softplus(value):
     return np.logaddexp(0.0, value)
 
 
+def inversion_charge(drive):
+    """Normalised inversion charge q of one channel end, from 2 q + ln q = drive.
+
+    The start is the charge of the interpolation ln(1 + exp(drive / 2)) squared,
+    and four Newton steps bring it to the charge-sheet relation within 1e-12.
+    A drive below -600 is taken as -600, where exp would underflow.
+    """
+    drive = np.maximum(np.asarray(drive, float), DEEPEST)
+    start = softplus(drive / 2) ** 2
+    charge = start / (0.5 + np.sqrt(0.25 + start))
+    for _ in range(NEWTON):
+        step = (2 * charge + np.log(charge) - drive) / (2 + 1 / charge)
+        charge = np.maximum(charge - step, charge / 10)
+    return charge
+
+
 def _core(p, sign, w, l, ng, bias, ut):
     """Normalised-frame quantities shared by the current and the charges."""
     vgb = sign * (np.asarray(bias.vg, float) - bias.vb)
@@ -89,14 +107,15 @@ def _core(p, sign, w, l, ng, bias, ut):
                                                                     - p["gamma"] / 2), -p["phi"])
     slope = 1 + p["gamma"] / (2 * np.sqrt(p["phi"] + vp + 4 * ut))
 
-    # Forward and reverse normalised currents. The thermal voltage is spread
-    # by a factor, which widens moderate inversion and the subthreshold slope
-    # and leaves the strong-inversion current as it is.
+    # Forward and reverse normalised currents from the inversion charge at
+    # each end of the channel, i = q^2 + q. The thermal voltage is spread by a
+    # factor, which widens moderate inversion and the subthreshold slope and
+    # leaves the strong-inversion current as it is.
     width = p["spread"] * ut
-    forward = softplus((vp - low) / (2 * width))
-    reverse = softplus((vp - high) / (2 * width))
+    q_f, q_r = inversion_charge((vp - low) / width), inversion_charge((vp - high) / width)
+    i_f = q_f ** 2 + q_f
     return dict(vgb=vgb, vdb=vdb, vsb=vsb, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp, slope=slope,
-                width=width, i_f=forward ** 2, i_r=reverse ** 2, vdsat=2 * width * forward)
+                width=width, i_f=i_f, i_r=q_r ** 2 + q_r, q_f=q_f, q_r=q_r, vdsat=2 * width * np.sqrt(i_f))
 
 
 def current(p, kind, w, l, ng, bias, ut):
@@ -152,7 +171,7 @@ def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
     sign = SIGN[kind]
     core = _core(p, sign, w, l, ng, bias, ut)
     area = p["cox"] * core["weff"] * core["leff"]
-    q_f, q_r = np.sqrt(0.25 + core["i_f"]) - 0.5, np.sqrt(0.25 + core["i_r"]) - 0.5
+    q_f, q_r = core["q_f"], core["q_r"]
     scale = -area * 2 * core["slope"] * core["width"]
     low, high = partition(q_f, q_r)
     inversion_low, inversion_high = scale * low, scale * high

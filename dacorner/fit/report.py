@@ -45,9 +45,11 @@ of 0 and VDD. The drain node, which a switching output sees, is taken over
 over seven levels of reverse bias with the device off. It fits one
 parameter set per device type and corner of the EKV-style charge-based
 model of `dacorner/fit/model.py`, whose equations `models/ekv_fit.va`
-repeats for OpenVAF. The inversion charge is split between drain and
-source by the Ward-Dutton rule, and the overlap charge of each edge grows
-smoothly as the overlap region accumulates. The drain current is fitted
+repeats for OpenVAF. The inversion charge at each end of the channel
+follows the charge-sheet relation 2 q + ln q = (VP - V) / UT, solved by
+Newton steps, and is split between drain and source by the Ward-Dutton
+rule. The overlap charge of each edge grows smoothly as the overlap region
+accumulates. The drain current is fitted
 first, then every capacitance parameter at once over the gate, drain-node
 and source tables, each by lmfit's least-squares method from fixed
 starting values within bounds, with at most {EVALUATIONS} evaluations.
