@@ -13,9 +13,11 @@ of 0 and VDD. The drain node, which a switching output sees, is taken over
 over seven levels of reverse bias with the device off. It fits one
 parameter set per device type and corner of the EKV-style charge-based
 model of `dacorner/fit/model.py`, whose equations `models/ekv_fit.va`
-repeats for OpenVAF. The inversion charge is split between drain and
-source by the Ward-Dutton rule, and the overlap charge of each edge grows
-smoothly as the overlap region accumulates. The drain current is fitted
+repeats for OpenVAF. The inversion charge at each end of the channel
+follows the charge-sheet relation 2 q + ln q = (VP - V) / UT, solved by
+Newton steps, and is split between drain and source by the Ward-Dutton
+rule. The overlap charge of each edge grows smoothly as the overlap region
+accumulates. The drain current is fitted
 first, then every capacitance parameter at once over the gate, drain-node
 and source tables, each by lmfit's least-squares method from fixed
 starting values within bounds, with at most 4000 evaluations.
@@ -30,7 +32,7 @@ of every corner, so they are not unseen by its design. The parameters are in `mo
 
 ## 2 Residuals
 
-Made by `python -m dacorner fit` at commit f12f4b3, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+Made by `python -m dacorner fit` at commit 9790d66, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
@@ -151,3 +153,225 @@ weighs only as much as an error of 10 uA.
 | typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 4.02 / 12.43 (70) | 4.09 / 11.40 (60) | 2.19 / 4.40 (26) |
 | typ_1p50V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.48 / 7.25 (70) | 2.45 / 7.29 (60) | 1.47 / 3.09 (26) |
 | typ_1p50V_25C | sg13_lv_pmos | source junction capacitance | 1.69 / 3.68 (20) | 1.69 / 3.01 (15) | 0.75 / 1.06 (7) |
+
+## 3 Playback
+
+The playback bench is `python -m dacorner playback --cell CELL`, one
+`[[bench]]` per cell in `signoff/dacorner.toml` with a delay and a slew
+`[[spec]]` row each. For each input, output and sense it takes the first
+sensitising side state and simulates six points with both edges, once with
+the kit's PSP netlist and once with the fitted model. The points are
+(0.031 ns, 4.3 fF) and (0.23 ns, 7.1 fF), and (0.42 ns, 0.09), (1.1 ns,
+0.17), (0.075 ns, 0.4) and (1.7 ns, 0.57) of the cell's largest written
+load, each checked to lie off every written grid of its corner. The figure
+is the worst error of the fitted model against PSP as a share of 5 % or
+2 ps, whichever is larger.
+
+The figures below were made by `signoff sim signoff/dacorner.toml
+playback_CELL` at commit 9790d66, with its fits, for every cell at the ten
+corners of the rows, and with `--corner slow_1p08V_m55C` for the corner
+left out of them. The worst figure per corner over the eight cells is
+given in the following table.
+
+| Corner | Worst delay | Cell | Worst slew | Cell | Cells within both |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.54 | nand2_1 | 0.79 | mux4_1 | 8 of 8 |
+| typ_1p50V_25C | 0.56 | xnor2_1 | 0.76 | inv_8 | 8 of 8 |
+| slow_1p08V_125C | 0.60 | o21ai_1 | 0.67 | o21ai_1 | 8 of 8 |
+| slow_1p35V_125C | 0.60 | o21ai_1 | 0.82 | inv_8 | 8 of 8 |
+| fast_1p32V_m40C | 0.68 | o21ai_1 | 0.89 | mux4_1 | 8 of 8 |
+| fast_1p65V_m40C | 0.73 | o21ai_1 | 0.95 | o21ai_1 | 8 of 8 |
+| typ_1p00V_25C | 0.70 | o21ai_1 | 0.74 | o21ai_1 | 8 of 8 |
+| slow_0p90V_125C | 0.59 | o21ai_1 | 0.74 | o21ai_1 | 8 of 8 |
+| slow_1p08V_150C (extrapolated) | 0.54 | o21ai_1 | 0.64 | o21ai_1 | 8 of 8 |
+| slow_1p08V_m55C (extrapolated) | 1.35 | o21ai_1 | 1.43 | o21ai_1 | 7 of 8 |
+| fast_1p32V_m55C (extrapolated) | 0.77 | o21ai_1 | 0.91 | o21ai_1 | 8 of 8 |
+
+The worst delay and slew figure of every cell at every corner is given in
+the following table, as delay / slew.
+
+| Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.38 / 0.79 | 0.53 / 0.54 | 0.53 / 0.51 | 0.53 / 0.69 | 0.20 / 0.61 | 0.20 / 0.75 | 0.54 / 0.50 | 0.24 / 0.35 |
+| typ_1p50V_25C | 0.40 / 0.75 | 0.55 / 0.61 | 0.56 / 0.66 | 0.52 / 0.73 | 0.36 / 0.74 | 0.36 / 0.76 | 0.55 / 0.61 | 0.33 / 0.29 |
+| slow_1p08V_125C | 0.39 / 0.57 | 0.55 / 0.52 | 0.55 / 0.51 | 0.60 / 0.67 | 0.31 / 0.40 | 0.11 / 0.59 | 0.56 / 0.52 | 0.19 / 0.17 |
+| slow_1p35V_125C | 0.40 / 0.56 | 0.55 / 0.58 | 0.55 / 0.59 | 0.60 / 0.70 | 0.29 / 0.54 | 0.25 / 0.82 | 0.55 / 0.58 | 0.20 / 0.23 |
+| fast_1p32V_m40C | 0.32 / 0.89 | 0.36 / 0.62 | 0.38 / 0.48 | 0.68 / 0.81 | 0.27 / 0.71 | 0.27 / 0.72 | 0.37 / 0.53 | 0.29 / 0.37 |
+| fast_1p65V_m40C | 0.58 / 0.67 | 0.48 / 0.76 | 0.66 / 0.58 | 0.73 / 0.95 | 0.49 / 0.85 | 0.47 / 0.77 | 0.39 / 0.62 | 0.52 / 0.48 |
+| typ_1p00V_25C | 0.41 / 0.59 | 0.56 / 0.51 | 0.56 / 0.52 | 0.70 / 0.74 | 0.43 / 0.42 | 0.44 / 0.37 | 0.57 / 0.52 | 0.43 / 0.33 |
+| slow_0p90V_125C | 0.32 / 0.45 | 0.46 / 0.41 | 0.46 / 0.41 | 0.59 / 0.74 | 0.43 / 0.29 | 0.29 / 0.30 | 0.47 / 0.42 | 0.30 / 0.18 |
+| slow_1p08V_150C | 0.35 / 0.55 | 0.50 / 0.46 | 0.49 / 0.47 | 0.54 / 0.64 | 0.43 / 0.39 | 0.10 / 0.61 | 0.51 / 0.48 | 0.15 / 0.14 |
+| slow_1p08V_m55C | 0.66 / 0.68 | 0.85 / 0.78 | 0.88 / 0.78 | 1.35 / 1.43 | 0.79 / 0.40 | 0.50 / 0.36 | 0.86 / 0.78 | 0.49 / 0.38 |
+| fast_1p32V_m55C | 0.33 / 0.90 | 0.37 / 0.64 | 0.39 / 0.49 | 0.77 / 0.91 | 0.27 / 0.70 | 0.27 / 0.70 | 0.38 / 0.54 | 0.30 / 0.38 |
+
+The one miss is a falling output through a stack of two nMOS devices of
+L = 0.15 um into a heavy load with a fast input, where the fitted model is
+slow. o21ai_1 B1 to Y with A1 low and A2 high, input rise at 0.075 ns and
+0.12 pF, gives a slew of 1,062.5 ps against 991.7 ps (1.43) and a delay of
+873.2 ps against 818.1 ps (1.35) at slow_1p08V_m55C. o21ai_1 is the only
+cell with devices of that length, one geometry of each type among six,
+and in the same fit the current of the nMOS of L = 0.15 um at VGS of VDD
+and no body bias is 9 % to 11 % low below a VDS of 0.1 VDD at that corner,
+where the lower device of the stack works. The corner is left out of the
+playback rows and stands in `signoff/pending` as
+`miss:playback/slow_1p08V_m55C` with that figure. No bound is widened. The
+same slew is a strict expected failure in `tests/test_fit.py`.
+
+## 4 Output node
+
+The output-node capacitance is taken by `python -m dacorner node` with an
+AC source of 1 MHz on the output, once with PSP and once with the fitted
+model. Output high and low hold the inputs at the first vector that gives
+that level. Mid-rail holds the output at VDD/2 and the switching input of
+the first sensitising arc at VDD/2, with its side inputs at their levels.
+The following table was made by `python -m dacorner node` with every corner
+of the locked list and the cells inv_8, nor4_2 and o21ai_1 at commit
+9790d66, with its fits.
+
+| Corner | Cell | Bias | PSP (fF) | Fitted (fF) | Error (%) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_8 | high | 10.88 | 10.66 | -2.1 |
+| typ_1p20V_25C | sg13g2_inv_8 | mid-rail | 8.78 | 9.12 | +3.9 |
+| typ_1p20V_25C | sg13g2_inv_8 | low | 9.68 | 9.62 | -0.6 |
+| typ_1p20V_25C | sg13g2_nor4_2 | high | 10.09 | 9.91 | -1.8 |
+| typ_1p20V_25C | sg13g2_nor4_2 | mid-rail | 9.14 | 9.30 | +1.8 |
+| typ_1p20V_25C | sg13g2_nor4_2 | low | 5.91 | 5.92 | +0.2 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | high | 4.26 | 3.95 | -7.4 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | mid-rail | 4.55 | 4.48 | -1.5 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | low | 3.37 | 3.21 | -4.9 |
+| typ_1p50V_25C | sg13g2_inv_8 | high | 10.73 | 10.46 | -2.5 |
+| typ_1p50V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 9.06 | +2.9 |
+| typ_1p50V_25C | sg13g2_inv_8 | low | 9.51 | 9.43 | -0.9 |
+| typ_1p50V_25C | sg13g2_nor4_2 | high | 9.93 | 9.79 | -1.4 |
+| typ_1p50V_25C | sg13g2_nor4_2 | mid-rail | 10.14 | 10.67 | +5.2 |
+| typ_1p50V_25C | sg13g2_nor4_2 | low | 5.87 | 5.88 | +0.2 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | high | 4.23 | 3.91 | -7.7 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | mid-rail | 5.07 | 5.07 | -0.0 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | low | 3.32 | 3.15 | -5.2 |
+| slow_1p08V_125C | sg13g2_inv_8 | high | 11.05 | 10.85 | -1.8 |
+| slow_1p08V_125C | sg13g2_inv_8 | mid-rail | 8.83 | 9.19 | +4.1 |
+| slow_1p08V_125C | sg13g2_inv_8 | low | 9.86 | 9.71 | -1.5 |
+| slow_1p08V_125C | sg13g2_nor4_2 | high | 10.27 | 10.18 | -0.9 |
+| slow_1p08V_125C | sg13g2_nor4_2 | mid-rail | 8.71 | 8.73 | +0.2 |
+| slow_1p08V_125C | sg13g2_nor4_2 | low | 6.03 | 6.05 | +0.2 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.07 | -6.6 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | mid-rail | 4.38 | 4.33 | -1.2 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | low | 3.49 | 3.35 | -4.0 |
+| slow_1p35V_125C | sg13g2_inv_8 | high | 10.94 | 10.71 | -2.1 |
+| slow_1p35V_125C | sg13g2_inv_8 | mid-rail | 8.78 | 9.11 | +3.8 |
+| slow_1p35V_125C | sg13g2_inv_8 | low | 9.72 | 9.51 | -2.2 |
+| slow_1p35V_125C | sg13g2_nor4_2 | high | 10.15 | 9.97 | -1.7 |
+| slow_1p35V_125C | sg13g2_nor4_2 | mid-rail | 9.78 | 10.09 | +3.1 |
+| slow_1p35V_125C | sg13g2_nor4_2 | low | 6.00 | 5.98 | -0.3 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | high | 4.35 | 4.04 | -7.1 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | mid-rail | 4.93 | 4.91 | -0.3 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | low | 3.44 | 3.28 | -4.7 |
+| fast_1p32V_m40C | sg13g2_inv_8 | high | 10.83 | 10.57 | -2.4 |
+| fast_1p32V_m40C | sg13g2_inv_8 | mid-rail | 8.87 | 9.21 | +3.8 |
+| fast_1p32V_m40C | sg13g2_inv_8 | low | 9.59 | 9.63 | +0.5 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | high | 10.01 | 9.82 | -1.9 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | mid-rail | 9.79 | 10.21 | +4.2 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | low | 5.87 | 5.91 | +0.8 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | high | 4.22 | 3.91 | -7.3 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | mid-rail | 4.90 | 4.89 | -0.2 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | low | 3.30 | 3.12 | -5.3 |
+| fast_1p65V_m40C | sg13g2_inv_8 | high | 10.65 | 10.38 | -2.6 |
+| fast_1p65V_m40C | sg13g2_inv_8 | mid-rail | 8.95 | 9.13 | +2.0 |
+| fast_1p65V_m40C | sg13g2_inv_8 | low | 9.40 | 9.36 | -0.4 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | high | 9.82 | 9.63 | -2.0 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | mid-rail | 10.36 | 10.93 | +5.6 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | low | 5.82 | 5.83 | +0.2 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | high | 4.18 | 3.88 | -7.2 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | mid-rail | 5.27 | 5.32 | +1.0 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | low | 3.24 | 3.06 | -5.6 |
+| typ_1p00V_25C | sg13g2_inv_8 | high | 10.97 | 10.74 | -2.1 |
+| typ_1p00V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 9.14 | +3.8 |
+| typ_1p00V_25C | sg13g2_inv_8 | low | 9.79 | 9.80 | +0.1 |
+| typ_1p00V_25C | sg13g2_nor4_2 | high | 10.18 | 10.02 | -1.6 |
+| typ_1p00V_25C | sg13g2_nor4_2 | mid-rail | 8.02 | 7.95 | -0.8 |
+| typ_1p00V_25C | sg13g2_nor4_2 | low | 5.94 | 5.96 | +0.4 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | high | 4.27 | 3.97 | -7.0 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | mid-rail | 3.96 | 3.88 | -1.9 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | low | 3.41 | 3.26 | -4.5 |
+| slow_0p90V_125C | sg13g2_inv_8 | high | 11.10 | 10.92 | -1.6 |
+| slow_0p90V_125C | sg13g2_inv_8 | mid-rail | 8.89 | 9.22 | +3.6 |
+| slow_0p90V_125C | sg13g2_inv_8 | low | 9.94 | 9.86 | -0.8 |
+| slow_0p90V_125C | sg13g2_nor4_2 | high | 10.32 | 10.23 | -0.9 |
+| slow_0p90V_125C | sg13g2_nor4_2 | mid-rail | 7.84 | 7.77 | -0.8 |
+| slow_0p90V_125C | sg13g2_nor4_2 | low | 6.05 | 6.08 | +0.4 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.10 | -6.0 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | mid-rail | 3.91 | 3.89 | -0.5 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | low | 3.52 | 3.39 | -3.6 |
+| slow_1p08V_150C | sg13g2_inv_8 | high | 11.11 | 10.91 | -1.8 |
+| slow_1p08V_150C | sg13g2_inv_8 | mid-rail | 8.85 | 9.22 | +4.2 |
+| slow_1p08V_150C | sg13g2_inv_8 | low | 9.90 | 9.73 | -1.7 |
+| slow_1p08V_150C | sg13g2_nor4_2 | high | 10.31 | 10.21 | -1.0 |
+| slow_1p08V_150C | sg13g2_nor4_2 | mid-rail | 9.02 | 9.09 | +0.7 |
+| slow_1p08V_150C | sg13g2_nor4_2 | low | 6.07 | 6.08 | +0.2 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | high | 4.40 | 4.13 | -6.2 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | mid-rail | 4.53 | 4.50 | -0.8 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | low | 3.51 | 3.37 | -4.0 |
+| slow_1p08V_m55C | sg13g2_inv_8 | high | 10.88 | 10.63 | -2.3 |
+| slow_1p08V_m55C | sg13g2_inv_8 | mid-rail | 8.80 | 9.12 | +3.6 |
+| slow_1p08V_m55C | sg13g2_inv_8 | low | 9.72 | 9.78 | +0.6 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | high | 10.12 | 9.96 | -1.6 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | mid-rail | 6.33 | 6.28 | -0.7 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | low | 5.93 | 5.95 | +0.4 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | high | 4.26 | 3.94 | -7.4 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | mid-rail | 3.17 | 3.20 | +0.9 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | low | 3.41 | 3.27 | -4.1 |
+| fast_1p32V_m55C | sg13g2_inv_8 | high | 10.84 | 10.57 | -2.4 |
+| fast_1p32V_m55C | sg13g2_inv_8 | mid-rail | 8.88 | 9.22 | +3.9 |
+| fast_1p32V_m55C | sg13g2_inv_8 | low | 9.58 | 9.65 | +0.7 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | high | 10.01 | 9.86 | -1.5 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | mid-rail | 9.71 | 10.11 | +4.1 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | low | 5.87 | 5.92 | +0.9 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | high | 4.22 | 3.90 | -7.5 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | mid-rail | 4.86 | 4.85 | -0.2 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | low | 3.30 | 3.13 | -5.2 |
+
+inv_8 lies within 3 % of PSP with its output high (1.6 % to 2.6 % low)
+and low (within 2.2 %) at every corner. At mid-rail it lies within 3 % at
+typ_1p50V_25C (+2.9 %) and fast_1p65V_m40C (+2.0 %) only, and is 3.6 % to
+4.2 % high at the nine other corners. The stacked o21ai_1 is 6.0 % to 7.7 %
+low with its output high and 3.6 % to 5.6 % low with it low, and nor4_2
+lies within 5.2 % at every bias and corner.
+
+With the fits of commit 6617752, which took the drain only with the gate
+off, the drain capacitance of the twelve single devices at typ_1p20V_25C
+was 5 % to 20 % low with the gate at VDD and within 10 % with it at 0 V,
+by a run of the drain-node sweep against those fits outside the project's
+commands. The drain-node table of section 2 gives the fit now. The
+Verilog-A model also lost all drain-source conductance at exactly zero
+VDS, since the lower and the higher of drain and source were taken with
+min and max, which follow one terminal at a tie. With a fit of the working
+tree before the repair, that put the nor4_2 node 43 % low with its output
+high at typ_1p20V_25C, where the pMOS stack carries no current. The model
+now takes them by branches. A test in `tests/test_fit.py` compares the
+conductance at zero VDS in ngspice with the derivative of the Python
+model, and one in `tests/test_node.py` holds that nor4_2 node within 10 %.
+
+## 5 Current weighting
+
+Fits that weigh currents below 10 uA as themselves, with a floor of 10 nA,
+follow moderate inversion far better, but the nMOS current above 10 uA
+then moves off and the playback of nMOS stacks passes its bound. The
+following table gives, for each floor, the nMOS current residual on the
+fitted points at typ_1p20V_25C (RMS above 10 nA and above 10 uA, in
+percent) and the worst playback figure, delay / slew, at four corners. The
+rows were made with the model of commit 9790d66 and the floor changed in
+the working tree before that commit was made, through the same playback
+routine outside `signoff`.
+
+| Floor | nMOS above 10 nA | nMOS above 10 uA | typ_1p20V_25C | fast_1p32V_m40C | slow_1p08V_m55C | fast_1p32V_m55C |
+|---|---|---|---|---|---|---|
+| 10 uA, adopted | 41.38 | 2.68 | 0.54 / 0.79 | 0.68 / 0.89 | 1.35 / 1.43 | 0.77 / 0.91 |
+| 1 uA | 17.48 | 3.48 | 0.71 / 0.82 | 0.99 / 1.19 | 1.96 / 2.02 | 1.20 / 1.45 |
+| 10 nA | 6.16 | 5.40 | 1.35 / 1.54 | 1.59 / 1.90 | 3.60 / 3.98 | 1.93 / 2.34 |
+
+Each lower floor makes the playback worse at every corner run, so the fit
+keeps the floor of 10 uA. With the interpolation of the EKV 2.6 model,
+ln(1 + exp(v / 2)) squared, in place of the charge-sheet relation, the
+same fit at 10 uA gave 1.64 / 1.75 at slow_1p08V_m55C, 0.97 / 1.22 at
+fast_1p32V_m55C and 0.82 / 1.03 at fast_1p32V_m40C, in runs of commit
+2ad0009 (section 3 of this report at that commit).
