@@ -16,8 +16,8 @@ from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capa
 # ----------------------------------------------------------------------------
 
 # The current fit weighs an error against the measured current or 10 uA,
-# whichever is larger. Floors of 1 uA, 100 nA and 10 nA fit moderate inversion
-# better but put the playback of nMOS stacks past its bound at typ_1p20V_25C
+# whichever is larger. Floors of 1 uA and 10 nA fit moderate inversion better
+# but put the playback of nMOS stacks further past its bound
 # (reports/devices.md, section 5).
 HELD_OUT    = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
 FIT_FLOOR_A = 1e-5
