@@ -12,10 +12,10 @@ from pathlib import Path
 
 from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all
-from dacorner.cells.library import build_libraries, centre_table, grid, refinement_table, setting
+from dacorner.cells.library import build_libraries, grid, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.pool import workers
-from dacorner.cells.stepcheck import BOUND_NS, BOUND_PCT, step_check, worst
+from dacorner.cells.stepcheck import step_check
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
 from dacorner.fit.node import node_capacitance, node_table
@@ -25,11 +25,11 @@ from dacorner.fit.sweeps import sweep_all
 from dacorner.guards import locked, writable
 from dacorner.kit.cells import load_cell
 from dacorner.kit.devices import KINDS, geometries
-from dacorner.kit.corners import corner_table
 from dacorner.modes.groups import Tolerance
 from dacorner.modes.written import check_written
 from dacorner.views.histogram import render_histograms
 from dacorner.views.leakage import render_leakage
+from dacorner.views.tables import centre_table, corner_report, refinement_table, step_table
 
 TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
 SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "node"}
@@ -77,24 +77,9 @@ def step_report(corner_name, cells, work=ROOT / "build" / "stepcheck"):
     tasks = [CellTask(load_cell(name, kit_lib), corner, header.thresholds,
                       *(tuple(axis) for axis in grid(name, corner, headers)), Path(work) / corner.name)
              for name in cells]
-    lines = ["| Cell | Worst delay (ps) | Reference (ps) | Excess | Worst slew (ps) | Reference (ps) | Excess |",
-             "|---|---|---|---|---|---|---|"]
-    misses = []
     with locked([(work, "work")]):
         checked = step_check(tasks, f"stepcheck {corner_name}")
-    for task, rows in zip(tasks, checked):
-        name = task.cell.name
-        figures = []
-        for kind in ("delay", "slew"):
-            row = worst(rows, kind)
-            figures += [f"{row.value * 1e3:.3f}", f"{row.reference * 1e3:.3f}", f"{row.excess:.2f}"]
-        lines.append(f"| {name} | " + " | ".join(figures) + " |")
-        misses += [f"{name} {row.mode} {row.quantity} at slew {row.slew:g} ns, load {row.load:g} pF: "
-                   f"{row.value * 1e3:.3f} ps against {row.reference * 1e3:.3f} ps, excess {row.excess:.2f}"
-                   for row in rows if row.excess > 1]
-    lines.append("")
-    lines.append(f"Points past {BOUND_PCT:g} % or {BOUND_NS * 1e3:g} ps: {len(misses)}")
-    return "\n".join(lines + misses)
+    return step_table([task.cell.name for task in tasks], checked)
 
 
 def histogram_report(corner_name, signoff, out, png_folder=ROOT / "build" / "histograms"):
@@ -137,20 +122,15 @@ def commit():
     return found.stdout.strip()
 
 
-def corner_report():
-    """Every corner of the locked list with its PVT and whether it is extrapolated."""
-    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Shipped by the kit | Extrapolated |",
-             "|---|---|---|---|---|---|"]
-    for corner in corner_table().values():
-        lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | "
-                     f"{'yes' if corner.shipped else 'no'} | {'yes' if corner.extrapolated else 'no'} |")
-    return "\n".join(lines)
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="dacorner")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    found = argparse.ArgumentParser(prog="dacorner")
+    commands = found.add_subparsers(dest="command", required=True)
     commands.add_parser("tools", help="check that the machine's tools are present")
+
     lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per corner",
                               description="Characterise cells and write one Liberty file per corner. A library "
                                           "already in the output folder is only replaced by a build of all its "
@@ -167,24 +147,31 @@ def main(argv=None):
     lib.add_argument("--merge", default="2,1", help="merge tolerance PERCENT,PS (default 2,1)")
     lib.add_argument("--modes", default=ROOT / "build" / "modes",
                      help="folder of the measured modes, locked while the build runs (default build/modes)")
+
     written = commands.add_parser("written", help="check every written group against its measured modes")
     written.add_argument("--lib", required=True, help="Liberty file to check")
     written.add_argument("--modes", required=True, help="measured modes of the same corner")
+
     midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
     midpoints.add_argument("--corner", required=True, help="corner of the locked list")
     midpoints.add_argument("--cell", action="append", required=True, help="kit cell (repeat for more)")
+
     stepcheck = commands.add_parser("stepcheck", help="compare the arc deck with a fixed-step run at the grid corners")
     stepcheck.add_argument("--corner", required=True, help="corner of the locked list")
     stepcheck.add_argument("--cell", action="append", required=True, help="kit cell (repeat for more)")
+
     leakage = commands.add_parser("leakage", help="compare written leakage with the kit's, worst vector per cell")
     leakage.add_argument("--corner", required=True, help="corner of the locked list")
     leakage.add_argument("--lib", default=ROOT / "lib", help="folder of the written libraries")
+
     histogram = commands.add_parser("histogram", help="write the kit error histograms of a shipped corner")
     histogram.add_argument("--corner", required=True, help="corner shipped by the kit")
     histogram.add_argument("--signoff", default=ROOT / "build" / "signoff" / "dacorner",
                            help="folder of the signoff run to read")
     histogram.add_argument("--out", default=ROOT / "reports", help="folder of the report")
-    corners = commands.add_parser("corners", help="print every corner with its PVT and whether it is extrapolated")
+
+    commands.add_parser("corners", help="print every corner with its PVT and whether it is extrapolated")
+
     fit = commands.add_parser("fit", help="sweep and fit the transistors of the cells at each corner")
     fit.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
     fit.add_argument("--cell", action="append", required=True,
@@ -192,70 +179,135 @@ def main(argv=None):
     fit.add_argument("--out", default=ROOT / "models" / "fitted", help="folder of the fit files")
     fit.add_argument("--report", default=ROOT / "reports" / "devices.md", help="residual report to write")
     fit.add_argument("--work", default=ROOT / "build" / "fit", help="folder of the sweep runs")
+
     playback = commands.add_parser("playback", help="signoff bench: a cell with PSP and with the fitted model")
     playback.add_argument("--cell", required=True, help="kit cell to simulate both ways")
+
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
     node.add_argument("--cell", action="append", required=True, help="kit cell of one output (repeat for more)")
     node.add_argument("--work", default=ROOT / "build" / "node", help="folder of the node decks")
-    arguments = parser.parse_args(argv)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def print_build(build):
+    """Pools, tables, written files and pending rows of a library build, then the centre verdict."""
+    for pool in build.pools:
+        print(f"{pool.label}\n{pool.report()}\n")
+    if build.notes:
+        print(f"{refinement_table(build.notes)}\n")
+    print(f"{build.merges}\n")
+    for cell, corner in build.skipped:
+        print(f"skipped {cell} at {corner}: the library of its grids does not hold it")
+    for path in build.paths:
+        print(f"wrote {path}")
+    for cell, corner in sorted(build.left_out):
+        print(f"left out {cell} at {corner}: its groups lie past the arc bound between grid points")
+    for corner, path in build.removed:
+        print(f"removed {path}: every cell of {corner} is left out")
+    if build.rows:
+        print("\nrows for signoff/pending, which the build does not edit:")
+        print("\n".join(build.rows))
+    if build.centres is None:
+        return 0
+
+    print(f"\n{centre_table(build.centres)}\n")
+    past, count = build.centres.past(), len(build.centres.figures())
+    for library, (cell, corner), figure in past:
+        print(f"{library} {cell} at {corner}: {figure.describe()} is {figure.bound:.2f} times the arc bound")
+    if past or not count:
+        print(f"centre check: FAIL, {len(past)} of {count} figures past the arc bound")
+        return 1
+    print(f"centre check: PASS, {count} figures within the arc bound")
+    return 0
+
+
+def run_tools(arguments):
+    # main checks the tools before every simulating command, this one included
+    return 0
+
+
+def run_lib(arguments):
+    build = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
+                            arguments.work, Tolerance.parse(arguments.merge), arguments.modes)
+    return print_build(build)
+
+
+def run_written(arguments):
+    problems, verdict = written_report(arguments.lib, arguments.modes)
+    print("\n".join(problems + [verdict]))
+    return 1 if problems else 0
+
+
+def run_midpoints(arguments):
+    print(midpoint_report(arguments.corner, arguments.cell))
+    return 0
+
+
+def run_stepcheck(arguments):
+    print(step_report(arguments.corner, arguments.cell))
+    return 0
+
+
+def run_leakage(arguments):
+    print(render_leakage(arguments.corner, arguments.lib))
+    return 0
+
+
+def run_histogram(arguments):
+    print(f"wrote {histogram_report(arguments.corner, arguments.signoff, arguments.out)}")
+    return 0
+
+
+def run_corners(arguments):
+    print(corner_report())
+    return 0
+
+
+def run_playback(arguments):
+    print(bench(arguments.cell, setting))
+    return 0
+
+
+def run_node(arguments):
+    print(node_table([row for corner in arguments.corner for cell in arguments.cell
+                      for row in node_capacitance(cell, corner, Path(arguments.work) / corner)]))
+    return 0
+
+
+def run_fit(arguments):
+    paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
+                              arguments.work)
+    print(f"{pool.label}\n{pool.report()}\n")
+    for path in paths + [Path(arguments.report)]:
+        print(f"wrote {path}")
+    return 0
+
+
+COMMANDS = {"tools":     run_tools,
+            "lib":       run_lib,
+            "written":   run_written,
+            "midpoints": run_midpoints,
+            "stepcheck": run_stepcheck,
+            "leakage":   run_leakage,
+            "histogram": run_histogram,
+            "corners":   run_corners,
+            "fit":       run_fit,
+            "playback":  run_playback,
+            "node":      run_node}
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         if arguments.command in SIMULATING:
             check_tools()
             workers()
-        if arguments.command == "lib":
-            build = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
-                                    arguments.work, Tolerance.parse(arguments.merge), arguments.modes)
-            for pool in build.pools:
-                print(f"{pool.label}\n{pool.report()}\n")
-            if build.notes:
-                print(f"{refinement_table(build.notes)}\n")
-            print(f"{build.merges}\n")
-            for cell, corner in build.skipped:
-                print(f"skipped {cell} at {corner}: the library of its grids does not hold it")
-            for path in build.paths:
-                print(f"wrote {path}")
-            for cell, corner in sorted(build.left_out):
-                print(f"left out {cell} at {corner}: its groups lie past the arc bound between grid points")
-            if build.rows:
-                print("\nrows for signoff/pending, which the build does not edit:")
-                print("\n".join(build.rows))
-            if build.centres is not None:
-                print(f"\n{centre_table(build.centres)}\n")
-                past, count = build.centres.past(), len(build.centres.figures())
-                for library, (cell, corner), figure in past:
-                    print(f"{library} {cell} at {corner}: {figure.describe()} is {figure.bound:.2f} times "
-                          f"the arc bound")
-                if past or not count:
-                    print(f"centre check: FAIL, {len(past)} of {count} figures past the arc bound")
-                    return 1
-                print(f"centre check: PASS, {count} figures within the arc bound")
-        if arguments.command == "written":
-            problems, verdict = written_report(arguments.lib, arguments.modes)
-            print("\n".join(problems + [verdict]))
-            if problems:
-                return 1
-        if arguments.command == "midpoints":
-            print(midpoint_report(arguments.corner, arguments.cell))
-        if arguments.command == "stepcheck":
-            print(step_report(arguments.corner, arguments.cell))
-        if arguments.command == "leakage":
-            print(render_leakage(arguments.corner, arguments.lib))
-        if arguments.command == "histogram":
-            print(f"wrote {histogram_report(arguments.corner, arguments.signoff, arguments.out)}")
-        if arguments.command == "corners":
-            print(corner_report())
-        if arguments.command == "playback":
-            print(bench(arguments.cell, setting))
-        if arguments.command == "node":
-            print(node_table([row for corner in arguments.corner for cell in arguments.cell
-                              for row in node_capacitance(cell, corner, Path(arguments.work) / corner)]))
-        if arguments.command == "fit":
-            paths, pool = fit_devices(arguments.corner, arguments.cell, arguments.out, arguments.report,
-                                      arguments.work)
-            print(f"{pool.label}\n{pool.report()}\n")
-            for path in paths + [Path(arguments.report)]:
-                print(f"wrote {path}")
+        return COMMANDS[arguments.command](arguments)
     except DacornerError as error:
         print(f"dacorner: {error}", file=sys.stderr)
         return 1
@@ -265,4 +317,3 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("dacorner: stopped by SIGINT", file=sys.stderr)
         return 130
-    return 0

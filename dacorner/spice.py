@@ -23,7 +23,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"^Too (few|many) parameters|doAnalyses: |singular matrix", re.I | re.M)
 INCLUDE = re.compile(r"^\s*\.(?:lib\s+['\"]?([^'\"\s]+)['\"]?\s+\w|inc(?:lude)?\s+['\"]?([^'\"\s]+))", re.I | re.M)
 OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.I | re.M)
-ENTRY_HEAD = b"* dacorner cache entry, sha256 of the log below "
+ENTRY_HEAD = b"* dacorner cache entry, deck key and sha256 of key and log: "
 
 
 def render(template, **values):
@@ -114,71 +114,106 @@ def entry_path(key):
     return cache_folder() / key[:2] / f"{key}.entry"
 
 
-def write_entry(kept, log):
-    """The log under its digest, written whole."""
+def entry_digest(key, body):
+    return hashlib.sha256(key.encode() + b"\n" + body).hexdigest()
+
+
+def write_entry(kept, key, log):
+    """The log under the key of its deck and the digest of both, written whole."""
     body = log.read_bytes()
-    write_whole(kept, ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
+    write_whole(kept, ENTRY_HEAD + f"{key} {entry_digest(key, body)}".encode() + b"\n" + body)
 
 
-def read_entry(kept):
-    """The log that a cache entry holds, or None when there is none.
+def set_aside(kept, reason):
+    """Move a cache entry to the suffix .rejected and name it on stderr; its deck is simulated again."""
+    aside = kept.with_suffix(".rejected")
+    try:
+        os.replace(kept, aside)
+    except FileNotFoundError:
+        pass
+    print(f"dacorner: cache entry {kept} {reason}; moved to {aside.name} and simulated again",
+          file=sys.stderr, flush=True)
 
-    An entry whose log does not match its digest is moved aside under the
-    suffix .rejected and named on stderr, and the deck is simulated again.
+
+def read_entry(kept, key):
+    """The log that a cache entry holds, or None when there is none or it is set aside.
+
+    An entry made under another key, as an entry copied from another deck
+    at the same points would be, or one whose log does not match its digest
+    is set aside.
     """
     try:
         data = kept.read_bytes()
     except FileNotFoundError:
         return None
     head, _, body = data.partition(b"\n")
-    if head == ENTRY_HEAD + hashlib.sha256(body).hexdigest().encode():
-        return body
-    aside = kept.with_suffix(".rejected")
-    try:
-        os.replace(kept, aside)
-    except FileNotFoundError:
-        pass
-    print(f"dacorner: cache entry {kept} does not match its digest; moved to {aside.name} and simulated again",
-          file=sys.stderr, flush=True)
-    return None
+    recorded, _, found = head.removeprefix(ENTRY_HEAD).decode(errors="replace").partition(" ")
+    if not head.startswith(ENTRY_HEAD) or found != entry_digest(recorded, body):
+        set_aside(kept, "does not match its digest")
+        return None
+    if recorded != key:
+        set_aside(kept, f"was made by the deck of key {recorded[:16]}..., not by this deck")
+        return None
+    return body
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, name="deck", osdi=()):
-    """Run a deck in its own folder with the kit's .spiceinit; the log's text, or a stop.
+def start_file(osdi=()):
+    """The kit's .spiceinit with one ngspice thread and each OSDI model of osdi loaded.
+
+    ngspice's OpenMP threads busy-wait, so several runs side by side slow
+    each other tenfold unless each keeps one thread.
+    """
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    return init + "".join(f"osdi '{Path(path).resolve()}'\n" for path in osdi)
+
+
+def environment():
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+
+
+def deck_key(deck, folder, osdi=()):
+    """The cache key of a deck run in folder, as run() makes it."""
+    return cache_key(deck, start_file(osdi), environment(), folder)
+
+
+def run(deck, folder, name="deck", osdi=(), read=None):
+    """Run a deck in its own folder with the kit's .spiceinit; read(log text), or the text, or a stop.
 
     A deck whose key is in the cache is not simulated again, and its log is
-    copied from the cache entry once the entry matches its digest. Only a
-    run that passed is kept. Each file of osdi is loaded too.
+    copied from the cache entry once the entry holds that key and matches
+    its digest. A cached log that read refuses, such as one whose points
+    are not the deck's, is set aside and simulated again. Only a run that
+    passed and was read is kept. Each file of osdi is loaded too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         raise DacornerError("ngspice is not on PATH")
-
-    # The kit's start-up file with one line added: ngspice's OpenMP threads busy-wait,
-    # so several runs side by side slow each other tenfold unless each keeps one thread.
-    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    init += "".join(f"osdi '{Path(path).resolve()}'\n" for path in osdi)
+    read = read or (lambda text: text)
+    init = start_file(osdi)
     (folder / ".spiceinit").write_text(init)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
 
     # cached result
-    kept = entry_path(cache_key(deck, init, environment, folder))
-    body = read_entry(kept)
+    key = cache_key(deck, init, environment(), folder)
+    kept = entry_path(key)
+    body = read_entry(kept, key)
     if body is not None:
         log.write_bytes(body)
-        return log.read_text(errors="replace")
+        try:
+            return read(log.read_text(errors="replace"))
+        except DacornerError as error:
+            set_aside(kept, f"does not fit its deck ({error})")
 
     # ngspice buffers its output but not its notes, so a note on the shared
     # stream could split a result line. The notes are put after the output.
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(), stdout=stream,
                                 stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, errors="replace",
                                 preexec_fn=end_with_parent)
         stream.write(result.stderr)
@@ -188,8 +223,9 @@ def run(deck, folder, name="deck", osdi=()):
         reason = found[0].strip() if found else f"exit code {result.returncode}"
         raise DacornerError(f"ngspice failed ({reason}): deck {path}, log {log}")
 
-    write_entry(kept, log)
-    return text
+    answer = read(text)
+    write_entry(kept, key, log)
+    return answer
 
 
 def records(text, tag, count):

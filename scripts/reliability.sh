@@ -93,6 +93,36 @@ EOF
   cmp build/one/dacorner_typ_1p20V_25C.lib "$FOLDER/baseline.lib" >> "$OUT/$spoil.txt" 2>&1 \
     && echo "library equal to the first build's" >> "$OUT/$spoil.txt"
 done
+
+# ----------------------------------------------------------------------------
+# Entries of other decks
+# ----------------------------------------------------------------------------
+
+# The entry of the B to Y deck of part 1 is replaced by the entry of the A to
+# Y deck at the same points, by the entry of the B to Y deck of part 2, which
+# holds other slew rows, and by that deck's log under its own key and digest.
+for swap in another_arc other_rows other_rows_keyed; do
+  $PY - "$swap" > "$OUT/$swap.txt" <<'EOF'
+import sys
+from pathlib import Path
+from dacorner.spice import ENTRY_HEAD, deck_key, entry_digest, entry_path
+swap, run = sys.argv[1], Path("build/run/typ_1p20V_25C/sg13g2_nand2_1")
+entry = lambda part, arc: entry_path(deck_key((run / part / arc / "arc.sp").read_text(), run / part / arc))
+kept = entry("part1", "B_Y_A1")
+source = entry("part1", "A_Y_B1") if swap == "another_arc" else entry("part2", "B_Y_A1")
+data = source.read_bytes()
+if swap == "other_rows_keyed":
+    body = data.partition(b"\n")[2]
+    data = ENTRY_HEAD + f"{kept.stem} {entry_digest(kept.stem, body)}".encode() + b"\n" + body
+kept.write_bytes(data)
+print(f"entry {kept}\nwritten from {source}{' under its own key and digest' if swap == 'other_rows_keyed' else ''}")
+EOF
+  stamp "$swap"
+  $PY -m dacorner lib $ONE --out build/one >> "$OUT/$swap.txt" 2>&1
+  echo "exit $?" >> "$OUT/$swap.txt"
+  cmp build/one/dacorner_typ_1p20V_25C.lib "$FOLDER/baseline.lib" >> "$OUT/$swap.txt" 2>&1 \
+    && echo "library equal to the first build's" >> "$OUT/$swap.txt"
+done
 ls "$DACORNER_CACHE"/*/*.rejected > "$OUT/rejected.txt" 2>&1
 
 # ----------------------------------------------------------------------------
@@ -122,6 +152,43 @@ sleep 5
 echo "exit $?" >> "$OUT/two_second.txt"
 wait $first
 echo "exit $?" >> "$OUT/two_first.txt"
+
+# ----------------------------------------------------------------------------
+# Two builds with their own work and modes folders and one output folder
+# ----------------------------------------------------------------------------
+
+stamp one_output
+$PY -m dacorner lib --corner typ_1p20V_25C --cell sg13g2_inv_8 --out build/shared --work build/shared_work_1 \
+  --modes build/shared_modes_1 > "$OUT/one_output_first.txt" 2>&1 &
+first=$!
+sleep 5
+$PY -m dacorner lib $ONE --out build/shared --work build/shared_work_2 --modes build/shared_modes_2 \
+  > "$OUT/one_output_second.txt" 2>&1
+echo "exit $?" >> "$OUT/one_output_second.txt"
+echo "first build, process $first" >> "$OUT/one_output_second.txt"
+wait $first
+echo "exit $?" >> "$OUT/one_output_first.txt"
+grep "^  cell (" build/shared/dacorner_typ_1p20V_25C.lib >> "$OUT/one_output_first.txt"
+
+# ----------------------------------------------------------------------------
+# Pending rows as printed
+# ----------------------------------------------------------------------------
+
+stamp rows
+$PY - > "$OUT/rows.txt" <<'EOF'
+from dacorner.cells.library import Refinement, pending_rows
+from dacorner.cells.refine import CentreFigure
+from dacorner.checks.pending import row_problems
+figure = CentreFigure("B", "Y", "negative_unate", "A", "cell_fall", 0.3294, 0.001, 0.1, 0.2, 1.3)
+note = Refinement(3, 9, 9, 2.0, 0, splits=6, figures=[figure])
+for key in (("sg13g2_nand2_1", "typ_1p20V_25C"), ("sg13g2_a221oi_1", "slow_1p08V_m55C")):
+    row, = pending_rows({key: note}, {key})
+    print(f"key of {len(row.split()[0])} characters, printed: {row}")
+    print(f"row_problems: {row_problems(row)}")
+joined = row.split()[0] + row.partition("  ")[2].strip()
+print(f"run into its reason: {joined}")
+print(f"row_problems: {row_problems(joined)}")
+EOF
 
 # ----------------------------------------------------------------------------
 # Signals to the main process alone
@@ -181,6 +248,7 @@ edited_toml() {
 
 edited_toml toml 's/^control     = \["S0", "S1"\]/control     = ["S0", "S1"/' -n 'control     = \["S0", "S1"$'
 edited_toml control '/^\[sg13g2_nand2_1\]/{n;s/^control     = \[\]/control     = ["Q"]/}' -A1 '^\[sg13g2_nand2_1\]'
+edited_toml slews_type 's/^slews_added = \[0.9519, 1.8852\]/slews_added = ["x", 0.9519]/' -n '"x"'
 
 for value in 0 abc; do
   stamp "workers $value"
@@ -199,6 +267,17 @@ if mount --bind "$FOLDER/readonly_source" "$FOLDER/readonly" && mount -o remount
 else
   echo "reliability: the read-only mount failed, so the case did not run" > "$OUT/readonly.txt"
 fi
+
+# ----------------------------------------------------------------------------
+# Cases that only a test can set up
+# ----------------------------------------------------------------------------
+
+# Four tying centres and a corner whose every cell is left out need tables
+# and figures made for the case.
+stamp tests
+$PY -m pytest -q -p no:cacheprovider tests/test_refine.py tests/test_reliability.py \
+  -k "tying or every_cell_out" > "$OUT/tests.txt" 2>&1
+echo "exit $?" >> "$OUT/tests.txt"
 
 # ----------------------------------------------------------------------------
 # New user

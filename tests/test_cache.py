@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
+import dacorner.cli
 import dacorner.spice
 from dacorner import DacornerError
-from dacorner.spice import run
+from dacorner.spice import deck_key, entry_digest, entry_path, run
 
 DECK = """* cache case
 .include {library}
@@ -142,3 +144,113 @@ def test_entry_without_its_digest_is_not_read(spoil, counted, tmp_path, capfd):
     run(deck, tmp_path / "second", "case")
     assert len(counted) == 2
     assert "does not match its digest" in capfd.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Entries bound to their deck
+# ----------------------------------------------------------------------------
+
+def test_entry_of_another_deck_is_moved_aside(counted, tmp_path, capfd):
+    deck = library(tmp_path, "1k")
+    other = deck.replace("v1 a 0 1", "v1 a 0 2")
+    run(deck, tmp_path / "first", "case")
+    run(other, tmp_path / "other", "case")
+    kept, copied = entry_path(deck_key(deck, tmp_path / "first")), entry_path(deck_key(other, tmp_path / "other"))
+    assert kept != copied
+    kept.write_bytes(copied.read_bytes())
+
+    text = run(deck, tmp_path / "second", "case")
+    assert len(counted) == 3
+    assert current(text) == pytest.approx(1e-3, rel=1e-6)
+    assert f"cache entry {kept} was made by the deck of key" in capfd.readouterr().err
+    assert kept.with_suffix(".rejected").read_bytes() == copied.read_bytes()
+
+
+def test_entry_digest_covers_its_key(counted, tmp_path, capfd):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    kept = entry_path(deck_key(deck, tmp_path / "first"))
+    head, _, body = kept.read_bytes().partition(b"\n")
+    key = kept.stem
+    assert head.endswith(f"{key} {entry_digest(key, body)}".encode())
+
+    # another key written into the head, the digest left as it was
+    kept.write_bytes(head.replace(key.encode(), b"0" * len(key)) + b"\n" + body)
+    run(deck, tmp_path / "second", "case")
+    assert len(counted) == 2
+    assert "does not match its digest" in capfd.readouterr().err
+
+
+def test_entry_that_its_reader_refuses_is_moved_aside(counted, tmp_path, capfd):
+    deck = library(tmp_path, "1k")
+    run(deck, tmp_path / "first", "case")
+    kept = entry_path(deck_key(deck, tmp_path / "first"))
+    head, _, body = kept.read_bytes().partition(b"\n")
+    key = kept.stem
+    spoiled = scaled(body, 2)
+    kept.write_bytes(head.split(b": ")[0] + f": {key} {entry_digest(key, spoiled)}".encode() + b"\n" + spoiled)
+
+    def read(text):
+        if current(text) != pytest.approx(1e-3, rel=1e-6):
+            raise DacornerError(f"current {current(text):g} is not the deck's")
+        return current(text)
+
+    assert run(deck, tmp_path / "second", "case", read=read) == pytest.approx(1e-3, rel=1e-6)
+    assert len(counted) == 2
+    assert f"cache entry {kept} does not fit its deck (current 0.002 is not the deck's)" in capfd.readouterr().err
+
+    # a fresh log that its reader refuses stops the run and is not kept
+    with pytest.raises(DacornerError, match="is not the deck's"):
+        run(deck.replace("v1 a 0 1", "v1 a 0 3"), tmp_path / "third", "case", read=read)
+    assert not entry_path(deck_key(deck.replace("v1 a 0 1", "v1 a 0 3"), tmp_path / "third")).exists()
+
+
+# ----------------------------------------------------------------------------
+# Entries of a library build
+# ----------------------------------------------------------------------------
+
+CASES  = Path(__file__).parent / "cases"
+CORNER = "typ_1p20V_25C"
+
+
+def nand2_build(folder):
+    """nand2_1 on the 3 x 3 grid of the case library, its library's bytes and exit code."""
+    code = dacorner.cli.main(["lib", "--corner", CORNER, "--cell", "sg13g2_nand2_1", "--out", str(folder / "out"),
+                              "--grid-from", str(CASES / "grid"), "--work", str(folder / "work"),
+                              "--modes", str(folder / "modes")])
+    return code, (folder / "out" / f"dacorner_{CORNER}.lib").read_bytes()
+
+
+def arc_entry(folder, part, arc):
+    deck = folder / "work" / CORNER / "sg13g2_nand2_1" / part / arc / "arc.sp"
+    return entry_path(deck_key(deck.read_text(), deck.parent))
+
+
+def test_entry_of_another_arc_at_the_same_points_is_simulated_again(counted, tmp_path, capfd):
+    assert nand2_build(tmp_path)[0] == 0
+    first = (tmp_path / "out" / f"dacorner_{CORNER}.lib").read_bytes()
+    kept, copied = arc_entry(tmp_path, "part1", "B_Y_A1"), arc_entry(tmp_path, "part1", "A_Y_B1")
+    kept.write_bytes(copied.read_bytes())
+    capfd.readouterr()
+
+    assert nand2_build(tmp_path) == (0, first)
+    assert f"cache entry {kept} was made by the deck of key" in capfd.readouterr().err
+    assert kept.is_file() and kept.read_bytes() != copied.read_bytes()
+
+
+def test_entry_with_other_points_is_simulated_again(counted, tmp_path, capfd):
+    assert nand2_build(tmp_path)[0] == 0
+    first = (tmp_path / "out" / f"dacorner_{CORNER}.lib").read_bytes()
+
+    # the log of the next slew row under this deck's own key and a matching digest
+    kept, other = arc_entry(tmp_path, "part1", "B_Y_A1"), arc_entry(tmp_path, "part2", "B_Y_A1")
+    head, _, body = other.read_bytes().partition(b"\n")
+    key = kept.stem
+    kept.write_bytes(head.split(b": ")[0] + f": {key} {entry_digest(key, body)}".encode() + b"\n" + body)
+    capfd.readouterr()
+
+    assert nand2_build(tmp_path) == (0, first)
+    error = capfd.readouterr().err
+    assert f"cache entry {kept} does not fit its deck (arc deck " in error
+    assert "stray or repeated point" in error
+    assert kept.with_suffix(".rejected").is_file()

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # tests/test_cells.py
-# ngspice runs: failures, capacitance, truth table
+# Failed runs, cells.toml values, capacitance and truth table
 # ----------------------------------------------------------------------------
 
 import os
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +13,14 @@ import pytest
 import dacorner.cells.arcs
 import dacorner.cells.characterise
 import dacorner.cli
+import dacorner.kit.cells
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import capacitance_point, pin_capacitance
 from dacorner.cells.dc import characterise_dc
 from dacorner.cells.verilog import verilog_table
-from dacorner.kit.cells import load_cell
+from dacorner.guards import LOCK_NAME
+from dacorner.kit.cells import CELLS_TOML, cell_entries, load_cell
 from dacorner.logic import table_of
 from dacorner.spice import records, run
 
@@ -101,6 +104,74 @@ def test_build_leaves_pending_alone(tmp_path):
     assert build(tmp_path, "sg13g2_inv_8") == 0
     assert (tmp_path / "out" / f"dacorner_{CORNER}.lib").is_file()
     assert PENDING.read_bytes() == before
+
+
+# ----------------------------------------------------------------------------
+# cells.toml values, checked before the first simulation
+# ----------------------------------------------------------------------------
+
+def nand2_entry(tmp_path, line):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"[sg13g2_nand2_1]\n{line}\n")
+    return path
+
+
+def refusal(path):
+    with pytest.raises(DacornerError) as raised:
+        cell_entries(path)
+    return str(raised.value)
+
+
+@pytest.mark.parametrize("line", [
+    'slews_added = ["x", 0.9519]',
+    "loads_added = [0.0024, 0]",
+    "slews_added = [-0.0381]",
+    "slews_added = [true]",
+    'loads_added = ["0.0024"]',
+    "slews_added = [inf]",
+    "loads_added = 0.0024",
+    "loads_added = [0.0024, 0.0038, 0.0024]",
+    "slew_added = [0.0381]",
+    'control = "A"',
+    'control = ["A", 1]',
+])
+def test_bad_value_names_file_cell_and_key(line, tmp_path):
+    path = nand2_entry(tmp_path, line)
+    message = refusal(path)
+    key = line.split()[0]
+
+    assert "\n" not in message
+    assert message.startswith(f"{path}: ") and "sg13g2_nand2_1" in message and f"{key} of" in message
+
+
+def test_entry_that_is_not_a_table_is_refused(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text("sg13g2_nand2_1 = [0.0381]\n")
+
+    assert refusal(path).startswith(f"{path}: sg13g2_nand2_1 = [0.0381] is not a cell")
+
+
+def test_whole_numbers_are_taken(tmp_path):
+    path = nand2_entry(tmp_path, "loads_added = [1, 0.5]")
+    assert cell_entries(path)["sg13g2_nand2_1"]["loads_added"] == [1, 0.5]
+
+
+def test_committed_cells_toml_is_taken_whole():
+    assert cell_entries() == tomllib.loads(CELLS_TOML.read_text())
+
+
+def test_wrong_typed_slews_stop_the_lib_command_with_one_line(tmp_path, monkeypatch, capsys):
+    path = nand2_entry(tmp_path, 'control = []\nslews_added = ["x", 0.9519]')
+    monkeypatch.setattr(dacorner.kit.cells, "CELLS_TOML", path)
+    work = tmp_path / "work"
+    arguments = ["lib", "--corner", CORNER, "--cell", "sg13g2_nand2_1", "--out", str(tmp_path / "out"),
+                 "--work", str(work), "--modes", str(tmp_path / "modes")]
+
+    assert dacorner.cli.main(arguments) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == [f"dacorner: {path}: slews_added of sg13g2_nand2_1 holds 'x', which is not a number above zero "
+                     f"in ns"]
+    assert [folder.name for folder in work.glob("*") if folder.name != LOCK_NAME] == []
 
 
 # ----------------------------------------------------------------------------

@@ -12,11 +12,11 @@ import pytest
 
 import dacorner.cli
 from dacorner import ROOT, DacornerError
-from dacorner.cells.library import (CentreCheck, build_libraries, centre_table, committed_tables, library_grids,
-                                   setting)
+from dacorner.cells.library import CentreCheck, build_libraries, committed_tables, library_grids, setting
 from dacorner.cells.refine import Centre, CentreFigure, confirmed
 from dacorner.kit.corners import arc_bound
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TimingGroup
+from dacorner.views.tables import centre_table
 
 CASES  = Path(__file__).parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -183,6 +183,15 @@ def test_sample_passes_on_the_committed_library_and_fails_lowered_at_one_centre(
     assert f"committed sg13g2_buf_1 at {CORNER}: A to X cell_rise at {centre.slew:.6g} ns, {centre.load:.6g} pF" in out
     assert "rebuilt sg13g2_buf_1" not in out
     assert "centre check: FAIL" in out
+
+
+def test_sample_corner_with_no_library_fails(tmp_path, capsys):
+    (tmp_path / "committed").mkdir()
+
+    assert sample_command(tmp_path, "sg13g2_buf_1") == 1
+    error = capsys.readouterr().err.strip()
+    assert error == f"dacorner: {tmp_path / 'committed' / f'dacorner_{CORNER}.lib'}: no library to take the grids from"
+    assert not (tmp_path / "work" / CORNER).exists()
 
 
 def test_sample_with_no_cell_to_rebuild_fails(tmp_path, capsys):

@@ -13,8 +13,9 @@ import numpy as np
 import pytest
 
 from dacorner import DacornerError
-from dacorner.cli import corner_report, histogram_report
+from dacorner.cli import histogram_report
 from dacorner.views.histogram import EDGES, counts, read_reference, render_histograms, write_png
+from dacorner.views.tables import corner_report
 
 CASE   = Path(__file__).parent / "cases" / "signoff_report"
 CORNER = "typ_1p20V_25C"

@@ -11,10 +11,10 @@ import pytest
 
 from dacorner import DacornerError
 from dacorner.cells.arcs import Mode
-from dacorner.cells.library import merge_table
 from dacorner.logic import expression, side_states, table_of, vectors
 from dacorner.modes.groups import (DEFAULT_TOLERANCE, TimingGroup, Tolerance, clusters, excess, merge,
                                    merged_groups)
+from dacorner.views.tables import merge_table
 
 MUX4      = "(A0&!S0&!S1)|(A1&S0&!S1)|(A2&!S0&S1)|(A3&S0&S1)"
 MUX4_PINS = ["A0", "A1", "A2", "A3", "S0", "S1"]

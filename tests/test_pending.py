@@ -6,7 +6,9 @@
 import pytest
 
 from dacorner import ROOT, DacornerError
-from dacorner.checks.pending import check_pending, row_problems
+from dacorner.cells.library import Refinement, pending_rows
+from dacorner.cells.refine import CentreFigure
+from dacorner.checks.pending import check_pending, pending_row, row_problems
 
 
 def test_committed_list_names_every_case():
@@ -46,3 +48,49 @@ def test_signoff_keys_may_hold_a_star():
 def test_missing_list_fails(tmp_path):
     with pytest.raises(DacornerError, match="missing"):
         check_pending(tmp_path / "pending")
+
+
+# ----------------------------------------------------------------------------
+# Keys as printed
+# ----------------------------------------------------------------------------
+
+def left_out_note(bound):
+    figure = CentreFigure("B", "Y", "negative_unate", "A", "cell_fall", 0.5, 0.01, bound * 2, bound * 5, bound)
+    return Refinement(3, 9, 9, 2.0, 0, splits=6, figures=[figure])
+
+
+@pytest.mark.parametrize("cell, corner", [("sg13g2_nand2_1", "typ_1p20V_25C"), ("sg13g2_a221oi_1", "slow_1p08V_m55C")])
+def test_printed_row_of_a_left_out_cell_reads_back(cell, corner):
+    rows = pending_rows({(cell, corner): left_out_note(1.3)}, {(cell, corner)})
+    key = f"dacorner:liberty:{cell}/{corner}/present"
+    assert len(key) >= 53
+    assert rows[0].startswith(f"{key}  left out: ")
+    assert row_problems("\n".join(rows)) == []
+
+
+def test_printed_row_keeps_two_spaces_after_any_key():
+    for key in ("plan:x", "miss:ci_time/two_cores", "dacorner:liberty:sg13g2_a221oi_1/slow_1p08V_m55C/present"):
+        row = pending_row(key, "reason")
+        assert row.startswith(f"{key}  ") and row.split() == [key, "reason"]
+
+
+@pytest.mark.parametrize("row, problem", [
+    ("dacorner:liberty:sg13g2_nand2_1/typ_1p20V_25C/presentleft out: B to Y cell_fall is 1.30 times 5 % or 2 ps",
+     "matches no key pattern"),
+    ("dacorner:liberty:sg13g2_nand3_1/typ_1p20V_25C/present  left out: 1.30 times 5 % or 2 ps",
+     "cell sg13g2_nand3_1 is not in cells/cells.toml"),
+    ("dacorner:liberty:typ_1p20V_27C/present  every cell left out, worst 1.30 times 5 % or 2 ps",
+     "corner typ_1p20V_27C is not in the locked list"),
+    ("miss:refine/sg13g2_nand2_1/typ_1p20V_27C  3 centre figures past 2 % or 1 ps, worst 1.2 times it",
+     "corner typ_1p20V_27C is not in the locked list"),
+    ("dacorner:arcs:sg13g2_nand2_1  the arcs check fails", "matches no key pattern"),
+    ("plan:solver/unseen  not built yet", "matches no key pattern"),
+])
+def test_row_whose_key_is_not_the_projects_fails(row, problem):
+    assert any(problem in found for found in row_problems(row))
+
+
+def test_corner_row_and_tool_row_pass():
+    assert row_problems("dacorner:liberty:typ_1p20V_25C/present  every cell left out, worst B to Y cell_fall "
+                        "1.30 times 5 % or 2 ps") == []
+    assert row_problems("dacorner:arcs:sg13g2_nand2_1  tool: the arcs check reads no conditional group") == []

@@ -3,10 +3,13 @@
 # One pool for every deck, cutting and ordering
 # ----------------------------------------------------------------------------
 
+import multiprocessing
 import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import replace
 from pathlib import Path
 
@@ -20,7 +23,8 @@ from dacorner.cells.arcs import ArcJob, Mode, join_modes, run_arc, window_from
 from dacorner.cells.characterise import (CellRun, CellTask, arc_jobs, characterise_all, cut, deck_cost, run_cells,
                                          window_probes)
 from dacorner.cells.dc import characterise_dc
-from dacorner.cells.pool import Pool, Tally, timed
+from dacorner.cells.pool import START_METHOD, Pool, Tally, timed
+from dacorner.guards import end_with_parent
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import corner
 from dacorner.kit.liberty import read_header
@@ -154,6 +158,28 @@ def test_garbled_worker_result_stops_the_pool(monkeypatch):
 
     with pytest.raises(DacornerError, match="garbled: invalid literal"):
         pool.run()
+
+
+# ----------------------------------------------------------------------------
+# Start method of the workers
+# ----------------------------------------------------------------------------
+
+def test_workers_of_the_named_start_method_pass_the_parent_check(monkeypatch):
+    monkeypatch.setenv("DACORNER_WORKERS", "2")
+    pool, gathered = Pool(START_METHOD), []
+    pool.gather(echo, [3, 7], gathered.append, 0, lambda value: value, ("cell", "corner"))
+    pool.run()
+
+    assert gathered == [[3, 7]]
+
+
+def test_forkserver_workers_fail_the_parent_check():
+    # A forkserver worker is the child of the fork server, not of this process.
+    context = multiprocessing.get_context("forkserver")
+    with ProcessPoolExecutor(max_workers=2, mp_context=context, initializer=end_with_parent,
+                             initargs=(os.getpid(),)) as executor:
+        with pytest.raises(BrokenProcessPool):
+            list(executor.map(echo, [3, 7]))
 
 
 # ----------------------------------------------------------------------------

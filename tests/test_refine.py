@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 import dacorner.cells.library
+import dacorner.cells.refine
 from dacorner import ROOT, DacornerError
 from dacorner.cells.arcs import ArcJob, Mode, run_arc
 from dacorner.cells.characterise import CellTask
@@ -151,7 +152,8 @@ def mode_of(table, slews=SLEWS):
                 tuple(slews), tuple(LOADS))
 
 
-@pytest.mark.parametrize("slews, expected", [((0.1, 0.3, 0.7), [0.5, 0.5, 0.2]), ((0.1, 0.5, 0.7), [0.3, 0.3, 0.6])])
+@pytest.mark.parametrize("slews, expected", [((0.1, 0.3, 0.7), [0.5, 0.5, 0.2, 0.2]),
+                                              ((0.1, 0.5, 0.7), [0.3, 0.3, 0.6, 0.6])])
 def test_worst_centres_in_both_orders(slews, expected):
     # equal curvature along slew, so the longer slew interval holds the worst centres
     slews = np.array(slews)
@@ -159,7 +161,28 @@ def test_worst_centres_in_both_orders(slews, expected):
     centres = worst_centres([table], slews, LOADS, count=3)
 
     assert [round(centre.slew, 6) for centre in centres] == expected
-    assert centres[0].predicted >= centres[1].predicted > centres[2].predicted
+    assert centres[0].predicted == centres[1].predicted > centres[2].predicted == centres[3].predicted
+
+
+def test_four_tying_centres_are_all_confirmed():
+    # curved along slew and flat along load, so the four centres of the longer slew interval tie
+    slews, loads = np.array([0.1, 0.3, 0.7]), np.array([0.01, 0.02, 0.03, 0.04, 0.05])
+    table = np.outer(0.01 + 0.5 * slews ** 2, np.ones(len(loads)))
+    centres = worst_centres([table], slews, loads, count=3)
+
+    assert [(round(centre.slew, 6), round(centre.load, 6)) for centre in centres] == [
+        (0.5, 0.015), (0.5, 0.025), (0.5, 0.035), (0.5, 0.045)]
+
+
+@pytest.mark.parametrize("apart, taken", [(1e-7, 4), (1e-5, 3)])
+def test_centres_tie_to_six_significant_digits(apart, taken, monkeypatch):
+    slews, loads = np.array([0.1, 0.3, 0.7]), np.array([0.01, 0.02, 0.03, 0.04, 0.05])
+    ratings = np.array([[0.1, 0.1, 0.1, 0.1], [2.0, 2.0, 2.0, 2.0 * (1 - apart)]])
+    monkeypatch.setattr(dacorner.cells.refine, "centre_ratings", lambda table, slews, loads: ratings)
+
+    found = worst_centres([np.zeros((3, 5))], slews, loads, count=3)
+    assert len(found) == taken
+    assert [round(centre.load, 6) for centre in found] == [0.015, 0.025, 0.035, 0.045][:taken]
 
 
 def group_of(table, sense="negative_unate"):
@@ -292,10 +315,11 @@ def test_confirmation_keeps_the_worst_group_in_both_orders(order, monkeypatch):
                                                 DEFAULT_TOLERANCE)
     note = dacorner.cells.library.Refinement(1, 3, 3, 0.0, 0, figures=figures[key])
 
-    # B: 8 ps against 2 % of 108 ps (2.16 ps) and against 5 % of it (5.4 ps), at 3 centres and 4 tables
+    # B: 8 ps against 2 % of 108 ps (2.16 ps) and against 5 % of it (5.4 ps), at 4 tables of
+    # all 4 centres, which tie on the flat tables
     assert note.worst("own") == pytest.approx(8 / 2.16, rel=1e-9)
     assert note.worst("bound") == pytest.approx(8 / 5.4, rel=1e-9)
-    assert (note.past("own"), note.past("bound")) == (24, 12)
+    assert (note.past("own"), note.past("bound")) == (32, 16)
     assert note.worst_figure("own").pin == "B"
 
 

@@ -9,11 +9,17 @@ import signal
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from dacorner import ROOT, DacornerError
-from dacorner.cells.library import dropped_cells
+import dacorner.cells.library
+from dacorner.cells.arcs import Mode
+from dacorner.cells.library import Refinement, dropped_cells
+from dacorner.cells.refine import CentreFigure
+from dacorner.checks.pending import row_problems
 from dacorner.cells.pool import workers
 from dacorner.cli import main
 from dacorner.guards import LOCK_NAME, locked, write_whole
@@ -109,6 +115,15 @@ def test_second_build_on_a_locked_modes_folder_is_refused(tmp_path, capsys):
     assert simulated(tmp_path / "work") == []
 
 
+def test_second_build_into_a_locked_output_folder_is_refused(tmp_path, capsys):
+    out = tmp_path / "out"
+    with locked([(out, "output")]):
+        assert lib(tmp_path, "sg13g2_nand2_1", out=out, work=tmp_path / "other") == 1
+    line = one_line(capsys.readouterr().err)
+    assert f"output folder {out} is in use by another build (process {os.getpid()})" in line
+    assert simulated(tmp_path / "other") == []
+
+
 def test_one_folder_for_work_and_modes_is_held_once(tmp_path):
     with locked([(tmp_path, "work"), (tmp_path, "modes")]):
         pass
@@ -129,6 +144,49 @@ def test_lock_is_released_when_its_holder_is_killed(tmp_path):
     holder.wait()
     with locked([(tmp_path, "work")]):
         pass
+
+
+# ----------------------------------------------------------------------------
+# Corner left empty
+# ----------------------------------------------------------------------------
+
+def left_out_refinement(tasks, kit_grids, label, tolerance):
+    """Flat 0.1 ns results for every task, in place of the simulated passes."""
+    results, notes = {}, {}
+    for key, task in tasks.items():
+        table = np.full((len(task.slews), len(task.loads)), 0.1)
+        mode = Mode(key[0], task.cell.inputs[0], task.cell.outputs[0], {}, "negative_unate", *[table] * 6,
+                    task.slews, task.loads)
+        results[key] = (task, SimpleNamespace(cell=task.cell, corner=task.corner, slews=task.slews,
+                                              loads=task.loads, modes=[mode]))
+        figure = CentreFigure(mode.pin, mode.output, mode.sense, "", "cell_fall", 0.5, 0.01, 2.0, 3.0,
+                              1.2 + 0.1 * len(notes))
+        notes[key] = Refinement(3, len(task.slews), len(task.loads), 2.0, 0, splits=6, figures=[figure])
+    return results, [], notes
+
+
+@pytest.mark.parametrize("cells", [("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_buf_1"),
+                                   ("sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_inv_8")])
+def test_full_build_leaving_every_cell_out_removes_the_library(cells, tmp_path, monkeypatch, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    shutil.copy(CASES / "grid" / f"dacorner_{CORNER}.lib", out)
+    monkeypatch.setattr(dacorner.cells.library, "refine", left_out_refinement)
+    monkeypatch.setattr(dacorner.cells.library, "confirm_and_split",
+                        lambda results, notes, kit_grids, label, tolerance: (set(results), []))
+
+    assert lib(tmp_path, *cells) == 0
+    printed = capsys.readouterr().out
+    assert not (out / f"dacorner_{CORNER}.lib").exists()
+    assert f"removed {out / f'dacorner_{CORNER}.lib'}: every cell of {CORNER} is left out" in printed
+
+    # one row per cell and one for the corner, each as row_problems reads it
+    rows = printed.split("rows for signoff/pending, which the build does not edit:\n")[1].strip().splitlines()
+    assert len(rows) == 4 and row_problems("\n".join(rows)) == []
+    # the last cell of the build is rated worst
+    assert rows[-1].split()[0] == f"dacorner:liberty:{CORNER}/present"
+    assert f"every cell left out, 3 cells, worst {cells[-1]} " in rows[-1]
+    assert "is 1.40 times 5 % or 2 ps" in rows[-1]
 
 
 # ----------------------------------------------------------------------------

@@ -67,15 +67,17 @@ def split_run(delay, monkeypatch):
 
 def test_centre_past_the_bound_splits_and_is_confirmed_again(monkeypatch):
     # 1 + 2 (s - 0.5)^2 past 0.5 ns: at the centre 0.7 ns, 0.015 pF the table
-    # gives 1.16 against 1.08, 80 ps of 54 ps. The four centres inside it
-    # miss by 20 ps of 51 ps and of 59 ps once both intervals are halved.
+    # gives 1.16 against 1.08, 80 ps of 54 ps, and the centre at 0.025 pF ties
+    # with it, since the table is flat in load. Once their intervals are halved
+    # the eight centres inside them are 20 ps off, within 51 ps and 59 ps.
     delay = lambda slew: 1 + 2 * max(slew - 0.5, 0) ** 2
     result, note, left_out, extended = split_run(delay, monkeypatch)
 
-    assert list(result.slews) == [0.1, 0.5, 0.7, 0.9] and list(result.loads) == [0.01, 0.015, 0.02, 0.03]
+    assert list(result.slews) == [0.1, 0.5, 0.7, 0.9] and list(result.loads) == [0.01, 0.015, 0.02, 0.025, 0.03]
     assert (note.splits, extended, left_out) == (1, ["split1"], set())
     assert {(round(figure.slew, 6), round(figure.load, 6)) for figure in note.figures} >= \
-        {(0.6, 0.0125), (0.6, 0.0175), (0.8, 0.0125), (0.8, 0.0175)}
+        {(0.6, 0.0125), (0.6, 0.0175), (0.8, 0.0125), (0.8, 0.0175),
+         (0.6, 0.0225), (0.6, 0.0275), (0.8, 0.0225), (0.8, 0.0275)}
     assert note.worst("bound") == pytest.approx(0.02 / 0.051, rel=1e-6)
 
 

@@ -212,8 +212,9 @@ def read_points(text, points, where):
 
 
 def run_points(job, points, scale, name):
-    text = run(arc_deck(job, points, scale), job.folder / job.name, name, job.osdi)
-    return read_points(text, points, f"arc deck {job.folder / job.name / name}.sp")
+    where = f"arc deck {job.folder / job.name / name}.sp"
+    return run(arc_deck(job, points, scale), job.folder / job.name, name, job.osdi,
+               lambda text: read_points(text, points, where))
 
 
 def join_modes(parts, slews=None, loads=None):

@@ -65,12 +65,16 @@ def leakage_pw(rows, cell, vdd):
     return powers
 
 
-def characterise_dc(cell, corner, folder, kit_verilog=True):
-    """Truth table from ngspice, proved equal to the kit's Liberty and Verilog functions."""
-    text = run(dc_deck(cell, corner), folder, "dc")
+def read_vectors(text, cell, folder):
     rows = records(text, "vector", 2 + len(cell.outputs) + len(cell.inputs))
     if [int(row[0]) for row in rows] != list(range(2 ** len(cell.inputs))):
         raise DacornerError(f"cell {cell.name}: DC deck in {folder} did not report every input vector")
+    return rows
+
+
+def characterise_dc(cell, corner, folder, kit_verilog=True):
+    """Truth table from ngspice, proved equal to the kit's Liberty and Verilog functions."""
+    rows = run(dc_deck(cell, corner), folder, "dc", read=lambda text: read_vectors(text, cell, folder))
     tables = levels(rows, cell, corner.vdd)
     verilog = verilog_table(cell.name, cell.inputs, cell.outputs, folder / "verilog") if kit_verilog else None
     functions = {}

@@ -12,14 +12,16 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all, extend_all, simulate_centres
 from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, grid_cell, interval_ratings,
                                    refined_axis, split_axis, sub_centres, worst_centres)
+from dacorner.checks.pending import pending_row
 from dacorner.guards import locked, writable
 from dacorner.kit.cells import cell_entries, load_cell
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, library_cells, read_cell, read_templates
-from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, excess, merged_groups, timing_groups
+from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, merged_groups, timing_groups
 from dacorner.modes.written import write_modes, written_groups
 from dacorner.spice import cache_folder
 from dacorner.views.liberty import template_name, write_liberty
+from dacorner.views.tables import merge_table
 
 REFERENCE_CORNER = "typ_1p20V_25C"
 
@@ -94,37 +96,29 @@ class Refinement:
         return max(self.figures, key=lambda figure: (getattr(figure, kind), figure.describe()))
 
 
-def refinement_table(notes):
-    """One row per cell and corner: passes, grid, worst prediction and the confirmed centres."""
-    lines = ["| Cell | Corner | Passes | Splits | Slews | Loads | Worst predicted | Points left out | "
-             "Worst confirmed centre | Centre figures past 2 % or 1 ps | Worst with merge | "
-             "Centre figures past the arc bound |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    corners = corner_table()
-    for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
-        shown = f"{corner} (extrapolated)" if corners[corner].extrapolated else corner
-        lines.append(f"| {cell} | {shown} | {note.passes} | {note.splits} | {note.slews} | {note.loads} | "
-                     f"{note.predicted:.2f} | {note.left_out + note.split_out} | {note.worst('own'):.2f} | "
-                     f"{note.past('own')} | {note.worst('bound'):.2f} | {note.past('bound')} |")
-    return "\n".join(lines)
-
-
-def pending_rows(notes, left_out):
-    """Rows for signoff/pending: each cell left out, and each written cell with centres past 2 % or 1 ps."""
+def pending_rows(notes, left_out, emptied=()):
+    """Rows for signoff/pending: cells left out, corners left empty and written cells past 2 % or 1 ps."""
     percent, floor_ns = arc_bound()
     rows = []
     for (cell, corner), note in sorted(notes.items(), key=lambda item: (item[0][1], item[0][0])):
         if (cell, corner) in left_out:
             figure = note.worst_figure("bound")
-            rows.append(f"dacorner:liberty:{cell}/{corner}/present".ljust(53) +
-                        f"left out: {figure.describe()} is {figure.bound:.2f} times {percent:g} % or "
-                        f"{floor_ns * 1e3:g} ps after {note.splits} split passes, "
-                        f"{note.past('bound')} centre figures past")
+            rows.append(pending_row(f"dacorner:liberty:{cell}/{corner}/present",
+                                    f"left out: {figure.describe()} is {figure.bound:.2f} times {percent:g} % or "
+                                    f"{floor_ns * 1e3:g} ps after {note.splits} split passes, "
+                                    f"{note.past('bound')} centre figures past"))
         elif note.past("own"):
             figure = note.worst_figure("own")
-            rows.append(f"miss:refine/{cell}/{corner}".ljust(53) +
-                        f"{note.past('own')} centre figures past 2 % or 1 ps, worst {figure.own:.2f} times it, "
-                        f"{figure.describe()}")
+            rows.append(pending_row(f"miss:refine/{cell}/{corner}",
+                                    f"{note.past('own')} centre figures past 2 % or 1 ps, worst {figure.own:.2f} "
+                                    f"times it, {figure.describe()}"))
+    for corner in sorted(emptied):
+        mine = {cell: note for (cell, name), note in notes.items() if name == corner}
+        cell, note = max(mine.items(), key=lambda item: (item[1].worst("bound"), item[0]))
+        figure = note.worst_figure("bound")
+        rows.append(pending_row(f"dacorner:liberty:{corner}/present",
+                                f"every cell left out, {len(mine)} cells, worst {cell} {figure.describe()} is "
+                                f"{figure.bound:.2f} times {percent:g} % or {floor_ns * 1e3:g} ps"))
     return rows
 
 
@@ -361,23 +355,6 @@ def check_centres(results, grid_from, label, tolerance):
     return CentreCheck(plans, rebuilt, committed), pool
 
 
-def centre_table(check):
-    """One row per cell and corner: groups, centres and the worst figure of the rebuilt and committed tables."""
-    percent, floor_ns = arc_bound()
-    lines = [f"| Cell | Corner | Groups | Centres | Figures | Worst, rebuilt | Worst, committed | Worst case | "
-             f"Figures past {percent:g} % or {floor_ns * 1e3:g} ps |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for key in sorted(check.plans, key=lambda key: (key[1], key[0])):
-        plan, figures = check.plans[key], check.rebuilt[key] + check.committed[key]
-        worst = max(figures, key=lambda figure: (figure.bound, figure.describe()))
-        shown = worst.describe().replace("|", "\\|")
-        lines.append(f"| {key[0]} | {key[1]} | {len(plan)} | {sum(len(centres) for _, centres in plan)} | "
-                     f"{len(figures)} | {max(figure.bound for figure in check.rebuilt[key]):.2f} | "
-                     f"{max(figure.bound for figure in check.committed[key]):.2f} | {shown} | "
-                     f"{sum(figure.bound > 1 for figure in figures)} |")
-    return "\n".join(lines)
-
-
 # ----------------------------------------------------------------------------
 # Libraries
 # ----------------------------------------------------------------------------
@@ -393,21 +370,7 @@ class Build:
     left_out: set
     skipped: list
     centres: CentreCheck = None
-
-
-def merge_table(results, tolerance):
-    """Groups of each cell and corner before and after the merge, and the largest excess over a source."""
-    lines = ["| Cell | Corner | Groups before | Groups after | Topological groups | Largest excess (ps) | "
-             "Largest excess (%) |",
-             "|---|---|---|---|---|---|---|"]
-    for result in sorted(results, key=lambda result: (result.corner.name, result.cell.name)):
-        merged = merged_groups(result.modes, tolerance)
-        topological = len(timing_groups(result.modes, result.cell.control, tolerance)) - len(merged)
-        figures = [excess(group) for group in merged]
-        lines.append(f"| {result.cell.name} | {result.corner.name} | {len(result.modes)} | {len(merged)} | "
-                     f"{topological} | {max(ns for ns, _ in figures) * 1e3:.3f} | "
-                     f"{max(pct for _, pct in figures):.2f} |")
-    return "\n".join(lines)
+    removed: list = field(default_factory=list)
 
 
 def dropped_cells(out, corner_names, tasks):
@@ -434,11 +397,13 @@ def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build
     instead. The measured modes of each corner go to the modes folder for
     the written-arcs check. Bad settings, a folder that cannot be written or
     is in use, and a library that the build would shrink all stop it before
-    its first simulation.
+    its first simulation. A full build that leaves every cell of a corner
+    out removes that corner's library from the output folder, so no stale
+    library stays behind.
     """
     writable(out, "output")
     writable(cache_folder(), "cache")
-    with locked([(work, "work"), (modes, "modes")]):
+    with locked([(work, "work"), (modes, "modes"), (out, "output")]):
         return locked_build(corner_names, cells, out, grid_from, work, tolerance, modes)
 
 
@@ -468,11 +433,19 @@ def locked_build(corner_names, cells, out, grid_from, work, tolerance, modes):
         results, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, {}
         centres, more = check_centres(results, grid_from, f"{label} centres", tolerance)
         pools = [pool, more]
-    paths = []
+    paths, removed, emptied = [], [], []
     for name, (corner, header) in settings.items():
         mine = [result for key, (_, result) in results.items() if key[1] == name and key not in left_out]
-        written = [(result, timing_groups(result.modes, result.cell.control, tolerance)) for result in mine]
-        paths.append(write_liberty(Path(out) / f"dacorner_{name}.lib", corner, header, written, tolerance))
         write_modes(Path(modes) / f"dacorner_{name}.json", mine)
+        path = Path(out) / f"dacorner_{name}.lib"
+        if grid_from is None and not mine:
+            emptied.append(name)
+            if path.is_file():
+                path.unlink()
+                removed.append((name, path))
+            continue
+        written = [(result, timing_groups(result.modes, result.cell.control, tolerance)) for result in mine]
+        paths.append(write_liberty(path, corner, header, written, tolerance))
     merges = merge_table([result for _, result in results.values()], tolerance)
-    return Build(paths, pools, notes, merges, pending_rows(notes, left_out), left_out, skipped, centres)
+    return Build(paths, pools, notes, merges, pending_rows(notes, left_out, emptied), left_out, skipped, centres,
+                 removed)

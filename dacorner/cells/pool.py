@@ -5,6 +5,7 @@
 
 import heapq
 import itertools
+import multiprocessing
 import os
 import resource
 import sys
@@ -15,6 +16,9 @@ from dataclasses import dataclass, field
 
 from dacorner import DacornerError
 from dacorner.guards import end_with_parent
+
+# Fork the workers, since end_with_parent ends one whose parent is not the command.
+START_METHOD = "fork"
 
 
 def workers():
@@ -109,7 +113,9 @@ class Pool:
         command stopped by any signal leaves no worker behind.
         """
         start, size = time.perf_counter(), workers()
-        with ProcessPoolExecutor(max_workers=size, initializer=end_with_parent, initargs=(os.getpid(),)) as executor:
+        context = multiprocessing.get_context(START_METHOD)
+        with ProcessPoolExecutor(max_workers=size, mp_context=context, initializer=end_with_parent,
+                                 initargs=(os.getpid(),)) as executor:
             running = {}
             while self.ready or running:
                 while self.ready and len(running) < size:

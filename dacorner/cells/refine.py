@@ -150,9 +150,18 @@ def centres_of(tables, slews, loads, cells):
 
 
 def worst_centres(tables, slews, loads, count=CENTRES):
-    """The grid-cell centres predicted worst over a group's tables, worst first."""
+    """The count grid-cell centres predicted worst over a group's tables, worst first, and every centre tying the last.
+
+    Ratings tie when equal to six significant digits. Without the ties, a
+    centre rated as badly as the last one taken would go unconfirmed only
+    because of its place in the grid.
+    """
     ratings = np.max([centre_ratings(table, slews, loads) for table in tables], axis=0)
-    cells = sorted(np.ndindex(ratings.shape), key=lambda cell: (-ratings[cell], cell))[:count]
+    rounded = {cell: float(f"{ratings[cell]:.6g}") for cell in np.ndindex(ratings.shape)}
+    cells = sorted(rounded, key=lambda cell: (-rounded[cell], cell))
+    if len(cells) > count:
+        last = rounded[cells[count - 1]]
+        cells = [cell for cell in cells if rounded[cell] >= last]
     return centres_of(tables, slews, loads, cells)
 
 

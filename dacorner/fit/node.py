@@ -105,8 +105,8 @@ def node_capacitance(cell_name, corner_name, folder, fitted=FITTED, osdi=OSDI):
               "fitted": fitted_setup(corner, netlist, cell.name, folder / f"fitted_{corner.name}.lib", fitted, osdi)}
     name, found = f"{cell.name}_{corner.name}", {}
     for model, (setup, loaded) in setups.items():
-        text = run(node_deck(cell, corner, model, setup, levels), folder / model, name, loaded)
-        found[model] = read_node(text, folder / model / f"{name}.sp")
+        found[model] = run(node_deck(cell, corner, model, setup, levels), folder / model, name, loaded,
+                           lambda text: read_node(text, folder / model / f"{name}.sp"))
     return [NodeCapacitance(corner.name, cell.name, bias, found["psp"][bias], found["fitted"][bias])
             for bias in BIASES]
 

@@ -119,9 +119,11 @@ def sweep(job):
     where = f"{instance.geometry.label} at {corner.name}"
     name = f"{instance.geometry.kind}_w{instance.geometry.w * 1e9:.0f}_l{instance.geometry.l * 1e9:.0f}_" \
            f"ng{instance.geometry.ng}"
-    iv = run(_render("iv.sp", instance, corner), Path(folder) / name, "iv")
-    cv = run(_render("cv.sp", instance, corner), Path(folder) / name, "cv")
-    return Sweep(instance.geometry, instance, read_iv(iv, f"I-V deck of {where}"), *read_cv(cv, f"C-V deck of {where}"))
+    iv = run(_render("iv.sp", instance, corner), Path(folder) / name, "iv",
+             read=lambda text: read_iv(text, f"I-V deck of {where}"))
+    cv = run(_render("cv.sp", instance, corner), Path(folder) / name, "cv",
+             read=lambda text: read_cv(text, f"C-V deck of {where}"))
+    return Sweep(instance.geometry, instance, iv, *cv)
 
 
 def sweep_all(instances, corners, folder, label="sweeps"):

@@ -3,6 +3,7 @@
 # Cell pins, devices and area from kit files
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -12,8 +13,9 @@ from dacorner import ROOT, DacornerError
 from dacorner.kit import stdcell_file
 from dacorner.kit.liberty import cell_functions
 
-SUPPLIES = ("VDD", "VSS")
-CELLS_TOML = ROOT / "cells" / "cells.toml"
+SUPPLIES    = ("VDD", "VSS")
+CELLS_TOML  = ROOT / "cells" / "cells.toml"
+ADDED_UNITS = {"slews_added": "ns", "loads_added": "pF"}
 
 
 @dataclass
@@ -57,32 +59,59 @@ def lef_area(cell, lef=None):
     return round(float(size[1]) * float(size[2]), 6)
 
 
-def cell_entries(path=CELLS_TOML):
-    """Every cell's entry of cells.toml; a garbled file is named with the line of its fault."""
+def cell_entries(path=None):
+    """Every cell's entry of cells.toml, each value checked; a garbled file is named with the line of its fault."""
+    path = Path(path or CELLS_TOML)
     try:
-        text = Path(path).read_text()
+        text = path.read_text()
     except FileNotFoundError:
         raise DacornerError(f"{path} is missing") from None
     try:
-        return tomllib.loads(text)
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         # tomllib names no line for a fault that only the end of the file shows
         last = f"(at line {len(text.splitlines())}, the end of the file)"
         raise DacornerError(f"{path} is not valid TOML: {str(error).replace('(at end of document)', last)}") from None
 
+    for cell, entry in table.items():
+        if not isinstance(entry, dict):
+            raise DacornerError(f"{path}: {cell} = {entry!r} is not a cell; each entry must be a [cell] table")
+        for key, value in entry.items():
+            if key == "control":
+                if not isinstance(value, list) or not all(isinstance(pin, str) for pin in value):
+                    raise DacornerError(f"{path}: control of {cell} must be a list of input names, not {value!r}")
+            elif key in ADDED_UNITS:
+                added_points(path, cell, key, value)
+            else:
+                raise DacornerError(f"{path}: key {key} of {cell} is unknown; the keys are control, slews_added "
+                                    f"and loads_added")
+    return table
 
-def control_inputs(cell, path=CELLS_TOML):
+
+def added_points(path, cell, key, value):
+    """Refuse added grid points that are not distinct finite numbers above zero."""
+    unit = ADDED_UNITS[key]
+    if not isinstance(value, list):
+        raise DacornerError(f"{path}: {key} of {cell} must be a list of numbers in {unit}, not {value!r}")
+    for index, point in enumerate(value):
+        number = isinstance(point, (int, float)) and not isinstance(point, bool)
+        if not (number and math.isfinite(point) and point > 0):
+            raise DacornerError(f"{path}: {key} of {cell} holds {point!r}, which is not a number above zero in {unit}")
+        if point in value[:index]:
+            raise DacornerError(f"{path}: {key} of {cell} holds {point!r} twice")
+
+
+def control_inputs(cell, path=None):
+    path = Path(path or CELLS_TOML)
     table = cell_entries(path)
     if cell not in table:
         raise DacornerError(f"{path}: cell {cell} is not declared")
-    control = table[cell].get("control", [])
-    if not isinstance(control, list) or not all(isinstance(pin, str) for pin in control):
-        raise DacornerError(f"{path}: control of {cell} must be a list of input names")
-    return control
+    return table[cell].get("control", [])
 
 
-def load_cell(name, kit_lib, cells_toml=CELLS_TOML):
+def load_cell(name, kit_lib, cells_toml=None):
     """A cell of the kit, its pins split by direction against the kit's Liberty."""
+    cells_toml = Path(cells_toml or CELLS_TOML)
     ports = subckt_ports(name)
     signals = [port for port in ports if port not in SUPPLIES]
     functions, directions = cell_functions(kit_lib, name)

@@ -22,11 +22,16 @@ The two commands below build and check the project.
 `.ci/run`, which also prints `signoff/pending`.
 
 `make install` makes the Python environment `build/venv` with the
-packages of `pyproject.toml`, and every other target calls it first. The
-project's commands are run with that environment's python, as
-`build/venv/bin/python -m dacorner`, because the system's python lacks
-`lmfit` and the other packages. The kit is read from
-`$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT is `/opt/pdk` when it is not set.
+packages of `pyproject.toml`. `make tools` runs it and then checks for the
+tools of section 2, and `make lib`, `fit`, `sample`, `written` and `test`
+run `make tools` first. `make signoff` runs `make install` and the OSDI
+target `build/models/ekv_fit.osdi` first, without the tool check. The OSDI
+target needs only `models/ekv_fit.va` and OpenVAF, and runs neither
+`make install` nor the tool check. The project's commands are run with
+that environment's python, as `build/venv/bin/python -m dacorner`,
+because the system's python lacks `lmfit` and the other packages. The
+kit is read from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT is `/opt/pdk` when
+it is not set.
 
 One cell at one corner is one command, written to a folder of its own.
 
@@ -96,24 +101,38 @@ the deck text, the start-up file, the digest of every file that the deck
 reads through its `.lib` and `.include` cards, the OSDI models and the
 ngspice program. A deck with the same key is not simulated again, so a
 build that stopped resumes where it stopped, and a changed deck, model or
-netlist is simulated afresh. Each entry holds the SHA-256 of its log,
-which is checked on every read. An entry that does not match it is named
-on stderr, moved aside with the suffix `.rejected` and its deck simulated
-again. The full build of eight cells at eleven
+netlist is simulated afresh. Each entry records the key of the deck that
+made it and the SHA-256 of key and log, both checked on every read, and
+its log must hold exactly the deck's points. An entry that fails either
+check is named on stderr, moved aside with the suffix `.rejected` and its
+deck simulated again. The full build of eight cells at eleven
 corners left 580 MB in the cache and took 2.05 hours on 8 cores
 (`reports/performance.md`, section 6). Deleting
 `build/cache/` forces every deck to be simulated again. `DACORNER_CACHE`
 names another cache folder, and `DACORNER_WORKERS` another number of
 workers, a whole number of at least 1.
 
-A build locks its work and modes folders with an flock on the file
-`.dacorner.lock` in each, which the kernel releases however the build
-ends, and a second build on either folder is refused at once. Its pool
-workers and their ngspice runs are killed by the kernel when the build
-ends, by any means. A bad worker count, an output, work or cache folder
-that cannot be written, a garbled `cells/cells.toml`, named with the line
-of its fault, and a control input that the cell does not have each stop
-the build with one line before its first simulation.
+A build locks its work, modes and output folders with an flock on the
+file `.dacorner.lock` in each, which the kernel releases however the
+build ends, and a second build on any of them is refused at once, naming
+the process that holds it. Its pool workers and their ngspice runs are
+killed by the kernel when the build ends, by any means. A bad worker
+count, an output, work or cache folder that cannot be written, a garbled
+`cells/cells.toml`, named with the line of its fault, a value of it of
+the wrong type or range, and a control input that the cell does not have
+each stop the build with one line before its first simulation. A full
+build that leaves every cell of a corner out removes that corner's
+library from its output folder, names it and prints the corner's row
+`dacorner:liberty:CORNER/present`.
+
+The tests in `tests/test_reliability.py`, `tests/test_cache.py` and
+`tests/test_cells.py` hold the refused builds, the lock released when its
+holder is killed, the spoiled entries and the entries of other decks, the
+wrong-typed values and the corner left empty. They run as root, who writes through any file
+mode, so a sysfs folder, where no process may make a file, stands for a
+read-only one. The output folder on a read-only bind mount and the
+signals sent to a running build run only in `scripts/reliability.sh`, as
+root on a clean clone (`reports/reliability.md`, sections 2 and 3).
 
 Six more commands measure the method itself and its libraries. In the
 table below, `python` is the environment's `build/venv/bin/python`.
@@ -153,8 +172,8 @@ with both models (`reports/devices.md`, section 4).
 
 ## 2 Tools
 
-The project needs the following tools of the machine image. `make` stops
-with a message naming any that is missing.
+The project needs the following tools of the machine image. `make tools`
+stops with a message naming any of them but `signoff` that is missing.
 
 | Tool | Use |
 |---|---|
