@@ -157,8 +157,10 @@ echo "exit $?" >> "$OUT/two_first.txt"
 # Two builds with their own work and modes folders and one output folder
 # ----------------------------------------------------------------------------
 
+# The first build is of a221oi_1, which no earlier case has put in the cache,
+# so that it still holds the output folder when the second starts.
 stamp one_output
-$PY -m dacorner lib --corner typ_1p20V_25C --cell sg13g2_inv_8 --out build/shared --work build/shared_work_1 \
+$PY -m dacorner lib --corner typ_1p20V_25C --cell sg13g2_a221oi_1 --out build/shared --work build/shared_work_1 \
   --modes build/shared_modes_1 > "$OUT/one_output_first.txt" 2>&1 &
 first=$!
 sleep 5

@@ -8,7 +8,7 @@ import pytest
 from dacorner import ROOT, DacornerError
 from dacorner.cells.library import Refinement, pending_rows
 from dacorner.cells.refine import CentreFigure
-from dacorner.checks.pending import check_pending, pending_row, row_problems
+from dacorner.checks.pending import check_pending, pending_row, project_names, row_problems
 
 
 def test_committed_list_names_every_case():
@@ -66,6 +66,18 @@ def test_printed_row_of_a_left_out_cell_reads_back(cell, corner):
     assert len(key) >= 53
     assert rows[0].startswith(f"{key}  left out: ")
     assert row_problems("\n".join(rows)) == []
+
+
+def test_printed_row_of_a_57_character_key_reads_back():
+    # No cell of cells/cells.toml makes a key this long, so a kit cell of 16 characters joins the known names
+    cell, corner = "sg13g2_sdfrbpq_1", "fast_1p32V_m55C"
+    rows = pending_rows({(cell, corner): left_out_note(1.3)}, {(cell, corner)})
+    key = f"dacorner:liberty:{cell}/{corner}/present"
+    cells, corners = project_names()
+
+    assert len(key) == 57 and rows[0].split()[0] == key
+    assert row_problems(rows[0], (cells | {cell}, corners)) == []
+    assert any("not in cells/cells.toml" in problem for problem in row_problems(rows[0]))
 
 
 def test_printed_row_keeps_two_spaces_after_any_key():
