@@ -371,8 +371,8 @@ sign-off that stands for it.
        that the checks overlap, and states the host factor against the same
        deck. The 8-core figure is measured, never scaled.
      - ``reports/ci_budget.md``.
-     - Built. The runs of commit 9abc7ab took 21.6 minutes on 8 cores and
-       74.3 minutes on 2 cores, which stands as ``miss:ci_time/two_cores``.
+     - Built. The runs of commit c9da7b0 took 18.9 minutes on 8 cores and
+       68.8 minutes on 2 cores, which stands as ``miss:ci_time/two_cores``.
    * - U2
      - Leaving a cell out of every check at its corner also removed the
        playback, solver and numerics benches, which need no written cell,

@@ -18,8 +18,9 @@ three prediction passes run, and at most twelve points are added per axis
 over the kit's grid.
 
 On the grid that the prediction leaves, the three centres of each written
-group predicted worst on its tables are simulated for every mode that the
-group stands for. The written groups are the merged conditional groups
+group predicted worst on its tables, and every centre whose rating ties
+the third to six significant digits, are simulated for every mode that
+the group stands for. The written groups are the merged conditional groups
 and the topological groups of the select inputs of mux4. Two figures are
 kept at each centre and table. The first rates the interpolated table
 against the largest value simulated over those modes by 2 % or 1 ps, the
@@ -33,8 +34,8 @@ section 6).
 
 A centre past the arc bound splits both of its intervals. The cell is
 simulated at the new points alone, and its groups are confirmed again at
-their three centres predicted worst on the new grid and at the centres of
-the new grid cells that lie inside the failed one. At most six split
+their three centres predicted worst on the new grid, with their ties, and
+at the centres of the new grid cells that lie inside the failed one. At most six split
 passes run, and at most sixteen points are added per axis over the kit's
 grid. A cell whose groups still lie past the arc bound after that is left
 out of its corner's library, and the build prints its row for
@@ -63,6 +64,16 @@ points that the limits left out, the worst centre figure against 2 % or
 1 ps with the count past it, and the worst figure of interpolation and
 merge against 5 % or 2 ps with the count past it. The centre figures are
 those of the last confirmation of each cell.
+
+That build confirmed three centres of each group without their ties, and
+no full build has run since the ties were added. Rated with the tie rule
+(`worst_centres` of `dacorner/cells/refine.py`) on the written tables of
+the committed libraries at commit c9da7b0, 8 of the 579 written groups
+have a fourth centre that ties the third: three a221oi_1 groups at
+fast_1p65V_m40C and three at typ_1p50V_25C, one o21ai_1 group at
+slow_1p08V_m55C and one xnor2_1 group at typ_1p20V_25C. The CI sample
+confirms the last of these (`reports/typ_1p20V_25C.md`, section 6). The
+other seven have not been simulated.
 
 | Cell | Corner | Passes | Splits | Slews | Loads | Worst predicted | Points left out | Worst confirmed centre | Centre figures past 2 % or 1 ps | Worst with merge | Centre figures past the arc bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|

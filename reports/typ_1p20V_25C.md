@@ -135,7 +135,8 @@ largest value of the range, since the group must give the slowest state.
 ## 6 Centres in CI
 
 After the sample rebuild, `make sample` simulates the three centres
-predicted worst of every written group of this corner, with the routine
+predicted worst of every written group of this corner, and every centre
+whose rating ties the third to six significant digits, with the routine
 and the list of groups of `make lib` (`reports/refinement.md`, section 1).
 At each centre it interpolates both the rebuilt table and the committed
 one, and rates each against the modes of its group by 5 % or 2 ps, a
@@ -143,7 +144,7 @@ topological group against the slowest mode of its sense with that mode's
 slew. One figure past 1 fails CI.
 
 The table below gives the figures that `make sample` printed in the CI
-run of commit 3a42208 on 2 cores (`reports/ci_budget.md`, section 1). For each
+run of commit c9da7b0 on 2 cores (`reports/ci_budget.md`, section 2). For each
 cell it gives the written groups, the centres simulated, the figures of
 both libraries, the worst figure of each as a share of 5 % or 2 ps, and
 the centre and table of the worst.
@@ -157,9 +158,11 @@ the centre and table of the worst.
 | sg13g2_nand2_1 | typ_1p20V_25C | 2 | 6 | 48 | 0.24 | 0.24 | A to Y cell_rise at 2.1963 ns, 0.144 pF | 0 |
 | sg13g2_nor4_2 | typ_1p20V_25C | 4 | 12 | 96 | 0.53 | 0.53 | D to Y cell_fall at 2.1963 ns, 0.0038625 pF | 0 |
 | sg13g2_o21ai_1 | typ_1p20V_25C | 5 | 15 | 120 | 0.24 | 0.24 | B1 to Y when A1&A2 cell_fall at 2.1963 ns, 0.144 pF | 0 |
-| sg13g2_xnor2_1 | typ_1p20V_25C | 4 | 12 | 96 | 0.25 | 0.25 | B to Y when !A cell_rise at 1.5741 ns, 0.0519 pF | 0 |
+| sg13g2_xnor2_1 | typ_1p20V_25C | 4 | 13 | 104 | 0.25 | 0.25 | B to Y when !A cell_rise at 1.5741 ns, 0.0519 pF | 0 |
 
 No figure lies past the bound, and the worst is 0.73 of it, for the C1
 group of a221oi_1 when A2&B2. The rebuilt library equals the committed one
 to the byte, so the two give the same figures. The mux4 row includes its
-four topological groups, and no figure of mux4 lies past 0.28.
+four topological groups, and no figure of mux4 lies past 0.28. One
+centre of the xnor2_1 group of B when !A ties the third and is simulated
+as a fourth.
