@@ -118,10 +118,13 @@ def entry_digest(key, body):
     return hashlib.sha256(key.encode() + b"\n" + body).hexdigest()
 
 
+def entry_bytes(key, body):
+    """A cache entry: the key of its deck and the digest of key and log, then the log."""
+    return ENTRY_HEAD + f"{key} {entry_digest(key, body)}".encode() + b"\n" + body
+
+
 def write_entry(kept, key, log):
-    """The log under the key of its deck and the digest of both, written whole."""
-    body = log.read_bytes()
-    write_whole(kept, ENTRY_HEAD + f"{key} {entry_digest(key, body)}".encode() + b"\n" + body)
+    write_whole(kept, entry_bytes(key, log.read_bytes()))
 
 
 def set_aside(kept, reason):

@@ -29,6 +29,15 @@ make install > "$OUT/install.txt" 2>&1 || { echo "reliability: make install fail
 
 stamp() { echo "$1 $(date +%T)" >> "$OUT/steps.txt"; }
 
+# the one-cell build again, compared with the first
+rebuild() {
+  stamp "$1"
+  $PY -m dacorner lib $ONE --out build/one >> "$OUT/$1.txt" 2>&1
+  echo "exit $?" >> "$OUT/$1.txt"
+  cmp build/one/dacorner_typ_1p20V_25C.lib "$FOLDER/baseline.lib" >> "$OUT/$1.txt" 2>&1 \
+    && echo "library equal to the first build's" >> "$OUT/$1.txt"
+}
+
 # processes of a list that exist and are not zombies
 live() {
   local count=0 state
@@ -87,11 +96,7 @@ if spoil in ("raised", "doubled"):
     print(f"line written:    {' '.join(words)}")
 print(f"entry of {len(spoiled)} bytes")
 EOF
-  stamp "$spoil"
-  $PY -m dacorner lib $ONE --out build/one >> "$OUT/$spoil.txt" 2>&1
-  echo "exit $?" >> "$OUT/$spoil.txt"
-  cmp build/one/dacorner_typ_1p20V_25C.lib "$FOLDER/baseline.lib" >> "$OUT/$spoil.txt" 2>&1 \
-    && echo "library equal to the first build's" >> "$OUT/$spoil.txt"
+  rebuild "$spoil"
 done
 
 # ----------------------------------------------------------------------------
@@ -105,23 +110,18 @@ for swap in another_arc other_rows other_rows_keyed; do
   $PY - "$swap" > "$OUT/$swap.txt" <<'EOF'
 import sys
 from pathlib import Path
-from dacorner.spice import ENTRY_HEAD, deck_key, entry_digest, entry_path
+from dacorner.spice import deck_key, entry_bytes, entry_path
 swap, run = sys.argv[1], Path("build/run/typ_1p20V_25C/sg13g2_nand2_1")
 entry = lambda part, arc: entry_path(deck_key((run / part / arc / "arc.sp").read_text(), run / part / arc))
 kept = entry("part1", "B_Y_A1")
 source = entry("part1", "A_Y_B1") if swap == "another_arc" else entry("part2", "B_Y_A1")
 data = source.read_bytes()
 if swap == "other_rows_keyed":
-    body = data.partition(b"\n")[2]
-    data = ENTRY_HEAD + f"{kept.stem} {entry_digest(kept.stem, body)}".encode() + b"\n" + body
+    data = entry_bytes(kept.stem, data.partition(b"\n")[2])
 kept.write_bytes(data)
 print(f"entry {kept}\nwritten from {source}{' under its own key and digest' if swap == 'other_rows_keyed' else ''}")
 EOF
-  stamp "$swap"
-  $PY -m dacorner lib $ONE --out build/one >> "$OUT/$swap.txt" 2>&1
-  echo "exit $?" >> "$OUT/$swap.txt"
-  cmp build/one/dacorner_typ_1p20V_25C.lib "$FOLDER/baseline.lib" >> "$OUT/$swap.txt" 2>&1 \
-    && echo "library equal to the first build's" >> "$OUT/$swap.txt"
+  rebuild "$swap"
 done
 ls "$DACORNER_CACHE"/*/*.rejected > "$OUT/rejected.txt" 2>&1
 

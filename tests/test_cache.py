@@ -11,7 +11,7 @@ import pytest
 import dacorner.cli
 import dacorner.spice
 from dacorner import DacornerError
-from dacorner.spice import deck_key, entry_digest, entry_path, run
+from dacorner.spice import deck_key, entry_bytes, entry_digest, entry_path, run
 
 DECK = """* cache case
 .include {library}
@@ -185,10 +185,8 @@ def test_entry_that_its_reader_refuses_is_moved_aside(counted, tmp_path, capfd):
     deck = library(tmp_path, "1k")
     run(deck, tmp_path / "first", "case")
     kept = entry_path(deck_key(deck, tmp_path / "first"))
-    head, _, body = kept.read_bytes().partition(b"\n")
-    key = kept.stem
-    spoiled = scaled(body, 2)
-    kept.write_bytes(head.split(b": ")[0] + f": {key} {entry_digest(key, spoiled)}".encode() + b"\n" + spoiled)
+    body = kept.read_bytes().partition(b"\n")[2]
+    kept.write_bytes(entry_bytes(kept.stem, scaled(body, 2)))
 
     def read(text):
         if current(text) != pytest.approx(1e-3, rel=1e-6):
@@ -244,9 +242,7 @@ def test_entry_with_other_points_is_simulated_again(counted, tmp_path, capfd):
 
     # the log of the next slew row under this deck's own key and a matching digest
     kept, other = arc_entry(tmp_path, "part1", "B_Y_A1"), arc_entry(tmp_path, "part2", "B_Y_A1")
-    head, _, body = other.read_bytes().partition(b"\n")
-    key = kept.stem
-    kept.write_bytes(head.split(b": ")[0] + f": {key} {entry_digest(key, body)}".encode() + b"\n" + body)
+    kept.write_bytes(entry_bytes(kept.stem, other.read_bytes().partition(b"\n")[2]))
     capfd.readouterr()
 
     assert nand2_build(tmp_path) == (0, first)

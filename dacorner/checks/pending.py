@@ -7,6 +7,8 @@ import re
 from pathlib import Path
 
 from dacorner import DacornerError
+from dacorner.kit.cells import cell_entries
+from dacorner.kit.corners import corner_table
 
 NAME        = "dacorner"
 KEY_WIDTH   = 53
@@ -27,8 +29,6 @@ def pending_row(key, reason):
 
 def project_names():
     """The cells of cells/cells.toml and the corners of the locked list."""
-    from dacorner.kit.cells import cell_entries
-    from dacorner.kit.corners import corner_table
     return set(cell_entries()), set(corner_table())
 
 
