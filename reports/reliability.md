@@ -44,16 +44,16 @@ guards its results while it runs. The guards are the following.
 
 ## 2 Cases
 
-Every case below was run by `scripts/reliability.sh /tmp/reliability4` at
-commit c9da7b0, in a clean clone with an empty HOME and an empty cache,
+Every case below was run by `scripts/reliability.sh /tmp/reliability5` at
+commit 1b85b3d, in a clean clone with an empty HOME and an empty cache,
 on the 8 cores of the development machine. The first build, `lib --corner
-typ_1p20V_25C --cell sg13g2_nand2_1 --out build/one`, took 12.2 s and
+typ_1p20V_25C --cell sg13g2_nand2_1 --out build/one`, took 9.9 s and
 wrote a nand2_1 cell equal to the one in `lib/dacorner_typ_1p20V_25C.lib`.
 The entry spoiled or replaced in the cache cases is the one of the B to Y
 deck of part 1, which holds the falling edge at 0.3294 ns and 0.001 pF.
 The following table gives each case and what the build did.
 
-| Case | What the build did at c9da7b0 |
+| Case | What the build did at 1b85b3d |
 |---|---|
 | One delay in the cached log raised by 0.5 %, 89.9482 ps written as 90.3979 ps | named the entry on stderr as not matching its digest, moved it to `.rejected`, simulated the deck again and exited 0 with a library equal to the first build's to the byte |
 | The same delay doubled, to 179.896 ps | the same |
@@ -64,14 +64,14 @@ The following table gives each case and what the build did.
 | The log of the part 2 deck written into the entry under the entry's own key with a matching digest | named the entry as `does not fit its deck (arc deck .../part1/B_Y_A1/arc.sp: stray or repeated point [4.851e-10, 1e-15])`, moved it aside, simulated the deck again and exited 0 with a library equal to the first build's to the byte |
 | `make lib CELLS=sg13g2_nand2_1 CORNERS=typ_1p20V_25C` | refused before any simulation with `lib/dacorner_typ_1p20V_25C.lib holds sg13g2_inv_8, sg13g2_buf_1, sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_mux4_1, sg13g2_a221oi_1, sg13g2_nor4_2, which this build would drop`, and no file of `lib/` changed |
 | `make written` after the one-cell build, whose modes are the only ones in `build/modes/` | `written arcs: FAIL, 7 problems in 2 groups`, one line for each of the seven cells without measured modes, exit 2 from make |
-| A second build of o21ai_1 on the work, cache and output folders of one started 5 s before | refused with `work folder .../build/run is in use by another build (process 24936)` after 4.1 s, most of it the start of Python, while the first build wrote its library and exited 0 |
-| Two builds with their own work and modes folders and one output folder, a221oi_1 and then nand2_1 5 s later | the second was refused with `output folder build/shared is in use by another build (process 25045)`, exit 1, and the first wrote its library of a221oi_1 and exited 0 |
+| A second build of o21ai_1 on the work, cache and output folders of one started 5 s before | refused with `work folder .../build/run is in use by another build (process 5138)` after 3.5 s, most of it the start of Python, while the first build wrote its library and exited 0 |
+| Two builds with their own work and modes folders and one output folder, a221oi_1 and then nand2_1 5 s later | the second was refused with `output folder build/shared is in use by another build (process 5251)`, exit 1, and the first wrote its library of a221oi_1 and exited 0 |
 | SIGKILL of the build's main process | no worker and no ngspice run left 0.2 s after the signal (section 3) |
 | `cells/cells.toml` with the closing bracket of line 19 removed | `cells/cells.toml is not valid TOML: Unclosed array (at line 20, column 1)` on one line, exit 1 |
 | `control = ["Q"]` for sg13g2_nand2_1 | `control input Q of sg13g2_nand2_1 is not an input of the cell (A, B)` on one line, exit 1 |
 | `slews_added = ["x", 0.9519]` for sg13g2_mux4_1, in a build of nand2_1 | `cells/cells.toml: slews_added of sg13g2_mux4_1 holds 'x', which is not a number above zero in ns` on one line, exit 1, before the first simulation |
 | `DACORNER_WORKERS=0`, and `abc` | `DACORNER_WORKERS is '0'; it must be a whole number of at least 1` on one line, exit 1, and the same for `abc` |
-| Output folder on a read-only bind mount | `output folder ... is not writable (Read-only file system)` on one line after 2.4 s, exit 1, with no work folder made |
+| Output folder on a read-only bind mount | `output folder ... is not writable (Read-only file system)` on one line after 3.4 s, exit 1, with no work folder made |
 | The rows that the build prints for nand2_1 at typ_1p20V_25C and a221oi_1 at slow_1p08V_m55C, keys of 53 and 56 characters, read back by `row_problems` | both printed with two spaces after the key and passed. The second row with key and reason joined failed with `its key matches no key pattern of the project` |
 | README and `lib --help` | `lib --help` has a line for every option. The system's `python3 -m dacorner` stops with `No module named 'liberty'`, and README says to run the environment's python |
 
@@ -88,12 +88,12 @@ their ngspice runs had ended, and looked again 30 s later.
 
 | Signal | Before the signal | Exit | All ended after | Left 30 s later |
 |---|---|---|---|---|
-| SIGKILL | 7 workers, no ngspice run | 137 | 0.2 s | none |
-| SIGTERM | 8 workers, 2 ngspice runs | 143 | 0.2 s | none |
-| SIGINT | 8 workers, 2 ngspice runs | 130, with `dacorner: stopped by SIGINT` | 4.0 s | none |
+| SIGKILL | 8 workers, 4 ngspice runs | 137 | 0.2 s | none |
+| SIGTERM | 8 workers, 1 ngspice run | 143 | 0.2 s | none |
+| SIGINT | 8 workers, 3 ngspice runs | 130, with `dacorner: stopped by SIGINT` | 4.4 s | none |
 
 SIGINT lets the decks that are running end before the pool closes, which
-took 4.0 s here and takes at most the time of one deck.
+took 4.4 s here and takes at most the time of one deck.
 
 ## 4 Tests
 
@@ -129,8 +129,8 @@ The tests run as root, who writes through any file mode, so they use the
 sysfs folder `/sys/kernel`, where no process may make a file, as the
 read-only folder. The script ran the two tests of the tying centres and
 the test of the corner left empty in the run of section 2, and all three
-passed. The tests were run on commit c9da7b0 only, not on the code before
-this change.
+passed. The tests were run on commits c9da7b0 and 1b85b3d only, not on
+the code before this change.
 
 ## 5 ABC and the library
 
