@@ -16,6 +16,7 @@ from dacorner.cells.library import build_libraries, grid, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.pool import workers
 from dacorner.cells.stepcheck import step_check
+from dacorner.checks.solver import bench as solver_bench
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
 from dacorner.fit.node import node_capacitance, node_table
@@ -32,7 +33,7 @@ from dacorner.views.leakage import render_leakage
 from dacorner.views.tables import centre_table, corner_report, refinement_table, step_table
 
 TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
-SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "node"}
+SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "solver", "node"}
 
 
 def check_tools():
@@ -183,6 +184,10 @@ def parser():
     playback = commands.add_parser("playback", help="signoff bench: a cell with PSP and with the fitted model")
     playback.add_argument("--cell", required=True, help="kit cell to simulate both ways")
 
+    solver = commands.add_parser("solver", help="signoff bench: the solver against PSP and against the fitted "
+                                                "model in ngspice, on points off every grid")
+    solver.add_argument("--cell", required=True, help="kit cell to simulate three ways")
+
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
     node.add_argument("--cell", action="append", required=True, help="kit cell of one output (repeat for more)")
@@ -273,6 +278,11 @@ def run_playback(arguments):
     return 0
 
 
+def run_solver(arguments):
+    print(solver_bench(arguments.cell, setting))
+    return 0
+
+
 def run_node(arguments):
     print(node_table([row for corner in arguments.corner for cell in arguments.cell
                       for row in node_capacitance(cell, corner, Path(arguments.work) / corner)]))
@@ -298,6 +308,7 @@ COMMANDS = {"tools":     run_tools,
             "corners":   run_corners,
             "fit":       run_fit,
             "playback":  run_playback,
+            "solver":    run_solver,
             "node":      run_node}
 
 

@@ -69,8 +69,9 @@ def refuse_outside(fits, geometries):
     for geometry in geometries:
         fit = fits.get(geometry.kind)
         if fit is None:
-            raise DacornerError(f"{geometry.label}: the fit of {next(iter(fits.values())).corner} holds no "
-                                f"{geometry.kind}")
+            missing = (f"the fit of {next(iter(fits.values())).corner} holds no {geometry.kind}" if fits else
+                       f"no fit is given for {geometry.kind}")
+            raise DacornerError(f"{geometry.label}: {missing}")
         if not covers(fit, geometry):
             raise DacornerError(f"{geometry.label}: the fit of {fit.corner} does not hold this geometry, "
                                 "and it is not extrapolated")

@@ -86,8 +86,8 @@ def inversion_charge(drive):
     return charge
 
 
-def _core(p, sign, w, l, ng, bias, ut):
-    """Normalised-frame quantities shared by the current and the charges."""
+def channel(p, sign, w, l, ng, bias, ut):
+    """Normalised-frame quantities shared by the current and the charges, sign +1 for nMOS and -1 for pMOS."""
     vgb = sign * (np.asarray(bias.vg, float) - bias.vb)
     vdb = sign * (np.asarray(bias.vd, float) - bias.vb)
     vsb = sign * (np.asarray(bias.vs, float) - bias.vb)
@@ -121,7 +121,11 @@ def _core(p, sign, w, l, ng, bias, ut):
 def current(p, kind, w, l, ng, bias, ut):
     """Drain current into the drain terminal, in A."""
     sign = SIGN[kind]
-    core = _core(p, sign, w, l, ng, bias, ut)
+    return drain_current(p, sign, channel(p, sign, w, l, ng, bias, ut), bias)
+
+
+def drain_current(p, sign, core, bias):
+    """Drain current into the drain terminal from the channel quantities, with the drain leak, in A."""
     specific = 2 * core["slope"] * p["kp"] * core["weff"] / core["leff"] * core["width"] ** 2
     knee = core["vdsat"] + 4 * core["width"]
     vdeff = core["vds"] / (1 + (core["vds"] / knee) ** p["sharp"]) ** (1 / p["sharp"])
@@ -169,7 +173,11 @@ def partition(q_low, q_high):
 def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
     """Charges on gate, drain, source and bulk, in C; they sum to zero."""
     sign = SIGN[kind]
-    core = _core(p, sign, w, l, ng, bias, ut)
+    return terminal_charges(p, sign, channel(p, sign, w, l, ng, bias, ut), ad, as_, pd, ps, ut)
+
+
+def terminal_charges(p, sign, core, ad, as_, pd, ps, ut):
+    """Charges on gate, drain, source and bulk from the channel quantities, in C."""
     area = p["cox"] * core["weff"] * core["leff"]
     q_f, q_r = core["q_f"], core["q_r"]
     scale = -area * 2 * core["slope"] * core["width"]

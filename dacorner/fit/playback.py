@@ -53,18 +53,18 @@ def worst(comparisons, quantity):
     return max(chosen, key=lambda comparison: comparison.excess)
 
 
-def points(cell, corner_name, libraries=LIBRARIES):
-    """The cell's playback points at the corner, each off its written grid and inside it."""
+def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
+    """The cell's bench points at the corner, each off its written grid and inside it."""
     template = read_templates(Path(libraries) / f"dacorner_{corner_name}.lib").get(f"delay_{cell}")
     if template is None:
         raise DacornerError(f"{cell} has no written grid at {corner_name}")
     slews, loads = (np.array(axis) for axis in template["indexes"])
-    chosen = list(LIGHT) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in SHARES]
+    chosen = list(light) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in shares]
     for slew, load in chosen:
         if np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)) or np.any(np.isclose(loads, load, rtol=1e-9, atol=0)):
-            raise DacornerError(f"playback point ({slew} ns, {load} pF) is an index of the grid of {cell}")
+            raise DacornerError(f"bench point ({slew} ns, {load} pF) is an index of the grid of {cell}")
         if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
-            raise DacornerError(f"playback point ({slew} ns, {load} pF) lies outside the grid of {cell}")
+            raise DacornerError(f"bench point ({slew} ns, {load} pF) lies outside the grid of {cell}")
     return tuple(chosen)
 
 
@@ -104,17 +104,22 @@ def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FI
     return comparisons
 
 
+def environment():
+    """Corner name, model header, netlist and work folder that signoff gives a bench command."""
+    try:
+        return tuple(os.environ[key] for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                 "SIGNOFF_DIR"))
+    except KeyError as error:
+        raise DacornerError(f"the bench runs under signoff, which sets {error.args[0]}") from None
+
+
 def bench(cell_name, setting):
     """The bench that signoff runs: figures of one cell at the corner that its environment names.
 
     setting(corner name) gives the corner, the kit's headers, their common
     header and the kit Liberty, as the lib command takes them.
     """
-    try:
-        corner_name = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        raise DacornerError(f"playback runs under signoff, which sets {error.args[0]}") from None
+    corner_name, header, netlist, folder = environment()
     corner, _, kit_header, kit_lib = setting(corner_name)
     comparisons = compare(load_cell(cell_name, kit_lib), corner, kit_header.thresholds, header, netlist, folder,
                           points(cell_name, corner_name))
