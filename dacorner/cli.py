@@ -16,7 +16,7 @@ from dacorner.cells.library import build_libraries, grid, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.pool import workers
 from dacorner.cells.stepcheck import step_check
-from dacorner.checks.solver import bench as solver_bench
+from dacorner.checks.solver import REFERENCES, bench as solver_bench
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
 from dacorner.fit.node import node_capacitance, node_table
@@ -187,6 +187,8 @@ def parser():
     solver = commands.add_parser("solver", help="signoff bench: the solver against PSP and against the fitted "
                                                 "model in ngspice, on points off every grid")
     solver.add_argument("--cell", required=True, help="kit cell to simulate three ways")
+    solver.add_argument("--reference", action="append", choices=REFERENCES,
+                        help="compare with this ngspice run only (repeat for both, the default)")
 
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
@@ -279,7 +281,7 @@ def run_playback(arguments):
 
 
 def run_solver(arguments):
-    print(solver_bench(arguments.cell, setting))
+    print(solver_bench(arguments.cell, setting, tuple(arguments.reference or REFERENCES)))
     return 0
 
 

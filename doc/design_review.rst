@@ -75,11 +75,12 @@ sign-off that stands for it.
      - high
      - ``make fit`` writes the fits of every corner to ``models/fitted/``.
        They are committed, and the benches read them.
-     - The playback bench of the sign-off, which reads the committed fits
-       at every corner.
+     - The playback and solver benches of the sign-off, which read the
+       committed fits at every corner.
      - Built. The playback rows hold at ten corners. slow_1p08V_m55C misses
        and is left out of the rows (``reports/devices.md``, section 3).
-       Pending row ``miss:playback/slow_1p08V_m55C``.
+       Pending row ``miss:playback/slow_1p08V_m55C``. The solver bench runs
+       at every corner (``reports/solver.md``).
    * - R3
      - The CI budget counted only the sample rebuild and left out the
        sign-off at eleven corners, the benches and the faults, which put CI
@@ -171,7 +172,11 @@ sign-off that stands for it.
      - The bound is 1 % or 0.2 ps, whichever is larger, with the same
        maximum time step in both simulators.
      - The numerics bench, with a case just past each limit.
-     - Not built. Pending row ``plan:solver``.
+     - Built. The numerics rows of ``signoff/dacorner.toml`` and
+       ``tests/test_solver.py::test_printed_excess_against_the_bound``.
+       The rows of mux4_1 leave out slow_1p08V_m55C, where ngspice stops on
+       the fitted model. Pending row
+       ``miss:numerics/sg13g2_mux4_1/slow_1p08V_m55C``.
    * - Case 1
      - On an overrun the CI fallback of dacorner architecture, section 12,
        moved the solver and timed-path benches to the two sample corners, so
@@ -326,7 +331,9 @@ sign-off that stands for it.
        every corner.
      - The solver benches at every corner, with a case just past each
        limit.
-     - Not built. Pending row ``plan:solver``.
+     - Built. A cell's unseen-point rows leave out a corner where playback
+       or the solver misses, and each such corner has a ``miss:solver``
+       row with both figures (``reports/solver.md``, section 3).
    * - T3
      - A cell left out at one corner broke the checks that run at every
        corner. A cell missing at the sample corner left the sample without a
@@ -407,8 +414,8 @@ sign-off that stands for it.
        and ``tests/test_centres.py::test_sample_corner_with_no_library_fails``.
      - Built.
 
-Eight findings are not built or built only in part, R1, R8, R10, case 1,
-S3, S4, T2 and T3, and each names its pending row.
+Seven findings are not built or built only in part, R1, R8, R10, case 1,
+S3, S4 and T3, and each names its pending row.
 
 3 Not changed
 =============

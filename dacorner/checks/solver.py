@@ -32,6 +32,7 @@ UNSEEN_SHARES = ((0.58,  0.12),   (0.13,  0.23),   (1.4,  0.37),   (0.85,  0.66)
 NUMERICS_PCT  = 1.0
 NUMERICS_NS   = 0.0002
 CLASSES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+REFERENCES    = ("unseen", "numerics")
 
 
 @dataclass(frozen=True)
@@ -133,11 +134,12 @@ def report(figures):
     return "\n".join(lines)
 
 
-def bench(cell_name, setting):
+def bench(cell_name, setting, chosen=REFERENCES):
     """The bench that signoff runs: the solver against PSP (unseen) and against the fitted model (numerics).
 
     Both compare the same solver run on the same points, so the solver
-    runs once.
+    runs once. chosen narrows the comparisons, as when one of them cannot
+    run at a corner.
     """
     corner_name, header, netlist_path, folder = environment()
     corner, _, kit_header, kit_lib = setting(corner_name)
@@ -148,6 +150,7 @@ def bench(cell_name, setting):
     fitted, osdi = fitted_setup(corner, netlist_path, cell_name, Path(folder) / "fitted.lib", FITTED, OSDI)
     references = {"unseen":   (folder, f".include {header}\n.include {netlist_path}", (), arc_bound()),
                   "numerics": (folder, fitted, osdi, (NUMERICS_PCT, NUMERICS_NS))}
+    references = {name: reference for name, reference in references.items() if name in chosen}
     figures = compare(netlist, load_cell(cell_name, kit_lib), corner, kit_header.thresholds,
                       unseen_points(cell_name, corner_name), LIBRARIES / f"dacorner_{corner.name}.lib", references)
     return report(figures)

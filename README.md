@@ -170,6 +170,23 @@ figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
 output-node capacitance of a cell with output high, at mid-rail and low,
 with both models (`reports/devices.md`, section 4).
 
+The project's own transient solver (`dacorner/solver/`) simulates a kit
+cell netlist with the fitted models of `models/fitted/`. It builds the
+modified nodal equations of the cell, its supplies, held side inputs, input
+ramp and load, and integrates them by the trapezoidal rule after one
+backward Euler step, with damped Newton iterations and a time step set by
+the truncation error. One call simulates a whole batch of slews, loads and
+arcs. `python -m dacorner solver --cell CELL` is a `[[bench]]` of
+`signoff/dacorner.toml`. It runs every written conditional arc of the cell
+at six points off every written grid and off the playback points, in the
+solver, in ngspice on the kit's PSP netlist and in ngspice on the fitted
+model, with the deck's ramp, thresholds and largest step. It prints the
+worst error of each Liberty table kind against PSP as a share of 5 % or
+2 ps (the unseen figures) and against the fitted model as a share of 1 % or
+0.2 ps (the numerics figures). `scripts/solver_speed.py` times one whole
+table of mux4_1 in the solver and in ngspice. The figures and times are in
+`reports/solver.md`.
+
 ## 2 Tools
 
 The project needs the following tools of the machine image. `make tools`
@@ -194,6 +211,8 @@ The stages of the flow are Python packages under `dacorner/`, following the
 plan in the architecture document, section 1. Deck templates are in
 `decks/`, the control inputs of each cell in `cells/cells.toml`, the written
 libraries in `lib/`, the fitted model and its parameters in `models/`, short
-reports in `reports/`, the script of the reliability cases in `scripts/`
-and the design review table in `doc/design_review.rst`. Everything
-generated goes to `build/`.
+reports in `reports/`, the scripts of the reliability cases and of the
+solver's speed in `scripts/` and the design review table in
+`doc/design_review.rst`. The solver is the package `dacorner/solver/`, and
+its benches are in `dacorner/checks/solver.py`. Everything generated goes
+to `build/`.
