@@ -378,8 +378,9 @@ sign-off that stands for it.
        that the checks overlap, and states the host factor against the same
        deck. The 8-core figure is measured, never scaled.
      - ``reports/ci_budget.md``.
-     - Built. The runs of commit c9da7b0 took 18.9 minutes on 8 cores and
-       68.8 minutes on 2 cores, which stands as ``miss:ci_time/two_cores``.
+     - Built. The run of commit 514521b took 32.7 minutes on 8 cores, and
+       the run of commit bef19c9 took 89.8 minutes on 2 cores, which stands
+       as ``miss:ci_time/two_cores``.
    * - U2
      - Leaving a cell out of every check at its corner also removed the
        playback, solver and numerics benches, which need no written cell,

@@ -23,7 +23,8 @@ from dacorner.kit.liberty import read_cell
 from dacorner.logic import expression
 from dacorner.modes.written import written_groups
 from dacorner.solver.netlist import cell_netlist, elements
-from dacorner.solver.transient import Source, Transient, Watch, level
+from dacorner.solver.transient import (TRUNCATION_ABS_V, TRUNCATION_REL, Source, Transient, Watch, level,
+                                       truncation_ratio)
 
 CASES       = Path(__file__).parent / "cases"
 CELLS       = CASES / "solver_cells.spice"
@@ -252,3 +253,36 @@ def test_unseen_points_off_every_grid_and_off_playback():
         unseen = unseen_points(cell, CORNER)
         assert len(unseen) >= 6
         assert not set(unseen) & set(points(cell, CORNER))
+
+
+# ----------------------------------------------------------------------------
+# Largest truncation error and largest move
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_truncation_takes_the_worst_node(order):
+    times = np.array([[0.0, 1e-12, 2e-12]])
+    cubic = lambda time: 1e33 * time ** 3
+    values = np.array([[[cubic(time), 0.5] for time in times[0]]])[..., ::order]
+    trial = np.array([[cubic(3e-12), 0.5]])[..., ::order]
+
+    # third divided difference of t^3 is 1, so the error is h^3 / 2 times 1e33
+    expected = (1e-12) ** 3 / 2 * 1e33 / (TRUNCATION_ABS_V + TRUNCATION_REL * cubic(3e-12))
+    ratio = truncation_ratio(times, values, np.array([3e-12]), trial)
+    assert ratio == pytest.approx([expected], rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_newton_update_limited_by_the_largest_move(fits, order):
+    netlist = cell_netlist("chain", CELLS, fits, TEMPERATURE)
+    analysis = Transient(netlist, [level("A", 0.0, 1), level("VDD", VDD, 1), level("VSS", 0.0, 1)], {}, [1e-9],
+                         [1e-11])
+    assert len(analysis.free) == 2
+
+    # moves of 0.4 V and 0.1 V, both halved to keep the larger at 0.2 V
+    moves = np.array([0.4, 0.1])[::order]
+    voltages = np.zeros((1, len(netlist.nodes)))
+    updated, converged, largest = analysis._update(-moves[None], np.eye(2)[None], voltages)
+    assert largest[0] == pytest.approx(0.4)
+    assert updated[0, analysis.free] == pytest.approx(moves / 2)
+    assert not converged[0]

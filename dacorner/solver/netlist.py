@@ -9,13 +9,12 @@ import numpy as np
 
 from dacorner import DacornerError
 from dacorner.fit.files import refuse_outside
-from dacorner.fit.model import LEAK_S, PARAMETERS, SIGN, Terminals, channel, drain_current, terminal_charges
-from dacorner.fit.model import thermal_voltage
+from dacorner.fit.model import (LEAK_S, PARAMETERS, SIGN, Terminals, channel, drain_current, terminal_charges,
+                                thermal_voltage)
 from dacorner.kit.cells import _subckt
 from dacorner.kit.devices import instance, value
 
 GROUND       = "0"
-TERMINALS    = "dgsb"
 DIFFERENCE_V = 1e-6
 
 

@@ -68,6 +68,19 @@ class Result:
     rejected: np.ndarray
 
 
+def truncation_ratio(times, values, now, trial):
+    """Local truncation error of the trapezoidal rule over its tolerance, from third divided differences."""
+    times = np.column_stack([times, now])
+    values = np.concatenate([values, trial[:, None]], axis=1)
+    span = lambda first, last: (times[:, last] - times[:, first])[:, None]
+    first = [(values[:, k + 1] - values[:, k]) / span(k, k + 1) for k in range(3)]
+    second = [(first[k + 1] - first[k]) / span(k, k + 2) for k in range(2)]
+    third = (second[1] - second[0]) / span(0, 3)
+    error = span(2, 3) ** 3 / 2 * np.abs(third)
+    tolerance = TRUNCATION_ABS_V + TRUNCATION_REL * np.abs(values[:, -1])
+    return (error / tolerance).max(axis=1)
+
+
 class Transient:
     """One batched analysis of a netlist: the sources, a load capacitance per element, and the end times.
 
@@ -241,7 +254,7 @@ class Transient:
             error = np.zeros(len(rows))
             rated = converged & trapezoidal & (known[rows] >= 3)
             if rated.any():
-                error[rated] = self._truncation(past_times[rows[rated]], past_values[rows[rated]], now[rated],
+                error[rated] = truncation_ratio(past_times[rows[rated]], past_values[rows[rated]], now[rated],
                                                 voltages[rated][:, self.free])
             accepted = converged & (error <= 1)
             rejecting = (converged & (error > 1)) | (~converged & (iterations[rows] >= NEWTON_LIMIT))
@@ -291,18 +304,6 @@ class Transient:
             row = int(np.argmax(steps))
             raise DacornerError(f"{self.netlist.cell}: element {row} took {STEP_LIMIT} steps before its end")
         return Result(crossings, x, steps, rejected)
-
-    def _truncation(self, times, values, now, trial):
-        """Local truncation error of the trapezoidal rule over its tolerance, from third divided differences."""
-        times = np.column_stack([times, now])
-        values = np.concatenate([values, trial[:, None]], axis=1)
-        span = lambda first, last: (times[:, last] - times[:, first])[:, None]
-        first = [(values[:, k + 1] - values[:, k]) / span(k, k + 1) for k in range(3)]
-        second = [(first[k + 1] - first[k]) / span(k, k + 2) for k in range(2)]
-        third = (second[1] - second[0]) / span(0, 3)
-        error = span(2, 3) ** 3 / 2 * np.abs(third)
-        tolerance = TRUNCATION_ABS_V + TRUNCATION_REL * np.abs(values[:, -1])
-        return (error / tolerance).max(axis=1)
 
     def _watch(self, rows, watched, levels, directions, crossings, before, after, start, stop):
         """First crossings within one accepted step, by linear interpolation as ngspice's measure takes them."""

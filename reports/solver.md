@@ -36,7 +36,9 @@ runs the same decks twice, once on the kit's PSP netlist and once on the
 fitted model compiled by OpenVAF. The unseen figures are the worst error
 against PSP per Liberty table kind as a share of 5 % or 2 ps, and the
 numerics figures the worst error against the fitted model as a share of
-1 % or 0.2 ps, whichever is larger in each case.
+1 % or 0.2 ps, whichever is larger in each case. The arcs and points come from
+the written library of the corner, so a cell left out of that library
+stops its solver bench there.
 
 ## 2 Numerics
 

@@ -144,7 +144,7 @@ topological group against the slowest mode of its sense with that mode's
 slew. One figure past 1 fails CI.
 
 The table below gives the figures that `make sample` printed in the CI
-run of commit c9da7b0 on 2 cores (`reports/ci_budget.md`, section 2). For each
+run of commit bef19c9 on 2 cores (`reports/ci_budget.md`, section 2). For each
 cell it gives the written groups, the centres simulated, the figures of
 both libraries, the worst figure of each as a share of 5 % or 2 ps, and
 the centre and table of the worst.
