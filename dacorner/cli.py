@@ -42,11 +42,15 @@ def check_tools():
         raise DacornerError("missing tools, which come with the machine image: " + ", ".join(missing))
 
 
-def written_report(library, modes):
-    """Problems of the written groups of a library against the measured modes, and the verdict line."""
-    problems, count = check_written(library, modes)
+def written_report(libraries, modes):
+    """Problems of the written groups of each library against the measured modes, and the verdict line."""
+    problems, count = [], 0
+    for library in libraries:
+        found, checked = check_written(library, modes)
+        problems += [f"{library}: {problem}" for problem in found]
+        count += checked
     verdict = (f"written arcs: FAIL, {len(problems)} problems in {count} groups" if problems else
-               f"written arcs: PASS, {count} groups equal their modes at every grid point")
+               f"written arcs: PASS, {count} groups equal their modes at every point of the modes")
     return problems, verdict
 
 
@@ -143,6 +147,9 @@ def parser():
     lib.add_argument("--out", required=True, help="folder of the written dacorner_CORNER.lib files")
     lib.add_argument("--grid-from", help="folder of committed Liberty whose grids are simulated, without refinement, "
                                          "and whose tables are checked at the worst centres")
+    lib.add_argument("--sub-grid", action="store_true",
+                     help="simulate the sub-grid of each grid of --grid-from: its first and last index and every "
+                          "third between")
     lib.add_argument("--work", default=ROOT / "build" / "run",
                      help="folder of the run folders, locked while the build runs (default build/run)")
     lib.add_argument("--merge", default="2,1", help="merge tolerance PERCENT,PS (default 2,1)")
@@ -150,7 +157,7 @@ def parser():
                      help="folder of the measured modes, locked while the build runs (default build/modes)")
 
     written = commands.add_parser("written", help="check every written group against its measured modes")
-    written.add_argument("--lib", required=True, help="Liberty file to check")
+    written.add_argument("--lib", action="append", required=True, help="Liberty file to check (repeat for more)")
     written.add_argument("--modes", required=True, help="measured modes of the same corner")
 
     midpoints = commands.add_parser("midpoints", help="rate each grid interval by simulated midpoints")
@@ -224,8 +231,8 @@ def print_build(build):
 
     print(f"\n{centre_table(build.centres)}\n")
     past, count = build.centres.past(), len(build.centres.figures())
-    for library, (cell, corner), figure in past:
-        print(f"{library} {cell} at {corner}: {figure.describe()} is {figure.bound:.2f} times the arc bound")
+    for (cell, corner), figure in past:
+        print(f"committed {cell} at {corner}: {figure.describe()} is {figure.bound:.2f} times the arc bound")
     if past or not count:
         print(f"centre check: FAIL, {len(past)} of {count} figures past the arc bound")
         return 1
@@ -240,7 +247,7 @@ def run_tools(arguments):
 
 def run_lib(arguments):
     build = build_libraries(arguments.corner, arguments.cell, arguments.out, arguments.grid_from,
-                            arguments.work, Tolerance.parse(arguments.merge), arguments.modes)
+                            arguments.work, Tolerance.parse(arguments.merge), arguments.modes, arguments.sub_grid)
     return print_build(build)
 
 

@@ -6,14 +6,17 @@
 import re
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import dacorner.cli
 from dacorner import ROOT, DacornerError
-from dacorner.cells.library import CentreCheck, build_libraries, committed_tables, library_grids, setting
-from dacorner.cells.refine import Centre, CentreFigure, confirmed
+from dacorner.cells.library import (CentreCheck, build_libraries, committed_groups, library_grids, sample_centres,
+                                    setting)
+from dacorner.cells.arcs import Mode
+from dacorner.cells.refine import Centre, CentreFigure, confirmed, worst_centres
 from dacorner.kit.corners import arc_bound
 from dacorner.modes.groups import DEFAULT_TOLERANCE, TimingGroup
 from dacorner.views.tables import centre_table
@@ -104,11 +107,20 @@ def test_topological_slew_is_that_of_the_slowest_mode(order):
 # Committed tables
 # ----------------------------------------------------------------------------
 
-def test_committed_tables_of_a_case_library():
-    held = committed_tables(CASES / "grid" / f"dacorner_{CORNER}.lib", "sg13g2_nand2_1", (1, 2, 3), (1, 2, 3))
+def case_result(cell="sg13g2_nand2_1"):
+    """A result that holds only the modes of the case library's nand2_1, each pin with the other high."""
+    modes = [Mode(cell, pin, "Y", {other: 1}, "negative_unate", *[np.zeros((3, 3))] * 6)
+             for pin, other in (("A", "B"), ("B", "A"))]
+    return SimpleNamespace(cell=SimpleNamespace(name=cell), modes=modes)
 
-    assert sorted(held) == [("A", "Y", "negative_unate", ""), ("B", "Y", "negative_unate", "")]
-    assert all(table.shape == (3, 3) for tables in held.values() for table in tables)
+
+def test_committed_groups_of_a_case_library():
+    slews, loads, groups = committed_groups(CASES / "grid" / f"dacorner_{CORNER}.lib", case_result())
+
+    assert [(group.pin, group.output, group.sense, group.when, group.topological) for group in groups] == [
+        ("A", "Y", "negative_unate", "", False), ("B", "Y", "negative_unate", "", False)]
+    assert [group.states for group in groups] == [[{"B": 1}], [{"A": 1}]]
+    assert all(table.shape == (len(slews), len(loads)) == (3, 3) for group in groups for table in group.tables())
 
 
 def row_cut(text):
@@ -121,13 +133,31 @@ def row_cut(text):
     (lambda text: text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_nand3_1)"), "no cell sg13g2_nand2_1"),
     (row_cut, "garbled"),
     (lambda text: text.replace('related_pin : "B"', 'related_pin : "A"'), "holds two groups"),
+    (lambda text: text.replace('related_pin : "B"', 'related_pin : "B";\n        when : "!A"'),
+     "covers no measured mode"),
 ])
 def test_garbled_committed_library_fails(cut, message, tmp_path):
     library = tmp_path / f"dacorner_{CORNER}.lib"
     library.write_text(cut((CASES / "grid" / f"dacorner_{CORNER}.lib").read_text()))
 
     with pytest.raises(DacornerError, match=message):
-        committed_tables(library, "sg13g2_nand2_1", (1, 2, 3), (1, 2, 3))
+        committed_groups(library, case_result())
+
+
+@pytest.mark.parametrize("load_factor, taken", [
+    (lambda loads: np.ones(len(loads)), 8),
+    (lambda loads: 1 + loads ** 2, 6),
+])
+def test_sample_confirms_twice_the_centres_of_make_lib(load_factor, taken):
+    # Curved along slew; flat in load, the four centres of the longer slew
+    # interval tie, so make lib takes four and the sample eight.
+    slews, loads = np.array([0.1, 0.3, 0.7]), np.array([0.01, 0.02, 0.03, 0.04, 0.05])
+    table = np.outer(0.01 + 0.5 * slews ** 2, load_factor(loads))
+    lib_centres = worst_centres([table], slews, loads)
+    centres = sample_centres([table], slews, loads)
+
+    assert len(centres) == 2 * len(lib_centres) == taken
+    assert centres[:len(lib_centres)] == lib_centres
 
 
 # ----------------------------------------------------------------------------
@@ -158,20 +188,20 @@ def committed_copy(folder, text):
 
 def sample_command(folder, cell):
     return dacorner.cli.main(["lib", "--corner", CORNER, "--cell", cell, "--out", str(folder / "out"),
-                              "--grid-from", str(folder / "committed"), "--work", str(folder / "work"),
+                              "--grid-from", str(folder / "committed"), "--sub-grid", "--work", str(folder / "work"),
                               "--modes", str(folder / "modes")])
 
 
 def test_sample_passes_on_the_committed_library_and_fails_lowered_at_one_centre(tmp_path, capsys):
     committed = (ROOT / "lib" / f"dacorner_{CORNER}.lib").read_text()
     build = build_libraries([CORNER], ["sg13g2_buf_1"], tmp_path / "out", committed_copy(tmp_path, committed),
-                            tmp_path / "work", DEFAULT_TOLERANCE, tmp_path / "modes")
+                            tmp_path / "work", DEFAULT_TOLERANCE, tmp_path / "modes", sub=True)
     key = ("sg13g2_buf_1", CORNER)
     (_, centres), = build.centres.plans[key]
     centre = centres[0]
 
     assert build.centres.past() == []
-    assert len(build.centres.rebuilt[key]) == len(build.centres.committed[key]) == 4 * len(centres) > 0
+    assert len(build.centres.committed[key]) == 4 * len(centres) >= 4 * 6
 
     # The four grid points around the centre predicted worst, 10 % low
     slews, loads = library_grids(tmp_path / "committed", setting(CORNER)[0])["delay_sg13g2_buf_1"]
@@ -181,7 +211,6 @@ def test_sample_passes_on_the_committed_library_and_fails_lowered_at_one_centre(
     assert sample_command(tmp_path, "sg13g2_buf_1") == 1
     out = capsys.readouterr().out
     assert f"committed sg13g2_buf_1 at {CORNER}: A to X cell_rise at {centre.slew:.6g} ns, {centre.load:.6g} pF" in out
-    assert "rebuilt sg13g2_buf_1" not in out
     assert "centre check: FAIL" in out
 
 
@@ -212,11 +241,10 @@ def figure(bound, when="", table="cell_rise"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_centre_table_names_the_worst_in_both_orders(order):
     key = ("sg13g2_mux4_1", CORNER)
-    rebuilt = [figure(0.4), figure(1.02, "(!A2&!S0)|(!A3&S0)", "cell_fall")][::order]
-    committed = [figure(0.9), figure(0.3)][::order]
-    check = CentreCheck({key: [(None, [Centre(0.5, 0.01, 0.5)])]}, {key: rebuilt}, {key: committed})
+    committed = [figure(0.4), figure(1.02, "(!A2&!S0)|(!A3&S0)", "cell_fall"), figure(0.9)][::order]
+    check = CentreCheck({key: [(None, [Centre(0.5, 0.01, 0.5)])]}, {key: committed})
     row = centre_table(check).splitlines()[2]
 
-    assert row == (f"| sg13g2_mux4_1 | {CORNER} | 1 | 1 | 4 | 1.02 | 0.90 | "
+    assert row == (f"| sg13g2_mux4_1 | {CORNER} | 1 | 1 | 3 | 1.02 | "
                    "S1 to X when (!A2&!S0)\\|(!A3&S0) cell_fall at 0.5 ns, 0.01 pF | 1 |")
-    assert [(library, figure.bound) for library, _, figure in check.past()] == [("rebuilt", 1.02)]
+    assert [figure.bound for _, figure in check.past()] == [1.02]

@@ -17,7 +17,7 @@ import pytest
 from dacorner import ROOT, DacornerError
 import dacorner.cells.library
 from dacorner.cells.arcs import Mode
-from dacorner.cells.library import Refinement, dropped_cells
+from dacorner.cells.library import SAMPLE_FOLDER, Refinement, dropped_cells
 from dacorner.cells.refine import CentreFigure
 from dacorner.checks.pending import row_problems
 from dacorner.cells.pool import workers
@@ -75,16 +75,26 @@ def test_narrowed_build_into_a_library_folder_is_refused(tmp_path, capsys):
 def test_build_of_every_cell_of_the_library_is_let_through(tmp_path):
     shutil.copy(CASES / "grid" / f"dacorner_{CORNER}.lib", tmp_path)
     dropped_cells(tmp_path, [CORNER], {("sg13g2_inv_8", CORNER): None, ("sg13g2_nand2_1", CORNER): None,
-                                       ("sg13g2_buf_1", CORNER): None})
+                                       ("sg13g2_buf_1", CORNER): None}, True)
 
     with pytest.raises(DacornerError, match="holds sg13g2_nand2_1, which"):
-        dropped_cells(tmp_path, [CORNER], {("sg13g2_inv_8", CORNER): None, ("sg13g2_nand2_1", "nokit_corner"): None})
+        dropped_cells(tmp_path, [CORNER], {("sg13g2_inv_8", CORNER): None, ("sg13g2_nand2_1", "nokit_corner"): None},
+                      True)
+
+
+def test_full_build_is_refused_where_it_would_shrink_the_sample_library(tmp_path):
+    (tmp_path / SAMPLE_FOLDER).mkdir()
+    shutil.copy(CASES / "grid" / f"dacorner_{CORNER}.lib", tmp_path / SAMPLE_FOLDER)
+    dropped_cells(tmp_path, [CORNER], {("sg13g2_inv_8", CORNER): None}, False)
+
+    with pytest.raises(DacornerError, match=f"{SAMPLE_FOLDER}/dacorner_{CORNER}.lib holds sg13g2_nand2_1, which"):
+        dropped_cells(tmp_path, [CORNER], {("sg13g2_inv_8", CORNER): None}, True)
 
 
 def test_garbled_library_in_the_output_folder_is_refused(tmp_path):
     (tmp_path / f"dacorner_{CORNER}.lib").write_text("library (dacorner {\n")
     with pytest.raises(DacornerError, match="not valid Liberty"):
-        dropped_cells(tmp_path, [CORNER], {})
+        dropped_cells(tmp_path, [CORNER], {}, True)
 
 
 def test_whole_write_replaces_the_file_and_leaves_no_part(tmp_path):
@@ -169,8 +179,9 @@ def left_out_refinement(tasks, kit_grids, label, tolerance):
                                    ("sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_inv_8")])
 def test_full_build_leaving_every_cell_out_removes_the_library(cells, tmp_path, monkeypatch, capsys):
     out = tmp_path / "out"
-    out.mkdir()
+    (out / SAMPLE_FOLDER).mkdir(parents=True)
     shutil.copy(CASES / "grid" / f"dacorner_{CORNER}.lib", out)
+    shutil.copy(CASES / "grid" / f"dacorner_{CORNER}.lib", out / SAMPLE_FOLDER)
     monkeypatch.setattr(dacorner.cells.library, "refine", left_out_refinement)
     monkeypatch.setattr(dacorner.cells.library, "confirm_and_split",
                         lambda results, notes, kit_grids, label, tolerance: (set(results), []))
@@ -178,7 +189,9 @@ def test_full_build_leaving_every_cell_out_removes_the_library(cells, tmp_path, 
     assert lib(tmp_path, *cells) == 0
     printed = capsys.readouterr().out
     assert not (out / f"dacorner_{CORNER}.lib").exists()
+    assert not (out / SAMPLE_FOLDER / f"dacorner_{CORNER}.lib").exists()
     assert f"removed {out / f'dacorner_{CORNER}.lib'}: every cell of {CORNER} is left out" in printed
+    assert f"removed {out / SAMPLE_FOLDER / f'dacorner_{CORNER}.lib'}: every cell of {CORNER} is left out" in printed
 
     # one row per cell and one for the corner, each as row_problems reads it
     rows = printed.split("rows for signoff/pending, which the build does not edit:\n")[1].strip().splitlines()

@@ -157,7 +157,7 @@ def test_modes_of_another_grid_fail(tmp_path):
     modes.write_text(json.dumps(data))
     problems, _ = check_written(library, modes)
 
-    assert "sg13g2_mux4_1: the written grid is not the grid of the modes" in problems
+    assert "sg13g2_mux4_1: the grid of the modes is neither the written grid nor its sub-grid" in problems
 
 
 def test_library_cell_without_modes_fails(tmp_path, capsys):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import ROOT, DacornerError
-from dacorner.cells.characterise import CellTask, characterise_all, extend_all, simulate_centres
+from dacorner.cells.characterise import (CellTask, capacitance_point, characterise_all, extend_all,
+                                        pin_capacitance, simulate_centres)
 from dacorner.cells.refine import (PASSES, SPLIT_PASSES, centres_of, confirmed, grid_cell, interval_ratings,
                                    refined_axis, split_axis, sub_centres, worst_centres)
 from dacorner.checks.pending import pending_row
@@ -17,13 +18,15 @@ from dacorner.guards import locked, writable
 from dacorner.kit.cells import cell_entries, load_cell
 from dacorner.kit.corners import arc_bound, common_header, corner_table, shipped_headers
 from dacorner.kit.liberty import cell_grid, library_cells, read_cell, read_templates
-from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, merged_groups, timing_groups
-from dacorner.modes.written import write_modes, written_groups
+from dacorner.modes.groups import DEFAULT_TOLERANCE, TABLES, TimingGroup, merged_groups, timing_groups
+from dacorner.modes.written import covered, is_topological, sub_grid, write_modes, written_groups
 from dacorner.spice import cache_folder
 from dacorner.views.liberty import template_name, write_liberty
 from dacorner.views.tables import merge_table
 
 REFERENCE_CORNER = "typ_1p20V_25C"
+SAMPLE_CORNER    = "typ_1p20V_25C"
+SAMPLE_FOLDER    = "sample"
 
 
 # ----------------------------------------------------------------------------
@@ -52,12 +55,13 @@ def kit_grid(cell, corner, headers):
     return cell_grid(header.path, cell)
 
 
-def library_grids(grid_from, corner):
-    """The grid of every cell written in a committed library of the corner."""
+def library_grids(grid_from, corner, sub=False):
+    """The grid of every cell written in a committed library of the corner, or its sub-grid."""
     path = Path(grid_from) / f"dacorner_{corner.name}.lib"
     if not path.is_file():
         raise DacornerError(f"{path}: no library to take the grids from")
-    return {name: (np.array(template["indexes"][0]), np.array(template["indexes"][1]))
+    cut = sub_grid if sub else list
+    return {name: (np.array(cut(template["indexes"][0])), np.array(cut(template["indexes"][1])))
             for name, template in read_templates(path).items()}
 
 
@@ -218,17 +222,12 @@ def simulate_plans(results, plans, label, folder):
     return simulated, pool
 
 
-def rated(result, key, plan, simulated, tables_of=None):
-    """The centre figures of every planned group of one cell, against the arc bound and 2 % or 1 ps.
-
-    tables_of, where given, maps a group to the tables to rate in place of
-    its own.
-    """
+def rated(slews, loads, key, plan, simulated):
+    """The centre figures of every planned group of one cell on its grid, against the arc bound and 2 % or 1 ps."""
     bound, figures = arc_bound(), []
     for group, centres in plan:
         edges = [simulated[(key, group.pin, group.output, group.sense, str(state))] for state in group.states]
-        tables = tables_of(group) if tables_of else None
-        figures += confirmed(group, result.slews, result.loads, centres, edges, bound, tables)
+        figures += confirmed(group, slews, loads, centres, edges, bound)
     return figures
 
 
@@ -239,7 +238,7 @@ def confirm(results, keys, carried, label, tolerance, folder="centres"):
     """
     plans = centre_plans(results, keys, carried, tolerance)
     simulated, pool = simulate_plans(results, plans, label, folder)
-    return {key: rated(results[key][1], key, plans[key], simulated) for key in keys}, pool
+    return {key: rated(results[key][1].slews, results[key][1].loads, key, plans[key], simulated) for key in keys}, pool
 
 
 def split(result, figures, kit_grid):
@@ -297,62 +296,90 @@ def confirm_and_split(results, notes, kit_grids, label, tolerance):
 
 @dataclass
 class CentreCheck:
-    """Centre figures of a rebuilt corner for its own tables and for those of the committed library."""
+    """Centre figures of the committed tables of a corner against the sample's simulations."""
     plans: dict
-    rebuilt: dict
     committed: dict
 
     def figures(self):
-        return [figure for found in (self.rebuilt, self.committed) for figures in found.values() for figure in figures]
+        return [figure for figures in self.committed.values() for figure in figures]
 
     def past(self):
-        """Every figure past the arc bound, as (library, key, figure), worst first."""
-        found = [(library, key, figure) for library, figures in (("rebuilt", self.rebuilt),
-                                                                 ("committed", self.committed))
-                 for key, mine in figures.items() for figure in mine if figure.bound > 1]
-        return sorted(found, key=lambda item: (-item[2].bound, item[0], item[1], item[2].describe()))
+        """Every figure past the arc bound, as (key, figure), worst first."""
+        found = [(key, figure) for key, figures in self.committed.items() for figure in figures if figure.bound > 1]
+        return sorted(found, key=lambda item: (-item[1].bound, item[0], item[1].describe()))
 
 
-def committed_tables(library, name, slews, loads):
-    """The four tables of each timing group of a cell in a committed library, keyed by pin, output, sense and when."""
-    held = {}
-    for group in written_groups(read_cell(library, name)):
+def committed_groups(library, result):
+    """The grid and the written groups of a cell in a committed library, each group with its measured states.
+
+    A conditional group stands for the modes whose state its condition
+    covers, and a topological one for the modes of its sense.
+    """
+    name = result.cell.name
+    template = read_templates(library).get(template_name(name))
+    if template is None:
+        raise DacornerError(f"{library}: no grid of {name}")
+    slews, loads = (np.array(axis, float) for axis in template["indexes"])
+    written = written_groups(read_cell(library, name))
+    modes = [{"pin": mode.pin, "output": mode.output, "state": mode.state, "sense": mode.sense}
+             for mode in result.modes]
+    groups, keys = [], set()
+    for group in written:
         key = (group["pin"], group["output"], group["sense"], group["when"])
-        if key in held:
+        label = (f"{library}: {name} {group['pin']} to {group['output']} {group['sense']} "
+                 f"when {group['when'] or 'always'!r}")
+        if key in keys:
             raise DacornerError(f"{library}: {name} holds two groups {key}")
+        keys.add(key)
         tables = [group["tables"][table] for table in TABLES]
         if any(table.shape != (len(slews), len(loads)) for table in tables):
-            raise DacornerError(f"{library}: a table of {name} {key} does not fit its grid")
-        held[key] = tables
-    return held
+            raise DacornerError(f"{label}: a table does not fit its grid")
+        topological = is_topological(group, written)
+        found = covered(group, modes, topological)
+        if not found or any(mode["sense"] != group["sense"] for mode in found):
+            raise DacornerError(f"{label}: its condition covers no measured mode of its sense alone")
+        groups.append(TimingGroup(*key, "", *tables, [mode["state"] for mode in found], topological=topological))
+    return slews, loads, groups
 
 
-def check_centres(results, grid_from, label, tolerance):
-    """The three centres predicted worst of every written group of the rebuilt cells, simulated and rated.
+def sample_centres(tables, slews, loads):
+    """Twice as many centres as make lib confirms on the tables, worst first, the first of them its own.
 
-    The centres come from the rebuilt tables. Both the rebuilt and the
-    committed tables are interpolated there, since the rebuilt check lets
-    the two differ by 1 %.
+    The check once rated both the rebuilt and the committed tables at the
+    centres of make lib. It rates the committed tables alone now, and
+    confirms twice the centres, so each group keeps as many figures.
     """
-    keys = list(results)
-    plans = centre_plans(results, keys, {}, tolerance)
+    return worst_centres(tables, slews, loads, 2 * len(worst_centres(tables, slews, loads)))
+
+
+def check_centres(results, grid_from, label):
+    """The centres predicted worst of every written group of the committed library, simulated and rated.
+
+    The centres are predicted from the committed tables, which alone are
+    interpolated, since the sample is rebuilt on a sub-grid of their grid.
+    Every mode of a group is simulated with the window of the sample.
+    """
+    plans, grids = {}, {}
+    for key, (_, result) in results.items():
+        slews, loads, groups = committed_groups(Path(grid_from) / f"dacorner_{key[1]}.lib", result)
+        grids[key] = slews, loads
+        plans[key] = [(group, sample_centres(group.tables(), slews, loads)) for group in groups]
     simulated, pool = simulate_plans(results, plans, label, "centres")
-    rebuilt, committed = {}, {}
-    for key in keys:
-        result = results[key][1]
-        library = Path(grid_from) / f"dacorner_{key[1]}.lib"
-        held = committed_tables(library, key[0], result.slews, result.loads)
+    committed = {key: rated(*grids[key], key, plans[key], simulated) for key in results}
+    return CentreCheck(plans, committed), pool
 
-        def tables_of(group):
-            found = held.get((group.pin, group.output, group.sense, group.when))
-            if found is None:
-                raise DacornerError(f"{library}: {key[0]} has no group {group.pin} to {group.output} "
-                                    f"{group.sense} when {group.when or 'always'!r}")
-            return found
 
-        rebuilt[key] = rated(result, key, plans[key], simulated)
-        committed[key] = rated(result, key, plans[key], simulated, tables_of)
-    return CentreCheck(plans, rebuilt, committed), pool
+def sample_result(result):
+    """A cell's result on the sub-grid of its grid, with its pin capacitance taken there as the sample takes it."""
+    rows, columns = sub_grid(range(len(result.slews))), sub_grid(range(len(result.loads)))
+    slews, loads = np.asarray(result.slews)[rows], np.asarray(result.loads)[columns]
+    cut = lambda table: np.asarray(table)[np.ix_(rows, columns)]
+    names = ("delay_up", "slew_up", "delay_down", "slew_down", "charge_up", "charge_down")
+    modes = [replace(mode, **{name: cut(getattr(mode, name)) for name in names}, slews=tuple(slews),
+                     loads=tuple(loads)) for mode in result.modes]
+    point = capacitance_point(slews, loads)
+    capacitance = {pin: pin_capacitance(modes, pin, result.corner.vdd, point) for pin in result.cell.inputs}
+    return replace(result, slews=slews, loads=loads, modes=modes, capacitance=capacitance)
 
 
 # ----------------------------------------------------------------------------
@@ -373,46 +400,60 @@ class Build:
     removed: list = field(default_factory=list)
 
 
-def dropped_cells(out, corner_names, tasks):
+def library_paths(out, corner_name, full):
+    """The libraries of a corner that a build writes: the sample library too in a full build of its corner."""
+    paths = [Path(out) / f"dacorner_{corner_name}.lib"]
+    if full and corner_name == SAMPLE_CORNER:
+        paths.append(Path(out) / SAMPLE_FOLDER / f"dacorner_{corner_name}.lib")
+    return paths
+
+
+def dropped_cells(out, corner_names, tasks, full):
     """Refuse a build that would write a library of fewer cells over one in the output folder."""
     for name in corner_names:
-        path = Path(out) / f"dacorner_{name}.lib"
-        if not path.is_file():
-            continue
-        built = {cell for cell, corner in tasks if corner == name}
-        dropped = [cell for cell in library_cells(path) if cell not in built]
-        if dropped:
-            raise DacornerError(f"{path} holds {', '.join(dropped)}, which this build would drop; "
-                                f"build every cell of it, or give another --out folder")
+        for path in library_paths(out, name, full):
+            if not path.is_file():
+                continue
+            built = {cell for cell, corner in tasks if corner == name}
+            dropped = [cell for cell in library_cells(path) if cell not in built]
+            if dropped:
+                raise DacornerError(f"{path} holds {', '.join(dropped)}, which this build would drop; "
+                                    f"build every cell of it, or give another --out folder")
 
 
 def build_libraries(corner_names, cells, out, grid_from=None, work=ROOT / "build" / "run",
-                    tolerance=DEFAULT_TOLERANCE, modes=ROOT / "build" / "modes"):
+                    tolerance=DEFAULT_TOLERANCE, modes=ROOT / "build" / "modes", sub=False):
     """Every cell at every corner, refined unless the grids come from a library, then one Liberty file per corner.
 
     A cell whose groups still lie past the arc bound after the split passes
     is left out of its corner's library, and its row for signoff/pending is
-    in the answer. With grids from a library, a cell that the library does
-    not hold is skipped, and the centres of every written group are checked
-    instead. The measured modes of each corner go to the modes folder for
-    the written-arcs check. Bad settings, a folder that cannot be written or
-    is in use, and a library that the build would shrink all stop it before
-    its first simulation. A full build that leaves every cell of a corner
-    out removes that corner's library from the output folder, so no stale
-    library stays behind.
+    in the answer. A full build of the sample corner also writes the sample
+    library, its cells on the sub-grid of their grids, into the folder
+    sample of the output folder. With grids from a library, or their
+    sub-grids where sub is set, a cell that the library does not hold is
+    skipped, and the centres of every written group of the library are
+    checked instead. The measured modes of each corner go to the modes
+    folder for the written-arcs check. Bad settings, a folder that cannot be
+    written or is in use, and a library that the build would shrink all stop
+    it before its first simulation. A full build that leaves every cell of a
+    corner out removes that corner's libraries from the output folder, so no
+    stale library stays behind.
     """
+    if sub and grid_from is None:
+        raise DacornerError("a sub-grid is taken of the grids of a library, so it needs --grid-from")
     writable(out, "output")
     writable(cache_folder(), "cache")
     with locked([(work, "work"), (modes, "modes"), (out, "output")]):
-        return locked_build(corner_names, cells, out, grid_from, work, tolerance, modes)
+        return locked_build(corner_names, cells, out, grid_from, work, tolerance, modes, sub)
 
 
-def locked_build(corner_names, cells, out, grid_from, work, tolerance, modes):
+def locked_build(corner_names, cells, out, grid_from, work, tolerance, modes, sub):
     tasks, kit_grids, settings, skipped = {}, {}, {}, []
+    full = grid_from is None
     for corner_name in corner_names:
         corner, headers, header, kit_lib = setting(corner_name)
         settings[corner.name] = corner, header
-        held = library_grids(grid_from, corner) if grid_from is not None else None
+        held = library_grids(grid_from, corner, sub) if grid_from is not None else None
         for name in cells:
             if held is not None and template_name(name) not in held:
                 skipped.append((name, corner.name))
@@ -421,31 +462,38 @@ def locked_build(corner_names, cells, out, grid_from, work, tolerance, modes):
             tasks[(name, corner.name)] = CellTask(load_cell(name, kit_lib), corner, header.thresholds, tuple(slews),
                                                   tuple(loads), Path(work) / corner.name)
             kit_grids[(name, corner.name)] = kit_grid(name, corner, headers)
-    dropped_cells(out, settings, tasks)
+    dropped_cells(out, settings, tasks, full)
     label = "lib " + " ".join(corner_names)
     left_out, centres = set(), None
-    if grid_from is None:
+    if full:
         results, pools, notes = refine(tasks, kit_grids, label, tolerance)
         left_out, more = confirm_and_split(results, notes, kit_grids, label, tolerance)
         pools += more
     else:
         found, pool = characterise_all(list(tasks.values()), label)
         results, notes = {key: (tasks[key], result) for key, result in zip(tasks, found)}, {}
-        centres, more = check_centres(results, grid_from, f"{label} centres", tolerance)
+        centres, more = check_centres(results, grid_from, f"{label} centres")
         pools = [pool, more]
     paths, removed, emptied = [], [], []
     for name, (corner, header) in settings.items():
         mine = [result for key, (_, result) in results.items() if key[1] == name and key not in left_out]
         write_modes(Path(modes) / f"dacorner_{name}.json", mine)
-        path = Path(out) / f"dacorner_{name}.lib"
-        if grid_from is None and not mine:
+        path, *sample = library_paths(out, name, full)
+        if full and not mine:
             emptied.append(name)
-            if path.is_file():
-                path.unlink()
-                removed.append((name, path))
+            for stale in (path, *sample):
+                if stale.is_file():
+                    stale.unlink()
+                    removed.append((name, stale))
             continue
         written = [(result, timing_groups(result.modes, result.cell.control, tolerance)) for result in mine]
         paths.append(write_liberty(path, corner, header, written, tolerance))
+        for sample_path in sample:
+            cut = [sample_result(result) for result in mine]
+            sample_path.parent.mkdir(exist_ok=True)
+            paths.append(write_liberty(sample_path, corner, header,
+                                       [(result, timing_groups(result.modes, result.cell.control, tolerance))
+                                        for result in cut], tolerance))
     merges = merge_table([result for _, result in results.values()], tolerance)
     return Build(paths, pools, notes, merges, pending_rows(notes, left_out, emptied), left_out, skipped, centres,
                  removed)

@@ -44,6 +44,24 @@ def read_modes(path):
     return cells
 
 
+def sub_grid(indexes):
+    """The first and the last index of an axis and every third index between them."""
+    indexes = list(indexes)
+    if not indexes:
+        raise DacornerError("the sub-grid of an empty axis")
+    return indexes[0::3] + ([indexes[-1]] if (len(indexes) - 1) % 3 else [])
+
+
+def grid_positions(written, measured):
+    """The positions of the measured indexes in the written axis, which they must equal or be the sub-grid of."""
+    written, measured = np.asarray(written, float), np.asarray(measured, float)
+    same = lambda one, other: len(one) == len(other) and np.allclose(one, other, rtol=1e-9, atol=0)
+    if same(written, measured):
+        return list(range(len(written)))
+    positions = sub_grid(range(len(written)))
+    return positions if same(written[positions], measured) else None
+
+
 def _written(value):
     return f"{float(value):.6g}"
 
@@ -74,12 +92,22 @@ def written_groups(cell):
     return found
 
 
-def _covered(group, modes):
+def is_topological(group, groups):
+    """A group without a condition beside conditional groups of its pin and output."""
+    return not group["when"] and any(other["when"] for other in groups
+                                     if (other["pin"], other["output"]) == (group["pin"], group["output"]))
+
+
+def covered(group, modes, topological):
+    """The modes of the group's pin and output that its condition covers; a topological group's of its sense."""
+    mine = [mode for mode in modes if (mode["pin"], mode["output"]) == (group["pin"], group["output"])]
+    if topological:
+        return [mode for mode in mine if mode["sense"] == group["sense"]]
     if not group["when"]:
-        return list(modes)
+        return mine
     try:
         condition = expression(group["when"])
-        return [mode for mode in modes if condition(mode["state"])]
+        return [mode for mode in mine if condition(mode["state"])]
     except DacornerError as error:
         raise DacornerError(f"{group['pin']} to {group['output']} when {group['when']!r}: {error}") from None
 
@@ -98,12 +126,13 @@ def check_cell(library, name, entry):
     """Problems of one cell's written groups against its modes, and the count of groups checked."""
     cell = read_cell(library, name)
     template = read_templates(library).get(f"delay_{name}")
-    same = lambda written, measured: (len(written) == len(measured)
-                                      and np.allclose(written, measured, rtol=1e-9, atol=0))
-    if template is None or not (same(template["indexes"][0], entry["slews"])
-                                and same(template["indexes"][1], entry["loads"])):
-        return [f"{name}: the written grid is not the grid of the modes"], 0
+    rows = grid_positions(template["indexes"][0], entry["slews"]) if template else None
+    columns = grid_positions(template["indexes"][1], entry["loads"]) if template else None
+    if rows is None or columns is None:
+        return [f"{name}: the grid of the modes is neither the written grid nor its sub-grid"], 0
     problems, groups = [], written_groups(cell)
+    for group in groups:
+        group["tables"] = {table: values[np.ix_(rows, columns)] for table, values in group["tables"].items()}
     keys = dict.fromkeys((mode["pin"], mode["output"]) for mode in entry["modes"])
     for group in groups:
         if (group["pin"], group["output"]) not in keys:
@@ -111,23 +140,22 @@ def check_cell(library, name, entry):
     for pin, output in keys:
         modes = [mode for mode in entry["modes"] if (mode["pin"], mode["output"]) == (pin, output)]
         mine = [group for group in groups if (group["pin"], group["output"]) == (pin, output)]
-        conditional = [group for group in mine if group["when"]]
         cover = {id(mode): [] for mode in modes}
         for group in mine:
-            topological = not group["when"] and bool(conditional)
-            covered = [mode for mode in _covered(group, modes) if not topological or mode["sense"] == group["sense"]]
+            topological = is_topological(group, mine)
+            found = covered(group, modes, topological)
             label = f"{name} {pin} to {output} {group['sense']} when {group['when'] or 'always'!r}"
-            if not covered:
+            if not found:
                 problems.append(f"{label}: covers no measured mode")
                 continue
             if not topological:
-                for mode in covered:
+                for mode in found:
                     cover[id(mode)].append(group["when"])
-            others = sorted({mode["sense"] for mode in covered} - {group["sense"]})
+            others = sorted({mode["sense"] for mode in found} - {group["sense"]})
             if others:
                 problems.append(f"{label}: covers a {others[0]} state")
                 continue
-            expected = _expected(group, covered, topological)
+            expected = _expected(group, found, topological)
             for table in TABLES:
                 if not _same(group["tables"][table], expected[table]):
                     problems.append(f"{label}: {table} differs from its modes")
@@ -140,10 +168,12 @@ def check_cell(library, name, entry):
 
 
 def check_written(library, modes_path):
-    """Every written group of every measured cell at every grid point, with the count of groups checked.
+    """Every written group of every measured cell at every point of the modes, with the count of groups checked.
 
-    A cell of the library that has no measured modes is a problem too, so a
-    narrowed build cannot pass for the whole library.
+    The modes lie on the written grid or on its sub-grid, where the written
+    tables are compared at the sub-grid's points. A cell of the library that
+    has no measured modes is a problem too, so a narrowed build cannot pass
+    for the whole library.
     """
     measured = read_modes(modes_path)
     problems = [f"{name}: the library holds the cell, but {modes_path} has no measured mode of it"

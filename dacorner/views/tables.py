@@ -34,19 +34,17 @@ def refinement_table(notes):
 
 
 def centre_table(check):
-    """One row per cell and corner: groups, centres and the worst figure of the rebuilt and committed tables."""
+    """One row per cell and corner: groups, centres and the worst figure of the committed tables."""
     percent, floor_ns = arc_bound()
-    lines = [f"| Cell | Corner | Groups | Centres | Figures | Worst, rebuilt | Worst, committed | Worst case | "
+    lines = [f"| Cell | Corner | Groups | Centres | Figures | Worst | Worst case | "
              f"Figures past {percent:g} % or {floor_ns * 1e3:g} ps |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|"]
     for key in sorted(check.plans, key=lambda key: (key[1], key[0])):
-        plan, figures = check.plans[key], check.rebuilt[key] + check.committed[key]
+        plan, figures = check.plans[key], check.committed[key]
         worst = max(figures, key=lambda figure: (figure.bound, figure.describe()))
         shown = worst.describe().replace("|", "\\|")
         lines.append(f"| {key[0]} | {key[1]} | {len(plan)} | {sum(len(centres) for _, centres in plan)} | "
-                     f"{len(figures)} | {max(figure.bound for figure in check.rebuilt[key]):.2f} | "
-                     f"{max(figure.bound for figure in check.committed[key]):.2f} | {shown} | "
-                     f"{sum(figure.bound > 1 for figure in figures)} |")
+                     f"{len(figures)} | {worst.bound:.2f} | {shown} | {sum(figure.bound > 1 for figure in figures)} |")
     return "\n".join(lines)
 
 

@@ -16,7 +16,7 @@ The two commands below build and check the project.
 | Command | What it does |
 |---|---|
 | `make lib` | installs the Python packages and writes every Liberty file under `lib/` |
-| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/` and checks its centres, checks the written groups of its corner against the modes it measured, and runs `signoff run signoff/dacorner.toml` whole |
+| `make check` | installs the packages, runs the tests, rebuilds the CI sample into `build/lib/sample/` and checks the centres of the committed tables, checks the written groups of the committed library of its corner and of the committed sample library against the modes it measured, and runs `signoff run signoff/dacorner.toml` whole |
 
 `make check` fails when any of its steps fails. CI runs it through
 `.ci/run`, which also prints `signoff/pending`.
@@ -72,12 +72,26 @@ A conditional or merged group is rated at a centre against each of its
 modes. A topological group holds at each point the slowest mode of its
 sense with that mode's slew, so it is rated against that mode alone.
 
-The CI sample, `make sample`, rebuilds typ_1p20V_25C on the grids of the
-committed library, for the cells that library holds. It then simulates,
-with the routine and the list of groups of `make lib`, the three centres
-predicted worst of every written group, and interpolates both the rebuilt
-and the committed tables there. It prints a table of the worst figure of
-each cell and fails on any figure past 5 % or 2 ps.
+A full build of typ_1p20V_25C also writes the sample library
+`lib/sample/dacorner_typ_1p20V_25C.lib`. It holds the same cells and modes
+on the sub-grid of each cell's grid, the first and the last index of each
+axis and every third index between them, with the groups merged and the
+pin capacitance taken on that sub-grid.
+
+The CI sample, `make sample`, rebuilds typ_1p20V_25C on the sub-grids of
+the committed library, every mode of the cells that library holds, and
+writes `build/lib/sample/dacorner_typ_1p20V_25C.lib`, which the
+`[[rebuilt]]` entry of the sign-off compares with the committed sample
+library. Its window probes take the largest slew and the least and largest
+load, which every sub-grid keeps, so each of its points is simulated with
+the window and step of the full build. It then predicts, with the routine
+of `make lib`, the six centres of every written group of the committed
+typ_1p20V_25C library predicted worst on the committed tables, the first
+three being those that `make lib` confirmed. It simulates every mode of
+the group there and interpolates only the committed tables, since the
+sub-grid cannot be interpolated at the committed centres. It prints a
+table of the worst figure of each cell and fails on any figure past 5 % or
+2 ps.
 
 The side states of one related pin, output and sense whose four tables
 agree at every entry within 2 % or 1 ps, whichever is larger, share one
@@ -146,7 +160,7 @@ none of the tools of section 2.
 | `python -m dacorner leakage --corner CORNER` | the input vector of each written cell whose leakage lies furthest from the kit's |
 | `python -m dacorner histogram --corner CORNER` | writes `reports/kit_CORNER.md` and `build/histograms/kit_CORNER.png`, the error against the kit's tables per arc class, from the last `signoff run` |
 | `python -m dacorner corners` | every corner with its PVT and whether it is extrapolated |
-| `python -m dacorner written --lib LIB --modes JSON` | every group of a written library against the measured modes of its corner, at every grid point, failing on a cell of the library without measured modes |
+| `python -m dacorner written --lib LIB --modes JSON` | every group of each written library (`--lib` repeats) against the measured modes of its corner, at every point of the modes, which lie on the written grid or on its sub-grid, failing on a cell of the library without measured modes |
 
 `make fit` sweeps every transistor geometry of the eight cells with the
 kit's PSP models at each corner and fits one EKV-style model per device
