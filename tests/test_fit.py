@@ -371,9 +371,10 @@ def test_playback_point_outside_the_grid_stops(tmp_path, indexes, edited, point)
         points("sg13g2_inv_1", REFERENCE.name, folder)
 
 
-def test_playback_points_without_a_grid_stop(tmp_path):
-    with pytest.raises(DacornerError, match="sg13g2_inv_2 has no written grid at typ_1p20V_25C"):
-        points("sg13g2_inv_2", REFERENCE.name, library(tmp_path, GRID))
+def test_playback_points_without_a_written_grid(tmp_path):
+    # inv_2 starts on the kit's loads up to 0.6 pF
+    found = points("sg13g2_inv_2", REFERENCE.name, library(tmp_path, GRID))
+    assert found == ((0.031, 0.0043), (0.23, 0.0071), (0.42, 0.054), (1.1, 0.102), (0.075, 0.24), (1.7, 0.342))
     with pytest.raises(DacornerError, match=re.escape(str(tmp_path / "missing" / f"dacorner_{REFERENCE.name}.lib"))):
         points("sg13g2_inv_1", REFERENCE.name, tmp_path / "missing")
 

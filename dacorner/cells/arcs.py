@@ -47,6 +47,33 @@ class Window:
     def edge(self, load):
         return self._at(self.edges, load)
 
+    def settling(self, slew, load):
+        return self.time(load), self.edge(load)
+
+
+@dataclass(frozen=True)
+class GridWindow:
+    """Settling time after the input's 50 % point at each point of a grid, and one slowest output slew, in s.
+
+    The grid's slews are in ns and its loads in pF. A point takes the time
+    of the grid point above it, at the smallest slew and the smallest load
+    index at or past its own.
+    """
+    cell: str
+    corner: str
+    slews: tuple
+    loads: tuple
+    times: tuple
+    edge: float
+
+    def settling(self, slew, load):
+        row, column = np.searchsorted(self.slews, slew), np.searchsorted(self.loads, load)
+        if row == len(self.slews) or column == len(self.loads):
+            raise DacornerError(f"{self.cell} at {self.corner}: point ({slew:g} ns, {load:g} pF) lies past the "
+                                f"last index ({self.slews[-1]:g} ns, {self.loads[-1]:g} pF), so no grid point "
+                                f"sizes its window")
+        return self.times[row][column], self.edge
+
 
 def first_window(slews, loads):
     """The window of the deck that sizes every other: 1 ns plus four largest slews."""
@@ -157,11 +184,11 @@ def timing(job, slew, load, scale=1):
     below 20 ps, so that the truncation-error control alone places the points
     of a fast edge and little time is spent where nothing moves.
     """
-    window = job.window or first_window(job.slews, job.loads)
+    time, edge = (job.window or first_window(job.slews, job.loads)).settling(slew, load)
     ramp = slew * NS / _ramp_share(job.thresholds)
     middle = START_S + ramp * job.thresholds["input_threshold_pct_rise"] / 100
-    step = job.step or max(MIN_STEP_S, ramp / STEPS, window.edge(load) / STEPS)
-    end = max(START_S + ramp + 2 * step, middle + scale * window.time(load))
+    step = job.step or max(MIN_STEP_S, ramp / STEPS, edge / STEPS)
+    end = max(START_S + ramp + 2 * step, middle + scale * time)
     return end, step
 
 

@@ -10,7 +10,7 @@ from dacorner import DacornerError
 from dacorner.cells.arcs import NS, ArcJob, settle
 from dacorner.cells.midpoints import excess
 from dacorner.fit.files import FITTED, fitted_setup, read_fits
-from dacorner.fit.playback import LIBRARIES, OSDI, environment, points
+from dacorner.fit.playback import LIBRARIES, OSDI, bench_window, environment, points
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
 from dacorner.kit.liberty import read_cell
@@ -93,14 +93,14 @@ def written_arcs(cell, library):
     return chosen
 
 
-def compare(netlist, cell, corner, thresholds, chosen, library, references):
+def compare(netlist, cell, corner, thresholds, chosen, library, references, window=None):
     """The solver against each ngspice reference on every written arc at every point.
 
     references maps a name to the folder, deck setup, OSDI files and bound
     (percentage and floor in ns) of one kind of ngspice run.
     """
     jobs = [ArcJob(cell, corner, thresholds, pin, output, state, sense, tuple(s for s, _ in chosen),
-                   tuple(l for _, l in chosen), Path("."))
+                   tuple(l for _, l in chosen), Path("."), window)
             for pin, output, state, sense in written_arcs(cell, library)]
     figures = {name: [] for name in references}
     for job, solved in zip(jobs, solve_arcs(netlist, jobs, chosen)):
@@ -151,6 +151,9 @@ def bench(cell_name, setting, chosen=REFERENCES):
     references = {"unseen":   (folder, f".include {header}\n.include {netlist_path}", (), arc_bound()),
                   "numerics": (folder, fitted, osdi, (NUMERICS_PCT, NUMERICS_NS))}
     references = {name: reference for name, reference in references.items() if name in chosen}
-    figures = compare(netlist, load_cell(cell_name, kit_lib), corner, kit_header.thresholds,
-                      unseen_points(cell_name, corner_name), LIBRARIES / f"dacorner_{corner.name}.lib", references)
+    cell = load_cell(cell_name, kit_lib)
+    chosen = unseen_points(cell_name, corner_name)
+    window = bench_window(cell, corner, kit_header.thresholds, folder, chosen)
+    figures = compare(netlist, cell, corner, kit_header.thresholds, chosen, LIBRARIES / f"dacorner_{corner.name}.lib",
+                      references, window)
     return report(figures)

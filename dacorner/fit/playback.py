@@ -4,19 +4,22 @@
 # ----------------------------------------------------------------------------
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from dacorner import ROOT, DacornerError
-from dacorner.cells.arcs import NS, ArcJob, settle
+from dacorner.cells.arcs import NS, SETTLE_SLEWS, ArcJob, GridWindow, run_arc, settle, window_from
+from dacorner.cells.characterise import arc_jobs, window_probes
+from dacorner.cells.library import grid, setting
 from dacorner.cells.midpoints import excess
 from dacorner.fit.files import FITTED, fitted_setup
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
-from dacorner.kit.liberty import read_templates
+from dacorner.kit.liberty import read_cell, read_templates
 from dacorner.logic import side_states, table_of
+from dacorner.modes.written import written_groups
 
 OSDI       = ROOT / "build" / "models" / "ekv_fit.osdi"
 LIBRARIES  = ROOT / "lib"
@@ -53,12 +56,24 @@ def worst(comparisons, quantity):
     return max(chosen, key=lambda comparison: comparison.excess)
 
 
-def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
-    """The cell's bench points at the corner, each off its written grid and inside it."""
+def written_grid(cell, corner_name, libraries=LIBRARIES):
+    """The slews and loads of the cell's written grid at the corner, or None where its library lacks the cell."""
     template = read_templates(Path(libraries) / f"dacorner_{corner_name}.lib").get(f"delay_{cell}")
-    if template is None:
-        raise DacornerError(f"{cell} has no written grid at {corner_name}")
-    slews, loads = (np.array(axis) for axis in template["indexes"])
+    return None if template is None else tuple(np.array(axis) for axis in template["indexes"])
+
+
+def bench_grid(cell, corner_name, libraries=LIBRARIES):
+    """The cell's written grid, or the build's starting grid where the corner's library lacks the cell."""
+    written = written_grid(cell, corner_name, libraries)
+    if written is not None:
+        return written
+    corner, headers, _, _ = setting(corner_name)
+    return grid(cell, corner, headers)
+
+
+def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
+    """The cell's bench points at the corner, each off its grid and inside it."""
+    slews, loads = bench_grid(cell, corner_name, libraries)
     chosen = list(light) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in shares]
     for slew, load in chosen:
         if np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)) or np.any(np.isclose(loads, load, rtol=1e-9, atol=0)):
@@ -67,6 +82,57 @@ def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
             raise DacornerError(f"bench point ({slew} ns, {load} pF) lies outside the grid of {cell}")
     return tuple(chosen)
 
+
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+# A bench point lies between grid points, so it ends at twice the settling
+# time of the grid point above it and is rarely rerun.
+WINDOW_SHARE = 2
+
+
+def written_window(cell, corner_name, edge, libraries=LIBRARIES):
+    """The window of each point from the cell's written tables at the grid point above it, with the given edge in s.
+
+    The settling time is the delay plus four output slews of the slower
+    output edge over every timing group, doubled.
+    """
+    path = Path(libraries) / f"dacorner_{corner_name}.lib"
+    slews, loads = written_grid(cell, corner_name, libraries)
+    tables = [group["tables"] for group in written_groups(read_cell(path, cell))]
+    if not tables:
+        raise DacornerError(f"{path}: {cell} has no timing group")
+    if any(table.shape != (len(slews), len(loads)) for found in tables for table in found.values()):
+        raise DacornerError(f"{path}: a table of {cell} does not fit its grid")
+    rise = [found["cell_rise"] + SETTLE_SLEWS * found["rise_transition"] for found in tables]
+    fall = [found["cell_fall"] + SETTLE_SLEWS * found["fall_transition"] for found in tables]
+    times = WINDOW_SHARE * np.max(rise + fall, axis=0) * NS
+    return GridWindow(cell, corner_name, tuple(slews.tolist()), tuple(loads.tolist()),
+                      tuple(map(tuple, times.tolist())), edge)
+
+
+def bench_window(cell, corner, thresholds, folder, points, libraries=LIBRARIES):
+    """The window of the cell's bench points at the corner.
+
+    Where the corner's library lacks the cell, every mode is probed on the
+    build's starting grid, as the characterisation sizes its window.
+    """
+    # The largest step stays a twentieth of the largest bench slew, as in the
+    # first window. A twentieth of the slowest output slew in the tables moved
+    # 82 of 816 bench figures by more than 0.01 of their bound, at most 0.14.
+    edge = max(slew for slew, _ in points) * NS
+    if written_grid(cell.name, corner.name, libraries) is not None:
+        return written_window(cell.name, corner.name, edge, libraries)
+    slews, loads = bench_grid(cell.name, corner.name, libraries)
+    tables = {output: table_of(cell.kit_functions[output], cell.inputs) for output in cell.outputs}
+    jobs = arc_jobs(cell, corner, thresholds, tables, slews, loads, Path(folder))
+    return replace(window_from([run_arc(probe) for probe in window_probes(jobs)], loads), edges=(edge, edge))
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
 
 def arcs(cell):
     """One side state per input, output and sense: the first in input order."""
@@ -82,7 +148,7 @@ def arcs(cell):
     return chosen
 
 
-def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FITTED, osdi=OSDI):
+def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FITTED, osdi=OSDI, window=None):
     """Every chosen arc of the cell at every point, once with PSP and once with the fitted model."""
     folder = Path(folder)
     setups = {"psp": (f".include {header}\n.include {netlist}", ()),
@@ -92,7 +158,7 @@ def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FI
         found = {}
         for name, (setup, loaded) in setups.items():
             job = ArcJob(cell, corner, thresholds, pin, output, state, sense, tuple(s for s, _ in points),
-                         tuple(l for _, l in points), folder / name, setup=setup, osdi=tuple(loaded))
+                         tuple(l for _, l in points), folder / name, window, setup=setup, osdi=tuple(loaded))
             found[name], _ = settle(job, list(points), "playback")
         label = f"{pin} to {output} " + ("&".join(f"{key}={value}" for key, value in state.items()) or "alone")
         for point in points:
@@ -121,8 +187,10 @@ def bench(cell_name, setting):
     """
     corner_name, header, netlist, folder = environment()
     corner, _, kit_header, kit_lib = setting(corner_name)
-    comparisons = compare(load_cell(cell_name, kit_lib), corner, kit_header.thresholds, header, netlist, folder,
-                          points(cell_name, corner_name))
+    cell = load_cell(cell_name, kit_lib)
+    chosen = points(cell_name, corner_name)
+    window = bench_window(cell, corner, kit_header.thresholds, folder, chosen)
+    comparisons = compare(cell, corner, kit_header.thresholds, header, netlist, folder, chosen, window=window)
     lines = []
     for quantity in ("delay", "slew"):
         row = worst(comparisons, quantity)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from dacorner.cells.library import setting                       # noqa: E402
 from dacorner.checks.solver import compare, unseen_points, worst  # noqa: E402
 from dacorner.fit.files import FITTED, read_fits                  # noqa: E402
+from dacorner.fit.playback import bench_window                    # noqa: E402
 from dacorner.kit import stdcell_file                             # noqa: E402
 from dacorner.kit.cells import load_cell                          # noqa: E402
 from dacorner.kit.corners import arc_bound                        # noqa: E402
@@ -46,8 +47,9 @@ def figure(factor):
     spice = stdcell_file("spice", "sg13g2_stdcell.spice")
     netlist = cell_netlist(CELL, spice, fits, corner.temp)
     references = {"unseen": (WORK, kit_setup(corner), (), arc_bound())}
-    found = compare(netlist, load_cell(CELL, kit_lib), corner, header.thresholds, unseen_points(CELL, CORNER),
-                    ROOT / "lib" / f"dacorner_{CORNER}.lib", references)
+    cell, chosen = load_cell(CELL, kit_lib), unseen_points(CELL, CORNER)
+    found = compare(netlist, cell, corner, header.thresholds, chosen, ROOT / "lib" / f"dacorner_{CORNER}.lib",
+                    references, bench_window(cell, corner, header.thresholds, WORK, chosen))
     return worst(found["unseen"], TABLE).excess
 
 
