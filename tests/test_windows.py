@@ -11,9 +11,13 @@ import numpy as np
 import pytest
 
 from dacorner import DacornerError
-from dacorner.cells.arcs import ArcJob, Window, settle, timing
+from dacorner.cells.arcs import NS, ArcJob, Window, settle, timing
 from dacorner.cells.library import grid, setting
+from dacorner.cells.midpoints import excess
+from dacorner.checks.solver import NUMERICS_NS, NUMERICS_PCT, unseen_points
+from dacorner.fit.files import FITTED, fitted_setup
 from dacorner.fit.playback import bench_window, points
+from dacorner.kit import stdcell_file
 from dacorner.kit.cells import load_cell
 from dacorner.kit.liberty import read_cell
 from dacorner.modes.written import written_groups
@@ -126,3 +130,29 @@ def test_window_of_a_missing_cell_from_the_probe_decks(kit, tmp_path):
 
     # the bench points come from the starting grid, whose largest load is 2.4 pF
     assert chosen == ((0.031, 0.0043), (0.23, 0.0071), (0.42, 0.216), (1.1, 0.408), (0.075, 0.96), (1.7, 1.368))
+
+
+# ----------------------------------------------------------------------------
+# Figures under the new end
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="numerics_o21ai_1_rise_transition at fast_1p32V_m40C moved from 0.1902 to "
+                                       "0.1248 of 1 % or 0.2 ps in signoff --only spec; at this point ngspice on "
+                                       "the fitted model read 22.835 ps with the first window and 22.798 ps with "
+                                       "the bench window, the same largest step, 0.16 of the bound apart")
+def test_bench_window_keeps_the_fitted_reference_within_a_hundredth(tmp_path, osdi):
+    corner, _, header, kit_lib = setting("fast_1p32V_m40C")
+    o21ai = load_cell("sg13g2_o21ai_1", kit_lib)
+    chosen = unseen_points(o21ai.name, corner.name)
+    netlist = stdcell_file("spice", "sg13g2_stdcell.spice")
+    setup, loaded = fitted_setup(corner, netlist, o21ai.name, tmp_path / "fitted.lib", FITTED, osdi)
+    point = (0.047, 0.0029)
+    found = {}
+    for name, window in (("first", None), ("bench", bench_window(o21ai, corner, header.thresholds, tmp_path, chosen))):
+        job = ArcJob(o21ai, corner, header.thresholds, "B1", "Y", {"A1": 1, "A2": 1}, "negative_unate",
+                     tuple(slew for slew, _ in chosen), tuple(load for _, load in chosen), tmp_path / name, window,
+                     setup=setup, osdi=loaded)
+        found[name] = settle(job, [point], name)[0][point][1][1] / NS
+
+    # rising output under a falling input, slew
+    assert excess(found["bench"], found["first"], NUMERICS_PCT, NUMERICS_NS) <= 0.01

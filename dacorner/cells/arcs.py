@@ -53,7 +53,7 @@ class Window:
 
 @dataclass(frozen=True)
 class GridWindow:
-    """Settling time after the input's 50 % point at each point of a grid, and one slowest output slew, in s.
+    """Settling time after the input's 50 % point at each point of a grid, and one edge for the step, in s.
 
     The grid's slews are in ns and its loads in pF. A point takes the time
     of the grid point above it, at the smallest slew and the smallest load

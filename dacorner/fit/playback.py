@@ -88,12 +88,13 @@ def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
 # ----------------------------------------------------------------------------
 
 # A bench point lies between grid points, so it ends at twice the settling
-# time of the grid point above it and is rarely rerun.
-WINDOW_SHARE = 2
+# time of the grid point above it. No bench deck of signoff's spec check was
+# rerun with it, against 339 with the first window.
+WINDOW_SCALE = 2
 
 
 def written_window(cell, corner_name, edge, libraries=LIBRARIES):
-    """The window of each point from the cell's written tables at the grid point above it, with the given edge in s.
+    """The window of each point from the cell's written tables at the grid point above it, and one edge in s.
 
     The settling time is the delay plus four output slews of the slower
     output edge over every timing group, doubled.
@@ -107,7 +108,7 @@ def written_window(cell, corner_name, edge, libraries=LIBRARIES):
         raise DacornerError(f"{path}: a table of {cell} does not fit its grid")
     rise = [found["cell_rise"] + SETTLE_SLEWS * found["rise_transition"] for found in tables]
     fall = [found["cell_fall"] + SETTLE_SLEWS * found["fall_transition"] for found in tables]
-    times = WINDOW_SHARE * np.max(rise + fall, axis=0) * NS
+    times = WINDOW_SCALE * np.max(rise + fall, axis=0) * NS
     return GridWindow(cell, corner_name, tuple(slews.tolist()), tuple(loads.tolist()),
                       tuple(map(tuple, times.tolist())), edge)
 
@@ -120,7 +121,8 @@ def bench_window(cell, corner, thresholds, folder, points, libraries=LIBRARIES):
     """
     # The largest step stays a twentieth of the largest bench slew, as in the
     # first window. A twentieth of the slowest output slew in the tables moved
-    # 82 of 816 bench figures by more than 0.01 of their bound, at most 0.14.
+    # 82 of the 816 figures of signoff's spec check by more than 0.01 of their
+    # bound, at most 0.14, and this step 17, at most 0.065.
     edge = max(slew for slew, _ in points) * NS
     if written_grid(cell.name, corner.name, libraries) is not None:
         return written_window(cell.name, corner.name, edge, libraries)
