@@ -16,7 +16,7 @@ from dacorner.cells.library import grid, setting
 from dacorner.cells.midpoints import excess
 from dacorner.checks.solver import NUMERICS_NS, NUMERICS_PCT, unseen_points
 from dacorner.fit.files import FITTED, fitted_setup
-from dacorner.fit.playback import bench_window, points
+from dacorner.fit.playback import bench_window, points, written_window
 from dacorner.kit import stdcell_file
 from dacorner.kit.cells import load_cell
 from dacorner.kit.liberty import read_cell
@@ -54,7 +54,7 @@ def within_step_bound(value, reference):
 # ----------------------------------------------------------------------------
 
 def test_window_of_a_point_by_hand(kit, tmp_path):
-    window = case_window(kit, tmp_path)
+    window = written_window("sg13g2_nand2_1", CORNER, 0.1e-9, CASES / "window")
 
     # Above (0.05 ns, 0.005 pF) lies (0.0966 ns, 0.0066 pF), row 1 and column 1.
     # A rises 0.012 + 4 * 0.008 = 0.044 ns and falls 0.014 + 4 * 0.009 = 0.050 ns,
@@ -74,6 +74,26 @@ def test_window_of_a_point_by_hand(kit, tmp_path):
     assert step == timing(replace(job, slews=(0.05, 0.1), loads=(0.005, 0.001), window=None), *POINT)[1]
 
 
+@pytest.mark.parametrize("point, written", [(POINT, 100.4e-12), ((0.174, 0.0234), 262e-12)])
+def test_short_bench_window_is_raised_to_a_nanosecond(kit, tmp_path, point, written):
+    # At (0.174 ns, 0.0234 pF) A falls 0.031 + 4 * 0.025 = 0.131 ns, the slowest there
+    assert written_window("sg13g2_nand2_1", CORNER, 0.1e-9, CASES / "window").settling(*point)[0] == \
+        pytest.approx(written, rel=1e-9)
+    assert case_window(kit, tmp_path).settling(*point)[0] == pytest.approx(1e-9, rel=1e-9)
+
+
+def test_long_bench_window_is_the_written_one(kit, tmp_path):
+    corner, _, header, kit_lib = kit
+    nand2 = load_cell("sg13g2_nand2_1", kit_lib)
+    chosen = points(nand2.name, CORNER)
+    heavy = chosen[-1]
+    window = bench_window(nand2, corner, header.thresholds, tmp_path, chosen)
+
+    assert window.settling(*heavy)[0] > 1e-9
+    assert window.settling(*heavy) == pytest.approx(written_window(nand2.name, CORNER, 1.7e-9).settling(*heavy),
+                                                    rel=1e-12)
+
+
 @pytest.mark.parametrize("point", [(0.05, 0.03), (0.2, 0.005)])
 def test_point_past_the_last_index_is_refused(kit, tmp_path, point):
     job = nand2_job(kit, tmp_path, case_window(kit, tmp_path), point)
@@ -88,7 +108,8 @@ def test_point_past_the_last_index_is_refused(kit, tmp_path, point):
 
 def test_unsettled_point_rerun_with_its_window_doubled(kit, tmp_path):
     # The planted tables give a window of 100.4 ps, which nand2_1 misses there once.
-    short = nand2_job(kit, tmp_path / "short", case_window(kit, tmp_path, [POINT]))
+    planted = written_window("sg13g2_nand2_1", CORNER, 0.05e-9, CASES / "window")
+    short = nand2_job(kit, tmp_path / "short", planted)
     found, transients = settle(short, [POINT])
     long = nand2_job(kit, tmp_path / "long", Window((POINT[1], POINT[1]), (2e-9, 2e-9), (50e-12, 50e-12)))
     reference, _ = settle(long, [POINT])
@@ -125,7 +146,7 @@ def test_window_of_a_missing_cell_from_the_probe_decks(kit, tmp_path):
     assert re.search(r"compose loads values (\S+) (\S+) 0", deck).groups() == (f"{min(loads) * 1e-12:.6g}",
                                                                                    f"{max(loads) * 1e-12:.6g}")
     assert window.loads == (min(loads), max(loads))
-    assert window.times == pytest.approx(tuple(settling * 1e-9), rel=0.005)
+    assert window.times == pytest.approx(tuple(np.maximum(settling * 1e-9, 1e-9)), rel=0.005)
     assert window.edges == pytest.approx((1.7e-9, 1.7e-9), rel=1e-12)
 
     # the bench points come from the starting grid, whose largest load is 2.4 pF
@@ -136,10 +157,9 @@ def test_window_of_a_missing_cell_from_the_probe_decks(kit, tmp_path):
 # Figures under the new end
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="numerics_o21ai_1_rise_transition at fast_1p32V_m40C moved from 0.1902 to "
-                                       "0.1248 of 1 % or 0.2 ps in signoff --only spec; at this point ngspice on "
-                                       "the fitted model read 22.835 ps with the first window and 22.798 ps with "
-                                       "the bench window, the same largest step, 0.16 of the bound apart")
+# numerics_o21ai_1_rise_transition at fast_1p32V_m40C moved from 0.1902 to
+# 0.1248 of its bound when this point ended at its own window of about 0.2 ns,
+# under the 1 ns that every bench window now keeps
 def test_bench_window_keeps_the_fitted_reference_within_a_hundredth(tmp_path, osdi):
     corner, _, header, kit_lib = setting("fast_1p32V_m40C")
     o21ai = load_cell("sg13g2_o21ai_1", kit_lib)

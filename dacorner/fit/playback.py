@@ -90,7 +90,13 @@ def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
 # A bench point lies between grid points, so it ends at twice the settling
 # time of the grid point above it. No bench deck of signoff's spec check was
 # rerun with it, against 339 with the first window.
-WINDOW_SCALE = 2
+WINDOW_SCALE  = 2
+
+# ngspice takes its first time step from a hundredth of the end time and the
+# step after its first breakpoint from a fiftieth, so an end under 1 ns
+# changes the steps of the edge itself. Such ends moved numerics figures by up
+# to 0.065 of their bound, so no bench window is shorter than 1 ns.
+SHORTEST_S    = 1e-9
 
 
 def written_window(cell, corner_name, edge, libraries=LIBRARIES):
@@ -122,14 +128,16 @@ def bench_window(cell, corner, thresholds, folder, points, libraries=LIBRARIES):
     # The largest step stays a twentieth of the largest bench slew, as in the
     # first window. A twentieth of the slowest output slew in the tables moved
     # 82 of the 816 figures of signoff's spec check by more than 0.01 of their
-    # bound, at most 0.14, and this step 17, at most 0.065.
+    # bound, at most 0.14.
     edge = max(slew for slew, _ in points) * NS
     if written_grid(cell.name, corner.name, libraries) is not None:
-        return written_window(cell.name, corner.name, edge, libraries)
+        window = written_window(cell.name, corner.name, edge, libraries)
+        return replace(window, times=tuple(tuple(max(time, SHORTEST_S) for time in row) for row in window.times))
     slews, loads = bench_grid(cell.name, corner.name, libraries)
     tables = {output: table_of(cell.kit_functions[output], cell.inputs) for output in cell.outputs}
     jobs = arc_jobs(cell, corner, thresholds, tables, slews, loads, Path(folder))
-    return replace(window_from([run_arc(probe) for probe in window_probes(jobs)], loads), edges=(edge, edge))
+    window = window_from([run_arc(probe) for probe in window_probes(jobs)], loads)
+    return replace(window, times=tuple(max(time, SHORTEST_S) for time in window.times), edges=(edge, edge))
 
 
 # ----------------------------------------------------------------------------
