@@ -201,6 +201,18 @@ worst error of each Liberty table kind against PSP as a share of 5 % or
 table of mux4_1 in the solver and in ngspice. The figures and times are in
 `reports/solver.md`.
 
+Both benches end each point at its own window, in ngspice and in the
+solver alike. The window is twice the delay plus four output slews of the
+slower edge over every written group of the cell, at the grid point above
+the point (the least slew and the least load index at or past it), and
+never shorter than 1 ns, since ngspice takes its first steps from the end
+time. A point past the last index of either axis is refused. Where the
+corner's library lacks the cell, the bench takes its points from the
+build's starting grid and its window from the build's probe decks. The
+largest step stays a twentieth of the largest bench slew. A point whose
+output has not settled is rerun with its window doubled, as in the arc
+deck.
+
 ## 2 Tools
 
 The project needs the following tools of the machine image. `make tools`
