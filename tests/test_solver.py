@@ -16,7 +16,7 @@ from dacorner.checks.solver import (CLASSES, NUMERICS_NS, NUMERICS_PCT, Figure, 
                                     written_arcs)
 from dacorner.fit import model
 from dacorner.fit.files import FITTED, read_fits
-from dacorner.fit.playback import points
+from dacorner.fit.playback import arcs, points
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
 from dacorner.kit.liberty import read_cell
@@ -246,6 +246,15 @@ def test_written_arcs_one_state_per_conditional_group():
     for group, (pin, output, state, sense) in zip(kept, chosen):
         assert (pin, output, sense) == (group["pin"], group["output"], group["sense"])
         assert not group["when"] or expression(group["when"])(state)
+
+
+def test_arcs_of_a_cell_missing_from_its_library_are_those_of_playback():
+    cell = load_cell("sg13g2_o21ai_1", setting(CORNER)[3])
+    chosen = written_arcs(cell, CASES / "grid" / f"dacorner_{CORNER}.lib")
+
+    assert chosen == arcs(cell)
+    assert [(pin, sense) for pin, _, _, sense in chosen] == [("A1", "negative_unate"), ("A2", "negative_unate"),
+                                                             ("B1", "negative_unate")]
 
 
 def test_unseen_points_off_every_grid_and_off_playback():

@@ -10,10 +10,10 @@ from dacorner import DacornerError
 from dacorner.cells.arcs import NS, ArcJob, settle
 from dacorner.cells.midpoints import excess
 from dacorner.fit.files import FITTED, fitted_setup, read_fits
-from dacorner.fit.playback import LIBRARIES, OSDI, bench_window, environment, points
+from dacorner.fit.playback import LIBRARIES, OSDI, arcs, bench_window, environment, points
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
-from dacorner.kit.liberty import read_cell
+from dacorner.kit.liberty import library_cells, read_cell
 from dacorner.logic import expression, side_states, table_of
 from dacorner.modes.written import written_groups
 from dacorner.solver.arcs import solve_arcs
@@ -72,8 +72,13 @@ def written_arcs(cell, library):
     """Every written conditional group of the cell, each in the first side state that its condition covers.
 
     A group without a condition stands for its pin alone only where the pin
-    has no conditional group; beside them it is the topological one.
+    has no conditional group; beside them it is the topological one. Where
+    the library lacks the cell, the arcs are those of the playback bench,
+    one side state per input, output and sense, since the benches keep
+    every cell at every corner.
     """
+    if cell.name not in library_cells(library):
+        return arcs(cell)
     chosen = []
     groups = written_groups(read_cell(library, cell.name))
     for group in groups:
