@@ -20,10 +20,11 @@ with the status of its fix in the present state of the project.
 The plan, its review, the pending list ``signoff/pending``, the CI budget
 report ``reports/ci_budget.md`` and the cache tests in
 ``tests/test_cache.py`` were read for this table, and every pending row that
-the table names was checked against that list. The second review itself was
-not read. Its two cases, and the figures and statuses of the rows before U1,
-are restated from the earlier version of this table with the report or run
-that each row names.
+the table names was checked against that list. The rows V1 to V5 were
+written from the plan, its review, the tests they name and the CI runs of
+commit bc5b74d. The second review itself was not read. Its two cases, and
+the figures and statuses of the rows before U1, are restated from the
+earlier version of this table with the report or run that each row names.
 
 The keys of the table stand for the following findings.
 
@@ -37,6 +38,8 @@ The keys of the table stand for the following findings.
   review, section 4.
 - U1 to U4 come from the review of the fourth change, dacorner design
   review, section 5.
+- V1 to V5 come from the review of the fifth change, dacorner design
+  review, section 6.
 
 2 Findings
 ==========
@@ -91,8 +94,9 @@ sign-off that stands for it.
        case 1.
      - ``reports/ci_budget.md``, the CI time on 2 cores under
        ``taskset -c 0,1``, per step against the plan's budget table.
-     - Built. The 2-core time past 60 minutes stands as pending row
-       ``miss:ci_time/two_cores``.
+     - Built. The run of commit bc5b74d took 47.2 minutes on 2 cores, past
+       the 45 minutes of the plan before the mapping and timed-path
+       benches. Pending row ``miss:ci_time/two_cores``.
    * - R4
      - Refinement had no place in the budget, and its 2 % rule ignored the
        2 ps floor. The 1 fF column of inv_8 at fast_1p65V_m40C would be
@@ -102,7 +106,7 @@ sign-off that stands for it.
        differences of every mode's tables and rates it against 2 % or 1 ps,
        whichever is larger. It runs only in ``make lib`` and freezes the
        grid in the committed Liberty, which the CI rebuild reads with
-       ``--grid-from lib``.
+       ``--grid-from lib --sub-grid``.
      - ``tests/test_refine.py``, ``tests/test_interpolate.py`` for the
        midpoint command, and ``reports/refinement.md``.
      - Built. inv_8 into 2.4 pF over the slews 0.6408, 1.263 and 2.5074 ns
@@ -126,8 +130,9 @@ sign-off that stands for it.
        ``lib/``, so the ``[[rebuilt]]`` entry compared a file with itself.
      - high
      - The build exits non-zero on a failed ngspice run or a missed crossing
-       and never edits ``signoff/pending``. CI writes ``build/lib/``, and the
-       ``[[rebuilt]]`` entry compares it with ``lib/``.
+       and never edits ``signoff/pending``. CI writes
+       ``build/lib/sample/``, and the ``[[rebuilt]]`` entry compares it with
+       the committed sample library in ``lib/sample/``.
      - ``tests/test_cells.py``, where a failing deck and a deck whose output
        never crosses 50 % each stop the build with a non-zero exit.
      - Built.
@@ -186,8 +191,8 @@ sign-off that stands for it.
      - The solver and timed-path benches stay at all eleven corners. If CI
        overruns, the rebuild sample is shrunk first.
      - The solver and timed-path benches at all eleven corners.
-     - Rule adopted. The benches are not built. Pending rows
-       ``plan:solver`` and ``plan:timed_paths``.
+     - Rule adopted. The solver bench runs at all eleven corners. The
+       timed-path bench is not built. Pending row ``plan:timed_paths``.
    * - Case 2
      - Refinement rated each interval on its own axis. At a grid-cell
        centre the errors of both axes and of the merge add to 2.7 ps against
@@ -269,9 +274,10 @@ sign-off that stands for it.
        and a few cells rebuilt at a second corner fail ``rebuilt``, which
        compares a library's groups before its figures.
      - high
-     - The CI sample is one whole corner, every built cell at
-       typ_1p20V_25C on the committed grids. An overrun is met by cutting
-       cost, never a gate.
+     - The CI sample is one corner, every built cell and mode at
+       typ_1p20V_25C. An overrun is met by cutting cost, never a gate. The
+       sample now runs on the sub-grid of the committed grids and has a
+       committed library of its own (V2, V5).
      - ``reports/ci_budget.md``, the whole ``.ci/run`` on 2 cores per step
        against the budget table of dacorner architecture, section 12.
      - Built.
@@ -316,7 +322,7 @@ sign-off that stands for it.
        topological group against the slowest mode of its sense with that
        mode's slew. ``make lib`` and the CI sample share one routine and one
        list of groups, and the sample fails on any centre past 5 % or 2 ps
-       in the committed or the rebuilt tables.
+       in the committed tables, which alone it interpolates (V2).
      - ``tests/test_centres.py``, ``reports/refinement.md``, and
        ``reports/typ_1p20V_25C.md``, section 6.
      - Built. The full build of commit 3a42208 confirmed the topological
@@ -378,9 +384,8 @@ sign-off that stands for it.
        that the checks overlap, and states the host factor against the same
        deck. The 8-core figure is measured, never scaled.
      - ``reports/ci_budget.md``.
-     - Built. The run of commit 514521b took 32.7 minutes on 8 cores, and
-       the run of commit bef19c9 took 89.8 minutes on 2 cores, which stands
-       as ``miss:ci_time/two_cores``.
+     - Built. The runs of commit bc5b74d took 16.3 minutes on 8 cores and
+       47.2 minutes on 2 cores, which stands as ``miss:ci_time/two_cores``.
    * - U2
      - Leaving a cell out of every check at its corner also removed the
        playback, solver and numerics benches, which need no written cell,
@@ -414,9 +419,86 @@ sign-off that stands for it.
      - ``tests/test_reliability.py::test_full_build_leaving_every_cell_out_removes_the_library``
        and ``tests/test_centres.py::test_sample_corner_with_no_library_fails``.
      - Built.
+   * - V1
+     - The benches were to take new points once the model's form was
+       settled, with the old points moved to a tuning set. The old points
+       are the ones that miss today (o21ai_1 at slow_1p08V_m55C, 1.43 of the
+       bound, and mux4_1 at fast_1p32V_m40C and fast_1p32V_m55C, 1.0003 and
+       1.0019), so a fresh draw could pass them with no change to the model.
+     - high
+     - New unseen points are added beside the present ones, which stay in
+       the benches with every miss they show. No bench point is removed or
+       moved.
+     - The bench point lists, old and new, committed, and a test that every
+       earlier point is still listed.
+     - Not built. The benches hold the points of their first landing, and
+       their misses stand in ``signoff/pending``. Pending row ``plan:fit``.
+   * - V2
+     - The centre check interpolated the rebuilt tables as well as the
+       committed ones. On the sub-grid sample an interval spans up to three
+       committed ones, so the rebuilt tables would fail the arc bound or
+       could not be read at the committed centres.
+     - high
+     - The centre check predicts its centres on the committed
+       typ_1p20V_25C tables and interpolates only those, at twice the
+       centres that ``make lib`` confirms. The written-arcs check holds the
+       committed tables to the sample at every sub-grid point.
+     - ``tests/test_centres.py``, where the sample fails on a committed
+       library lowered at one centre, ``tests/test_sample.py``, where a
+       written value changed at one sub-grid point fails and one changed
+       off the sub-grid passes, and the CI run of commit bc5b74d.
+     - Built. In that run the centre check passed with 1,280 figures, the
+       worst at 0.73 of the bound, and the written-arcs check found the
+       106 groups of both libraries equal to their modes.
+   * - V3
+     - The model's threshold takes DIBL on the absolute value of VDS, which
+       kinks every charge at VD = VS by about 0.12 V/V (nMOS) and 0.07 V/V
+       (pMOS) at typ_1p20V_25C, so a charge with a continuous first
+       derivative cannot be had and a derivative Jacobian disagrees with
+       central differences where every conducting device rests.
+     - medium
+     - DIBL is taken on a smooth function of VDS, even in VDS and
+       differentiable at zero.
+     - The fine C-V sweep of the Python and the compiled models at every
+       corner, and the derivative test at VD = VS.
+     - Not built. ``dacorner/fit/model.py`` and ``models/ekv_fit.va`` still
+       take DIBL on the larger less the smaller of VD and VS. Pending row
+       ``plan:fit``.
+   * - V4
+     - The benches' windows were to be sized from the committed tables of
+       the corner, but the benches keep every cell at every corner, so a
+       cell left out of a corner's library would have no table and its
+       bench could not run.
+     - medium
+     - Where the library lacks the cell, the window comes from the build's
+       probe decks, as the characterisation sizes it. The points then come
+       from the build's starting grid, and the solver bench takes one side
+       state per input, output and sense, as the playback bench does.
+     - ``tests/test_windows.py::test_window_of_a_missing_cell_from_the_probe_decks``
+       and ``tests/test_solver.py::test_arcs_of_a_cell_missing_from_its_library_are_those_of_playback``.
+     - Built. Every cell is written at every corner today, so only the
+       tests have run the probe windows.
+   * - V5
+     - The sample was all eight cells, while the build rebuilds only the
+       cells written at the sample's corner. With a cell left out at
+       typ_1p20V_25C a committed library would hold a missing cell or
+       ``rebuilt`` would fail, and without mux4_1 neither when_swap fault
+       has a target.
+     - medium
+     - The sample and the committed sample library hold the cells written
+       at typ_1p20V_25C. Without mux4_1 there the faults cannot run and CI
+       fails until the cell passes.
+     - ``tests/test_sample.py::test_full_build_writes_the_sample_library``,
+       ``tests/test_reliability.py``, where a full build that leaves every
+       cell out removes both libraries and one that would shrink the sample
+       library is refused, and ``tests/test_split.py``, where a sample on a
+       case library without buf_1 rebuilds inv_8 alone.
+     - Built. The build of typ_1p20V_25C at commit af3887e wrote the sample
+       library, and in the CI run of commit bc5b74d ``rebuilt`` passed on it
+       and the faults were caught 5 of 5.
 
-Seven findings are not built or built only in part, R1, R8, R10, case 1,
-S3, S4 and T3, and each names its pending row.
+Eight findings are not built or built only in part, R1, R8, case 1, S3,
+S4, T3, V1 and V3, and each names its pending row.
 
 3 Not changed
 =============

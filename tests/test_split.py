@@ -164,7 +164,7 @@ def test_added_slew_and_load_simulate_only_their_points(reference, header, tmp_p
 def test_narrowed_sample_rebuilds_the_cells_its_library_holds(tmp_path):
     # The case library holds grids of inv_8 and nand2_1 but not of buf_1
     build = build_libraries(["typ_1p20V_25C"], ["sg13g2_inv_8", "sg13g2_buf_1"], tmp_path / "out",
-                            CASES / "grid", tmp_path / "work", DEFAULT_TOLERANCE, tmp_path / "modes")
+                            CASES / "grid", tmp_path / "work", DEFAULT_TOLERANCE, tmp_path / "modes", sub=True)
     written = (tmp_path / "out" / "dacorner_typ_1p20V_25C.lib").read_text()
 
     assert build.skipped == [("sg13g2_buf_1", "typ_1p20V_25C")]

@@ -140,14 +140,15 @@ state.
 ## 3 Checks
 
 `python -m dacorner written`, run by `make check` after the CI sample,
-compares every group of the committed library of typ_1p20V_25C with the
-modes that the sample measured on the same grid. At every grid point, a
-conditional or plain group must equal the maximum over the modes its
-condition covers, and a topological group the slowest mode of its sense
-with that mode's slew, to the six digits written. Each mode must be covered
-by exactly one conditional group, and no group may cover a mode of the
-other sense. The CI run of commit f52d361 gave `written arcs: PASS, 53
-groups equal their modes at every grid point`.
+compares every group of the committed library of typ_1p20V_25C and of the
+committed sample library with the modes that the sample measured on the
+sub-grid of the committed grids. At every sub-grid point, a conditional or
+plain group must equal the maximum over the modes its condition covers,
+and a topological group the slowest mode of its sense with that mode's
+slew, to the six digits written. Each mode must be covered by exactly one
+conditional group, and no group may cover a mode of the other sense. The
+CI run of commit bc5b74d gave `written arcs: PASS, 106 groups equal their
+modes at every point of the modes`, 53 groups in each library.
 
 Two `[[fault]]` entries of `signoff/dacorner.toml` plant
 `tests/faults/when_swap.patch`, which exchanges the conditions of the
@@ -169,4 +170,5 @@ written-arcs check prints `cell_rise differs from its modes`, and
 `signoff` fails the item
 `arcs:sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X@A0&!A1&A2&!A3/rise`, 251.6 ps
 in the table against 275.2 ps from ngspice. The `faults` check of the CI
-run of commit 3a42208 caught all four.
+run of commit 3a42208 caught all four, and that of commit bc5b74d, whose
+written-arcs check compares the sub-grid alone, caught all four again.

@@ -22,7 +22,10 @@ limits are counts: 40 Newton iterations a step, 400 rejected steps and
 200,000 steps an element. Each element of a batch keeps its own time and
 step, so one call simulates every point, both edges and every arc of a cell.
 The ramp, end time, largest step, thresholds and settling rule are those of
-the arc deck, taken from the same job.
+the arc deck, taken from the same job. Each point ends at the bench window
+of README section 1, twice the delay plus four output slews of the slower
+edge at the written grid point above it and never under 1 ns, in the solver
+and in both ngspice runs alike.
 
 The bench is `python -m dacorner solver --cell CELL`, one `[[bench]]` per
 cell in `signoff/dacorner.toml`. It takes every written conditional group
@@ -37,16 +40,21 @@ fitted model compiled by OpenVAF. The unseen figures are the worst error
 against PSP per Liberty table kind as a share of 5 % or 2 ps, and the
 numerics figures the worst error against the fitted model as a share of
 1 % or 0.2 ps, whichever is larger in each case. The arcs and points come from
-the written library of the corner, so a cell left out of that library
-stops its solver bench there.
+the written library of the corner. Where that library lacks the cell, the
+points come from the build's starting grid, the window from the build's
+probe decks and the arcs are one side state per input, output and sense,
+as the playback bench takes them.
 
 ## 2 Numerics
 
 The figures of this section and the next come from the CI run of commit
 bef19c9 on a clean clone with an empty HOME, on six cores, in its
 `signoff run` (build/signoff/dacorner/spec/solver_CELL/CORNER/command.log).
-That run ended with SIGNOFF PASS. The worst numerics figure of each cell at
-each corner, delay / slew, is given in the following table.
+That run ended with SIGNOFF PASS. The bench windows of section 1 came
+later, and the 167 bench logs of `signoff run --only spec` at commit
+96f8fef equal those of fc069a7 to the byte (`reports/ci_budget.md`,
+section 4), so these figures stand. The worst numerics figure of each cell
+at each corner, delay / slew, is given in the following table.
 
 | Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|

@@ -134,35 +134,60 @@ largest value of the range, since the group must give the slowest state.
 
 ## 6 Centres in CI
 
-After the sample rebuild, `make sample` simulates the three centres
-predicted worst of every written group of this corner, and every centre
-whose rating ties the third to six significant digits, with the routine
-and the list of groups of `make lib` (`reports/refinement.md`, section 1).
-At each centre it interpolates both the rebuilt table and the committed
-one, and rates each against the modes of its group by 5 % or 2 ps, a
-topological group against the slowest mode of its sense with that mode's
-slew. One figure past 1 fails CI.
+After the sample rebuild on the sub-grids of the committed grids,
+`make sample` predicts, on the committed tables of this corner, the
+centres of every written group with the routine and the list of groups of
+`make lib` (`reports/refinement.md`, section 1). It takes twice as many
+centres as `make lib` confirms, the six predicted worst and every centre
+whose rating ties the sixth to six significant digits, so that the first
+of them are those that `make lib` confirmed. It simulates every mode of
+the group there and interpolates the committed table alone, which it
+rates against the modes of its group by 5 % or 2 ps, a topological group
+against the slowest mode of its sense with that mode's slew. The rebuilt
+tables lie on the sub-grid and are not interpolated. One figure past 1
+fails CI.
 
 The table below gives the figures that `make sample` printed in the CI
-run of commit bef19c9 on 2 cores (`reports/ci_budget.md`, section 2). For each
-cell it gives the written groups, the centres simulated, the figures of
-both libraries, the worst figure of each as a share of 5 % or 2 ps, and
-the centre and table of the worst.
+run of commit bc5b74d on 2 cores (`reports/ci_budget.md`, section 2). For
+each cell it gives the written groups, the centres simulated, the figures,
+the worst figure as a share of 5 % or 2 ps, and the centre and table of
+the worst.
 
-| Cell | Corner | Groups | Centres | Figures | Worst, rebuilt | Worst, committed | Worst case | Figures past 5 % or 2 ps |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_a221oi_1 | typ_1p20V_25C | 20 | 60 | 480 | 0.73 | 0.73 | C1 to Y when A2&B2 cell_fall at 2.1963 ns, 0.0038 pF | 0 |
-| sg13g2_buf_1 | typ_1p20V_25C | 1 | 3 | 24 | 0.22 | 0.22 | A to X cell_fall at 0.1353 ns, 0.0017 pF | 0 |
-| sg13g2_inv_8 | typ_1p20V_25C | 1 | 3 | 24 | 0.29 | 0.29 | A to Y cell_rise at 1.5741 ns, 1.152 pF | 0 |
-| sg13g2_mux4_1 | typ_1p20V_25C | 16 | 48 | 384 | 0.28 | 0.28 | S1 to X when (!A2&!S0)\|(!A3&S0) cell_fall at 0.0576 ns, 0.0024 pF | 0 |
-| sg13g2_nand2_1 | typ_1p20V_25C | 2 | 6 | 48 | 0.24 | 0.24 | A to Y cell_rise at 2.1963 ns, 0.144 pF | 0 |
-| sg13g2_nor4_2 | typ_1p20V_25C | 4 | 12 | 96 | 0.53 | 0.53 | D to Y cell_fall at 2.1963 ns, 0.0038625 pF | 0 |
-| sg13g2_o21ai_1 | typ_1p20V_25C | 5 | 15 | 120 | 0.24 | 0.24 | B1 to Y when A1&A2 cell_fall at 2.1963 ns, 0.144 pF | 0 |
-| sg13g2_xnor2_1 | typ_1p20V_25C | 4 | 13 | 104 | 0.25 | 0.25 | B to Y when !A cell_rise at 1.5741 ns, 0.0519 pF | 0 |
+| Cell | Corner | Groups | Centres | Figures | Worst | Worst case | Figures past 5 % or 2 ps |
+|---|---|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | typ_1p20V_25C | 20 | 120 | 480 | 0.73 | C1 to Y when A2&B2 cell_fall at 2.1963 ns, 0.0038 pF | 0 |
+| sg13g2_buf_1 | typ_1p20V_25C | 1 | 6 | 24 | 0.22 | A to X cell_fall at 0.1353 ns, 0.0017 pF | 0 |
+| sg13g2_inv_8 | typ_1p20V_25C | 1 | 6 | 24 | 0.31 | A to Y cell_rise at 1.5741 ns, 0.0039095 pF | 0 |
+| sg13g2_mux4_1 | typ_1p20V_25C | 16 | 96 | 384 | 0.31 | S1 to X positive_unate topological rise_transition at 0.79635 ns, 0.0024 pF | 0 |
+| sg13g2_nand2_1 | typ_1p20V_25C | 2 | 12 | 48 | 0.24 | A to Y cell_rise at 2.1963 ns, 0.144 pF | 0 |
+| sg13g2_nor4_2 | typ_1p20V_25C | 4 | 24 | 96 | 0.53 | D to Y cell_fall at 2.1963 ns, 0.0038625 pF | 0 |
+| sg13g2_o21ai_1 | typ_1p20V_25C | 5 | 30 | 120 | 0.24 | B1 to Y when A1&A2 cell_fall at 2.1963 ns, 0.144 pF | 0 |
+| sg13g2_xnor2_1 | typ_1p20V_25C | 4 | 26 | 104 | 0.25 | B to Y when !A cell_rise at 1.5741 ns, 0.0519 pF | 0 |
 
 No figure lies past the bound, and the worst is 0.73 of it, for the C1
-group of a221oi_1 when A2&B2. The rebuilt library equals the committed one
-to the byte, so the two give the same figures. The mux4 row includes its
-four topological groups, and no figure of mux4 lies past 0.28. One
-centre of the xnor2_1 group of B when !A ties the third and is simulated
-as a fourth.
+group of a221oi_1 when A2&B2, at the centre that `make lib` confirmed
+worst. The 1,280 figures equal in count those of the earlier check, which
+rated the rebuilt and the committed tables at three centres a group. The
+xnor2_1 group of B when !A has a fourth centre that ties the third in
+`make lib`, so it gets eight here.
+
+## 7 Sample library
+
+A full build of this corner writes `lib/sample/dacorner_typ_1p20V_25C.lib`
+beside the library, with the same cells and modes on the sub-grid of each
+grid. The build of commit af3887e ran `python -m dacorner lib` for this
+corner and all eight cells into `lib/`. It rewrote
+`lib/dacorner_typ_1p20V_25C.lib` equal to the byte to the committed file
+and wrote the committed sample library. The CI sample of the same commit,
+run with an empty result cache, wrote a sample library equal to it to the
+byte.
+
+The decks and logs of both runs were then read side by side. Each of the
+2,535 points of the sample's decks over the eight cells, a mode at one
+slew and one load, has in the full build's decks the same end time and the
+same largest step, and ngspice printed the same two lines for its edges in
+both logs, every printed digit of delay, slew, charge and final level
+alike. A sub-grid
+point is therefore simulated exactly as in the full build, since each edge
+is a transient of its own and its window comes from probes at the largest
+slew and the least and largest load, which every sub-grid keeps.
