@@ -13,22 +13,20 @@ import pytest
 
 import dacorner.cells.library
 from dacorner import DacornerError
-from dacorner.cells.arcs import ArcJob, Mode, Window, timing
-from dacorner.cells.characterise import CellResult, PinCapacitance, window_probes
+from dacorner.cells.arcs import ArcJob, Window, timing
+from dacorner.cells.characterise import window_probes
 from dacorner.cells.library import SAMPLE_CORNER, SAMPLE_FOLDER, sample_result
 from dacorner.cli import main
-from dacorner.kit.cells import Cell, load_cell
+from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import Corner
 from dacorner.kit.liberty import read_header, read_templates
-from dacorner.logic import side_states, table_of
 from dacorner.modes.groups import timing_groups
 from dacorner.modes.written import check_written, sub_grid, write_modes
 from dacorner.views.liberty import write_liberty
+from test_written import mux4_result as written_mux4
 
 CASES     = Path(__file__).parent / "cases"
 CORNER    = Corner(SAMPLE_CORNER, "tt", 1.2, 25.0, True)
-MUX4      = "(A0&!S0&!S1)|(A1&S0&!S1)|(A2&!S0&S1)|(A3&S0&S1)"
-MUX4_PINS = ["A0", "A1", "A2", "A3", "S0", "S1"]
 SLEWS     = np.array([0.0186, 0.0966, 0.3294, 1.263, 2.5074])
 LOADS     = np.array([0.001, 0.0122, 0.0624, 0.3])
 
@@ -58,24 +56,16 @@ def test_sub_grid_of_no_axis_stops():
 # ----------------------------------------------------------------------------
 
 def mux4_result():
-    """A mux4 on a 5 by 4 grid whose tables all differ, and some of whose modes merge."""
-    random = np.random.default_rng(7)
-    cell = Cell("sg13g2_mux4_1", ["X", *MUX4_PINS, "VDD", "VSS"], MUX4_PINS, ["X"], 20.0, 22, ["S0", "S1"],
-                {"X": MUX4})
-    table = table_of(MUX4, MUX4_PINS)
-    base = random.uniform(0.05, 1.0, size=(4, len(SLEWS), len(LOADS)))
-    modes = []
-    for number, pin in enumerate(MUX4_PINS):
-        for state, sense in side_states(table, MUX4_PINS, pin):
-            scale = 1 + 0.3 * state.get("A2", 0) + 0.6 * state.get("S1", 0) + 0.005 * state.get("A3", 0)
-            charge = -(1 + number) * 1e-15 * (1 + np.arange(len(SLEWS)))[:, None] * np.ones(len(LOADS))
-            modes.append(Mode(cell.name, pin, "X", state, sense, *(base * scale), charge, -charge))
-    capacitance = {pin: PinCapacitance(2e-3, 2e-3, (1e-3, 2e-3), (2e-3, 3e-3)) for pin in MUX4_PINS}
-    return CellResult(cell, CORNER, SLEWS, LOADS, {"X": MUX4}, [1.0] * 64, modes, capacitance)
+    """The mux4 of the written-arcs tests on a 5 by 4 grid."""
+    return written_mux4(SLEWS, LOADS)
 
 
 def test_sample_result_takes_the_sub_grid_and_its_capacitance_point():
+    # Each A0 mode draws 1 fC times one more than the slew index
+    charge = -1e-15 * (1 + np.arange(len(SLEWS)))[:, None] * np.ones(len(LOADS))
     result = mux4_result()
+    result.modes = [replace(mode, charge_up=charge, charge_down=-charge) if mode.pin == "A0" else mode
+                    for mode in result.modes]
     sample = sample_result(result)
     mode, original = sample.modes[0], result.modes[0]
 

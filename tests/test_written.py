@@ -30,20 +30,20 @@ SLEWS     = np.array([0.0186, 0.3294, 2.5074])
 LOADS     = np.array([0.001, 0.0624, 0.1872, 0.3])
 
 
-def mux4_result():
+def mux4_result(slews=SLEWS, loads=LOADS):
     """A mux4 whose modes differ by A2 and S1 by far and by A3 by 0.5 %, so that some merge."""
     random = np.random.default_rng(11)
     cell = Cell("sg13g2_mux4_1", ["X", *MUX4_PINS, "VDD", "VSS"], MUX4_PINS, ["X"], 20.0, 22, ["S0", "S1"],
                 {"X": MUX4})
     table = table_of(MUX4, MUX4_PINS)
-    base = random.uniform(0.05, 1.0, size=(6, len(SLEWS), len(LOADS)))
+    base = random.uniform(0.05, 1.0, size=(6, len(slews), len(loads)))
     modes = []
     for pin in MUX4_PINS:
         for state, sense in side_states(table, MUX4_PINS, pin):
             scale = 1 + 0.3 * state.get("A2", 0) + 0.6 * state.get("S1", 0) + 0.005 * state.get("A3", 0)
             modes.append(Mode(cell.name, pin, "X", state, sense, *(base * scale)))
     capacitance = {pin: PinCapacitance(2e-3, 2e-3, (1e-3, 2e-3), (2e-3, 3e-3)) for pin in MUX4_PINS}
-    return CellResult(cell, CORNER, SLEWS, LOADS, {"X": MUX4}, [1.0] * 64, modes, capacitance)
+    return CellResult(cell, CORNER, slews, loads, {"X": MUX4}, [1.0] * 64, modes, capacitance)
 
 
 def written(folder, change=None):
