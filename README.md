@@ -85,13 +85,14 @@ writes `build/lib/sample/dacorner_typ_1p20V_25C.lib`, which the
 library. Its window probes take the largest slew and the least and largest
 load, which every sub-grid keeps, so each of its points is simulated with
 the window and step of the full build. It then predicts, with the routine
-of `make lib`, the six centres of every written group of the committed
-typ_1p20V_25C library predicted worst on the committed tables, the first
-three being those that `make lib` confirmed. It simulates every mode of
-the group there and interpolates only the committed tables, since the
-sub-grid cannot be interpolated at the committed centres. It prints a
-table of the worst figure of each cell and fails on any figure past 5 % or
-2 ps.
+of `make lib`, the centres of every written group of the committed
+typ_1p20V_25C library that are worst on the committed tables, twice as
+many as `make lib` confirms (six, or eight where a fourth centre ties the
+third), the first of them those that `make lib` confirmed. It simulates
+every mode of the group there and interpolates only the committed tables,
+since the sub-grid cannot be interpolated at the committed centres. It
+prints a table of the worst figure of each cell and fails on any figure
+past 5 % or 2 ps.
 
 The side states of one related pin, output and sense whose four tables
 agree at every entry within 2 % or 1 ps, whichever is larger, share one
