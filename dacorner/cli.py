@@ -16,6 +16,7 @@ from dacorner.cells.library import build_libraries, grid, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
 from dacorner.cells.pool import workers
 from dacorner.cells.stepcheck import step_check
+from dacorner.checks.slow import bench as slow_bench
 from dacorner.checks.solver import REFERENCES, bench as solver_bench
 from dacorner.fit.files import write_fits
 from dacorner.fit.fit import fit_kind
@@ -33,7 +34,7 @@ from dacorner.views.leakage import render_leakage
 from dacorner.views.tables import centre_table, corner_report, refinement_table, step_table
 
 TOOLS = {"ngspice": "ngspice 45", "sta": "OpenSTA", "yosys": "Yosys", "openvaf": "OpenVAF", "iverilog": "Icarus Verilog"}
-SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "solver", "node"}
+SIMULATING = {"tools", "lib", "midpoints", "stepcheck", "fit", "playback", "solver", "slow", "node"}
 
 
 def check_tools():
@@ -197,6 +198,10 @@ def parser():
     solver.add_argument("--reference", action="append", choices=REFERENCES,
                         help="compare with this ngspice run only (repeat for both, the default)")
 
+    slow = commands.add_parser("slow", help="signoff bench: every side state at two slow-input points, with PSP, "
+                                            "the fitted model and the solver")
+    slow.add_argument("--cell", required=True, help="kit cell to simulate three ways")
+
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
     node.add_argument("--cell", action="append", required=True, help="kit cell of one output (repeat for more)")
@@ -292,6 +297,11 @@ def run_solver(arguments):
     return 0
 
 
+def run_slow(arguments):
+    print(slow_bench(arguments.cell, setting))
+    return 0
+
+
 def run_node(arguments):
     print(node_table([row for corner in arguments.corner for cell in arguments.cell
                       for row in node_capacitance(cell, corner, Path(arguments.work) / corner)]))
@@ -318,6 +328,7 @@ COMMANDS = {"tools":     run_tools,
             "fit":       run_fit,
             "playback":  run_playback,
             "solver":    run_solver,
+            "slow":      run_slow,
             "node":      run_node}
 
 

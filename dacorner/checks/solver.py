@@ -10,7 +10,7 @@ from dacorner import DacornerError
 from dacorner.cells.arcs import NS, ArcJob, settle
 from dacorner.cells.midpoints import excess
 from dacorner.fit.files import FITTED, fitted_setup, read_fits
-from dacorner.fit.playback import LIBRARIES, OSDI, arcs, bench_window, environment, points
+from dacorner.fit.playback import LIBRARIES, OSDI, arcs, bench_window, environment, label, points
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
 from dacorner.kit.liberty import library_cells, read_cell
@@ -109,20 +109,24 @@ def compare(netlist, cell, corner, thresholds, chosen, library, references, wind
             for pin, output, state, sense in written_arcs(cell, library)]
     figures = {name: [] for name in references}
     for job, solved in zip(jobs, solve_arcs(netlist, jobs, chosen)):
-        label = f"{job.pin} to {job.output} " + ("&".join(f"{key}={value}" for key, value in job.state.items())
-                                                 or "alone")
         for name, (folder, setup, osdi, bound) in references.items():
             run = replace(job, folder=Path(folder) / name, setup=setup, osdi=tuple(osdi))
             simulated = settle(run, list(chosen), name)[0]
-            for point in chosen:
-                for edge, direction in ((0, "rise"), (1, "fall")):
-                    output_rises = (edge == 0) == (job.sense == "positive_unate")
-                    delay, slew = (("cell_rise", "rise_transition") if output_rises else
-                                   ("cell_fall", "fall_transition"))
-                    for column, table in ((0, delay), (1, slew)):
-                        figures[name].append(Figure(f"{label} input {direction}", table, *point,
-                                                    solved[point][edge][column] / NS,
-                                                    simulated[point][edge][column] / NS, *bound))
+            figures[name] += arc_figures(label(job.pin, job.output, job.state), job.sense, chosen, solved, simulated,
+                                         bound)
+    return figures
+
+
+def arc_figures(arc, sense, points, solved, simulated, bound):
+    """Delay and slew of both input edges of one arc at every point, solver against one ngspice run."""
+    figures = []
+    for point in points:
+        for edge, direction in ((0, "rise"), (1, "fall")):
+            output_rises = (edge == 0) == (sense == "positive_unate")
+            delay, slew = ("cell_rise", "rise_transition") if output_rises else ("cell_fall", "fall_transition")
+            for column, table in ((0, delay), (1, slew)):
+                figures.append(Figure(f"{arc} input {direction}", table, *point, solved[point][edge][column] / NS,
+                                      simulated[point][edge][column] / NS, *bound))
     return figures
 
 

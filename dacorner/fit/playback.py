@@ -71,13 +71,17 @@ def bench_grid(cell, corner_name, libraries=LIBRARIES):
     return grid(cell, corner, headers)
 
 
+def refuse_index(cell, slews, loads, slew, load):
+    if np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)) or np.any(np.isclose(loads, load, rtol=1e-9, atol=0)):
+        raise DacornerError(f"bench point ({slew} ns, {load} pF) is an index of the grid of {cell}")
+
+
 def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
     """The cell's bench points at the corner, each off its grid and inside it."""
     slews, loads = bench_grid(cell, corner_name, libraries)
     chosen = list(light) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in shares]
     for slew, load in chosen:
-        if np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)) or np.any(np.isclose(loads, load, rtol=1e-9, atol=0)):
-            raise DacornerError(f"bench point ({slew} ns, {load} pF) is an index of the grid of {cell}")
+        refuse_index(cell, slews, loads, slew, load)
         if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
             raise DacornerError(f"bench point ({slew} ns, {load} pF) lies outside the grid of {cell}")
     return tuple(chosen)
@@ -158,6 +162,21 @@ def arcs(cell):
     return chosen
 
 
+def label(pin, output, state):
+    return f"{pin} to {output} " + ("&".join(f"{key}={value}" for key, value in state.items()) or "alone")
+
+
+def arc_comparisons(arc, points, fitted, psp):
+    """Delay and slew of both input edges of one arc at every point, fitted model against PSP."""
+    comparisons = []
+    for point in points:
+        for edge, direction in ((0, "rise"), (1, "fall")):
+            for column, quantity in ((0, "delay"), (1, "slew")):
+                comparisons.append(Comparison(f"{arc} input {direction}", quantity, *point,
+                                              fitted[point][edge][column] / NS, psp[point][edge][column] / NS))
+    return comparisons
+
+
 def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FITTED, osdi=OSDI, window=None):
     """Every chosen arc of the cell at every point, once with PSP and once with the fitted model."""
     folder = Path(folder)
@@ -170,13 +189,7 @@ def compare(cell, corner, thresholds, header, netlist, folder, points, fitted=FI
             job = ArcJob(cell, corner, thresholds, pin, output, state, sense, tuple(s for s, _ in points),
                          tuple(l for _, l in points), folder / name, window, setup=setup, osdi=tuple(loaded))
             found[name], _ = settle(job, list(points), "playback")
-        label = f"{pin} to {output} " + ("&".join(f"{key}={value}" for key, value in state.items()) or "alone")
-        for point in points:
-            for edge, direction in ((0, "rise"), (1, "fall")):
-                for column, quantity in ((0, "delay"), (1, "slew")):
-                    comparisons.append(Comparison(f"{label} input {direction}", quantity, *point,
-                                                  found["fitted"][point][edge][column] / NS,
-                                                  found["psp"][point][edge][column] / NS))
+        comparisons += arc_comparisons(label(pin, output, state), points, found["fitted"], found["psp"])
     return comparisons
 
 
@@ -200,7 +213,11 @@ def bench(cell_name, setting):
     cell = load_cell(cell_name, kit_lib)
     chosen = points(cell_name, corner_name)
     window = bench_window(cell, corner, kit_header.thresholds, folder, chosen)
-    comparisons = compare(cell, corner, kit_header.thresholds, header, netlist, folder, chosen, window=window)
+    return report(compare(cell, corner, kit_header.thresholds, header, netlist, folder, chosen, window=window))
+
+
+def report(comparisons):
+    """The bench's lines: the worst delay and slew, then the figures for signoff."""
     lines = []
     for quantity in ("delay", "slew"):
         row = worst(comparisons, quantity)

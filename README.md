@@ -214,6 +214,31 @@ largest step stays a twentieth of the largest bench slew. A point whose
 output has not settled is rerun with its window doubled, as in the arc
 deck.
 
+`python -m dacorner slow --cell CELL` is the `[[bench]]` `slow_CELL` of
+`signoff/dacorner.toml`. It takes two points in the last slew interval and
+the first load interval of the grid that the two benches above take their
+points from. The first lies at half of each interval, and the second at
+three quarters of the slew interval and a quarter of the load interval,
+with slews rounded to four significant digits and loads to three. A point
+that the rounding puts on an index or outside its interval is refused.
+There the delay is a few ps of a ramp several ns long and is set by the
+cell's DC switching threshold, which the points of the other two benches
+do not reach. The bench runs both points in every side state of each arc,
+five for o21ai_1 and 64 for mux4_1, in ngspice with PSP and with the
+fitted model and in the solver, with the window and largest step of its
+own points. It prints the figures of the playback bench and of the solver
+bench, under their names and bounds.
+
+Its ngspice runs are one deck per input, output and sense,
+`decks/states.sp`, eight for mux4_1 with each model. The deck holds the
+side inputs as DC sources and sets them before each point, so each edge
+starts from the operating point of its own initial vector, as in the arc
+deck. Each result line names its point by index, and a stray, repeated or
+missing point or an unreadable line stops the bench. A point whose output
+has not settled is rerun with its window doubled, as in the arc deck. At
+fast_1p65V_m40C and typ_1p20V_25C, every delay and slew of o21ai_1 and
+mux4_1 from these decks equals that of one arc deck per side state.
+
 ## 2 Tools
 
 The project needs the following tools of the machine image. `make tools`
@@ -241,5 +266,5 @@ libraries in `lib/`, the fitted model and its parameters in `models/`, short
 reports in `reports/`, the scripts of the reliability cases and of the
 solver's speed in `scripts/` and the design review table in
 `doc/design_review.rst`. The solver is the package `dacorner/solver/`, and
-its benches are in `dacorner/checks/solver.py`. Everything generated goes
-to `build/`.
+its benches are in `dacorner/checks/solver.py`, and the slow-input bench
+is in `dacorner/checks/slow.py`. Everything generated goes to `build/`.
