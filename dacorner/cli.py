@@ -14,7 +14,7 @@ from dacorner import ROOT, DacornerError
 from dacorner.cells.characterise import CellTask, characterise_all
 from dacorner.cells.library import build_libraries, grid, setting
 from dacorner.cells.midpoints import added_points, fine_grid, interval_misses
-from dacorner.cells.pool import workers
+from dacorner.cells.pool import Pool, workers
 from dacorner.cells.stepcheck import step_check
 from dacorner.checks.slow import bench as slow_bench
 from dacorner.checks.solver import REFERENCES, bench as solver_bench
@@ -24,6 +24,7 @@ from dacorner.fit.node import node_capacitance, node_table
 from dacorner.fit.playback import bench
 from dacorner.fit.report import render_report
 from dacorner.fit.sweeps import sweep_all
+from dacorner.fit.switching import switching_all
 from dacorner.guards import locked, writable
 from dacorner.kit.cells import load_cell
 from dacorner.kit.devices import KINDS, geometries
@@ -107,11 +108,14 @@ def fit_devices(corner_names, cells, out, report, work=ROOT / "build" / "fit"):
     corners = [setting(name)[0] for name in corner_names]
     writable(out, "output")
     with locked([(work, "work")]):
-        found, pool = sweep_all(list(geometries(cells).values()), corners, work, "fit sweeps")
+        pool = Pool("fit sweeps")
+        found = sweep_all(list(geometries(cells).values()), corners, work, pool)
+        switched = switching_all(cells, corners, work, pool)
+        pool.run()
     fits, paths = [], []
     for corner in corners:
         sweeps = [sweep for (name, _), sweep in found.items() if name == corner.name]
-        mine = [fit_kind(kind, sweeps, corner) for kind in KINDS]
+        mine = [fit_kind(kind, sweeps, corner, switched[corner.name]) for kind in KINDS]
         paths.append(write_fits(Path(out) / f"{corner.name}.toml", mine))
         fits += mine
     run = (f"Made by `python -m dacorner fit` at commit {commit()}, with every corner of the locked list "

@@ -30,9 +30,13 @@ module ekv_fit(d, g, s, b);
     parameter real    kp     = 3e-4    from (0:inf);
     parameter real    theta  = 0.5     from [0:inf);
     parameter real    ucrit  = 5e6     from (0:inf);
+    parameter real    theta2 = 0.0     from [0:inf);
+    parameter real    thetab = 0.0     from [0:inf);
     parameter real    clm    = 0.1     from [0:inf);
+    parameter real    vclm   = 0.3     from (0:inf);
     parameter real    sigma  = 0.05;
     parameter real    roll   = 0.0;
+    parameter real    eta    = 0.0;
     parameter real    vdibl  = 0.5     from (0:inf);
     parameter real    spread = 1.0     from (0:inf);
     parameter real    sharp  = 4.0     from (0:inf);
@@ -52,7 +56,7 @@ module ekv_fit(d, g, s, b);
     parameter real    cdf    = 0       from [0:inf);
 
     real ut, width, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
-    real i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
+    real pinch, depletion_source, i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
     real q_f, q_r, shares, share_low, share_high, scale, inversion_low, inversion_high, inversion_drain;
     real inversion_source, area, depletion, vgs, vgd, overlap_source, overlap_drain;
     real drain_junction, source_junction, qg, qd, qs, qb;
@@ -78,7 +82,12 @@ module ekv_fit(d, g, s, b);
         integer k;
         begin
             clipped = max(drive, -600);
-            start   = max(clipped / 2, 0) + ln(1 + exp(-abs(clipped / 2)));
+            // ln(1 + x) rounds to zero below x = 1e-16, and a zero charge
+            // makes the Newton step below not a number, so the tail takes x.
+            if (abs(clipped / 2) > 30)
+                start = max(clipped / 2, 0) + exp(-abs(clipped / 2));
+            else
+                start = max(clipped / 2, 0) + ln(1 + exp(-abs(clipped / 2)));
             start   = start * start;
             charge  = start / (0.5 + sqrt(0.25 + start));
             for (k = 0; k < 4; k = k + 1) begin
@@ -132,8 +141,10 @@ module ekv_fit(d, g, s, b);
 
         // forward and reverse normalised currents on a spread thermal voltage
         width   = spread * ut;
-        q_f   = charge((vp - low) / width);
-        q_r   = charge((vp - high) / width);
+        // pinch-off moved with the source potential by a fitted share
+        pinch = vp - eta * low;
+        q_f   = charge((pinch - low) / width);
+        q_r   = charge((pinch - high) / width);
         i_f   = q_f * q_f + q_f;
         i_r   = q_r * q_r + q_r;
         vdsat = 2 * width * sqrt(i_f);
@@ -142,9 +153,11 @@ module ekv_fit(d, g, s, b);
         specific   = 2 * slope * kp * weff / leff * width * width;
         knee       = vdsat + 4 * width;
         vdeff      = vds / pow(1 + pow(vds / knee, sharp), 1 / sharp);
-        mobility   = 1 + theta * vdsat;
+        // mobility by inversion and source depletion charge, logarithmic length modulation
+        depletion_source = sqrt(phi + max(low, -phi / 2)) - sqrt(phi);
+        mobility   = 1 + (theta + theta2 * vdsat) * vdsat + thetab * depletion_source;
         velocity   = 1 + vdeff / (ucrit * leff);
-        modulation = 1 + clm * (vds - vdeff);
+        modulation = 1 + clm * vclm * ln(1 + (vds - vdeff) / vclm);
         ids = specific * (i_f - i_r) * modulation / (mobility * velocity);
         if (swapped)
             ids = -ids;

@@ -25,7 +25,8 @@ from dacorner.spice import kit_setup, model_values, records, render, run
 # ----------------------------------------------------------------------------
 
 # There the delay is a few ps of a ramp several ns long, so it is set by the
-# cell's DC switching threshold, which the spread points never reach.
+# balance of the cell's pull-up and pull-down currents near its switching
+# threshold, which the spread points never reach.
 SLOW_INPUT = ((0.5,  0.5),  (0.75, 0.25))
 
 

@@ -16,17 +16,29 @@ from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capa
 # ----------------------------------------------------------------------------
 
 # The current fit weighs an error against the measured current or 10 uA,
-# whichever is larger. Floors of 1 uA and 10 nA fit moderate inversion better
-# but put the playback of nMOS stacks further past its bound
-# (reports/devices.md, section 5).
-HELD_OUT    = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
-FIT_FLOOR_A = 1e-5
-FLOOR_A     = 1e-8
-STRONG_A    = 1e-5
-EVALUATIONS = 4000
-SCALE       = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cgl": 1e-10,
-               "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
-NODES       = {"gate": "g", "node": "d", "source": "s"}
+# whichever is larger.
+#
+# A cell's switching threshold moves by a millivolt where its pull-up and
+# pull-down currents differ by a few tenths of a percent, so the current fit
+# also takes the transistors at the biases where the cells switch
+# (dacorner/fit/switching.py). Each geometry's switching points weigh as much
+# in sum as another's, four sweep points a point on average, so that the one
+# geometry of o21ai_1 is not outweighed by the 26 transistors of mux4_1. Their
+# error is taken against the measured current or 0.1 uA. The sweep points at
+# full gate drive weigh eight, since the switching points alone pulled the
+# drive current, and so heavy-load slews, up to 9 % off.
+HELD_OUT          = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
+FIT_FLOOR_A       = 1e-5
+FLOOR_A           = 1e-8
+STRONG_A          = 1e-5
+SWITCHING_WEIGHT  = 4
+SWITCHING_FLOOR_A = 1e-7
+SWITCHING_RATED_A = 1e-6
+DRIVE_WEIGHT      = 8
+EVALUATIONS       = 4000
+SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cgl": 1e-10,
+                     "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
+NODES             = {"gate": "g", "node": "d", "source": "s"}
 
 
 @dataclass
@@ -133,7 +145,8 @@ def error_figures(errors):
     return (float(np.sqrt(np.mean(errors ** 2)) * 100), float(np.max(np.abs(errors)) * 100), int(errors.size))
 
 
-def _solve(names, fixed, kind, points, table, ut, floor):
+def _solve(names, fixed, kind, terms, table, ut):
+    """The parameters that fit every term, each a set of points with the weight of each point and a floor."""
     column = 0 if kind == "sg13_lv_nmos" else 1
     parameters = lmfit.Parameters()
     for name in names:
@@ -146,8 +159,9 @@ def _solve(names, fixed, kind, points, table, ut, floor):
                                **{name: value * SCALE.get(name, 1.0) for name, value in values.items()}}
 
     def residual(values):
-        model = predicted(physical(values.valuesdict()), kind, points, table, ut)
-        return (model - points.value) / np.maximum(np.abs(points.value), floor)
+        chosen = physical(values.valuesdict())
+        return np.concatenate([weight * (predicted(chosen, kind, points, table, ut) - points.value)
+                               / np.maximum(np.abs(points.value), floor) for points, weight, floor in terms])
 
     result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=EVALUATIONS)
     if not np.all(np.isfinite(residual(result.params))):
@@ -155,24 +169,58 @@ def _solve(names, fixed, kind, points, table, ut, floor):
     return physical(result.params.valuesdict())
 
 
-def fit_kind(kind, sweeps, corner):
-    """Current, then every capacitance parameter at once, of one device type at one corner."""
+def switching_points(points, kind):
+    """Switching points of one device type as Points, every second level held out."""
+    chosen = [point for point in points if point.instance.geometry.kind == kind]
+    if not chosen:
+        raise DacornerError(f"no switching point of {kind} to fit")
+    column = lambda read: np.array([read(point) for point in chosen], float)
+    geometry = lambda point: (point.instance.geometry.w, point.instance.geometry.l, point.instance.geometry.ng)
+    return Points(column(lambda point: point.instance.geometry.w), column(lambda point: point.instance.geometry.l),
+                  column(lambda point: point.instance.geometry.ng), column(lambda point: point.instance.ad),
+                  column(lambda point: point.instance.as_), column(lambda point: point.instance.pd),
+                  column(lambda point: point.instance.ps),
+                  Terminals(*(column(lambda point, name=name: getattr(point, name)) for name in ("vg", "vd", "vs",
+                                                                                              "vb"))),
+                  column(lambda point: point.current), column(lambda point: point.level % 2 == 1).astype(bool),
+                  np.array([geometry(point) == HELD_OUT[kind] for point in chosen]), np.full(len(chosen), "d"))
+
+
+def geometry_weights(points):
+    """SWITCHING_WEIGHT for each point, scaled so that every geometry's points weigh as much in sum."""
+    keys = list(zip(points.w, points.l, points.ng))
+    counts = {key: keys.count(key) for key in set(keys)}
+    return SWITCHING_WEIGHT * np.array([np.sqrt(len(keys) / (len(counts) * counts[key])) for key in keys])
+
+
+def fit_kind(kind, sweeps, corner, switching=()):
+    """Current, then every capacitance parameter at once, of one device type at one corner.
+
+    switching holds the switching points of the corner, which the current
+    fit takes beside the sweeps; without them it takes the sweeps alone.
+    """
     # The sweeps come back from the pool in any order; sorted, the sums and so the fit do not depend on it.
     ut = thermal_voltage(corner.temp)
     sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
                                                sweep.geometry.w))
     tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
-    parameters = _solve(CURRENT, {}, kind, fitted["current"], "current", ut, FIT_FLOOR_A)
-    parameters = _solve(CAPACITANCE, parameters, kind, joined([fitted[table] for table in NODES]), "capacitance",
-                        ut, 0.0)
+    drive = fitted["current"].subset(np.abs(fitted["current"].bias.vg) >= 0.99 * corner.vdd)
+    terms = [(fitted["current"], 1.0, FIT_FLOOR_A), (drive, DRIVE_WEIGHT, FIT_FLOOR_A)]
+    if switching:
+        tables["switching"] = switching_points(switching, kind)
+        chosen = tables["switching"].subset(~tables["switching"].held_point & ~tables["switching"].held_geometry)
+        terms.append((chosen, geometry_weights(chosen), SWITCHING_FLOOR_A))
+    parameters = _solve(CURRENT, {}, kind, terms, "current", ut)
+    parameters = _solve(CAPACITANCE, parameters, kind, [(joined([fitted[table] for table in NODES]), 1.0, 0.0)],
+                        "capacitance", ut)
 
     figures = {}
-    rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in tables] + \
-            [("strong", "current", STRONG_A)]
+    rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in ("current", *NODES)] + \
+            [("strong", "current", STRONG_A)] + ([("switching", "switching", SWITCHING_RATED_A)] if switching else [])
     for name, table, floor in rated:
         points = tables[table]
-        model = predicted(parameters, kind, points, table, ut)
+        model = predicted(parameters, kind, points, "capacitance" if table in NODES else "current", ut)
         for label, mask in (("fitted", ~points.held_point & ~points.held_geometry),
                             ("held-out points", points.held_point & ~points.held_geometry),
                             ("held-out geometry", points.held_geometry)):

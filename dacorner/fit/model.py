@@ -23,14 +23,18 @@ PARAMETERS = {
     "phi":    (0.80,    0.80,    0.1,    3.0),
     "kp":     (3e-4,    8e-5,    1e-6,   5e-3),
     "theta":  (0.50,    0.50,    0.0,    5.0),
+    "theta2": (0.0,     0.0,     0.0,    5.0),
+    "thetab": (0.0,     0.0,     0.0,    3.0),
     "ucrit":  (5e6,     1e7,     1e5,    1e9),
-    "clm":    (0.10,    0.10,    0.0,    2.0),
+    "clm":    (0.10,    0.10,    0.0,    20.0),
+    "vclm":   (0.3,     0.3,     0.005,  5.0),
     "sigma":  (0.05,    0.05,    0.0,    0.5),
     "roll":   (0.0,     0.0,    -1.0,    1.0),
+    "eta":    (0.0,     0.0,    -0.5,    0.5),
     "vdibl":  (0.5,     0.5,     0.05,   5.0),
-    "spread": (1.0,     1.0,     0.5,    3.0),
+    "spread": (1.0,     1.0,     1.0,    3.0),
     "sharp":  (4.0,     4.0,     1.0,    10.0),
-    "dl":     (0.0,     0.0,    -4e-8,   6e-8),
+    "dl":     (0.0,     0.0,    -1e-7,   6e-8),
     "dw":     (0.0,     0.0,    -1e-7,   2e-7),
     "cox":    (1e-2,    1e-2,    1e-3,   5e-2),
     "cgo":    (3e-10,   3e-10,   0.0,    3e-9),
@@ -46,8 +50,8 @@ PARAMETERS = {
     "cdf":    (0.0,     0.0,     0.0,    5e-15),
 }
 
-CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "ucrit", "clm", "sigma", "roll", "vdibl", "spread", "sharp",
-               "dl", "dw")
+CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "theta2", "thetab", "ucrit", "clm", "vclm", "sigma", "roll", "eta",
+               "vdibl", "spread", "sharp", "dl", "dw")
 REFERENCE_L = 1e-7
 CAPACITANCE = ("cox", "cgo", "cgf", "cgl", "vov", "wov", "cj", "cjsw", "pb", "mj", "mjsw", "cdf")
 SIGN        = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}
@@ -112,10 +116,15 @@ def channel(p, sign, w, l, ng, bias, ut):
     # factor, which widens moderate inversion and the subthreshold slope and
     # leaves the strong-inversion current as it is.
     width = p["spread"] * ut
-    q_f, q_r = inversion_charge((vp - low) / width), inversion_charge((vp - high) / width)
+
+    # The pinch-off voltage moves with the source potential by a fitted
+    # share, since the body effect of the short channels is weaker than the
+    # long-channel law that gamma and phi give.
+    pinch = vp - p["eta"] * low
+    q_f, q_r = inversion_charge((pinch - low) / width), inversion_charge((pinch - high) / width)
     i_f = q_f ** 2 + q_f
-    return dict(vgb=vgb, vdb=vdb, vsb=vsb, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp, slope=slope,
-                width=width, i_f=i_f, i_r=q_r ** 2 + q_r, q_f=q_f, q_r=q_r, vdsat=2 * width * np.sqrt(i_f))
+    return dict(vgb=vgb, vdb=vdb, vsb=vsb, low=low, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp,
+                slope=slope, width=width, i_f=i_f, i_r=q_r ** 2 + q_r, q_f=q_f, q_r=q_r, vdsat=2 * width * np.sqrt(i_f))
 
 
 def current(p, kind, w, l, ng, bias, ut):
@@ -129,9 +138,16 @@ def drain_current(p, sign, core, bias):
     specific = 2 * core["slope"] * p["kp"] * core["weff"] / core["leff"] * core["width"] ** 2
     knee = core["vdsat"] + 4 * core["width"]
     vdeff = core["vds"] / (1 + (core["vds"] / knee) ** p["sharp"]) ** (1 / p["sharp"])
-    mobility = 1 + p["theta"] * core["vdsat"]
+
+    # Mobility falls with the inversion charge, in a linear and a squared
+    # term, and with the depletion charge at the source, which reverse body
+    # bias raises. The source is held above -phi / 2, which no cell reaches,
+    # so that the root is defined in every Newton iteration. Channel-length
+    # modulation grows with the logarithm of VDS past saturation.
+    depletion = np.sqrt(p["phi"] + np.maximum(core["low"], -p["phi"] / 2)) - np.sqrt(p["phi"])
+    mobility = 1 + (p["theta"] + p["theta2"] * core["vdsat"]) * core["vdsat"] + p["thetab"] * depletion
     velocity = 1 + vdeff / (p["ucrit"] * core["leff"])
-    modulation = 1 + p["clm"] * (core["vds"] - vdeff)
+    modulation = 1 + p["clm"] * p["vclm"] * np.log1p((core["vds"] - vdeff) / p["vclm"])
     ids = specific * (core["i_f"] - core["i_r"]) * modulation / (mobility * velocity)
     leak = LEAK_S * (np.asarray(bias.vd, float) - bias.vb)
     return sign * np.where(core["swapped"], -ids, ids) + leak

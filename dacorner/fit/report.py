@@ -3,11 +3,14 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A
+from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A, SWITCHING_FLOOR_A,
+                              SWITCHING_RATED_A, SWITCHING_WEIGHT)
+from dacorner.fit.switching import LEVELS
 
 QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
               ("gate", "gate capacitance Cgg"), ("node", "drain-node capacitance Cdd"),
-              ("source", "source junction capacitance"))
+              ("source", "source junction capacitance"),
+              ("switching", "drain current at the switching points above 1 uA"))
 SETS       = ("fitted", "held-out points", "held-out geometry")
 
 
@@ -22,6 +25,8 @@ def residual_table(fits):
              "|---|---|---|---|---|---|"]
     for fit in sorted(fits, key=lambda fit: (fit.corner, fit.kind)):
         for quantity, label in QUANTITIES:
+            if (quantity, SETS[0]) not in fit.figures:
+                continue
             lines.append(f"| {fit.corner} | {fit.kind} | {label} | "
                          + " | ".join(figure(fit.figures[(quantity, name)]) for name in SETS) + " |")
     return "\n".join(lines)
@@ -30,6 +35,7 @@ def residual_table(fits):
 def render_report(fits, run):
     held = " and ".join(f"{kind} W = {w * 1e6:g} um, L = {l * 1e6:g} um, ng = {ng}"
                         for kind, (w, l, ng) in sorted(HELD_OUT.items()))
+    levels = ", ".join(f"{share:g}" for share in LEVELS)
     return f"""# Device fits at every corner
 
 ## 1 Design
@@ -42,25 +48,45 @@ VGS and the same three of VBS, since the upper devices of a stack carry
 body bias. Gate capacitance is taken at 1 MHz over 13 levels of VGS at VDS
 of 0 and VDD. The drain node, which a switching output sees, is taken over
 13 levels of VDS with the gate at 0 and at VDD, and the source junction
-over seven levels of reverse bias with the device off. It fits one
-parameter set per device type and corner of the EKV-style charge-based
-model of `dacorner/fit/model.py`, whose equations `models/ekv_fit.va`
-repeats for OpenVAF. The inversion charge at each end of the channel
-follows the charge-sheet relation 2 q + ln q = (VP - V) / UT, solved by
-Newton steps, and is split between drain and source by the Ward-Dutton
-rule. The overlap charge of each edge grows smoothly as the overlap region
-accumulates. The drain current is fitted
-first, then every capacitance parameter at once over the gate, drain-node
-and source tables, each by lmfit's least-squares method from fixed
-starting values within bounds, with at most {EVALUATIONS} evaluations.
-The current error of the fit is taken against the measured current or
-{FIT_FLOOR_A * 1e6:g} uA, whichever is larger, so that the fit follows the
-currents that switch a cell (section 5 gives the smaller floors tried). Every
-second bias point of each curve and one whole geometry per type are held
-out of the fit ({held}). Held-out points take part in no fit stage. The
-form of the model, however, was chosen while looking at the errors over
-all points of typ_1p20V_25C and slow_1p08V_m55C and at the playback points
-of every corner, so they are not unseen by its design. The parameters are in `models/fitted/CORNER.toml`.
+over seven levels of reverse bias with the device off.
+
+The fit also takes each transistor where its cell switches. Every side
+state of each input of the eight cells is run with PSP under a
+rail-to-rail ramp of the last slew of the cell's starting grid into its
+first load, both edges, in decks of eight copies of the cell
+(`decks/switching.sp`). Where the output crosses {levels} of VDD, the
+voltage of every node gives the bias of each transistor, and the PSP drain
+current of each distinct bias is taken in a deck of its own
+(`decks/bias.sp`). These switching points come from the eight cells and
+their side states, near the slow-input points of the `slow` bench, so
+that bench's figures are not independent of the fit. The bench points
+themselves, at other slews and loads, take part in no fit.
+
+It fits one parameter set per device type and corner of the EKV-style
+charge-based model of `dacorner/fit/model.py`, whose equations
+`models/ekv_fit.va` repeats for OpenVAF. The inversion charge at each end
+of the channel follows the charge-sheet relation 2 q + ln q = (VP - V) / UT,
+solved by Newton steps, and is split between drain and source by the
+Ward-Dutton rule. The pinch-off voltage moves with the source potential by
+a fitted share, mobility falls with the inversion charge in a linear and a
+quadratic term and with the depletion charge at the source, and the
+channel-length modulation grows with the logarithm of VDS past saturation.
+The overlap charge of each edge grows smoothly as the overlap region
+accumulates. The drain current is fitted first, then every capacitance
+parameter at once over the gate, drain-node and source tables, each by
+lmfit's least-squares method from fixed starting values within bounds,
+with at most {EVALUATIONS} evaluations. A sweep point's current error is
+taken against the measured current or {FIT_FLOOR_A * 1e6:g} uA, whichever is
+larger, and the points at full gate drive weigh {DRIVE_WEIGHT}. A switching
+point's error is taken against its current or {SWITCHING_FLOOR_A * 1e6:g} uA, and the
+switching points of each geometry weigh as much in sum as another's,
+{SWITCHING_WEIGHT} on average. Every second bias point of each curve, every second
+output level of the switching points and one whole geometry per type are
+held out of the fit ({held}). Held-out points take part in no fit stage. The
+form of the model and the weights, however, were chosen while looking at
+the errors over all points of several corners and at the figures of the
+playback and slow benches at every corner, so they are not unseen by its
+design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
@@ -71,7 +97,8 @@ geometries and on the held-out geometry. Drain current is rated where its
 magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
 {STRONG_A * 1e6:g} uA, where a switching cell draws it. The errors above
 {FLOOR_A * 1e9:g} nA come mostly from subthreshold points, which the fit
-weighs only as much as an error of {FIT_FLOOR_A * 1e6:g} uA.
+weighs only as much as an error of {FIT_FLOOR_A * 1e6:g} uA. The switching points are
+rated above {SWITCHING_RATED_A * 1e6:g} uA.
 
 {residual_table(fits)}
 """

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.cells.pool import Pool
 from dacorner.fit.model import SIGN
 from dacorner.spice import model_values, records, render, run
 
@@ -126,14 +125,13 @@ def sweep(job):
     return Sweep(instance.geometry, instance, iv, *cv)
 
 
-def sweep_all(instances, corners, folder, label="sweeps"):
-    """Every geometry at every corner in one pool, as {(corner name, geometry): Sweep}."""
-    pool, found = Pool(label), {}
+def sweep_all(instances, corners, folder, pool):
+    """Submit every geometry at every corner; gives {(corner name, geometry): Sweep} once pool.run() ends."""
+    found = {}
     for corner in corners:
         for instance in instances:
             key = (corner.name, instance.geometry)
             pool.submit(sweep, (instance, corner, Path(folder) / corner.name),
                         lambda result, key=key: found.__setitem__(key, result), 0, 1,
                         (instance.geometry.label, corner.name))
-    pool.run()
-    return found, pool
+    return found

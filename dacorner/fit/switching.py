@@ -1,0 +1,261 @@
+# ----------------------------------------------------------------------------
+# dacorner/fit/switching.py
+# Transistor biases where the cells switch
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dacorner import DacornerError
+from dacorner.cells.library import grid, setting
+from dacorner.kit.cells import _subckt, load_cell
+from dacorner.kit.devices import instances
+from dacorner.logic import side_states, table_of
+from dacorner.spice import model_values, records, render, run
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+# Output levels as shares of VDD. The fit takes every second level and holds
+# the others out.
+LEVELS   = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1)
+COPIES   = 8
+BIASES   = 200
+START_S  = 0.1e-9
+SETTLE_S = 3e-9
+STEPS    = 100
+RELTOL   = 1e-4
+ROUND_V  = 1e-4
+NS, PF   = 1e-9, 1e-12
+
+
+@dataclass(frozen=True)
+class Copy:
+    """One side state of one input of a cell, as one copy of the cell in a switching deck."""
+    pin: str
+    output: str
+    state: tuple
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transistor at one bias where its cell's output crossed a level, with the PSP drain current in A."""
+    instance: object
+    vg: float
+    vd: float
+    vs: float
+    vb: float
+    level: int
+    current: float = None
+
+
+def copies(cell):
+    """Every side state of each input and output of the cell."""
+    found = []
+    for output in cell.outputs:
+        table = table_of(cell.kit_functions[output], cell.inputs)
+        for pin in cell.inputs:
+            found += [Copy(pin, output, tuple(state.items())) for state, _ in side_states(table, cell.inputs, pin)]
+    return found
+
+
+def inner_nets(cell_name, spice=None):
+    """Nets of the kit subcircuit that are not its ports, in order of appearance."""
+    ports = _subckt(cell_name, spice)[0]
+    nets = [net for device in instances(cell_name, spice) for net in device.nodes]
+    return [net for net in dict.fromkeys(nets) if net not in ports]
+
+
+def net_of(cell, copy, index, port):
+    """The deck net that a port of one copy of the cell connects to."""
+    levels = dict(copy.state)
+    if port in ("VDD", "VSS"):
+        return port
+    if port == copy.pin:
+        return "input"
+    if port in levels:
+        return "VDD" if levels[port] else "VSS"
+    if port == copy.output:
+        return f"out{index}"
+    return f"open{index}_{port}"
+
+
+# ----------------------------------------------------------------------------
+# Switching decks
+# ----------------------------------------------------------------------------
+
+def timing(cell_name, corner, headers, thresholds):
+    """Slew and load of the switching decks: the last slew and the first load of the cell's starting grid."""
+    slews, loads = grid(cell_name, corner, headers)
+    share = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100 \
+        / thresholds["slew_derate_from_library"]
+    return slews[-1] * NS / share, loads[0] * PF
+
+
+def switching_deck(cell, corner, group, first, rising, ramp, load):
+    """A deck with one copy of the cell per side state of group, all under one input ramp.
+
+    Each copy's output is measured at the first crossing of each level, and
+    every inner net, the input and the output are read there.
+    """
+    nets = inner_nets(cell.name)
+    low, high = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
+    lines, measures = [], []
+    for index, copy in enumerate(group):
+        ports = [net_of(cell, copy, index, port) for port in cell.ports]
+        lines += [f"x{index} {' '.join(ports)} {cell.name}", f"c{index} out{index} 0 {load:.6g}"]
+        read = ["input", f"out{index}"] + [f"x{index}.{net}" for net in nets]
+        for level, share in enumerate(LEVELS):
+            measures.append(f"meas tran at_{index}_{level} when v(out{index})={share * corner.vdd:.6g} cross=1")
+            for node, name in enumerate(read):
+                measures += [f"meas tran node_{index}_{level}_{node} find v({name}) at=at_{index}_{level}",
+                             f'echo "switching {index} {level} {node} $&node_{index}_{level}_{node}"']
+    values = model_values(corner)
+    return render("switching.sp", cell=cell.name, edge="rise" if rising else "fall", corner=corner.name,
+                  first=first, last=first + len(group) - 1, models=values["models"], process=values["process"],
+                  cells=values["cells"], temp=values["temp"], vdd=values["vdd"], reltol=f"{RELTOL:g}",
+                  start=f"{START_S:.6g}", stop=f"{START_S + ramp:.6g}", **{"from": f"{low:g}", "to": f"{high:g}"},
+                  copies="\n".join(lines), step=f"{ramp / STEPS:.6g}", end=f"{START_S + ramp + SETTLE_S:.6g}",
+                  measures="\n".join(measures))
+
+
+def read_switching(text, count, nodes, where):
+    """Node voltages of each copy at each level, as an array (copy, level, node); a gap or a stray line stops."""
+    found = np.full((count, len(LEVELS), nodes), np.nan)
+    for copy, level, node, volts in records(text, "switching", 4):
+        indexes = (int(copy), int(level), int(node))
+        if not (0 <= indexes[0] < count and 0 <= indexes[1] < len(LEVELS) and 0 <= indexes[2] < nodes) \
+                or not np.isnan(found[indexes]):
+            raise DacornerError(f"{where}: stray or repeated result {copy:g} {level:g} {node:g}")
+        found[indexes] = volts
+    if np.isnan(found).any():
+        copy, level, node = np.argwhere(np.isnan(found))[0]
+        raise DacornerError(f"{where}: no voltage of node {node} of copy {copy} at level {LEVELS[level]}")
+    return found
+
+
+def biases(cell, group, voltages, rail):
+    """Each transistor of each copy at each level, as a Point without its current."""
+    nets = inner_nets(cell.name)
+    found = []
+    for index, copy in enumerate(group):
+        for level in range(len(LEVELS)):
+            read = dict(zip(["input", f"out{index}", *(f"x.{net}" for net in nets)], voltages[index, level]))
+            fixed = {"VDD": rail, "VSS": 0.0}
+
+            def volts(net):
+                if net in nets:
+                    return read[f"x.{net}"]
+                placed = net_of(cell, copy, index, net)
+                if placed not in fixed and placed not in read:
+                    raise DacornerError(f"{cell.name}: a transistor terminal is on the open port {net}")
+                return fixed.get(placed, read.get(placed))
+
+            for device in instances(cell.name):
+                vd, vg, vs, vb = (volts(net) for net in device.nodes)
+                found.append(Point(device, *(float(value) for value in (vg, vd, vs, vb)), level))
+    return found
+
+
+def switching(job):
+    """One switching deck, as the Points of its copies."""
+    cell, corner, group, first, rising, ramp, load, folder = job
+    name = f"{cell.name}_{'rise' if rising else 'fall'}_{first}"
+    nodes = 2 + len(inner_nets(cell.name))
+    where = f"switching deck {Path(folder) / name / 'switching'}.sp"
+    voltages = run(switching_deck(cell, corner, group, first, rising, ramp, load), Path(folder) / name, "switching",
+                   read=lambda text: read_switching(text, len(group), nodes, where))
+    return biases(cell, group, voltages, corner.vdd)
+
+
+# ----------------------------------------------------------------------------
+# Bias decks
+# ----------------------------------------------------------------------------
+
+def distinct(points):
+    """One Point per device size and bias, to the tenth of a millivolt, in first-seen order."""
+    found = {}
+    for point in points:
+        device = point.instance
+        key = (device.geometry, device.ad, device.as_, device.pd, device.ps,
+               *(round(value / ROUND_V) for value in (point.vg, point.vd, point.vs, point.vb)))
+        found.setdefault(key, point)
+    return list(found.values())
+
+
+def bias_deck(device, corner, points):
+    geometry, values = device.geometry, model_values(corner)
+    lines = []
+    for index, point in enumerate(points):
+        lines += [f"alter v{terminal} dc = {getattr(point, f'v{terminal}'):.6g}" for terminal in "dgsb"]
+        lines += ["op", "let drain = -i(vd)", f'echo "bias {index} $&drain"', "destroy all"]
+    return render("bias.sp", kind=geometry.kind, geometry=geometry.label, corner=corner.name,
+                  models=values["models"], process=values["process"], temp=values["temp"], w=f"{geometry.w:.6g}",
+                  l=f"{geometry.l:.6g}", ng=geometry.ng, ad=f"{device.ad:.6g}", **{"as": f"{device.as_:.6g}"},
+                  pd=f"{device.pd:.6g}", ps=f"{device.ps:.6g}", biases="\n".join(lines))
+
+
+def read_bias(text, count, where):
+    """The drain current of each bias point in order; a gap, a stray line or a current not a number stops."""
+    found = {}
+    for index, current in records(text, "bias", 2):
+        if index != int(index) or not 0 <= index < count or int(index) in found:
+            raise DacornerError(f"{where}: stray or repeated bias point {index:g}")
+        if not np.isfinite(current):
+            raise DacornerError(f"{where}: the current of bias point {index:g} is not a number")
+        found[int(index)] = current
+    if len(found) != count:
+        missing = min(set(range(count)) - set(found))
+        raise DacornerError(f"{where}: no current of bias point {missing}")
+    return [found[index] for index in range(count)]
+
+
+def bias(job):
+    """PSP drain currents at the biases of one device size, as Points."""
+    device, corner, points, folder, name = job
+    where = f"bias deck {Path(folder) / name / 'bias'}.sp"
+    currents = run(bias_deck(device, corner, points), Path(folder) / name, "bias",
+                   read=lambda text: read_bias(text, len(points), where))
+    return [Point(point.instance, point.vg, point.vd, point.vs, point.vb, point.level, current)
+            for point, current in zip(points, currents)]
+
+
+# ----------------------------------------------------------------------------
+# Every cell at every corner
+# ----------------------------------------------------------------------------
+
+def switching_all(cells, corners, folder, pool):
+    """Submit every switching deck and then every bias deck; gives {corner name: [Point]} once pool.run() ends."""
+    found = {}
+    for corner in corners:
+        _, headers, header, kit_lib = setting(corner.name)
+        jobs = []
+        for cell_name in cells:
+            cell = load_cell(cell_name, kit_lib)
+            ramp, load = timing(cell_name, corner, headers, header.thresholds)
+            every = copies(cell)
+            for first in range(0, len(every), COPIES):
+                for rising in (True, False):
+                    jobs.append((cell, corner, every[first:first + COPIES], first, rising, ramp, load,
+                                 Path(folder) / corner.name / "switching"))
+        pool.gather(switching, jobs, lambda results, corner=corner: measure(results, corner, folder, pool, found),
+                    0, lambda job: len(job[2]), ("switching", corner.name))
+    return found
+
+
+def measure(results, corner, folder, pool, found):
+    """Submit one bias deck per device size for the distinct biases of a corner."""
+    points = distinct([point for result in results for point in result])
+    sizes = {}
+    for point in points:
+        device = point.instance
+        sizes.setdefault((device.geometry, device.ad, device.as_, device.pd, device.ps), []).append(point)
+    blocks = [chosen[first:first + BIASES] for chosen in sizes.values() for first in range(0, len(chosen), BIASES)]
+    jobs = [(chosen[0].instance, corner, chosen, Path(folder) / corner.name / "bias", f"bias{number}")
+            for number, chosen in enumerate(blocks)]
+    pool.gather(bias, jobs, lambda results: found.__setitem__(corner.name, [point for result in results
+                                                                           for point in result]),
+                1, lambda job: len(job[2]), ("bias", corner.name))

@@ -167,7 +167,12 @@ none of the tools of section 2.
 kit's PSP models at each corner and fits one EKV-style model per device
 type and corner (`dacorner/fit/`). The fit takes the drain current at three
 body biases and the drain-node capacitance with the gate at 0 and at VDD,
-the biases that a stack and a switching output pass. It writes
+the biases that a stack and a switching output pass. It also takes each
+transistor's PSP current at the biases where its cell switches, read from
+every side state of the eight cells under the last slew of the starting
+grid into its first load, where the output crosses each tenth of VDD,
+since a cell's switching threshold follows the balance of its pull-up and
+pull-down currents to a few tenths of a percent. It writes
 `models/fitted/CORNER.toml`, which is committed, and `reports/devices.md`
 with the residuals on fitted and held-out points. The same equations are in
 `models/ekv_fit.va`, which `make build/models/ekv_fit.osdi` compiles with
@@ -222,8 +227,8 @@ three quarters of the slew interval and a quarter of the load interval,
 with slews rounded to four significant digits and loads to three. A point
 that the rounding puts on an index or outside its interval is refused.
 There the delay is a few ps of a ramp several ns long and is set by the
-cell's DC switching threshold, which the points of the other two benches
-do not reach. The bench runs both points in every side state of each arc,
+balance of the cell's pull-up and pull-down currents near its switching
+threshold, which the points of the other two benches do not reach. The bench runs both points in every side state of each arc,
 five for o21ai_1 and 64 for mux4_1, in ngspice with PSP and with the
 fitted model and in the solver, with the window and largest step of its
 own points. It prints the figures of the playback bench and of the solver
