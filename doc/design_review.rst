@@ -40,6 +40,7 @@ The keys of the table stand for the following findings.
   review, section 5.
 - V1 to V5 come from the review of the fifth change, dacorner design
   review, section 6.
+- W1 is a fault that the slow-input bench of commit 8dbde9a showed.
 
 2 Findings
 ==========
@@ -80,10 +81,10 @@ sign-off that stands for it.
        They are committed, and the benches read them.
      - The playback and solver benches of the sign-off, which read the
        committed fits at every corner.
-     - Built. The playback rows hold at ten corners. slow_1p08V_m55C misses
-       and is left out of the rows (``reports/devices.md``, section 3).
-       Pending row ``miss:playback/slow_1p08V_m55C``. The solver bench runs
-       at every corner (``reports/solver.md``).
+     - Built. The playback rows hold at five corners. The other six miss
+       at slow inputs and are left out of the rows (``reports/devices.md``,
+       section 3), each with its ``miss:playback`` row. The solver bench
+       runs at every corner (``reports/solver.md``).
    * - R3
      - The CI budget counted only the sample rebuild and left out the
        sign-off at eleven corners, the benches and the faults, which put CI
@@ -179,9 +180,7 @@ sign-off that stands for it.
      - The numerics bench, with a case just past each limit.
      - Built. The numerics rows of ``signoff/dacorner.toml`` and
        ``tests/test_solver.py::test_printed_excess_against_the_bound``.
-       The rows of mux4_1 leave out slow_1p08V_m55C, where ngspice stops on
-       the fitted model. Pending row
-       ``miss:numerics/sg13g2_mux4_1/slow_1p08V_m55C``.
+       The numerics rows hold at every corner.
    * - Case 1
      - On an overrun the CI fallback of dacorner architecture, section 12,
        moved the solver and timed-path benches to the two sample corners, so
@@ -362,8 +361,8 @@ sign-off that stands for it.
        the stacks see, and a remedy is judged on the playback points of all
        eleven corners.
      - The playback rows at every corner, and ``reports/devices.md``,
-       section 5.
-     - Built. The o21ai_1 slew at slow_1p08V_m55C still misses at 1.43
+       section 3.
+     - Built. The o21ai_1 slew at slow_1p08V_m55C still misses, at 1.04
        times the bound. Pending row ``miss:playback/slow_1p08V_m55C``.
    * - T5
      - Three splits of 0.001 to 0.006725 pF give 0.001715625 pF. The build
@@ -422,17 +421,19 @@ sign-off that stands for it.
    * - V1
      - The benches were to take new points once the model's form was
        settled, with the old points moved to a tuning set. The old points
-       are the ones that miss today (o21ai_1 at slow_1p08V_m55C, 1.43 of the
-       bound, and mux4_1 at fast_1p32V_m40C and fast_1p32V_m55C, 1.0003 and
-       1.0019), so a fresh draw could pass them with no change to the model.
+       were the ones that missed when it was found (o21ai_1 at
+       slow_1p08V_m55C, 1.43 of the bound, and mux4_1 at fast_1p32V_m40C
+       and fast_1p32V_m55C, 1.0003 and 1.0019), so a fresh draw could pass
+       them with no change to the model.
      - high
      - New unseen points are added beside the present ones, which stay in
        the benches with every miss they show. No bench point is removed or
        moved.
      - The bench point lists, old and new, committed, and a test that every
        earlier point is still listed.
-     - Not built. The benches hold the points of their first landing, and
-       their misses stand in ``signoff/pending``. Pending row ``plan:fit``.
+     - Not built. The playback and solver benches hold the points of their
+       first landing, and their misses stand in ``signoff/pending``. Pending
+       row ``plan:fit``.
    * - V2
      - The centre check interpolated the rebuilt tables as well as the
        committed ones. On the sub-grid sample an interval spans up to three
@@ -496,9 +497,16 @@ sign-off that stands for it.
      - Built. The build of typ_1p20V_25C at commit af3887e wrote the sample
        library, and in the CI run of commit bc5b74d ``rebuilt`` passed on it
        and the faults were caught 5 of 5.
+   * - W1
+     - Fitted models missed 5 % or 2 ps at slow inputs into light loads,
+       4.95 times at worst.
+     - high
+     - Model terms and switching points in the fit.
+     - ``slow_CELL`` benches, every side state.
+     - In part. Six corners stand as ``miss:playback`` rows.
 
-Eight findings are not built or built only in part, R1, R8, case 1, S3,
-S4, T3, V1 and V3, and each names its pending row.
+Nine findings are not built or built only in part, R1, R8, case 1, S3,
+S4, T3, V1, V3 and W1, and each names its pending row.
 
 3 Not changed
 =============

@@ -148,7 +148,7 @@ tables lie on the sub-grid and are not interpolated. One figure past 1
 fails CI.
 
 The table below gives the figures that `make sample` printed in the CI
-run of commit bc5b74d on 2 cores (`reports/ci_budget.md`, section 2). For
+run of commit bc5b74d on 2 cores. For
 each cell it gives the written groups, the centres simulated, the figures,
 the worst figure as a share of 5 % or 2 ps, and the centre and table of
 the worst.
