@@ -60,6 +60,11 @@ points per axis over the kit's grid. A pass simulates only the points that
 it adds. Every added index is rounded to the six significant digits that
 the Liberty writer keeps, so the written grid is the simulated one.
 
+The libraries set no `max_transition`. Past the last slew index of every
+table, 2.5074 ns, OpenSTA extrapolates without a warning and no figure is
+checked, so a flow should set its own limit there (for example
+`set_max_transition 2.5074`).
+
 A cell whose groups still lie past the arc bound after the split passes is
 left out of that corner's library. The build still exits 0, since only a
 failed run stops it, and it never edits `signoff/pending`. It prints the
