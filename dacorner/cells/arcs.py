@@ -219,7 +219,7 @@ def _point_index(points, slew, load):
 
 def read_points(text, points, where):
     """Each settled point's two edges from a deck's log, and the unsettled points."""
-    edges, unsettled = {"up": {}, "down": {}}, set()
+    edges = {"up": {}, "down": {}}
     for direction, found in edges.items():
         for tag, count in ((direction, 6), (f"unsettled_{direction}", 3)):
             for row in records(text, tag, count):
@@ -227,9 +227,19 @@ def read_points(text, points, where):
                 if index is None or index in found:
                     raise DacornerError(f"{where}: stray or repeated point {row[:2]}")
                 found[index] = row[2:] if count == 6 else None
+    return settled_points(edges, points, where, lambda index: points[index])
+
+
+def settled_points(edges, points, where, label):
+    """The settled points with their two edges and the unsettled points, from each edge's rows by point index.
+
+    A row of None is an unsettled point; label names a point in a message.
+    """
+    unsettled = set()
+    for direction, found in edges.items():
         missing = set(range(len(points))) - set(found)
         if missing:
-            raise DacornerError(f"{where}: no {direction} edge reported at point {points[min(missing)]}")
+            raise DacornerError(f"{where}: no {direction} edge reported at point {label(min(missing))}")
         unsettled |= {index for index, row in found.items() if row is None}
         if any(row is not None and row[1] <= 0 for row in found.values()):
             raise DacornerError(f"{where}: an output slew is not positive")

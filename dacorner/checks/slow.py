@@ -8,16 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from dacorner import DacornerError
-from dacorner.cells.arcs import NS, PF, RERUNS, SETTLED_SHARE, START_S, ArcJob, _levels, _ramp_share, timing
-from dacorner.checks.solver import NUMERICS_NS, NUMERICS_PCT, arc_figures, report as solver_report
-from dacorner.fit.files import FITTED, fitted_setup, read_fits
+from dacorner.cells.arcs import (NS, PF, RERUNS, SETTLED_SHARE, START_S, ArcJob, _levels, _ramp_share, settled_points,
+                                 timing)
+from dacorner.checks.solver import NUMERICS_NS, NUMERICS_PCT, arc_figures, fitted_netlist, report as solver_report
+from dacorner.fit.files import FITTED, fitted_setup
 from dacorner.fit.playback import (LIBRARIES, OSDI, arc_comparisons, bench_grid, bench_window, environment, label,
                                    refuse_index, report as playback_report)
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
 from dacorner.logic import side_states, table_of
 from dacorner.solver.arcs import solve_arcs
-from dacorner.solver.netlist import cell_netlist
 from dacorner.spice import kit_setup, model_values, records, render, run
 
 # ----------------------------------------------------------------------------
@@ -116,7 +116,7 @@ def point_of(row, points, where, tag):
 
 def read_states(text, points, where):
     """Each settled point's two edges from a states deck's log, and the unsettled points."""
-    edges, unsettled = {"up": {}, "down": {}}, set()
+    edges = {"up": {}, "down": {}}
     for direction, found in edges.items():
         for tag, count in ((direction, 7), (f"unsettled_{direction}", 4)):
             try:
@@ -128,15 +128,7 @@ def read_states(text, points, where):
                 if index in found:
                     raise DacornerError(f"{where}: {tag} line of repeated point {index}")
                 found[index] = row[3:] if count == 7 else None
-        missing = set(range(len(points))) - set(found)
-        if missing:
-            raise DacornerError(f"{where}: no {direction} edge reported at point {min(missing)}")
-        unsettled |= {index for index, row in found.items() if row is None}
-        if any(row is not None and row[1] <= 0 for row in found.values()):
-            raise DacornerError(f"{where}: an output slew is not positive")
-    settled = {points[index]: (edges["up"][index], edges["down"][index])
-               for index in range(len(points)) if index not in unsettled}
-    return settled, [points[index] for index in sorted(unsettled)]
+    return settled_points(edges, points, where, lambda index: index)
 
 
 def settle_states(job, points, name="states"):
@@ -190,10 +182,7 @@ def bench(cell_name, setting):
     """
     corner_name, header, netlist_path, folder = environment()
     corner, _, kit_header, kit_lib = setting(corner_name)
-    fits = read_fits(FITTED / f"{corner.name}.toml")
-    if any(fit.temperature != corner.temp for fit in fits.values()):
-        raise DacornerError(f"the fit of {corner.name} was made at another temperature")
-    netlist = cell_netlist(cell_name, Path(netlist_path), fits, corner.temp)
+    netlist = fitted_netlist(cell_name, corner, netlist_path)
     setups = {"psp":    (f".include {header}\n.include {netlist_path}", ()),
               "fitted": fitted_setup(corner, netlist_path, cell_name, Path(folder) / "fitted.lib", FITTED, OSDI)}
     cell = load_cell(cell_name, kit_lib)

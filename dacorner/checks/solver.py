@@ -143,6 +143,14 @@ def report(figures):
     return "\n".join(lines)
 
 
+def fitted_netlist(cell_name, corner, netlist_path):
+    """The solver's netlist of the cell on the corner's committed fits; a fit made at another temperature stops."""
+    fits = read_fits(FITTED / f"{corner.name}.toml")
+    if any(fit.temperature != corner.temp for fit in fits.values()):
+        raise DacornerError(f"the fit of {corner.name} was made at another temperature")
+    return cell_netlist(cell_name, Path(netlist_path), fits, corner.temp)
+
+
 def bench(cell_name, setting, chosen=REFERENCES):
     """The bench that signoff runs: the solver against PSP (unseen) and against the fitted model (numerics).
 
@@ -152,10 +160,7 @@ def bench(cell_name, setting, chosen=REFERENCES):
     """
     corner_name, header, netlist_path, folder = environment()
     corner, _, kit_header, kit_lib = setting(corner_name)
-    fits = read_fits(FITTED / f"{corner.name}.toml")
-    if any(fit.temperature != corner.temp for fit in fits.values()):
-        raise DacornerError(f"the fit of {corner.name} was made at another temperature")
-    netlist = cell_netlist(cell_name, Path(netlist_path), fits, corner.temp)
+    netlist = fitted_netlist(cell_name, corner, netlist_path)
     fitted, osdi = fitted_setup(corner, netlist_path, cell_name, Path(folder) / "fitted.lib", FITTED, OSDI)
     references = {"unseen":   (folder, f".include {header}\n.include {netlist_path}", (), arc_bound()),
                   "numerics": (folder, fitted, osdi, (NUMERICS_PCT, NUMERICS_NS))}

@@ -69,7 +69,7 @@ def inner_nets(cell_name, spice=None):
     return [net for net in dict.fromkeys(nets) if net not in ports]
 
 
-def net_of(cell, copy, index, port):
+def net_of(copy, index, port):
     """The deck net that a port of one copy of the cell connects to."""
     levels = dict(copy.state)
     if port in ("VDD", "VSS"):
@@ -105,7 +105,7 @@ def switching_deck(cell, corner, group, first, rising, ramp, load):
     low, high = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
     lines, measures = [], []
     for index, copy in enumerate(group):
-        ports = [net_of(cell, copy, index, port) for port in cell.ports]
+        ports = [net_of(copy, index, port) for port in cell.ports]
         lines += [f"x{index} {' '.join(ports)} {cell.name}", f"c{index} out{index} 0 {load:.6g}"]
         read = ["input", f"out{index}"] + [f"x{index}.{net}" for net in nets]
         for level, share in enumerate(LEVELS):
@@ -149,7 +149,7 @@ def biases(cell, group, voltages, rail):
             def volts(net):
                 if net in nets:
                     return read[f"x.{net}"]
-                placed = net_of(cell, copy, index, net)
+                placed = net_of(copy, index, net)
                 if placed not in fixed and placed not in read:
                     raise DacornerError(f"{cell.name}: a transistor terminal is on the open port {net}")
                 return fixed.get(placed, read.get(placed))
