@@ -205,6 +205,8 @@ def parser():
     slow = commands.add_parser("slow", help="signoff bench: every side state at two slow-input points, with PSP, "
                                             "the fitted model and the solver")
     slow.add_argument("--cell", required=True, help="kit cell to simulate three ways")
+    slow.add_argument("--arc", nargs=2, action="append", metavar=("PIN", "WHEN"),
+                      help="only this input under this side state, as in Liberty's when (repeat for more)")
 
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
@@ -302,7 +304,7 @@ def run_solver(arguments):
 
 
 def run_slow(arguments):
-    print(slow_bench(arguments.cell, setting))
+    print(slow_bench(arguments.cell, setting, tuple(map(tuple, arguments.arc or ()))))
     return 0
 
 

@@ -2,7 +2,7 @@
 
 * ----------------------------------------------------------------------------
 * bias.sp
-* Drain current of one transistor at a list of biases
+* Drain current and its slopes of one transistor at a list of biases
 * ----------------------------------------------------------------------------
 
 .lib @models@ mos_@process@
@@ -10,14 +10,15 @@
 .option seed=1
 
 * terminals and device
-vd d 0 0
-vg g 0 0
-vs s 0 0
-vb b 0 0
+vd d 0 0 ac 0
+vg g 0 0 ac 0
+vs s 0 0 ac 0
+vb b 0 0 ac 0
 xm d g s b @kind@ w=@w@ l=@l@ ng=@ng@ ad=@ad@ as=@as@ pd=@pd@ ps=@ps@ m=1
 
 * Each bias is written out, since ngspice cuts a long compose line short
-* and then reads a shorter list without an error.
+* and then reads a shorter list without an error. The middle step of the
+* drain sweep is the bias itself.
 .control
 @biases@
 .endc

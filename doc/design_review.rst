@@ -41,6 +41,7 @@ The keys of the table stand for the following findings.
 - V1 to V5 come from the review of the fifth change, dacorner design
   review, section 6.
 - W1 is a fault that the slow-input bench of commit 8dbde9a showed.
+- W2 is a fault that the refit of commit aebd585 caused.
 
 2 Findings
 ==========
@@ -81,10 +82,11 @@ sign-off that stands for it.
        They are committed, and the benches read them.
      - The playback and solver benches of the sign-off, which read the
        committed fits at every corner.
-     - Built. The playback rows hold at five corners. The other six miss
-       at slow inputs and are left out of the rows (``reports/devices.md``,
-       section 3), each with its ``miss:playback`` row. The solver bench
-       runs at every corner (``reports/solver.md``).
+     - Built. The slow-input rows hold at seven corners and the spread
+       points' rows at five of them. The other four miss at slow inputs and
+       are left out of the rows (``reports/devices.md``, section 3), each
+       with its ``miss:playback`` row. The solver bench runs at every corner
+       (``reports/solver.md``).
    * - R3
      - The CI budget counted only the sample rebuild and left out the
        sign-off at eleven corners, the benches and the faults, which put CI
@@ -362,8 +364,8 @@ sign-off that stands for it.
        eleven corners.
      - The playback rows at every corner, and ``reports/devices.md``,
        section 3.
-     - Built. The o21ai_1 slew at slow_1p08V_m55C still misses, at 1.04
-       times the bound. Pending row ``miss:playback/slow_1p08V_m55C``.
+     - Built. The o21ai_1 slew at slow_1p08V_m55C meets the bound, at 0.97
+       of it (``reports/devices.md``, section 3).
    * - T5
      - Three splits of 0.001 to 0.006725 pF give 0.001715625 pF. The build
        simulated that value and the writer kept six digits, so the CI sample
@@ -503,10 +505,16 @@ sign-off that stands for it.
      - high
      - Model terms and switching points in the fit.
      - ``slow_CELL`` benches, every side state.
-     - In part. Six corners stand as ``miss:playback`` rows.
+     - In part. Four corners stand as ``miss:playback`` rows.
+   * - W2
+     - The refit lost seven slow-input side states that had met the bound.
+     - high
+     - Slopes and node capacitances at the switching points in the fit.
+     - The ``case_`` benches.
+     - In part. Two a221oi_1 states stand as ``miss:playback_case`` rows.
 
-Nine findings are not built or built only in part, R1, R8, case 1, S3,
-S4, T3, V1, V3 and W1, and each names its pending row.
+Ten findings are not built or built only in part, R1, R8, case 1, S3,
+S4, T3, V1, V3, W1 and W2, and each names its pending row.
 
 3 Not changed
 =============

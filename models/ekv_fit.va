@@ -34,6 +34,7 @@ module ekv_fit(d, g, s, b);
     parameter real    thetab = 0.0     from [0:inf);
     parameter real    clm    = 0.1     from [0:inf);
     parameter real    vclm   = 0.3     from (0:inf);
+    parameter real    lclm   = 1.0;
     parameter real    sigma  = 0.05;
     parameter real    roll   = 0.0;
     parameter real    eta    = 0.0;
@@ -54,6 +55,7 @@ module ekv_fit(d, g, s, b);
     parameter real    mj     = 0.4     from (0:1);
     parameter real    mjsw   = 0.3     from (0:1);
     parameter real    cdf    = 0       from [0:inf);
+    parameter real    dlc    = 0.0;
 
     real ut, width, vgb, vdb, vsb, low, high, vds, weff, leff, short, threshold, shifted, vp, slope;
     real pinch, depletion_source, i_f, i_r, vdsat, specific, knee, vdeff, mobility, velocity, modulation, ids;
@@ -157,7 +159,7 @@ module ekv_fit(d, g, s, b);
         depletion_source = sqrt(phi + max(low, -phi / 2)) - sqrt(phi);
         mobility   = 1 + (theta + theta2 * vdsat) * vdsat + thetab * depletion_source;
         velocity   = 1 + vdeff / (ucrit * leff);
-        modulation = 1 + clm * vclm * ln(1 + (vds - vdeff) / vclm);
+        modulation = 1 + clm * pow(short, lclm) * vclm * ln(1 + (vds - vdeff) / vclm);
         ids = specific * (i_f - i_r) * modulation / (mobility * velocity);
         if (swapped)
             ids = -ids;
@@ -166,7 +168,7 @@ module ekv_fit(d, g, s, b);
         shares     = 15 * (q_f + q_r) * (q_f + q_r) + 1e-30;
         share_low  = (6 * q_f * q_f * q_f + 12 * q_f * q_f * q_r + 8 * q_f * q_r * q_r + 4 * q_r * q_r * q_r) / shares;
         share_high = (6 * q_r * q_r * q_r + 12 * q_r * q_r * q_f + 8 * q_r * q_f * q_f + 4 * q_f * q_f * q_f) / shares;
-        area  = cox * weff * leff;
+        area  = cox * weff * (l - dlc);
         scale = -area * 2 * slope * width;
         inversion_low  = scale * share_low;
         inversion_high = scale * share_high;

@@ -463,9 +463,6 @@ def test_nor4_rising_delay_within_the_bound(tmp_path, osdi, header):
     assert worst(found, "delay").excess <= 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: o21ai_1 B1 to Y with A1 low and A2 high, input rise at "
-                                       "0.075 ns and 0.12 pF, slow_1p08V_m55C: slew fitted 1043.4 ps against "
-                                       "991.6 ps, 1.04 times 5 % or 2 ps")
 def test_o21ai_stack_slew_within_the_bound(tmp_path, osdi, header):
     found = playback_at("slow_1p08V_m55C", "sg13g2_o21ai_1", (0.075, 0.12), tmp_path, osdi, header)
 

@@ -11,8 +11,8 @@ from dacorner import DacornerError
 from dacorner.cells.arcs import ArcJob, GridWindow, settle
 from dacorner.cells.library import setting
 from dacorner.checks import slow
-from dacorner.checks.slow import (SLOW_INPUT, by_sense, every_state, read_states, settle_states, slow_input_points,
-                                  states_deck)
+from dacorner.checks.slow import (SLOW_INPUT, by_sense, every_state, named_states, read_states, settle_states,
+                                  slow_input_points, states_deck)
 from dacorner.fit.playback import arcs, bench_window
 from dacorner.kit.cells import load_cell
 
@@ -127,6 +127,27 @@ def test_every_side_state_of_o21ai(kit):
     assert list(grouped) == [("A1", "Y", "negative_unate"), ("A2", "Y", "negative_unate"),
                              ("B1", "Y", "negative_unate")]
     assert grouped[("B1", "Y", "negative_unate")] == [{"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}, {"A1": 1, "A2": 1}]
+
+
+def test_named_arcs_in_the_order_named(kit):
+    states = every_state(o21ai(kit))
+    found = named_states(states, (("B1", "A1&!A2"), ("A1", "!A2&B1"), ("B1", "!A1 & A2")))
+
+    assert [(pin, state) for pin, _, state, _ in found] == [("B1", {"A1": 1, "A2": 0}), ("A1", {"A2": 0, "B1": 1}),
+                                                           ("B1", {"A1": 0, "A2": 1})]
+
+
+@pytest.mark.parametrize("arcs, message", [
+    ((("A1", "!A2"),),                   "arc A1 when !A2 is no side state of the cell, whose states of A1 are !A2&B1"),
+    ((("A1", "A2&B1"),),                 "no side state"),
+    ((("A1", "!A2&B1&B1"),),             "no side state"),
+    ((("A1", "!A2&&B1"),),               "no side state"),
+    ((("C1", "A1&A2"),),                 "whose states of C1 are none"),
+    ((("A1", "!A2&B1"), ("A1", "B1&!A2")), "arc A1 when B1&!A2 is named twice"),
+])
+def test_arc_that_names_no_single_side_state_stops(kit, arcs, message):
+    with pytest.raises(DacornerError, match=re.escape(message) if "&" in message else message):
+        named_states(every_state(o21ai(kit)), arcs)
 
 
 def test_every_side_state_of_mux4_in_eight_decks(kit):

@@ -11,7 +11,7 @@ import pytest
 from dacorner import DacornerError
 from dacorner.fit import model
 from dacorner.fit.files import FITTED, read_fits, spice_models
-from dacorner.fit.fit import HELD_OUT, SWITCHING_WEIGHT, geometry_weights, switching_points
+from dacorner.fit.fit import HELD_OUT, SWITCHING_WEIGHT, geometry_weights, predicted, switching_points
 from dacorner.fit.switching import (LEVELS, Point, bias, biases, copies, distinct, read_bias, read_switching,
                                     switching, timing)
 from dacorner.fit.sweeps import sweep
@@ -20,7 +20,7 @@ from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import corner
 from dacorner.kit.devices import Geometry, Instance, instances
 from dacorner.kit.liberty import read_header
-from dacorner.spice import records, run
+from dacorner.spice import model_values, records, run
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -84,19 +84,36 @@ def test_nand2_biases_by_hand(header):
 # ----------------------------------------------------------------------------
 
 def bias_lines(count):
-    return [f"bias {index} {1e-5 * (index + 1):g}" for index in range(count)]
+    lines = []
+    for index in range(count):
+        lines += [f"bias {index} 3 {1e-5 * (index + 1):g} {2e-6 * (index + 1):g}",
+                  f"gate {index} 2 {4e-5 * (index + 1):g}", f"drain {index} {1e-15 * (index + 1):g}",
+                  f"source {index} {3e-15 * (index + 1):g}"]
+    return lines
 
 
 def test_bias_output_reads():
-    assert read_bias("\n".join(bias_lines(3)), 3, "case") == pytest.approx([1e-5, 2e-5, 3e-5])
+    found = read_bias("\n".join(bias_lines(3)), 3, "case")
+
+    assert np.array(found) == pytest.approx(np.array([[(index + 1) * value for value in (1e-5, 2e-6, 4e-5, 1e-15, 3e-15)]
+                                                      for index in range(3)]), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[1:],                     "no current of bias point 0"),
-    (lambda lines: lines + ["bias 3 1e-5"],       "stray or repeated bias point 3"),
-    (lambda lines: lines + [lines[1]],            "stray or repeated bias point 1"),
-    (lambda lines: lines[:2] + ["bias 2 nan"],    "the current of bias point 2 is not a number"),
-    (lambda lines: lines[:2] + ["bias 2 1e-5 0"], "holds 3 numbers, expected 2"),
+    (lambda lines: lines[4:],                          "no bias line of point 0"),
+    (lambda lines: lines[:-3] + lines[-2:],            "no gate line of point 2"),
+    (lambda lines: lines[:-1],                         "no source line of point 2"),
+    (lambda lines: lines + ["bias 3 3 1e-5 1e-6"],     "stray or repeated bias point 3"),
+    (lambda lines: lines + [lines[4]],                 "stray or repeated bias point 1"),
+    (lambda lines: lines + [lines[5]],                 "stray or repeated gate point 1"),
+    (lambda lines: lines + [lines[6]],                 "stray or repeated drain point 1"),
+    (lambda lines: lines[:8] + ["bias 2 3 nan 1e-6"],  "a value of bias point 2 is not a number"),
+    (lambda lines: lines[:9] + ["gate 2 2 inf"],       "a value of gate point 2 is not a number"),
+    (lambda lines: lines[:10] + ["drain 2 nan"],       "a value of drain point 2 is not a number"),
+    (lambda lines: lines[:8] + ["bias 2 2 1e-5 1e-6"], "the bias sweep of point 2 has 2 steps, not 3"),
+    (lambda lines: lines[:9] + ["gate 2 3 1e-5"],      "the gate sweep of point 2 has 3 steps, not 2"),
+    (lambda lines: lines[:8] + ["bias 2 3 1e-5"],      "holds 3 numbers, expected 4"),
+    (lambda lines: lines[:11] + ["source 2 1 1e-15"],  "holds 3 numbers, expected 2"),
 ])
 def test_bad_bias_output_stops(edit, message):
     with pytest.raises(DacornerError, match=message):
@@ -120,12 +137,32 @@ def test_every_geometry_weighs_as_much_in_sum(counts):
     sizes = [device(NMOS, 0.74e-6), device(NMOS, 0.55e-6)]
     points = [Point(size, 0.6, 0.6, 0.0, 0.0, 0, 1e-4) for size, count in zip(sizes, counts) for _ in range(count)]
     chosen = switching_points(points, NMOS)
-    weights = geometry_weights(chosen)
+    weights = geometry_weights(chosen, SWITCHING_WEIGHT)
 
     # four points of two geometries: each geometry's squares sum to twice the weight squared
     for width in (0.74e-6, 0.55e-6):
         assert np.sum(weights[chosen.w == width] ** 2) == pytest.approx(2 * SWITCHING_WEIGHT ** 2)
     assert weights[chosen.w == 0.74e-6][0] == pytest.approx(SWITCHING_WEIGHT * np.sqrt(4 / (2 * counts[0])))
+
+
+@pytest.mark.parametrize("kind, sign", [(NMOS, 1.0), (PMOS, -1.0)])
+def test_model_slopes_against_a_finer_difference(kind, sign):
+    fits = read_fits(FITTED / "typ_1p20V_25C.toml")
+    ut = model.thermal_voltage(25)
+    size = device(kind, 0.74e-6)
+    chosen = switching_points([Point(size, 0.7 * sign, 0.9 * sign, 0.0, 0.0, 0, 0.0, 0.0, 0.0)], kind)
+    parameters = fits[kind].parameters
+    drained = lambda vg, vd: float(model.current(parameters, kind, 0.74e-6, 0.13e-6, 1,
+                                                 model.Terminals(vg, vd, 0.0, 0.0), ut))
+    step, vg, vd = 1e-5, 0.7 * sign, 0.9 * sign
+    conductance = (drained(vg, vd + step) - drained(vg, vd - step)) / (2 * step)
+    transconductance = (drained(vg + step, vd) - drained(vg - step, vd)) / (2 * step)
+    found = {quantity: float(predicted(parameters, kind, chosen, quantity, ut)[0])
+             for quantity in ("conductance", "transconductance")}
+
+    assert found["transconductance"] > 5 * found["conductance"] > 0
+    assert found["conductance"] == pytest.approx(conductance, rel=1e-4)
+    assert found["transconductance"] == pytest.approx(transconductance, rel=1e-4)
 
 
 def test_every_second_level_and_the_held_out_geometry_are_held_out():
@@ -167,6 +204,49 @@ def test_bias_current_against_the_transfer_sweep(tmp_path, reference):
 
     assert (vg, vd, vb) == pytest.approx((0.7, 0.6, -0.3))
     assert found[0].current == pytest.approx(current, rel=1e-4)
+
+
+def test_bias_capacitances_against_the_node_sweeps(tmp_path, reference):
+    # the nMOS of nand2_1 off, its drain on the node sweep's middle level and its source on the last reverse bias
+    chosen = [item for item in instances("sg13g2_nand2_1") if item.name == "XN1"][0]
+    swept = sweep((chosen, reference, tmp_path / "sweep"))
+    drained = swept.node[(swept.node[:, 2] == 0.0)][6]
+    sourced = swept.source[-1]
+    found = bias((chosen, reference, [Point(chosen, 0.0, drained[3], 0.0, 0.0, 0),
+                                      Point(chosen, 0.0, 0.0, sourced[4], 0.0, 0)], tmp_path, "bias"))
+
+    assert drained[3] > 0 and sourced[4] > 0
+    assert found[0].drain_capacitance == pytest.approx(drained[-1], rel=1e-3)
+    assert found[1].source_capacitance == pytest.approx(sourced[-1], rel=1e-3)
+
+
+def slope_deck(device, corner, point, terminal):
+    """PSP's small-signal drain current per volt on one terminal, from an AC run at 1 MHz."""
+    values, geometry = model_values(corner), device.geometry
+    sources = [f"v{name} {name} 0 {getattr(point, f'v{name}'):g}" + (" ac 1" if name == terminal else "")
+               for name in "dgsb"]
+    return "\n".join([
+        f"* small-signal slope on {terminal}", f".lib {values['models']} mos_{values['process']}",
+        f".temp {values['temp']}", *sources,
+        f"xm d g s b {geometry.kind} w={geometry.w:g} l={geometry.l:g} ng={geometry.ng} ad={device.ad:g} "
+        f"as={device.as_:g} pd={device.pd:g} ps={device.ps:g} m=1",
+        ".control", "ac lin 1 1e6 1e6", "let slope = real(-i(vd))", 'echo "slope $&slope"', ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("name, point", [
+    ("XN1", (0.7, 0.6, 0.0, -0.3)),
+    ("XP0", (0.5, 0.4, 1.2, 1.2)),
+])
+def test_bias_slopes_against_a_small_signal_run(tmp_path, reference, name, point):
+    # nMOS and pMOS of nand2_1 in saturation, so a swapped drain and gate differ by ten times
+    chosen = [item for item in instances("sg13g2_nand2_1") if item.name == name][0]
+    found = bias((chosen, reference, [Point(chosen, *point, 0)], tmp_path, "bias"))[0]
+    small = {terminal: records(run(slope_deck(chosen, reference, found, terminal), tmp_path / terminal, "slope"),
+                               "slope", 1)[0][0] for terminal in "dg"}
+
+    assert small["g"] > 5 * small["d"] > 0
+    assert found.conductance == pytest.approx(small["d"], rel=0.01)
+    assert found.transconductance == pytest.approx(small["g"], rel=0.01)
 
 
 # Deep below threshold the charge of the Verilog-A model once rounded to zero

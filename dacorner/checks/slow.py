@@ -16,7 +16,7 @@ from dacorner.fit.playback import (LIBRARIES, OSDI, arc_comparisons, bench_grid,
                                    refuse_index, report as playback_report)
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
-from dacorner.logic import side_states, table_of
+from dacorner.logic import side_states, table_of, when_string
 from dacorner.solver.arcs import solve_arcs
 from dacorner.spice import kit_setup, model_values, records, render, run
 
@@ -58,6 +58,22 @@ def every_state(cell):
         table = table_of(cell.kit_functions[output], cell.inputs)
         for pin in cell.inputs:
             chosen += [(pin, output, state, sense) for state, sense in side_states(table, cell.inputs, pin)]
+    return chosen
+
+
+def named_states(states, arcs):
+    """The states of the named arcs, each a pin and a Liberty condition on every other input, in the order named."""
+    chosen = []
+    for pin, when in arcs:
+        terms = [term.strip() for term in when.split("&")]
+        levels = {term.lstrip("!"): 0 if term.startswith("!") else 1 for term in terms if term.lstrip("!")}
+        found = [entry for entry in states if entry[0] == pin and entry[2] == levels]
+        if len(levels) != len(terms) or not found:
+            raise DacornerError(f"arc {pin} when {when} is no side state of the cell, whose states of {pin} are "
+                                f"{', '.join(when_string(entry[2]) for entry in states if entry[0] == pin) or 'none'}")
+        if any(entry in chosen for entry in found):
+            raise DacornerError(f"arc {pin} when {when} is named twice")
+        chosen += found
     return chosen
 
 
@@ -173,8 +189,10 @@ def simulate(cell, corner, thresholds, states, points, folder, window, setup, os
 # Bench
 # ----------------------------------------------------------------------------
 
-def bench(cell_name, setting):
+def bench(cell_name, setting, arcs=()):
     """The bench that signoff runs: every side state at the slow-input points with PSP, the fitted model and the solver.
+
+    arcs, as pin and Liberty condition pairs, narrows it to those side states.
 
     It prints the figures of the playback bench (fitted model against PSP)
     and of the solver bench (solver against PSP and against the fitted
@@ -188,7 +206,7 @@ def bench(cell_name, setting):
     cell = load_cell(cell_name, kit_lib)
     thresholds = kit_header.thresholds
     chosen = slow_input_points(cell_name, corner_name)
-    states = every_state(cell)
+    states = named_states(every_state(cell), arcs) if arcs else every_state(cell)
     window = bench_window(cell, corner, thresholds, folder, chosen)
 
     # ngspice, both models

@@ -10,6 +10,7 @@ import numpy as np
 
 from dacorner import DacornerError
 from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capacitance, current, thermal_voltage
+from dacorner.fit.switching import STEP_V
 
 # ----------------------------------------------------------------------------
 # Fit settings
@@ -27,6 +28,14 @@ from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capa
 # error is taken against the measured current or 0.1 uA. The sweep points at
 # full gate drive weigh eight, since the switching points alone pulled the
 # drive current, and so heavy-load slews, up to 9 % off.
+#
+# How far a cell's output lags its transfer curve under a slow input is set
+# by the slopes of its devices' currents and by the capacitance of its nodes
+# at those biases, which a current fit within 2 % can still miss by 10 %. The
+# current fit therefore also takes the drain conductance and the
+# transconductance at every switching point, each against the measured slope
+# or 1 uS, and the capacitance fit takes the drain and the source node there.
+# Both weigh one a point on average, per geometry as the currents do.
 HELD_OUT          = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
 FIT_FLOOR_A       = 1e-5
 FLOOR_A           = 1e-8
@@ -35,10 +44,15 @@ SWITCHING_WEIGHT  = 4
 SWITCHING_FLOOR_A = 1e-7
 SWITCHING_RATED_A = 1e-6
 DRIVE_WEIGHT      = 8
+SLOPE_WEIGHT      = 1
+SLOPE_FLOOR_S     = 1e-6
+SLOPE_RATED_S     = 1e-5
+NODE_WEIGHT       = 1
 EVALUATIONS       = 4000
-SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10, "cgl": 1e-10,
-                     "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
+SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dlc": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10,
+                     "cgl": 1e-10, "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
 NODES             = {"gate": "g", "node": "d", "source": "s"}
+SWITCHING_NODES   = (("drain_node", "drain_capacitance", "d"), ("source_node", "source_capacitance", "s"))
 
 
 @dataclass
@@ -115,10 +129,24 @@ def joined(tables):
                   stack("value"), stack("held_point"), stack("held_geometry"), stack("node"))
 
 
+SLOPES = {"conductance": "vd", "transconductance": "vg"}
+
+
+def slope(parameters, kind, points, terminal, ut):
+    """The drain current's slope against one terminal voltage, by the central difference that the bias deck takes."""
+    values = {name: np.asarray(getattr(points.bias, f"v{name}"), float) for name in "gdsb"}
+    moved = lambda step: Terminals(*(values[name] + (step if f"v{name}" == terminal else 0.0) for name in "gdsb"))
+    high = current(parameters, kind, points.w, points.l, points.ng, moved(STEP_V), ut)
+    low = current(parameters, kind, points.w, points.l, points.ng, moved(-STEP_V), ut)
+    return (high - low) / (2 * STEP_V)
+
+
 def predicted(parameters, kind, points, table, ut):
-    """The model's value at every point of a table: drain current, or the capacitance of the node."""
+    """The model's value at every point of a table: drain current, its slope, or the capacitance of the node."""
     if table == "current":
         return current(parameters, kind, points.w, points.l, points.ng, points.bias, ut)
+    if table in SLOPES:
+        return slope(parameters, kind, points, SLOPES[table], ut)
     values = np.zeros(len(points.value))
     for node in np.unique(points.node):
         mask = points.node == node
@@ -145,8 +173,8 @@ def error_figures(errors):
     return (float(np.sqrt(np.mean(errors ** 2)) * 100), float(np.max(np.abs(errors)) * 100), int(errors.size))
 
 
-def _solve(names, fixed, kind, terms, table, ut):
-    """The parameters that fit every term, each a set of points with the weight of each point and a floor."""
+def _solve(names, fixed, kind, terms, ut):
+    """The parameters that fit every term, each a set of points with its table, the weight of each point and a floor."""
     column = 0 if kind == "sg13_lv_nmos" else 1
     parameters = lmfit.Parameters()
     for name in names:
@@ -161,16 +189,19 @@ def _solve(names, fixed, kind, terms, table, ut):
     def residual(values):
         chosen = physical(values.valuesdict())
         return np.concatenate([weight * (predicted(chosen, kind, points, table, ut) - points.value)
-                               / np.maximum(np.abs(points.value), floor) for points, weight, floor in terms])
+                               / np.maximum(np.abs(points.value), floor) for points, table, weight, floor in terms])
 
     result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=EVALUATIONS)
     if not np.all(np.isfinite(residual(result.params))):
-        raise DacornerError(f"the {table} fit of {kind} gave a value that is not a number")
+        raise DacornerError(f"the {terms[0][1]} fit of {kind} gave a value that is not a number")
     return physical(result.params.valuesdict())
 
 
-def switching_points(points, kind):
-    """Switching points of one device type as Points, every second level held out."""
+def switching_points(points, kind, quantity="current", node="d"):
+    """Switching points of one device type as Points of one measured quantity, every second level held out.
+
+    node names the node of a capacitance.
+    """
     chosen = [point for point in points if point.instance.geometry.kind == kind]
     if not chosen:
         raise DacornerError(f"no switching point of {kind} to fit")
@@ -182,15 +213,16 @@ def switching_points(points, kind):
                   column(lambda point: point.instance.ps),
                   Terminals(*(column(lambda point, name=name: getattr(point, name)) for name in ("vg", "vd", "vs",
                                                                                               "vb"))),
-                  column(lambda point: point.current), column(lambda point: point.level % 2 == 1).astype(bool),
-                  np.array([geometry(point) == HELD_OUT[kind] for point in chosen]), np.full(len(chosen), "d"))
+                  column(lambda point: getattr(point, quantity)),
+                  column(lambda point: point.level % 2 == 1).astype(bool),
+                  np.array([geometry(point) == HELD_OUT[kind] for point in chosen]), np.full(len(chosen), node))
 
 
-def geometry_weights(points):
-    """SWITCHING_WEIGHT for each point, scaled so that every geometry's points weigh as much in sum."""
+def geometry_weights(points, weight):
+    """weight for each point, scaled so that every geometry's points weigh as much in sum."""
     keys = list(zip(points.w, points.l, points.ng))
     counts = {key: keys.count(key) for key in set(keys)}
-    return SWITCHING_WEIGHT * np.array([np.sqrt(len(keys) / (len(counts) * counts[key])) for key in keys])
+    return weight * np.array([np.sqrt(len(keys) / (len(counts) * counts[key])) for key in keys])
 
 
 def fit_kind(kind, sweeps, corner, switching=()):
@@ -206,21 +238,35 @@ def fit_kind(kind, sweeps, corner, switching=()):
     tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     drive = fitted["current"].subset(np.abs(fitted["current"].bias.vg) >= 0.99 * corner.vdd)
-    terms = [(fitted["current"], 1.0, FIT_FLOOR_A), (drive, DRIVE_WEIGHT, FIT_FLOOR_A)]
+    terms = [(fitted["current"], "current", 1.0, FIT_FLOOR_A), (drive, "current", DRIVE_WEIGHT, FIT_FLOOR_A)]
     if switching:
-        tables["switching"] = switching_points(switching, kind)
-        chosen = tables["switching"].subset(~tables["switching"].held_point & ~tables["switching"].held_geometry)
-        terms.append((chosen, geometry_weights(chosen), SWITCHING_FLOOR_A))
-    parameters = _solve(CURRENT, {}, kind, terms, "current", ut)
-    parameters = _solve(CAPACITANCE, parameters, kind, [(joined([fitted[table] for table in NODES]), 1.0, 0.0)],
-                        "capacitance", ut)
+        for table, quantity, weight, floor in (("switching", "current", SWITCHING_WEIGHT, SWITCHING_FLOOR_A),
+                                               ("conductance", "conductance", SLOPE_WEIGHT, SLOPE_FLOOR_S),
+                                               ("transconductance", "transconductance", SLOPE_WEIGHT, SLOPE_FLOOR_S)):
+            tables[table] = switching_points(switching, kind, quantity)
+            chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
+            terms.append((chosen, quantity, geometry_weights(chosen, weight), floor))
+    parameters = _solve(CURRENT, {}, kind, terms, ut)
+    terms = [(joined([fitted[table] for table in NODES]), "capacitance", 1.0, 0.0)]
+    if switching:
+        for table, quantity, node in SWITCHING_NODES:
+            tables[table] = switching_points(switching, kind, quantity, node)
+            chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
+            terms.append((chosen, "capacitance", geometry_weights(chosen, NODE_WEIGHT), 0.0))
+    parameters = _solve(CAPACITANCE, parameters, kind, terms, ut)
 
     figures = {}
     rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in ("current", *NODES)] + \
-            [("strong", "current", STRONG_A)] + ([("switching", "switching", SWITCHING_RATED_A)] if switching else [])
+            [("strong", "current", STRONG_A)]
+    if switching:
+        rated += [("switching", "switching", SWITCHING_RATED_A), ("conductance", "conductance", SLOPE_RATED_S),
+                  ("transconductance", "transconductance", SLOPE_RATED_S)]
+        rated += [(table, table, 0.0) for table, _, _ in SWITCHING_NODES]
     for name, table, floor in rated:
         points = tables[table]
-        model = predicted(parameters, kind, points, "capacitance" if table in NODES else "current", ut)
+        capacitive = table in NODES or table in {name for name, _, _ in SWITCHING_NODES}
+        quantity = "capacitance" if capacitive else table if table in SLOPES else "current"
+        model = predicted(parameters, kind, points, quantity, ut)
         for label, mask in (("fitted", ~points.held_point & ~points.held_geometry),
                             ("held-out points", points.held_point & ~points.held_geometry),
                             ("held-out geometry", points.held_geometry)):

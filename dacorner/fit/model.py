@@ -28,6 +28,7 @@ PARAMETERS = {
     "ucrit":  (5e6,     1e7,     1e5,    1e9),
     "clm":    (0.10,    0.10,    0.0,    20.0),
     "vclm":   (0.3,     0.3,     0.005,  5.0),
+    "lclm":   (1.0,     1.0,     0.0,    3.0),
     "sigma":  (0.05,    0.05,    0.0,    0.5),
     "roll":   (0.0,     0.0,    -1.0,    1.0),
     "eta":    (0.0,     0.0,    -0.5,    0.5),
@@ -48,12 +49,13 @@ PARAMETERS = {
     "mj":     (0.40,    0.40,    0.05,   0.95),
     "mjsw":   (0.30,    0.30,    0.05,   0.95),
     "cdf":    (0.0,     0.0,     0.0,    5e-15),
+    "dlc":    (0.0,     0.0,    -1e-7,   6e-8),
 }
 
-CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "theta2", "thetab", "ucrit", "clm", "vclm", "sigma", "roll", "eta",
-               "vdibl", "spread", "sharp", "dl", "dw")
+CURRENT     = ("vto", "gamma", "phi", "kp", "theta", "theta2", "thetab", "ucrit", "clm", "vclm", "lclm", "sigma", "roll",
+               "eta", "vdibl", "spread", "sharp", "dl", "dw")
 REFERENCE_L = 1e-7
-CAPACITANCE = ("cox", "cgo", "cgf", "cgl", "vov", "wov", "cj", "cjsw", "pb", "mj", "mjsw", "cdf")
+CAPACITANCE = ("cox", "cgo", "cgf", "cgl", "vov", "wov", "cj", "cjsw", "pb", "mj", "mjsw", "cdf", "dlc")
 SIGN        = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}
 
 
@@ -123,7 +125,7 @@ def channel(p, sign, w, l, ng, bias, ut):
     pinch = vp - p["eta"] * low
     q_f, q_r = inversion_charge((pinch - low) / width), inversion_charge((pinch - high) / width)
     i_f = q_f ** 2 + q_f
-    return dict(vgb=vgb, vdb=vdb, vsb=vsb, low=low, swapped=swapped, vds=vds, weff=weff, leff=leff, vp=vp,
+    return dict(vgb=vgb, vdb=vdb, vsb=vsb, low=low, swapped=swapped, vds=vds, weff=weff, leff=leff, drawn=l, vp=vp,
                 slope=slope, width=width, i_f=i_f, i_r=q_r ** 2 + q_r, q_f=q_f, q_r=q_r, vdsat=2 * width * np.sqrt(i_f))
 
 
@@ -143,11 +145,13 @@ def drain_current(p, sign, core, bias):
     # term, and with the depletion charge at the source, which reverse body
     # bias raises. The source is held above -phi / 2, which no cell reaches,
     # so that the root is defined in every Newton iteration. Channel-length
-    # modulation grows with the logarithm of VDS past saturation.
+    # modulation grows with the logarithm of VDS past saturation and falls
+    # with a fitted power of the channel length.
     depletion = np.sqrt(p["phi"] + np.maximum(core["low"], -p["phi"] / 2)) - np.sqrt(p["phi"])
     mobility = 1 + (p["theta"] + p["theta2"] * core["vdsat"]) * core["vdsat"] + p["thetab"] * depletion
     velocity = 1 + vdeff / (p["ucrit"] * core["leff"])
-    modulation = 1 + p["clm"] * p["vclm"] * np.log1p((core["vds"] - vdeff) / p["vclm"])
+    modulation = 1 + p["clm"] * (REFERENCE_L / core["leff"]) ** p["lclm"] * p["vclm"] * np.log1p(
+        (core["vds"] - vdeff) / p["vclm"])
     ids = specific * (core["i_f"] - core["i_r"]) * modulation / (mobility * velocity)
     leak = LEAK_S * (np.asarray(bias.vd, float) - bias.vb)
     return sign * np.where(core["swapped"], -ids, ids) + leak
@@ -194,7 +198,10 @@ def charges(p, kind, w, l, ng, ad, as_, pd, ps, bias, ut):
 
 def terminal_charges(p, sign, core, ad, as_, pd, ps, ut):
     """Charges on gate, drain, source and bulk from the channel quantities, in C."""
-    area = p["cox"] * core["weff"] * core["leff"]
+    # The channel's charge takes a length of its own, since the current fit
+    # sets dl by how the drive scales with length, which need not be the
+    # length that holds the charge.
+    area = p["cox"] * core["weff"] * (core["drawn"] - p["dlc"])
     q_f, q_r = core["q_f"], core["q_r"]
     scale = -area * 2 * core["slope"] * core["width"]
     low, high = partition(q_f, q_r)

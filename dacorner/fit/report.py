@@ -3,14 +3,19 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, STRONG_A, SWITCHING_FLOOR_A,
-                              SWITCHING_RATED_A, SWITCHING_WEIGHT)
-from dacorner.fit.switching import LEVELS
+from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, NODE_WEIGHT, SLOPE_FLOOR_S,
+                              SLOPE_RATED_S, SLOPE_WEIGHT, STRONG_A, SWITCHING_FLOOR_A, SWITCHING_RATED_A,
+                              SWITCHING_WEIGHT)
+from dacorner.fit.switching import FREQUENCY_HZ, LEVELS, STEP_V
 
 QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
               ("gate", "gate capacitance Cgg"), ("node", "drain-node capacitance Cdd"),
               ("source", "source junction capacitance"),
-              ("switching", "drain current at the switching points above 1 uA"))
+              ("switching", "drain current at the switching points above 1 uA"),
+              ("conductance", "drain conductance at the switching points above 10 uS"),
+              ("transconductance", "transconductance at the switching points above 10 uS"),
+              ("drain_node", "drain-node capacitance at the switching points"),
+              ("source_node", "source-node capacitance at the switching points"))
 SETS       = ("fitted", "held-out points", "held-out geometry")
 
 
@@ -55,10 +60,12 @@ state of each input of the eight cells is run with PSP under a
 rail-to-rail ramp of the last slew of the cell's starting grid into its
 first load, both edges, in decks of eight copies of the cell
 (`decks/switching.sp`). Where the output crosses {levels} of VDD, the
-voltage of every node gives the bias of each transistor, and the PSP drain
-current of each distinct bias is taken in a deck of its own
-(`decks/bias.sp`). These switching points come from the eight cells and
-their side states, near the slow-input points of the `slow` bench, so
+voltage of every node gives the bias of each transistor. At each distinct
+bias a deck of its own (`decks/bias.sp`) takes the PSP drain current, the
+drain conductance and the transconductance as central differences over
+{STEP_V * 1e3:g} mV steps of the drain and the gate, and the capacitance of the drain
+and of the source node from an AC run at {FREQUENCY_HZ / 1e6:g} MHz. These switching points
+come from the eight cells and their side states, near the slow-input points of the `slow` bench, so
 that bench's figures are not independent of the fit. The bench points
 themselves, at other slews and loads, take part in no fit.
 
@@ -70,17 +77,21 @@ solved by Newton steps, and is split between drain and source by the
 Ward-Dutton rule. The pinch-off voltage moves with the source potential by
 a fitted share, mobility falls with the inversion charge in a linear and a
 quadratic term and with the depletion charge at the source, and the
-channel-length modulation grows with the logarithm of VDS past saturation.
-The overlap charge of each edge grows smoothly as the overlap region
-accumulates. The drain current is fitted first, then every capacitance
-parameter at once over the gate, drain-node and source tables, each by
-lmfit's least-squares method from fixed starting values within bounds,
-with at most {EVALUATIONS} evaluations. A sweep point's current error is
-taken against the measured current or {FIT_FLOOR_A * 1e6:g} uA, whichever is
-larger, and the points at full gate drive weigh {DRIVE_WEIGHT}. A switching
-point's error is taken against its current or {SWITCHING_FLOOR_A * 1e6:g} uA, and the
-switching points of each geometry weigh as much in sum as another's,
-{SWITCHING_WEIGHT} on average. Every second bias point of each curve, every second
+channel-length modulation grows with the logarithm of VDS past saturation
+and falls with a fitted power of the channel length. The channel's charge
+takes a fitted length of its own. The overlap charge of each edge grows
+smoothly as the overlap region accumulates. The drain current is fitted
+first, then every capacitance parameter at once, each by lmfit's
+least-squares method from fixed starting values within bounds, with at
+most {EVALUATIONS} evaluations. A sweep point's current error is taken against the
+measured current or {FIT_FLOOR_A * 1e6:g} uA, whichever is larger, and the points at full
+gate drive weigh {DRIVE_WEIGHT}. A switching point's current error is taken against
+its current or {SWITCHING_FLOOR_A * 1e6:g} uA and weighs {SWITCHING_WEIGHT} on average, and its conductance and
+transconductance errors are taken against the slope or {SLOPE_FLOOR_S * 1e6:g} uS and weigh
+{SLOPE_WEIGHT:g} each. The capacitance fit takes the gate, drain-node and source
+tables and the drain and source node at the switching points, which weigh
+{NODE_WEIGHT:g} each. The switching points of each geometry weigh as much in sum as
+another's in every term. Every second bias point of each curve, every second
 output level of the switching points and one whole geometry per type are
 held out of the fit ({held}). Held-out points take part in no fit stage. The
 form of the model and the weights, however, were chosen while looking at
@@ -98,7 +109,7 @@ magnitude is above {FLOOR_A * 1e9:g} nA, as the plan asks, and again above
 {STRONG_A * 1e6:g} uA, where a switching cell draws it. The errors above
 {FLOOR_A * 1e9:g} nA come mostly from subthreshold points, which the fit
 weighs only as much as an error of {FIT_FLOOR_A * 1e6:g} uA. The switching points are
-rated above {SWITCHING_RATED_A * 1e6:g} uA.
+rated above {SWITCHING_RATED_A * 1e6:g} uA in current and above {SLOPE_RATED_S * 1e6:g} uS in either slope.
 
 {residual_table(fits)}
 """

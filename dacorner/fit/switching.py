@@ -21,15 +21,17 @@ from dacorner.spice import model_values, records, render, run
 
 # Output levels as shares of VDD. The fit takes every second level and holds
 # the others out.
-LEVELS   = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1)
-COPIES   = 8
-BIASES   = 200
-START_S  = 0.1e-9
-SETTLE_S = 3e-9
-STEPS    = 100
-RELTOL   = 1e-4
-ROUND_V  = 1e-4
-NS, PF   = 1e-9, 1e-12
+LEVELS       = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1)
+COPIES       = 8
+BIASES       = 200
+START_S      = 0.1e-9
+SETTLE_S     = 3e-9
+STEPS        = 100
+RELTOL       = 1e-4
+ROUND_V      = 1e-4
+STEP_V       = 1e-3
+FREQUENCY_HZ = 1e6
+NS, PF       = 1e-9, 1e-12
 
 
 @dataclass(frozen=True)
@@ -42,7 +44,12 @@ class Copy:
 
 @dataclass(frozen=True)
 class Point:
-    """One transistor at one bias where its cell's output crossed a level, with the PSP drain current in A."""
+    """One transistor at one bias where its cell's output crossed a level.
+
+    The PSP drain current is in A, and its slopes against the drain and the
+    gate voltage, the conductance and the transconductance, are in S. The
+    capacitances of the drain and the source node are in F.
+    """
     instance: object
     vg: float
     vd: float
@@ -50,6 +57,10 @@ class Point:
     vb: float
     level: int
     current: float = None
+    conductance: float = None
+    transconductance: float = None
+    drain_capacitance: float = None
+    source_capacitance: float = None
 
 
 def copies(cell):
@@ -190,8 +201,25 @@ def bias_deck(device, corner, points):
     geometry, values = device.geometry, model_values(corner)
     lines = []
     for index, point in enumerate(points):
-        lines += [f"alter v{terminal} dc = {getattr(point, f'v{terminal}'):.6g}" for terminal in "dgsb"]
-        lines += ["op", "let drain = -i(vd)", f'echo "bias {index} $&drain"', "destroy all"]
+        terminals = [f"alter v{terminal} dc = {getattr(point, f'v{terminal}'):.6g}" for terminal in "dgsb"]
+
+        # Slopes are differences taken inside ngspice, since echo gives six
+        # digits. Each sweep stops half a step past its last point, since one
+        # that stops on it loses that point to rounding now and then.
+        lines += terminals
+        lines += [f"dc vd {point.vd - STEP_V:.6g} {point.vd + 1.5 * STEP_V:.6g} {STEP_V:g}", "let drain = -i(vd)",
+                  "let count = length(drain)", "let current = drain[1]",
+                  f"let conductance = (drain[2] - drain[0]) / {2 * STEP_V:g}",
+                  f'echo "bias {index} $&count $&current $&conductance"', "destroy all"]
+        lines += terminals
+        lines += [f"dc vg {point.vg - STEP_V:.6g} {point.vg + 2 * STEP_V:.6g} {2 * STEP_V:g}", "let drain = -i(vd)",
+                  "let count = length(drain)", f"let transconductance = (drain[1] - drain[0]) / {2 * STEP_V:g}",
+                  f'echo "gate {index} $&count $&transconductance"', "destroy all"]
+        lines += terminals
+        for terminal, tag in (("d", "drain"), ("s", "source")):
+            lines += [f"alter v{terminal} ac = 1", f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+                      f"let capacitance = imag(-i(v{terminal})) / (2 * pi * {FREQUENCY_HZ:g})",
+                      f'echo "{tag} {index} $&capacitance"', "destroy all", f"alter v{terminal} ac = 0"]
     return render("bias.sp", kind=geometry.kind, geometry=geometry.label, corner=corner.name,
                   models=values["models"], process=values["process"], temp=values["temp"], w=f"{geometry.w:.6g}",
                   l=f"{geometry.l:.6g}", ng=geometry.ng, ad=f"{device.ad:.6g}", **{"as": f"{device.as_:.6g}"},
@@ -199,28 +227,36 @@ def bias_deck(device, corner, points):
 
 
 def read_bias(text, count, where):
-    """The drain current of each bias point in order; a gap, a stray line or a current not a number stops."""
-    found = {}
-    for index, current in records(text, "bias", 2):
-        if index != int(index) or not 0 <= index < count or int(index) in found:
-            raise DacornerError(f"{where}: stray or repeated bias point {index:g}")
-        if not np.isfinite(current):
-            raise DacornerError(f"{where}: the current of bias point {index:g} is not a number")
-        found[int(index)] = current
-    if len(found) != count:
-        missing = min(set(range(count)) - set(found))
-        raise DacornerError(f"{where}: no current of bias point {missing}")
-    return [found[index] for index in range(count)]
+    """Current, conductance, transconductance and drain and source capacitance of each bias point in order.
+
+    A gap, a stray line, a sweep of the wrong length or a value that is not
+    a number stops.
+    """
+    found = {"bias": {}, "gate": {}, "drain": {}, "source": {}}
+    for tag, width, steps in (("bias", 4, 3), ("gate", 3, 2), ("drain", 2, None), ("source", 2, None)):
+        for row in records(text, tag, width):
+            index, values = row[0], row[2:] if steps else row[1:]
+            if index != int(index) or not 0 <= index < count or int(index) in found[tag]:
+                raise DacornerError(f"{where}: stray or repeated {tag} point {index:g}")
+            if steps and row[1] != steps:
+                raise DacornerError(f"{where}: the {tag} sweep of point {index:g} has {row[1]:g} steps, not {steps}")
+            if not np.all(np.isfinite(values)):
+                raise DacornerError(f"{where}: a value of {tag} point {index:g} is not a number")
+            found[tag][int(index)] = tuple(float(value) for value in values)
+        if len(found[tag]) != count:
+            missing = min(set(range(count)) - set(found[tag]))
+            raise DacornerError(f"{where}: no {tag} line of point {missing}")
+    return [sum((found[tag][index] for tag in found), ()) for index in range(count)]
 
 
 def bias(job):
-    """PSP drain currents at the biases of one device size, as Points."""
+    """PSP drain currents and their slopes at the biases of one device size, as Points."""
     device, corner, points, folder, name = job
     where = f"bias deck {Path(folder) / name / 'bias'}.sp"
-    currents = run(bias_deck(device, corner, points), Path(folder) / name, "bias",
+    measured = run(bias_deck(device, corner, points), Path(folder) / name, "bias",
                    read=lambda text: read_bias(text, len(points), where))
-    return [Point(point.instance, point.vg, point.vd, point.vs, point.vb, point.level, current)
-            for point, current in zip(points, currents)]
+    return [Point(point.instance, point.vg, point.vd, point.vs, point.vb, point.level, *values)
+            for point, values in zip(points, measured)]
 
 
 # ----------------------------------------------------------------------------

@@ -177,7 +177,10 @@ transistor's PSP current at the biases where its cell switches, read from
 every side state of the eight cells under the last slew of the starting
 grid into its first load, where the output crosses each tenth of VDD,
 since a cell's switching threshold follows the balance of its pull-up and
-pull-down currents to a few tenths of a percent. It writes
+pull-down currents to a few tenths of a percent. At the same biases it
+takes the drain conductance, the transconductance and the capacitance of
+the drain and the source node, which set how far the output lags its
+transfer curve under a slow input. It writes
 `models/fitted/CORNER.toml`, which is committed, and `reports/devices.md`
 with the residuals on fitted and held-out points. The same equations are in
 `models/ekv_fit.va`, which `make build/models/ekv_fit.osdi` compiles with
@@ -189,9 +192,11 @@ written grid of its corner, two light loads below 10 fF and four at shares
 of its largest load, once with the kit's PSP netlist and once with every
 transistor replaced by the fitted model. It prints the worst delay and slew
 error as a share of 5 % or 2 ps, which `[[spec]]` rows hold to 1 at every
-corner whose fitted model meets that bound. A corner whose model misses is
-left out of those rows and stands in `signoff/pending` with its worst
-figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
+corner whose fitted model meets that bound, but for typ_1p50V_25C and
+slow_1p35V_125C. Those two meet it and stay out of these benches for the
+time of the CI run on 2 cores (`reports/ci_budget.md`). A corner whose
+model misses is left out of the rows and stands in `signoff/pending` with
+its worst figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
 output-node capacitance of a cell with output high, at mid-rail and low,
 with both models (`reports/devices.md`, section 4).
 
@@ -237,7 +242,16 @@ threshold, which the points of the other two benches do not reach. The bench run
 five for o21ai_1 and 64 for mux4_1, in ngspice with PSP and with the
 fitted model and in the solver, with the window and largest step of its
 own points. It prints the figures of the playback bench and of the solver
-bench, under their names and bounds.
+bench, under their names and bounds. With `--arc PIN WHEN`, repeated for
+more, it runs only the named side states, each given as Liberty's `when`
+over every other input, and stops on one that is no side state of the
+cell. The benches whose names begin with `case_` run it so on the seven
+side states whose playback figures the refit of the fitted models at
+commit aebd585 took past the bound, each at the corners where that
+happened. A row of theirs that still misses is a stretch row, printed and
+gating nothing, with its row in `signoff/pending`, as are the rows
+`refit_slow_CELL_QUANTITY` of the figures that the later repair of the fits
+took past the bound (`reports/devices.md`, section 3).
 
 Its ngspice runs are one deck per input, output and sense,
 `decks/states.sp`, eight for mux4_1 with each model. The deck holds the

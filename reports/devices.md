@@ -17,10 +17,12 @@ state of each input of the eight cells is run with PSP under a
 rail-to-rail ramp of the last slew of the cell's starting grid into its
 first load, both edges, in decks of eight copies of the cell
 (`decks/switching.sp`). Where the output crosses 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1 of VDD, the
-voltage of every node gives the bias of each transistor, and the PSP drain
-current of each distinct bias is taken in a deck of its own
-(`decks/bias.sp`). These switching points come from the eight cells and
-their side states, near the slow-input points of the `slow` bench, so
+voltage of every node gives the bias of each transistor. At each distinct
+bias a deck of its own (`decks/bias.sp`) takes the PSP drain current, the
+drain conductance and the transconductance as central differences over
+1 mV steps of the drain and the gate, and the capacitance of the drain
+and of the source node from an AC run at 1 MHz. These switching points
+come from the eight cells and their side states, near the slow-input points of the `slow` bench, so
 that bench's figures are not independent of the fit. The bench points
 themselves, at other slews and loads, take part in no fit.
 
@@ -32,17 +34,21 @@ solved by Newton steps, and is split between drain and source by the
 Ward-Dutton rule. The pinch-off voltage moves with the source potential by
 a fitted share, mobility falls with the inversion charge in a linear and a
 quadratic term and with the depletion charge at the source, and the
-channel-length modulation grows with the logarithm of VDS past saturation.
-The overlap charge of each edge grows smoothly as the overlap region
-accumulates. The drain current is fitted first, then every capacitance
-parameter at once over the gate, drain-node and source tables, each by
-lmfit's least-squares method from fixed starting values within bounds,
-with at most 4000 evaluations. A sweep point's current error is
-taken against the measured current or 10 uA, whichever is
-larger, and the points at full gate drive weigh 8. A switching
-point's error is taken against its current or 0.1 uA, and the
-switching points of each geometry weigh as much in sum as another's,
-4 on average. Every second bias point of each curve, every second
+channel-length modulation grows with the logarithm of VDS past saturation
+and falls with a fitted power of the channel length. The channel's charge
+takes a fitted length of its own. The overlap charge of each edge grows
+smoothly as the overlap region accumulates. The drain current is fitted
+first, then every capacitance parameter at once, each by lmfit's
+least-squares method from fixed starting values within bounds, with at
+most 4000 evaluations. A sweep point's current error is taken against the
+measured current or 10 uA, whichever is larger, and the points at full
+gate drive weigh 8. A switching point's current error is taken against
+its current or 0.1 uA and weighs 4 on average, and its conductance and
+transconductance errors are taken against the slope or 1 uS and weigh
+1 each. The capacitance fit takes the gate, drain-node and source
+tables and the drain and source node at the switching points, which weigh
+1 each. The switching points of each geometry weigh as much in sum as
+another's in every term. Every second bias point of each curve, every second
 output level of the switching points and one whole geometry per type are
 held out of the fit (sg13_lv_nmos W = 0.64 um, L = 0.13 um, ng = 1 and sg13_lv_pmos W = 1 um, L = 0.13 um, ng = 1). Held-out points take part in no fit stage. The
 form of the model and the weights, however, were chosen while looking at
@@ -52,7 +58,7 @@ design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-The residuals were made by `python -m dacorner fit` on the tree that became commit aebd585, with every corner of the locked list and the geometries of 8 cells, and the fits that it wrote are those of that commit. The table below gives, for each corner, device type and
+The residuals were made by `python -m dacorner fit` on the tree of this document's commit, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
@@ -60,143 +66,230 @@ magnitude is above 10 nA, as the plan asks, and again above
 10 uA, where a switching cell draws it. The errors above
 10 nA come mostly from subthreshold points, which the fit
 weighs only as much as an error of 10 uA. The switching points are
-rated above 1 uA.
+rated above 1 uA in current and above 10 uS in either slope.
 
 | Corner | Device | Quantity | Fitted | Held-out points | Held-out geometry |
 |---|---|---|---|---|---|
-| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 nA | 17.01 / 200.85 (1825) | 17.94 / 195.22 (1788) | 10.17 / 91.23 (716) |
-| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 uA | 3.26 / 22.29 (1514) | 3.32 / 27.45 (1471) | 2.21 / 8.06 (559) |
-| fast_1p32V_m40C | sg13_lv_nmos | gate capacitance Cgg | 5.02 / 12.24 (70) | 5.25 / 12.52 (60) | 2.74 / 7.17 (26) |
-| fast_1p32V_m40C | sg13_lv_nmos | drain-node capacitance Cdd | 3.20 / 6.73 (70) | 3.27 / 6.33 (60) | 2.26 / 4.63 (26) |
-| fast_1p32V_m40C | sg13_lv_nmos | source junction capacitance | 2.29 / 6.03 (20) | 2.16 / 5.12 (15) | 1.87 / 3.14 (7) |
-| fast_1p32V_m40C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.42 / 12.38 (841) | 2.83 / 12.35 (687) | 3.51 / 16.52 (1739) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 5.25 / 53.91 (1835) | 5.31 / 59.88 (1800) | 4.71 / 31.11 (723) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 uA | 2.51 / 18.45 (1527) | 2.47 / 19.87 (1478) | 1.73 / 12.41 (572) |
-| fast_1p32V_m40C | sg13_lv_pmos | gate capacitance Cgg | 3.50 / 9.54 (70) | 3.39 / 7.15 (60) | 1.47 / 2.86 (26) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain-node capacitance Cdd | 2.38 / 6.98 (70) | 2.56 / 7.48 (60) | 1.60 / 3.86 (26) |
-| fast_1p32V_m40C | sg13_lv_pmos | source junction capacitance | 1.54 / 3.76 (20) | 1.44 / 2.79 (15) | 0.62 / 1.22 (7) |
-| fast_1p32V_m40C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.41 / 7.17 (1137) | 1.21 / 7.05 (917) | 2.37 / 9.01 (1770) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 nA | 15.44 / 179.58 (1814) | 15.40 / 181.89 (1774) | 8.51 / 79.01 (711) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.61 / 23.75 (1501) | 3.69 / 28.91 (1458) | 2.52 / 9.06 (555) |
-| fast_1p32V_m55C | sg13_lv_nmos | gate capacitance Cgg | 5.05 / 12.38 (70) | 5.33 / 13.17 (60) | 2.79 / 7.58 (26) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 3.26 / 7.00 (70) | 3.41 / 6.61 (60) | 2.37 / 4.88 (26) |
-| fast_1p32V_m55C | sg13_lv_nmos | source junction capacitance | 2.31 / 6.04 (20) | 2.17 / 5.11 (15) | 1.89 / 3.15 (7) |
-| fast_1p32V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.67 / 13.21 (814) | 3.00 / 14.12 (677) | 3.60 / 17.72 (1719) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 nA | 5.39 / 59.22 (1822) | 5.67 / 67.53 (1789) | 4.53 / 32.06 (718) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 uA | 2.49 / 19.35 (1517) | 2.48 / 20.34 (1464) | 1.75 / 13.23 (568) |
-| fast_1p32V_m55C | sg13_lv_pmos | gate capacitance Cgg | 3.53 / 9.77 (70) | 3.37 / 7.33 (60) | 1.50 / 2.93 (26) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 2.38 / 7.07 (70) | 2.55 / 7.45 (60) | 1.59 / 3.87 (26) |
-| fast_1p32V_m55C | sg13_lv_pmos | source junction capacitance | 1.54 / 3.75 (20) | 1.44 / 2.75 (15) | 0.61 / 1.21 (7) |
-| fast_1p32V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.55 / 6.20 (1118) | 1.30 / 6.19 (909) | 2.20 / 8.58 (1760) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 nA | 35.47 / 452.95 (1860) | 33.54 / 477.72 (1823) | 20.37 / 192.65 (732) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 uA | 2.41 / 28.01 (1704) | 2.52 / 30.13 (1666) | 1.83 / 12.36 (659) |
-| fast_1p65V_m40C | sg13_lv_nmos | gate capacitance Cgg | 5.05 / 11.85 (70) | 4.89 / 11.78 (60) | 2.49 / 6.16 (26) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain-node capacitance Cdd | 3.35 / 7.14 (70) | 3.42 / 8.10 (60) | 2.35 / 4.28 (26) |
-| fast_1p65V_m40C | sg13_lv_nmos | source junction capacitance | 2.49 / 6.47 (20) | 2.34 / 5.27 (15) | 1.98 / 3.35 (7) |
-| fast_1p65V_m40C | sg13_lv_nmos | drain current at the switching points above 1 uA | 1.81 / 8.08 (831) | 1.84 / 10.44 (657) | 5.49 / 25.94 (1980) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 nA | 7.46 / 70.25 (1871) | 7.51 / 53.06 (1832) | 7.29 / 51.58 (738) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.25 / 27.57 (1707) | 3.33 / 36.71 (1663) | 2.78 / 17.82 (665) |
-| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 3.76 / 8.92 (70) | 4.36 / 14.57 (60) | 2.07 / 6.07 (26) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain-node capacitance Cdd | 2.63 / 7.85 (70) | 2.51 / 6.60 (60) | 1.53 / 4.14 (26) |
-| fast_1p65V_m40C | sg13_lv_pmos | source junction capacitance | 1.68 / 4.15 (20) | 1.52 / 2.75 (15) | 0.54 / 1.33 (7) |
-| fast_1p65V_m40C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.77 / 21.53 (1115) | 1.80 / 19.87 (900) | 6.30 / 24.17 (2058) |
-| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 nA | 4.94 / 26.61 (1784) | 5.11 / 32.02 (1748) | 4.13 / 18.13 (692) |
-| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 uA | 2.32 / 16.16 (947) | 2.42 / 15.99 (893) | 1.84 / 5.14 (302) |
-| slow_0p90V_125C | sg13_lv_nmos | gate capacitance Cgg | 3.57 / 9.06 (70) | 3.45 / 8.11 (60) | 2.11 / 5.30 (26) |
-| slow_0p90V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 1.68 / 4.13 (70) | 1.71 / 3.75 (60) | 1.06 / 1.92 (26) |
-| slow_0p90V_125C | sg13_lv_nmos | source junction capacitance | 1.44 / 3.95 (20) | 1.39 / 3.56 (15) | 1.22 / 1.92 (7) |
-| slow_0p90V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.91 / 10.79 (443) | 2.98 / 9.27 (356) | 2.54 / 5.53 (715) |
-| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 nA | 4.86 / 34.34 (1813) | 4.84 / 29.10 (1779) | 4.62 / 22.59 (706) |
-| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 uA | 2.25 / 14.63 (925) | 2.20 / 14.03 (859) | 1.67 / 6.60 (292) |
-| slow_0p90V_125C | sg13_lv_pmos | gate capacitance Cgg | 2.94 / 6.30 (70) | 2.94 / 6.04 (60) | 1.02 / 1.83 (26) |
-| slow_0p90V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 1.75 / 5.43 (70) | 1.79 / 4.60 (60) | 1.07 / 2.77 (26) |
-| slow_0p90V_125C | sg13_lv_pmos | source junction capacitance | 1.17 / 2.67 (20) | 1.12 / 2.34 (15) | 0.47 / 0.77 (7) |
-| slow_0p90V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.22 / 4.65 (712) | 1.21 / 3.29 (569) | 0.89 / 2.25 (688) |
-| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 nA | 7.30 / 52.13 (1824) | 7.56 / 65.26 (1786) | 6.00 / 36.78 (712) |
-| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 uA | 2.10 / 16.42 (1218) | 2.17 / 18.46 (1162) | 1.33 / 3.58 (424) |
-| slow_1p08V_125C | sg13_lv_nmos | gate capacitance Cgg | 3.81 / 9.95 (70) | 3.80 / 9.43 (60) | 2.33 / 5.90 (26) |
-| slow_1p08V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 2.01 / 4.54 (70) | 2.04 / 4.54 (60) | 1.29 / 2.51 (26) |
-| slow_1p08V_125C | sg13_lv_nmos | source junction capacitance | 1.64 / 4.54 (20) | 1.57 / 4.07 (15) | 1.36 / 2.24 (7) |
-| slow_1p08V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.31 / 10.59 (644) | 2.27 / 9.02 (519) | 1.73 / 4.65 (928) |
-| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 nA | 4.91 / 31.24 (1847) | 4.88 / 26.75 (1808) | 4.65 / 23.38 (723) |
-| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 uA | 2.09 / 14.53 (1198) | 2.04 / 16.71 (1144) | 1.38 / 7.46 (419) |
-| slow_1p08V_125C | sg13_lv_pmos | gate capacitance Cgg | 3.29 / 7.15 (70) | 3.27 / 7.29 (60) | 1.21 / 2.11 (26) |
-| slow_1p08V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 2.06 / 6.22 (70) | 1.89 / 4.91 (60) | 1.26 / 3.42 (26) |
-| slow_1p08V_125C | sg13_lv_pmos | source junction capacitance | 1.23 / 2.91 (20) | 1.22 / 2.56 (15) | 0.51 / 0.89 (7) |
-| slow_1p08V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.31 / 6.06 (971) | 1.35 / 6.58 (778) | 1.01 / 3.59 (923) |
-| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 nA | 7.38 / 49.89 (1852) | 7.57 / 56.74 (1815) | 5.91 / 39.76 (721) |
-| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 uA | 2.09 / 14.87 (1249) | 2.09 / 16.69 (1200) | 1.30 / 3.69 (430) |
-| slow_1p08V_150C | sg13_lv_nmos | gate capacitance Cgg | 3.83 / 9.76 (70) | 3.78 / 9.34 (60) | 2.36 / 5.99 (26) |
-| slow_1p08V_150C | sg13_lv_nmos | drain-node capacitance Cdd | 1.98 / 4.45 (70) | 1.97 / 4.67 (60) | 1.23 / 2.52 (26) |
-| slow_1p08V_150C | sg13_lv_nmos | source junction capacitance | 1.62 / 4.45 (20) | 1.55 / 4.00 (15) | 1.29 / 2.12 (7) |
-| slow_1p08V_150C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.15 / 9.56 (701) | 2.22 / 8.72 (587) | 1.69 / 5.01 (1031) |
-| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 nA | 5.49 / 61.68 (1883) | 5.36 / 55.13 (1844) | 4.36 / 25.00 (733) |
-| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 uA | 2.05 / 16.55 (1239) | 1.97 / 14.81 (1181) | 1.22 / 7.83 (432) |
-| slow_1p08V_150C | sg13_lv_pmos | gate capacitance Cgg | 3.36 / 7.78 (70) | 3.33 / 7.18 (60) | 1.24 / 2.20 (26) |
-| slow_1p08V_150C | sg13_lv_pmos | drain-node capacitance Cdd | 2.06 / 6.29 (70) | 1.93 / 5.14 (60) | 1.28 / 3.41 (26) |
-| slow_1p08V_150C | sg13_lv_pmos | source junction capacitance | 1.26 / 2.95 (20) | 1.27 / 2.69 (15) | 0.54 / 0.99 (7) |
-| slow_1p08V_150C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.29 / 5.90 (1040) | 1.26 / 5.94 (847) | 1.12 / 4.19 (1066) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 12.87 / 86.70 (1564) | 12.91 / 85.36 (1520) | 8.77 / 46.25 (591) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 4.00 / 20.33 (1009) | 4.14 / 20.01 (963) | 3.89 / 15.15 (346) |
-| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 4.42 / 12.46 (70) | 4.53 / 11.78 (60) | 2.50 / 6.01 (26) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 2.67 / 5.94 (70) | 2.47 / 5.88 (60) | 1.86 / 4.12 (26) |
-| slow_1p08V_m55C | sg13_lv_nmos | source junction capacitance | 1.92 / 4.97 (20) | 1.86 / 4.53 (15) | 1.82 / 2.76 (7) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 6.04 / 17.88 (434) | 5.58 / 15.95 (357) | 6.43 / 17.17 (751) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 8.92 / 51.15 (1559) | 8.87 / 50.40 (1521) | 7.02 / 36.60 (597) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 uA | 3.71 / 26.42 (1000) | 3.63 / 21.54 (948) | 2.81 / 15.89 (351) |
-| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 3.23 / 7.16 (70) | 3.15 / 6.80 (60) | 1.33 / 2.98 (26) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 1.99 / 6.35 (70) | 2.10 / 5.30 (60) | 1.27 / 3.39 (26) |
-| slow_1p08V_m55C | sg13_lv_pmos | source junction capacitance | 1.29 / 2.84 (20) | 1.22 / 2.12 (15) | 0.44 / 0.72 (7) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 2.45 / 8.45 (687) | 2.30 / 7.04 (551) | 1.69 / 3.53 (721) |
-| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 6.70 / 67.39 (1862) | 6.58 / 53.64 (1825) | 5.25 / 36.91 (728) |
-| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 uA | 2.65 / 20.03 (1485) | 2.70 / 20.63 (1439) | 1.72 / 4.91 (544) |
-| slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 4.46 / 11.23 (70) | 4.22 / 10.92 (60) | 2.76 / 7.18 (26) |
-| slow_1p35V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 2.35 / 5.95 (70) | 2.31 / 6.35 (60) | 1.51 / 3.59 (26) |
-| slow_1p35V_125C | sg13_lv_nmos | source junction capacitance | 1.72 / 4.67 (20) | 1.67 / 4.27 (15) | 1.28 / 2.06 (7) |
-| slow_1p35V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.27 / 8.40 (835) | 2.62 / 8.65 (675) | 3.41 / 12.15 (1701) |
-| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 nA | 5.49 / 51.01 (1880) | 5.68 / 55.37 (1841) | 4.85 / 41.49 (737) |
-| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 uA | 2.57 / 19.70 (1471) | 2.53 / 21.62 (1421) | 1.68 / 9.93 (541) |
-| slow_1p35V_125C | sg13_lv_pmos | gate capacitance Cgg | 4.17 / 12.30 (70) | 4.12 / 9.65 (60) | 1.99 / 3.76 (26) |
-| slow_1p35V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 2.17 / 6.48 (70) | 2.27 / 6.23 (60) | 1.25 / 3.01 (26) |
-| slow_1p35V_125C | sg13_lv_pmos | source junction capacitance | 1.47 / 3.43 (20) | 1.39 / 2.39 (15) | 0.49 / 0.95 (7) |
-| slow_1p35V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.33 / 9.25 (1160) | 1.22 / 7.97 (928) | 2.14 / 9.17 (1745) |
-| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 nA | 7.55 / 61.99 (1771) | 7.99 / 61.93 (1734) | 5.80 / 36.09 (691) |
-| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 uA | 2.58 / 19.65 (1131) | 2.53 / 17.14 (1082) | 2.02 / 6.86 (392) |
-| typ_1p00V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.37 / 11.34 (70) | 4.33 / 10.80 (60) | 2.27 / 5.00 (26) |
-| typ_1p00V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 2.48 / 5.15 (70) | 2.48 / 5.03 (60) | 1.73 / 3.50 (26) |
-| typ_1p00V_25C | sg13_lv_nmos | source junction capacitance | 1.94 / 5.04 (20) | 1.88 / 4.61 (15) | 1.79 / 2.69 (7) |
-| typ_1p00V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 3.22 / 8.30 (507) | 3.34 / 11.02 (406) | 3.31 / 7.46 (815) |
-| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 nA | 5.45 / 30.45 (1789) | 5.44 / 27.18 (1747) | 5.32 / 27.23 (700) |
-| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 uA | 2.37 / 17.41 (1124) | 2.27 / 15.46 (1064) | 1.88 / 9.72 (396) |
-| typ_1p00V_25C | sg13_lv_pmos | gate capacitance Cgg | 3.08 / 7.05 (70) | 3.12 / 7.41 (60) | 1.19 / 2.00 (26) |
-| typ_1p00V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.05 / 6.29 (70) | 1.91 / 4.80 (60) | 1.25 / 3.38 (26) |
-| typ_1p00V_25C | sg13_lv_pmos | source junction capacitance | 1.22 / 2.91 (20) | 1.15 / 2.26 (15) | 0.43 / 0.83 (7) |
-| typ_1p00V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.58 / 6.51 (801) | 1.51 / 7.34 (636) | 1.08 / 3.22 (797) |
-| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 nA | 9.73 / 91.12 (1813) | 9.52 / 75.24 (1774) | 7.20 / 63.22 (710) |
-| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 uA | 3.10 / 18.02 (1372) | 3.06 / 16.58 (1325) | 2.51 / 6.93 (493) |
-| typ_1p20V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.73 / 12.11 (70) | 4.65 / 11.84 (60) | 2.55 / 5.01 (26) |
-| typ_1p20V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 2.74 / 6.15 (70) | 2.95 / 6.02 (60) | 1.97 / 4.09 (26) |
-| typ_1p20V_25C | sg13_lv_nmos | source junction capacitance | 2.13 / 5.46 (20) | 2.05 / 4.99 (15) | 1.87 / 2.85 (7) |
-| typ_1p20V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.67 / 11.49 (773) | 2.73 / 8.49 (621) | 2.85 / 12.22 (1545) |
-| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 nA | 5.06 / 34.90 (1819) | 5.05 / 32.72 (1785) | 4.67 / 28.03 (715) |
-| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 uA | 2.32 / 19.00 (1363) | 2.19 / 17.98 (1310) | 1.63 / 10.92 (500) |
-| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 3.53 / 8.85 (70) | 3.45 / 7.81 (60) | 1.42 / 2.54 (26) |
-| typ_1p20V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.24 / 6.91 (70) | 2.18 / 6.08 (60) | 1.40 / 3.54 (26) |
-| typ_1p20V_25C | sg13_lv_pmos | source junction capacitance | 1.37 / 3.29 (20) | 1.31 / 2.57 (15) | 0.51 / 0.96 (7) |
-| typ_1p20V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.53 / 5.84 (1097) | 1.37 / 5.64 (874) | 1.52 / 6.02 (1583) |
-| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 nA | 15.83 / 159.73 (1852) | 15.44 / 174.74 (1814) | 10.29 / 105.39 (726) |
-| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 uA | 2.88 / 26.89 (1599) | 2.81 / 24.56 (1553) | 1.81 / 8.62 (592) |
-| typ_1p50V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.84 / 12.03 (70) | 4.83 / 11.91 (60) | 2.76 / 5.36 (26) |
-| typ_1p50V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 2.87 / 5.87 (70) | 2.75 / 6.64 (60) | 1.89 / 4.24 (26) |
-| typ_1p50V_25C | sg13_lv_nmos | source junction capacitance | 2.08 / 5.55 (20) | 1.98 / 4.86 (15) | 1.64 / 2.67 (7) |
-| typ_1p50V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.20 / 10.34 (850) | 2.58 / 10.23 (700) | 4.00 / 17.77 (1900) |
-| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 nA | 6.47 / 87.32 (1862) | 6.13 / 63.83 (1821) | 5.53 / 45.65 (731) |
-| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 uA | 2.95 / 27.05 (1587) | 2.85 / 21.91 (1546) | 2.05 / 14.93 (602) |
-| typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 4.13 / 12.00 (70) | 4.29 / 12.07 (60) | 2.09 / 3.98 (26) |
-| typ_1p50V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.40 / 6.94 (70) | 2.41 / 6.75 (60) | 1.38 / 3.58 (26) |
-| typ_1p50V_25C | sg13_lv_pmos | source junction capacitance | 1.55 / 3.81 (20) | 1.43 / 2.56 (15) | 0.49 / 1.16 (7) |
-| typ_1p50V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.54 / 13.44 (1156) | 1.50 / 12.25 (939) | 3.72 / 13.79 (1909) |
-
+| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 nA | 20.26 / 257.41 (1825) | 21.35 / 242.30 (1788) | 12.14 / 109.11 (716) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain current above 10 uA | 3.12 / 22.08 (1514) | 3.20 / 26.68 (1471) | 1.96 / 9.01 (559) |
+| fast_1p32V_m40C | sg13_lv_nmos | gate capacitance Cgg | 4.38 / 11.19 (70) | 4.72 / 11.79 (60) | 2.83 / 5.81 (26) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain-node capacitance Cdd | 3.96 / 8.73 (70) | 3.96 / 8.25 (60) | 3.31 / 5.66 (26) |
+| fast_1p32V_m40C | sg13_lv_nmos | source junction capacitance | 2.62 / 5.43 (20) | 2.46 / 4.74 (15) | 1.68 / 2.72 (7) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.54 / 12.58 (841) | 2.83 / 13.17 (687) | 3.83 / 17.89 (1739) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 7.01 / 29.23 (637) | 8.79 / 26.05 (519) | 6.20 / 26.71 (1391) |
+| fast_1p32V_m40C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 6.60 / 19.25 (825) | 6.44 / 19.26 (682) | 7.89 / 23.54 (1756) |
+| fast_1p32V_m40C | sg13_lv_nmos | drain-node capacitance at the switching points | 2.30 / 6.57 (1008) | 2.32 / 6.78 (816) | 2.91 / 7.48 (4271) |
+| fast_1p32V_m40C | sg13_lv_nmos | source-node capacitance at the switching points | 2.15 / 6.83 (1008) | 2.09 / 6.62 (816) | 2.42 / 8.22 (4271) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 nA | 7.02 / 71.76 (1835) | 7.26 / 90.01 (1800) | 5.91 / 60.06 (723) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.00 / 21.33 (1527) | 2.97 / 23.11 (1478) | 2.01 / 14.20 (572) |
+| fast_1p32V_m40C | sg13_lv_pmos | gate capacitance Cgg | 3.26 / 9.21 (70) | 3.16 / 7.74 (60) | 2.20 / 4.54 (26) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain-node capacitance Cdd | 2.80 / 6.80 (70) | 3.09 / 8.48 (60) | 2.24 / 4.96 (26) |
+| fast_1p32V_m40C | sg13_lv_pmos | source junction capacitance | 2.16 / 5.20 (20) | 1.60 / 3.45 (15) | 1.28 / 3.02 (7) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.42 / 10.95 (1137) | 1.22 / 10.62 (917) | 3.01 / 12.29 (1770) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.66 / 19.88 (996) | 5.27 / 21.35 (790) | 3.80 / 22.23 (1369) |
+| fast_1p32V_m40C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.83 / 14.21 (1073) | 2.78 / 12.71 (867) | 4.84 / 15.24 (1665) |
+| fast_1p32V_m40C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.43 / 7.54 (1520) | 1.81 / 7.55 (1224) | 1.52 / 4.48 (4131) |
+| fast_1p32V_m40C | sg13_lv_pmos | source-node capacitance at the switching points | 1.20 / 5.04 (1520) | 1.18 / 4.93 (1224) | 0.89 / 4.16 (4131) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 nA | 18.49 / 230.06 (1814) | 18.40 / 210.55 (1774) | 10.21 / 101.20 (711) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.43 / 23.88 (1501) | 3.52 / 28.53 (1458) | 2.19 / 10.51 (555) |
+| fast_1p32V_m55C | sg13_lv_nmos | gate capacitance Cgg | 4.54 / 11.89 (70) | 5.01 / 13.12 (60) | 2.99 / 6.55 (26) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 4.02 / 9.09 (70) | 4.12 / 8.54 (60) | 3.44 / 5.93 (26) |
+| fast_1p32V_m55C | sg13_lv_nmos | source junction capacitance | 2.85 / 5.97 (20) | 2.52 / 4.97 (15) | 1.83 / 3.31 (7) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.87 / 14.78 (814) | 3.08 / 15.48 (677) | 4.08 / 18.79 (1720) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 6.85 / 22.82 (617) | 6.46 / 20.28 (497) | 5.36 / 23.76 (1368) |
+| fast_1p32V_m55C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 7.54 / 21.44 (802) | 7.25 / 21.17 (672) | 8.69 / 25.68 (1742) |
+| fast_1p32V_m55C | sg13_lv_nmos | drain-node capacitance at the switching points | 2.50 / 6.96 (980) | 2.46 / 6.56 (808) | 3.18 / 8.07 (4304) |
+| fast_1p32V_m55C | sg13_lv_nmos | source-node capacitance at the switching points | 2.29 / 7.00 (980) | 2.23 / 6.83 (808) | 2.53 / 8.63 (4304) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 nA | 7.40 / 80.53 (1822) | 8.28 / 112.24 (1789) | 5.85 / 54.09 (718) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain current above 10 uA | 2.92 / 22.12 (1517) | 2.92 / 23.18 (1464) | 2.00 / 15.09 (568) |
+| fast_1p32V_m55C | sg13_lv_pmos | gate capacitance Cgg | 3.36 / 9.68 (70) | 3.14 / 7.12 (60) | 2.30 / 4.92 (26) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 2.84 / 6.82 (70) | 3.11 / 8.60 (60) | 2.26 / 5.08 (26) |
+| fast_1p32V_m55C | sg13_lv_pmos | source junction capacitance | 2.18 / 5.26 (20) | 1.61 / 3.48 (15) | 1.30 / 3.08 (7) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.61 / 9.41 (1118) | 1.31 / 9.25 (909) | 2.61 / 11.44 (1760) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.97 / 20.22 (967) | 5.40 / 23.85 (781) | 3.93 / 19.42 (1362) |
+| fast_1p32V_m55C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.90 / 13.97 (1053) | 2.87 / 12.55 (862) | 4.64 / 13.24 (1656) |
+| fast_1p32V_m55C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.43 / 7.36 (1503) | 1.82 / 7.69 (1219) | 1.53 / 4.58 (4145) |
+| fast_1p32V_m55C | sg13_lv_pmos | source-node capacitance at the switching points | 1.20 / 5.04 (1503) | 1.17 / 4.90 (1219) | 0.88 / 4.30 (4145) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 nA | 36.63 / 462.14 (1860) | 34.73 / 493.43 (1823) | 21.10 / 197.05 (732) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain current above 10 uA | 2.49 / 28.15 (1704) | 2.60 / 29.98 (1666) | 1.97 / 12.47 (659) |
+| fast_1p65V_m40C | sg13_lv_nmos | gate capacitance Cgg | 5.36 / 12.90 (70) | 4.98 / 10.73 (60) | 3.39 / 7.51 (26) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain-node capacitance Cdd | 3.53 / 7.61 (70) | 3.54 / 8.05 (60) | 2.92 / 4.56 (26) |
+| fast_1p65V_m40C | sg13_lv_nmos | source junction capacitance | 3.20 / 6.49 (20) | 3.23 / 6.09 (15) | 2.53 / 3.35 (7) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain current at the switching points above 1 uA | 1.91 / 8.37 (831) | 1.87 / 10.11 (657) | 5.63 / 25.16 (1980) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 4.65 / 13.99 (760) | 7.68 / 22.93 (628) | 6.17 / 28.32 (1874) |
+| fast_1p65V_m40C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 3.24 / 22.81 (820) | 3.09 / 14.06 (647) | 7.77 / 30.50 (1847) |
+| fast_1p65V_m40C | sg13_lv_nmos | drain-node capacitance at the switching points | 2.36 / 7.25 (990) | 2.57 / 8.31 (770) | 3.38 / 9.76 (4276) |
+| fast_1p65V_m40C | sg13_lv_nmos | source-node capacitance at the switching points | 2.47 / 7.75 (990) | 2.34 / 7.55 (770) | 2.79 / 9.59 (4276) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 nA | 8.61 / 62.72 (1871) | 8.60 / 52.15 (1832) | 8.49 / 51.76 (738) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain current above 10 uA | 3.64 / 30.89 (1707) | 3.73 / 40.56 (1663) | 3.17 / 20.45 (665) |
+| fast_1p65V_m40C | sg13_lv_pmos | gate capacitance Cgg | 3.36 / 7.91 (70) | 3.80 / 11.75 (60) | 2.12 / 5.82 (26) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain-node capacitance Cdd | 3.02 / 7.44 (70) | 2.94 / 7.21 (60) | 2.37 / 5.50 (26) |
+| fast_1p65V_m40C | sg13_lv_pmos | source junction capacitance | 2.39 / 5.78 (20) | 1.80 / 3.86 (15) | 1.42 / 3.32 (7) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.73 / 23.78 (1115) | 1.68 / 21.57 (900) | 6.61 / 27.98 (2058) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.18 / 18.56 (1126) | 3.48 / 22.60 (909) | 4.44 / 29.82 (1859) |
+| fast_1p65V_m40C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.54 / 19.66 (1088) | 2.55 / 24.45 (872) | 6.60 / 28.34 (1858) |
+| fast_1p65V_m40C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.68 / 7.08 (1502) | 1.54 / 6.96 (1210) | 1.75 / 5.13 (4152) |
+| fast_1p65V_m40C | sg13_lv_pmos | source-node capacitance at the switching points | 1.31 / 5.42 (1502) | 1.30 / 5.56 (1210) | 0.99 / 4.42 (4152) |
+| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 nA | 4.99 / 27.87 (1784) | 5.17 / 33.03 (1748) | 4.17 / 18.95 (692) |
+| slow_0p90V_125C | sg13_lv_nmos | drain current above 10 uA | 2.29 / 16.01 (947) | 2.39 / 15.86 (893) | 1.72 / 4.52 (302) |
+| slow_0p90V_125C | sg13_lv_nmos | gate capacitance Cgg | 2.92 / 7.56 (70) | 2.79 / 6.16 (60) | 1.83 / 4.83 (26) |
+| slow_0p90V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 3.00 / 6.31 (70) | 2.94 / 6.11 (60) | 2.32 / 4.12 (26) |
+| slow_0p90V_125C | sg13_lv_nmos | source junction capacitance | 1.92 / 4.64 (20) | 1.70 / 4.12 (15) | 1.65 / 2.70 (7) |
+| slow_0p90V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.83 / 11.15 (443) | 2.94 / 9.28 (356) | 2.65 / 5.34 (715) |
+| slow_0p90V_125C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 5.29 / 13.97 (295) | 6.00 / 13.78 (242) | 2.85 / 8.65 (1055) |
+| slow_0p90V_125C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 4.18 / 10.65 (446) | 4.29 / 8.78 (365) | 5.48 / 8.21 (640) |
+| slow_0p90V_125C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.27 / 3.59 (962) | 1.31 / 3.74 (765) | 1.48 / 2.72 (4005) |
+| slow_0p90V_125C | sg13_lv_nmos | source-node capacitance at the switching points | 1.34 / 4.28 (962) | 1.27 / 4.13 (765) | 1.48 / 3.91 (4005) |
+| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 nA | 3.25 / 21.02 (1813) | 3.21 / 16.64 (1779) | 3.07 / 13.34 (706) |
+| slow_0p90V_125C | sg13_lv_pmos | drain current above 10 uA | 1.70 / 13.54 (925) | 1.67 / 12.91 (859) | 1.19 / 3.62 (292) |
+| slow_0p90V_125C | sg13_lv_pmos | gate capacitance Cgg | 3.30 / 6.51 (70) | 3.26 / 6.72 (60) | 2.30 / 3.45 (26) |
+| slow_0p90V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 1.91 / 5.44 (70) | 1.98 / 4.64 (60) | 1.37 / 3.36 (26) |
+| slow_0p90V_125C | sg13_lv_pmos | source junction capacitance | 1.47 / 3.54 (20) | 1.18 / 2.60 (15) | 0.76 / 1.77 (7) |
+| slow_0p90V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.21 / 4.66 (712) | 1.28 / 3.75 (569) | 1.47 / 2.70 (688) |
+| slow_0p90V_125C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.49 / 14.36 (556) | 4.75 / 19.27 (454) | 2.18 / 10.67 (1037) |
+| slow_0p90V_125C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 3.00 / 7.23 (638) | 2.65 / 7.30 (533) | 3.42 / 5.47 (580) |
+| slow_0p90V_125C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.05 / 4.07 (1434) | 0.96 / 3.93 (1147) | 0.95 / 2.66 (3860) |
+| slow_0p90V_125C | sg13_lv_pmos | source-node capacitance at the switching points | 0.91 / 3.69 (1434) | 0.91 / 3.77 (1147) | 0.66 / 2.63 (3860) |
+| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 nA | 7.46 / 53.54 (1824) | 7.74 / 66.76 (1786) | 6.17 / 37.96 (712) |
+| slow_1p08V_125C | sg13_lv_nmos | drain current above 10 uA | 2.21 / 16.17 (1218) | 2.28 / 18.05 (1162) | 1.51 / 3.94 (424) |
+| slow_1p08V_125C | sg13_lv_nmos | gate capacitance Cgg | 3.44 / 8.01 (70) | 3.42 / 8.86 (60) | 2.23 / 5.44 (26) |
+| slow_1p08V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 3.09 / 6.35 (70) | 2.98 / 6.05 (60) | 2.39 / 4.16 (26) |
+| slow_1p08V_125C | sg13_lv_nmos | source junction capacitance | 2.16 / 4.91 (20) | 1.91 / 4.25 (15) | 1.63 / 2.80 (7) |
+| slow_1p08V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.21 / 10.74 (644) | 2.14 / 10.45 (519) | 1.91 / 4.74 (928) |
+| slow_1p08V_125C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 4.50 / 12.63 (397) | 4.47 / 9.10 (306) | 2.66 / 9.34 (1127) |
+| slow_1p08V_125C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 4.14 / 13.16 (672) | 3.63 / 12.80 (556) | 4.34 / 9.16 (988) |
+| slow_1p08V_125C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.46 / 3.53 (982) | 1.48 / 4.09 (787) | 1.77 / 3.12 (4179) |
+| slow_1p08V_125C | sg13_lv_nmos | source-node capacitance at the switching points | 1.67 / 5.29 (982) | 1.56 / 5.05 (787) | 1.93 / 4.98 (4179) |
+| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 nA | 4.37 / 26.17 (1847) | 4.32 / 22.38 (1808) | 4.26 / 19.87 (723) |
+| slow_1p08V_125C | sg13_lv_pmos | drain current above 10 uA | 1.95 / 14.17 (1198) | 1.92 / 16.47 (1144) | 1.31 / 6.50 (419) |
+| slow_1p08V_125C | sg13_lv_pmos | gate capacitance Cgg | 3.16 / 7.66 (70) | 3.06 / 6.05 (60) | 2.01 / 3.17 (26) |
+| slow_1p08V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 2.35 / 6.15 (70) | 2.27 / 5.72 (60) | 1.71 / 4.11 (26) |
+| slow_1p08V_125C | sg13_lv_pmos | source junction capacitance | 1.73 / 4.15 (20) | 1.34 / 2.95 (15) | 0.99 / 2.29 (7) |
+| slow_1p08V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.29 / 6.29 (971) | 1.28 / 5.12 (778) | 1.05 / 3.11 (923) |
+| slow_1p08V_125C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 3.32 / 15.31 (672) | 4.48 / 16.94 (521) | 2.37 / 10.17 (1142) |
+| slow_1p08V_125C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.37 / 7.04 (862) | 2.06 / 6.95 (717) | 3.25 / 8.68 (1054) |
+| slow_1p08V_125C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.15 / 4.93 (1496) | 1.11 / 4.85 (1207) | 1.20 / 3.47 (4087) |
+| slow_1p08V_125C | sg13_lv_pmos | source-node capacitance at the switching points | 1.01 / 4.11 (1496) | 1.01 / 4.08 (1207) | 0.80 / 3.34 (4087) |
+| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 nA | 7.72 / 51.60 (1852) | 7.93 / 58.87 (1815) | 6.20 / 40.70 (721) |
+| slow_1p08V_150C | sg13_lv_nmos | drain current above 10 uA | 2.23 / 15.31 (1249) | 2.22 / 17.19 (1200) | 1.45 / 4.35 (430) |
+| slow_1p08V_150C | sg13_lv_nmos | gate capacitance Cgg | 3.52 / 8.05 (70) | 3.45 / 8.29 (60) | 2.24 / 5.26 (26) |
+| slow_1p08V_150C | sg13_lv_nmos | drain-node capacitance Cdd | 3.03 / 6.04 (70) | 2.90 / 6.08 (60) | 2.32 / 3.95 (26) |
+| slow_1p08V_150C | sg13_lv_nmos | source junction capacitance | 2.11 / 4.90 (20) | 1.90 / 4.24 (15) | 1.59 / 2.74 (7) |
+| slow_1p08V_150C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.07 / 9.81 (701) | 2.07 / 9.83 (587) | 1.83 / 5.16 (1031) |
+| slow_1p08V_150C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 4.95 / 13.55 (433) | 4.44 / 10.91 (325) | 2.49 / 10.85 (1170) |
+| slow_1p08V_150C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 3.86 / 12.95 (711) | 3.45 / 12.98 (583) | 3.96 / 8.78 (1183) |
+| slow_1p08V_150C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.45 / 3.48 (989) | 1.44 / 3.78 (811) | 1.75 / 3.17 (4262) |
+| slow_1p08V_150C | sg13_lv_nmos | source-node capacitance at the switching points | 1.67 / 5.28 (989) | 1.57 / 5.11 (811) | 1.96 / 5.02 (4262) |
+| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 nA | 4.85 / 58.07 (1883) | 4.69 / 50.55 (1844) | 4.01 / 21.19 (733) |
+| slow_1p08V_150C | sg13_lv_pmos | drain current above 10 uA | 1.99 / 16.53 (1239) | 1.93 / 14.83 (1181) | 1.26 / 7.29 (432) |
+| slow_1p08V_150C | sg13_lv_pmos | gate capacitance Cgg | 3.25 / 7.92 (70) | 3.16 / 6.67 (60) | 2.10 / 3.31 (26) |
+| slow_1p08V_150C | sg13_lv_pmos | drain-node capacitance Cdd | 2.36 / 5.77 (70) | 2.32 / 6.06 (60) | 1.74 / 4.05 (26) |
+| slow_1p08V_150C | sg13_lv_pmos | source junction capacitance | 1.79 / 4.28 (20) | 1.39 / 3.04 (15) | 1.04 / 2.40 (7) |
+| slow_1p08V_150C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.23 / 6.19 (1040) | 1.17 / 5.30 (847) | 1.10 / 4.64 (1066) |
+| slow_1p08V_150C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 3.03 / 14.40 (696) | 4.34 / 14.98 (550) | 2.23 / 9.11 (1172) |
+| slow_1p08V_150C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.07 / 6.85 (886) | 1.93 / 7.46 (743) | 2.93 / 8.40 (1238) |
+| slow_1p08V_150C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.11 / 5.01 (1516) | 1.14 / 4.83 (1231) | 1.22 / 3.43 (4182) |
+| slow_1p08V_150C | sg13_lv_pmos | source-node capacitance at the switching points | 1.02 / 4.00 (1516) | 1.01 / 3.98 (1231) | 0.76 / 3.26 (4182) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 13.06 / 85.44 (1564) | 13.00 / 89.61 (1520) | 8.54 / 45.51 (591) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.77 / 17.32 (1009) | 3.97 / 17.98 (963) | 3.44 / 14.51 (346) |
+| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 4.06 / 11.52 (70) | 4.09 / 11.26 (60) | 2.13 / 4.64 (26) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 3.69 / 7.65 (70) | 3.50 / 7.40 (60) | 2.85 / 5.12 (26) |
+| slow_1p08V_m55C | sg13_lv_nmos | source junction capacitance | 1.90 / 4.73 (20) | 1.62 / 3.99 (15) | 1.54 / 2.79 (7) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 6.01 / 17.88 (434) | 5.74 / 17.26 (357) | 6.16 / 16.51 (751) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 8.52 / 26.67 (291) | 9.33 / 22.73 (248) | 6.94 / 19.76 (1016) |
+| slow_1p08V_m55C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 7.42 / 16.56 (447) | 8.41 / 25.42 (380) | 10.63 / 18.31 (768) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.88 / 6.44 (922) | 1.98 / 5.61 (738) | 2.18 / 4.60 (3835) |
+| slow_1p08V_m55C | sg13_lv_nmos | source-node capacitance at the switching points | 1.58 / 4.66 (922) | 1.48 / 4.65 (738) | 2.03 / 5.24 (3835) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 7.24 / 42.50 (1559) | 7.15 / 41.21 (1521) | 5.97 / 32.95 (597) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 uA | 2.87 / 26.12 (1000) | 2.78 / 19.41 (948) | 1.95 / 12.41 (351) |
+| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 3.44 / 6.38 (70) | 3.46 / 6.40 (60) | 2.33 / 3.46 (26) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 2.09 / 6.11 (70) | 2.32 / 5.85 (60) | 1.58 / 4.32 (26) |
+| slow_1p08V_m55C | sg13_lv_pmos | source junction capacitance | 1.31 / 3.50 (20) | 1.11 / 2.56 (15) | 0.59 / 1.43 (7) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 2.15 / 8.32 (687) | 2.17 / 7.16 (551) | 2.25 / 3.95 (721) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 7.99 / 29.06 (581) | 7.91 / 28.18 (462) | 4.89 / 18.65 (1007) |
+| slow_1p08V_m55C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 5.50 / 13.26 (626) | 5.09 / 13.47 (521) | 6.10 / 11.02 (838) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.19 / 4.31 (1349) | 1.13 / 4.89 (1076) | 0.84 / 3.00 (3718) |
+| slow_1p08V_m55C | sg13_lv_pmos | source-node capacitance at the switching points | 0.96 / 4.51 (1349) | 0.94 / 4.45 (1076) | 0.76 / 3.67 (3718) |
+| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 7.72 / 74.06 (1862) | 7.60 / 63.98 (1825) | 6.09 / 43.88 (728) |
+| slow_1p35V_125C | sg13_lv_nmos | drain current above 10 uA | 2.69 / 20.57 (1485) | 2.75 / 21.01 (1439) | 1.63 / 5.69 (544) |
+| slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 4.17 / 10.76 (70) | 4.09 / 9.60 (60) | 2.83 / 6.76 (26) |
+| slow_1p35V_125C | sg13_lv_nmos | drain-node capacitance Cdd | 3.09 / 7.49 (70) | 3.02 / 8.40 (60) | 2.41 / 4.69 (26) |
+| slow_1p35V_125C | sg13_lv_nmos | source junction capacitance | 2.36 / 5.50 (20) | 2.19 / 4.77 (15) | 1.81 / 3.04 (7) |
+| slow_1p35V_125C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.32 / 9.12 (835) | 2.54 / 9.20 (675) | 3.74 / 13.35 (1701) |
+| slow_1p35V_125C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 5.99 / 27.06 (563) | 9.30 / 28.64 (477) | 4.76 / 26.87 (1353) |
+| slow_1p35V_125C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 4.12 / 10.98 (802) | 3.98 / 10.78 (657) | 5.97 / 13.38 (1671) |
+| slow_1p35V_125C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.55 / 3.65 (1020) | 1.60 / 4.24 (819) | 2.09 / 4.63 (4370) |
+| slow_1p35V_125C | sg13_lv_nmos | source-node capacitance at the switching points | 1.59 / 5.34 (1020) | 1.48 / 4.91 (819) | 2.09 / 6.28 (4370) |
+| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 nA | 6.03 / 46.83 (1880) | 6.20 / 51.79 (1841) | 5.63 / 38.43 (737) |
+| slow_1p35V_125C | sg13_lv_pmos | drain current above 10 uA | 2.73 / 20.25 (1471) | 2.70 / 22.56 (1421) | 1.78 / 10.00 (541) |
+| slow_1p35V_125C | sg13_lv_pmos | gate capacitance Cgg | 3.48 / 9.47 (70) | 3.52 / 9.79 (60) | 2.10 / 4.01 (26) |
+| slow_1p35V_125C | sg13_lv_pmos | drain-node capacitance Cdd | 2.45 / 6.10 (70) | 2.63 / 6.55 (60) | 1.89 / 4.35 (26) |
+| slow_1p35V_125C | sg13_lv_pmos | source junction capacitance | 1.87 / 4.76 (20) | 1.46 / 3.34 (15) | 1.09 / 2.53 (7) |
+| slow_1p35V_125C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.23 / 11.38 (1160) | 1.11 / 10.03 (928) | 2.62 / 12.07 (1745) |
+| slow_1p35V_125C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 3.46 / 16.31 (871) | 4.19 / 13.83 (700) | 2.41 / 12.45 (1368) |
+| slow_1p35V_125C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 1.94 / 10.75 (1026) | 2.14 / 10.57 (830) | 3.91 / 15.04 (1587) |
+| slow_1p35V_125C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.25 / 5.43 (1559) | 1.44 / 5.43 (1246) | 1.23 / 3.76 (4285) |
+| slow_1p35V_125C | sg13_lv_pmos | source-node capacitance at the switching points | 1.08 / 4.06 (1559) | 1.08 / 4.18 (1246) | 0.77 / 3.52 (4285) |
+| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 nA | 7.07 / 54.95 (1771) | 7.43 / 54.35 (1734) | 5.40 / 32.26 (691) |
+| typ_1p00V_25C | sg13_lv_nmos | drain current above 10 uA | 2.72 / 18.79 (1131) | 2.66 / 16.12 (1082) | 2.31 / 7.56 (392) |
+| typ_1p00V_25C | sg13_lv_nmos | gate capacitance Cgg | 3.55 / 7.94 (70) | 3.55 / 10.23 (60) | 1.94 / 4.12 (26) |
+| typ_1p00V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 3.60 / 7.71 (70) | 3.56 / 7.45 (60) | 2.87 / 4.76 (26) |
+| typ_1p00V_25C | sg13_lv_nmos | source junction capacitance | 2.30 / 5.27 (20) | 1.97 / 4.40 (15) | 1.70 / 3.14 (7) |
+| typ_1p00V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 3.16 / 9.00 (507) | 3.16 / 9.42 (406) | 3.64 / 7.64 (815) |
+| typ_1p00V_25C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 8.85 / 23.25 (360) | 11.20 / 24.66 (281) | 5.78 / 24.42 (1064) |
+| typ_1p00V_25C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 4.50 / 10.71 (568) | 4.46 / 9.46 (457) | 5.38 / 10.27 (794) |
+| typ_1p00V_25C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.74 / 5.83 (963) | 1.77 / 5.43 (771) | 2.07 / 3.92 (4018) |
+| typ_1p00V_25C | sg13_lv_nmos | source-node capacitance at the switching points | 1.78 / 5.56 (963) | 1.67 / 5.35 (771) | 2.07 / 5.44 (4018) |
+| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 nA | 4.69 / 23.21 (1789) | 4.67 / 21.38 (1747) | 4.62 / 21.48 (700) |
+| typ_1p00V_25C | sg13_lv_pmos | drain current above 10 uA | 2.05 / 16.69 (1124) | 1.98 / 14.61 (1064) | 1.52 / 7.86 (396) |
+| typ_1p00V_25C | sg13_lv_pmos | gate capacitance Cgg | 2.95 / 6.11 (70) | 2.95 / 7.20 (60) | 1.93 / 2.79 (26) |
+| typ_1p00V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.29 / 6.51 (70) | 2.24 / 5.60 (60) | 1.70 / 4.29 (26) |
+| typ_1p00V_25C | sg13_lv_pmos | source junction capacitance | 1.62 / 4.02 (20) | 1.24 / 2.85 (15) | 0.92 / 2.16 (7) |
+| typ_1p00V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.63 / 5.88 (801) | 1.63 / 6.22 (636) | 1.45 / 3.60 (797) |
+| typ_1p00V_25C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.30 / 20.14 (630) | 5.05 / 19.62 (494) | 2.87 / 11.79 (1061) |
+| typ_1p00V_25C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 3.33 / 7.62 (765) | 2.99 / 7.47 (624) | 4.11 / 7.09 (870) |
+| typ_1p00V_25C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.15 / 4.38 (1469) | 1.08 / 5.08 (1163) | 1.15 / 3.35 (3909) |
+| typ_1p00V_25C | sg13_lv_pmos | source-node capacitance at the switching points | 0.99 / 4.37 (1469) | 0.98 / 4.33 (1163) | 0.84 / 3.47 (3909) |
+| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 nA | 11.78 / 113.16 (1813) | 11.49 / 84.65 (1774) | 8.59 / 73.40 (710) |
+| typ_1p20V_25C | sg13_lv_nmos | drain current above 10 uA | 2.83 / 20.04 (1372) | 2.77 / 18.45 (1325) | 2.21 / 6.62 (493) |
+| typ_1p20V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.40 / 11.40 (70) | 4.38 / 10.40 (60) | 2.75 / 5.13 (26) |
+| typ_1p20V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 3.39 / 7.72 (70) | 3.45 / 7.84 (60) | 2.78 / 4.64 (26) |
+| typ_1p20V_25C | sg13_lv_nmos | source junction capacitance | 2.50 / 5.67 (20) | 2.15 / 4.58 (15) | 1.67 / 3.33 (7) |
+| typ_1p20V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.60 / 10.70 (773) | 2.59 / 8.87 (621) | 3.05 / 12.23 (1545) |
+| typ_1p20V_25C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 5.75 / 17.18 (495) | 3.89 / 11.57 (388) | 3.34 / 14.26 (1231) |
+| typ_1p20V_25C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 5.13 / 17.38 (750) | 4.50 / 17.27 (601) | 5.38 / 12.95 (1526) |
+| typ_1p20V_25C | sg13_lv_nmos | drain-node capacitance at the switching points | 2.09 / 5.03 (979) | 2.09 / 4.97 (801) | 2.64 / 5.87 (4230) |
+| typ_1p20V_25C | sg13_lv_nmos | source-node capacitance at the switching points | 1.99 / 6.36 (979) | 1.85 / 5.91 (801) | 2.45 / 6.87 (4230) |
+| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 nA | 5.32 / 28.83 (1819) | 5.39 / 34.07 (1785) | 5.16 / 26.55 (715) |
+| typ_1p20V_25C | sg13_lv_pmos | drain current above 10 uA | 2.48 / 20.57 (1363) | 2.33 / 19.59 (1310) | 1.75 / 11.04 (500) |
+| typ_1p20V_25C | sg13_lv_pmos | gate capacitance Cgg | 3.23 / 9.01 (70) | 3.06 / 6.01 (60) | 2.11 / 4.31 (26) |
+| typ_1p20V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.63 / 6.23 (70) | 2.64 / 7.21 (60) | 1.97 / 4.40 (26) |
+| typ_1p20V_25C | sg13_lv_pmos | source junction capacitance | 1.76 / 4.35 (20) | 1.35 / 3.00 (15) | 0.98 / 2.32 (7) |
+| typ_1p20V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.48 / 8.70 (1097) | 1.31 / 7.83 (874) | 1.75 / 7.62 (1583) |
+| typ_1p20V_25C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 3.60 / 18.34 (792) | 4.46 / 16.57 (642) | 2.68 / 12.81 (1248) |
+| typ_1p20V_25C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.64 / 9.88 (976) | 2.39 / 8.40 (786) | 3.79 / 11.53 (1474) |
+| typ_1p20V_25C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.23 / 5.93 (1519) | 1.41 / 6.32 (1220) | 1.24 / 3.84 (4127) |
+| typ_1p20V_25C | sg13_lv_pmos | source-node capacitance at the switching points | 1.08 / 4.56 (1519) | 1.07 / 4.45 (1220) | 0.87 / 3.81 (4127) |
+| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 nA | 17.82 / 177.29 (1852) | 17.39 / 202.34 (1814) | 11.68 / 122.64 (726) |
+| typ_1p50V_25C | sg13_lv_nmos | drain current above 10 uA | 2.88 / 25.59 (1599) | 2.81 / 24.07 (1553) | 1.74 / 9.19 (592) |
+| typ_1p50V_25C | sg13_lv_nmos | gate capacitance Cgg | 4.55 / 10.09 (70) | 4.72 / 10.25 (60) | 3.10 / 5.31 (26) |
+| typ_1p50V_25C | sg13_lv_nmos | drain-node capacitance Cdd | 3.28 / 7.43 (70) | 3.21 / 8.26 (60) | 2.62 / 4.59 (26) |
+| typ_1p50V_25C | sg13_lv_nmos | source junction capacitance | 2.71 / 5.86 (20) | 2.61 / 5.24 (15) | 2.03 / 3.10 (7) |
+| typ_1p50V_25C | sg13_lv_nmos | drain current at the switching points above 1 uA | 2.23 / 10.71 (850) | 2.52 / 11.06 (700) | 4.26 / 18.96 (1900) |
+| typ_1p50V_25C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 5.95 / 26.81 (689) | 9.75 / 30.20 (582) | 6.61 / 29.49 (1522) |
+| typ_1p50V_25C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 4.24 / 17.65 (840) | 3.99 / 14.38 (690) | 6.63 / 21.66 (1830) |
+| typ_1p50V_25C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.95 / 6.07 (1006) | 2.04 / 5.88 (817) | 2.61 / 7.00 (4391) |
+| typ_1p50V_25C | sg13_lv_nmos | source-node capacitance at the switching points | 1.85 / 6.27 (1006) | 1.78 / 5.97 (817) | 2.31 / 7.61 (4391) |
+| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 nA | 7.43 / 77.34 (1862) | 7.15 / 57.74 (1821) | 6.75 / 43.42 (731) |
+| typ_1p50V_25C | sg13_lv_pmos | drain current above 10 uA | 3.27 / 30.18 (1587) | 3.16 / 24.10 (1546) | 2.24 / 16.71 (602) |
+| typ_1p50V_25C | sg13_lv_pmos | gate capacitance Cgg | 3.32 / 8.49 (70) | 3.57 / 10.99 (60) | 1.90 / 5.01 (26) |
+| typ_1p50V_25C | sg13_lv_pmos | drain-node capacitance Cdd | 2.67 / 6.82 (70) | 2.77 / 6.13 (60) | 2.06 / 4.95 (26) |
+| typ_1p50V_25C | sg13_lv_pmos | source junction capacitance | 1.95 / 5.03 (20) | 1.52 / 3.45 (15) | 1.12 / 2.64 (7) |
+| typ_1p50V_25C | sg13_lv_pmos | drain current at the switching points above 1 uA | 1.45 / 16.29 (1156) | 1.36 / 14.78 (939) | 4.23 / 18.00 (1909) |
+| typ_1p50V_25C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 4.22 / 18.23 (1062) | 3.95 / 12.70 (865) | 3.31 / 20.22 (1506) |
+| typ_1p50V_25C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.29 / 14.51 (1081) | 2.38 / 12.26 (885) | 5.29 / 20.77 (1736) |
+| typ_1p50V_25C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.45 / 5.85 (1551) | 1.50 / 6.57 (1246) | 1.38 / 4.21 (4242) |
+| typ_1p50V_25C | sg13_lv_pmos | source-node capacitance at the switching points | 1.18 / 4.84 (1551) | 1.17 / 4.81 (1246) | 0.89 / 4.07 (4242) |
 ## 3 Playback
 
 The playback bench is `python -m dacorner playback --cell CELL`, one
@@ -213,41 +306,40 @@ share of 5 % or 2 ps, whichever is larger. The slow-input bench,
 (README section 1), takes two points in the last slew interval and the
 first load interval of the same grid, where the delay is a few ps of a ramp
 several ns long and is set by the balance of the cell's pull-up and
-pull-down currents near its switching threshold. It runs them in every side
-state of each arc, five for o21ai_1 and 64 for mux4_1, with PSP and with the
-fitted model in ngspice and in the solver (`reports/solver.md`), and rates
-the fitted model against PSP as the playback bench does, in its own
-`delay_excess` and `slew_excess` rows.
+pull-down currents near its switching threshold and by how far the output
+lags its transfer curve. It runs them in every side state of each arc, five
+for o21ai_1 and 64 for mux4_1, with PSP and with the fitted model in
+ngspice and in the solver (`reports/solver.md`), and rates the fitted model
+against PSP as the playback bench does, in its own `delay_excess` and
+`slew_excess` rows.
 
-The figures of this section were made on the tree of commit aebd585, with
-its fits and model, by two runs. Run A is `signoff run
-signoff/dacorner.toml --only spec`, made before that commit's corner lists
-were set, when the playback rows of the spread points left out
-slow_1p08V_m55C and the slow-input rows held every corner. Its bench logs
+The figures of this section were made on the tree of this document's
+commit, with its fits and model, by two runs. Run A is `signoff run
+signoff/dacorner.toml --only spec`, made when the playback rows of the
+spread points held the five corners typ_1p20V_25C, slow_1p08V_125C,
+typ_1p00V_25C, slow_0p90V_125C and slow_1p08V_150C and the slow-input and
+solver benches ran at every corner for their numerics rows. Its bench logs
 are `build/signoff/dacorner/spec/BENCH/CORNER/command.log`. Run B is
 `signoff sim signoff/dacorner.toml playback_CELL --corner CORNER` for every
-cell at typ_1p50V_25C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C,
-slow_1p08V_m55C and fast_1p32V_m55C. At the five of these corners that run
-A also holds, its figures equal those of run B.
+cell at the six other corners.
 
 The worst figure of every cell at every corner at the spread points is
-given in the following table, as delay / slew, from run A at typ_1p20V_25C,
-slow_1p08V_125C, typ_1p00V_25C, slow_0p90V_125C and slow_1p08V_150C and from
-run B at the other six corners.
+given in the following table, as delay / slew, from run A at the five
+corners and from run B at the six others.
 
 | Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.25 / 0.52 | 0.39 / 0.60 | 0.39 / 0.47 | 0.58 / 0.58 | 0.34 / 0.67 | 0.31 / 0.63 | 0.40 / 0.49 | 0.15 / 0.11 |
-| typ_1p50V_25C | 0.17 / 0.24 | 0.27 / 0.28 | 0.26 / 0.31 | 0.63 / 0.39 | 0.29 / 0.28 | 0.26 / 0.30 | 0.26 / 0.32 | 0.22 / 0.13 |
-| slow_1p08V_125C | 0.25 / 0.24 | 0.36 / 0.32 | 0.26 / 0.32 | 0.52 / 0.39 | 0.42 / 0.35 | 0.16 / 0.29 | 0.29 / 0.32 | 0.14 / 0.10 |
-| slow_1p35V_125C | 0.20 / 0.30 | 0.28 / 0.31 | 0.28 / 0.32 | 0.55 / 0.39 | 0.30 / 0.38 | 0.20 / 0.47 | 0.29 / 0.32 | 0.18 / 0.17 |
-| fast_1p32V_m40C | 0.20 / 0.40 | 0.34 / 0.49 | 0.35 / 0.50 | 0.65 / 0.82 | 0.32 / 0.44 | 0.32 / 0.46 | 0.35 / 0.50 | 0.16 / 0.11 |
-| fast_1p65V_m40C | 0.15 / 0.27 | 0.28 / 0.21 | 0.29 / 0.16 | 0.63 / 0.34 | 0.32 / 0.26 | 0.23 / 0.17 | 0.21 / 0.15 | 0.34 / 0.14 |
-| typ_1p00V_25C | 0.18 / 0.19 | 0.36 / 0.32 | 0.19 / 0.21 | 0.59 / 0.40 | 0.47 / 0.34 | 0.37 / 0.26 | 0.28 / 0.25 | 0.18 / 0.08 |
-| slow_0p90V_125C | 0.25 / 0.13 | 0.38 / 0.20 | 0.22 / 0.15 | 0.53 / 0.37 | 0.44 / 0.28 | 0.31 / 0.15 | 0.28 / 0.18 | 0.19 / 0.19 |
-| slow_1p08V_150C | 0.22 / 0.26 | 0.36 / 0.31 | 0.24 / 0.31 | 0.51 / 0.36 | 0.41 / 0.35 | 0.16 / 0.36 | 0.28 / 0.31 | 0.15 / 0.11 |
-| slow_1p08V_m55C | 0.21 / 0.24 | 0.73 / 0.36 | 0.28 / 0.33 | 0.91 / 1.04 | 0.97 / 0.38 | 0.34 / 0.28 | 0.23 / 0.31 | 0.20 / 0.08 |
-| fast_1p32V_m55C | 0.24 / 0.46 | 0.39 / 0.56 | 0.40 / 0.57 | 0.77 / 0.95 | 0.37 / 0.50 | 0.37 / 0.51 | 0.40 / 0.58 | 0.20 / 0.13 |
+| typ_1p20V_25C | 0.16 / 0.20 | 0.45 / 0.45 | 0.43 / 0.46 | 0.57 / 0.50 | 0.51 / 0.41 | 0.26 / 0.40 | 0.44 / 0.45 | 0.23 / 0.21 |
+| typ_1p50V_25C | 0.24 / 0.29 | 0.35 / 0.26 | 0.31 / 0.23 | 0.58 / 0.27 | 0.40 / 0.21 | 0.21 / 0.23 | 0.28 / 0.22 | 0.24 / 0.27 |
+| slow_1p08V_125C | 0.21 / 0.21 | 0.37 / 0.39 | 0.35 / 0.39 | 0.46 / 0.42 | 0.41 / 0.29 | 0.19 / 0.20 | 0.37 / 0.39 | 0.21 / 0.22 |
+| slow_1p35V_125C | 0.16 / 0.21 | 0.32 / 0.37 | 0.27 / 0.34 | 0.52 / 0.33 | 0.39 / 0.26 | 0.19 / 0.35 | 0.30 / 0.34 | 0.18 / 0.25 |
+| fast_1p32V_m40C | 0.31 / 0.28 | 0.38 / 0.28 | 0.31 / 0.24 | 0.59 / 0.60 | 0.49 / 0.27 | 0.24 / 0.29 | 0.27 / 0.24 | 0.29 / 0.21 |
+| fast_1p65V_m40C | 0.37 / 0.38 | 0.39 / 0.17 | 0.45 / 0.17 | 0.67 / 0.35 | 0.36 / 0.18 | 0.20 / 0.15 | 0.33 / 0.11 | 0.40 / 0.26 |
+| typ_1p00V_25C | 0.25 / 0.17 | 0.35 / 0.30 | 0.27 / 0.24 | 0.45 / 0.40 | 0.44 / 0.32 | 0.39 / 0.27 | 0.41 / 0.28 | 0.29 / 0.18 |
+| slow_0p90V_125C | 0.21 / 0.11 | 0.33 / 0.23 | 0.23 / 0.21 | 0.27 / 0.23 | 0.40 / 0.25 | 0.33 / 0.10 | 0.35 / 0.21 | 0.22 / 0.23 |
+| slow_1p08V_150C | 0.18 / 0.20 | 0.36 / 0.35 | 0.31 / 0.35 | 0.50 / 0.35 | 0.41 / 0.27 | 0.19 / 0.22 | 0.36 / 0.36 | 0.19 / 0.23 |
+| slow_1p08V_m55C | 0.27 / 0.20 | 0.66 / 0.48 | 0.36 / 0.44 | 0.87 / 0.97 | 0.82 / 0.41 | 0.32 / 0.28 | 0.38 / 0.20 | 0.28 / 0.27 |
+| fast_1p32V_m55C | 0.30 / 0.28 | 0.40 / 0.31 | 0.32 / 0.28 | 0.67 / 0.79 | 0.51 / 0.32 | 0.27 / 0.33 | 0.26 / 0.28 | 0.28 / 0.22 |
 
 The worst figure of every cell at every corner at the slow-input points,
 `delay_excess` / `slew_excess` of the `slow_CELL` benches in run A, is
@@ -255,46 +347,70 @@ given in the following table.
 
 | Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.22 / 0.57 | 0.41 / 0.38 | 0.35 / 0.27 | 0.62 / 0.61 | 0.89 / 0.28 | 0.49 / 0.61 | 0.36 / 0.27 | 0.37 / 0.46 |
-| typ_1p50V_25C | 0.21 / 0.33 | 0.68 / 0.36 | 0.47 / 0.32 | 1.44 / 0.94 | 0.93 / 0.43 | 0.39 / 1.00 | 0.52 / 0.40 | 0.55 / 0.35 |
-| slow_1p08V_125C | 0.17 / 0.33 | 0.24 / 0.27 | 0.25 / 0.22 | 0.63 / 0.14 | 0.33 / 0.31 | 0.15 / 0.10 | 0.20 / 0.16 | 0.36 / 0.40 |
-| slow_1p35V_125C | 0.27 / 0.45 | 0.58 / 0.32 | 0.42 / 0.32 | 1.18 / 0.34 | 1.53 / 0.26 | 0.43 / 0.65 | 0.39 / 0.37 | 0.34 / 0.19 |
-| fast_1p32V_m40C | 0.24 / 0.51 | 0.73 / 0.31 | 0.62 / 0.35 | 0.83 / 1.11 | 2.13 / 0.22 | 0.43 / 0.99 | 0.51 / 0.41 | 0.80 / 0.44 |
-| fast_1p65V_m40C | 0.32 / 0.66 | 0.95 / 0.37 | 0.82 / 0.46 | 1.94 / 1.04 | 0.27 / 0.43 | 0.54 / 0.66 | 0.66 / 0.26 | 0.96 / 0.65 |
-| typ_1p00V_25C | 0.21 / 0.47 | 0.30 / 0.39 | 0.23 / 0.47 | 0.40 / 0.24 | 0.46 / 0.45 | 0.25 / 0.35 | 0.18 / 0.32 | 0.32 / 0.61 |
-| slow_0p90V_125C | 0.19 / 0.38 | 0.21 / 0.38 | 0.17 / 0.44 | 0.26 / 0.46 | 0.32 / 0.50 | 0.34 / 0.21 | 0.03 / 0.36 | 0.28 / 0.43 |
-| slow_1p08V_150C | 0.17 / 0.29 | 0.26 / 0.29 | 0.28 / 0.18 | 0.70 / 0.18 | 0.37 / 0.40 | 0.20 / 0.24 | 0.23 / 0.16 | 0.35 / 0.32 |
-| slow_1p08V_m55C | 0.22 / 0.68 | 0.74 / 1.56 | 0.25 / 0.62 | 0.58 / 0.78 | 0.84 / 1.18 | 0.89 / 0.96 | 0.20 / 0.87 | 0.25 / 0.71 |
-| fast_1p32V_m55C | 0.22 / 0.52 | 0.53 / 0.34 | 0.61 / 0.36 | 0.72 / 1.15 | 2.00 / 0.16 | 0.47 / 0.97 | 0.46 / 0.42 | 0.81 / 0.42 |
+| typ_1p20V_25C | 0.35 / 0.81 | 0.53 / 0.29 | 0.46 / 0.58 | 0.47 / 0.22 | 0.80 / 0.30 | 0.60 / 0.33 | 0.38 / 0.26 | 0.49 / 0.96 |
+| typ_1p50V_25C | 0.34 / 0.66 | 0.55 / 0.20 | 0.63 / 0.53 | 0.88 / 0.37 | 0.48 / 0.34 | 0.68 / 0.57 | 0.73 / 0.22 | 0.66 / 0.80 |
+| slow_1p08V_125C | 0.30 / 0.52 | 0.25 / 0.25 | 0.34 / 0.42 | 0.55 / 0.34 | 0.22 / 0.35 | 0.22 / 0.20 | 0.26 / 0.21 | 0.48 / 0.67 |
+| slow_1p35V_125C | 0.28 / 0.60 | 0.47 / 0.30 | 0.38 / 0.41 | 0.95 / 0.37 | 0.90 / 0.25 | 0.47 / 0.46 | 0.34 / 0.24 | 0.37 / 0.65 |
+| fast_1p32V_m40C | 0.40 / 0.96 | 0.87 / 0.29 | 0.77 / 0.79 | 0.92 / 0.47 | 1.74 / 0.21 | 0.28 / 0.41 | 0.73 / 0.12 | 0.90 / 1.11 |
+| fast_1p65V_m40C | 0.64 / 0.91 | 0.63 / 0.28 | 1.12 / 0.63 | 0.72 / 0.50 | 0.95 / 0.42 | 1.29 / 0.46 | 1.17 / 0.21 | 1.20 / 0.85 |
+| typ_1p00V_25C | 0.38 / 0.66 | 0.34 / 0.33 | 0.39 / 0.57 | 0.21 / 0.13 | 0.33 / 0.37 | 0.18 / 0.36 | 0.27 / 0.34 | 0.49 / 0.81 |
+| slow_0p90V_125C | 0.27 / 0.61 | 0.19 / 0.48 | 0.30 / 0.47 | 0.21 / 0.51 | 0.20 / 0.48 | 0.23 / 0.27 | 0.22 / 0.40 | 0.38 / 0.66 |
+| slow_1p08V_150C | 0.28 / 0.49 | 0.25 / 0.35 | 0.35 / 0.38 | 0.64 / 0.35 | 0.24 / 0.44 | 0.25 / 0.11 | 0.29 / 0.23 | 0.45 / 0.62 |
+| slow_1p08V_m55C | 0.35 / 1.07 | 0.76 / 1.31 | 0.41 / 0.92 | 0.60 / 0.43 | 0.83 / 1.03 | 0.77 / 0.84 | 0.28 / 0.78 | 0.41 / 1.11 |
+| fast_1p32V_m55C | 0.40 / 1.01 | 0.73 / 0.34 | 0.76 / 0.81 | 0.73 / 0.49 | 1.80 / 0.29 | 0.41 / 0.41 | 0.49 / 0.13 | 0.91 / 1.12 |
 
-The playback rows of both benches hold the five corners typ_1p20V_25C,
-slow_1p08V_125C, typ_1p00V_25C, slow_0p90V_125C and slow_1p08V_150C. There
-the worst figure is 0.67 at the spread points and 0.89 at the slow-input
-points, both nor4_2 at typ_1p20V_25C. At each of the six other corners the
-slow-input points miss, with 12 figures past 1 in all, among them the slew
-of inv_8 at typ_1p50V_25C, 1.0012, which the table shows as 1.00. The
-spread points pass at those corners but for the slew of o21ai_1 at
-slow_1p08V_m55C. The six corners stand in `signoff/pending` as
-`miss:playback/CORNER` with the worst slow-input case of each, given in the
-following table as the pending rows give it.
+The spread points meet the bound at every corner, 0.97 at worst, the slew
+of o21ai_1 at slow_1p08V_m55C. Its case, B1 to Y with A1 low and A2 high,
+input rise at 0.075 ns and 0.12 pF, was 1.04 with the fits of aebd585, and
+`test_o21ai_stack_slew_within_the_bound` in `tests/test_fit.py` holds it
+within the bound. The slow-input points meet the bound at seven corners,
+0.96 at worst, buf_1 slew at typ_1p20V_25C, and the slow-input rows hold
+those seven. The playback rows of the spread points hold the five corners
+above, since the playback benches would run at two more corners for
+typ_1p50V_25C and slow_1p35V_125C and the CI run on 2 cores has little
+time left (`reports/ci_budget.md`). At the four other corners the
+slow-input points miss, with 17 figures past 1 in all. Each of these
+corners stands in `signoff/pending` as `miss:playback/CORNER` with its
+worst slow-input case, given in the following table as the pending rows
+give it.
 
 | Corner | Worst slow-input case | Fitted | PSP | Figure |
 |---|---|---|---|---|
-| typ_1p50V_25C | o21ai_1 A2 to Y with A1 low and B1 high, input rise at 2.43 ns and 1.18 fF, delay | -10.97 ps | -8.09 ps | 1.44 |
-| slow_1p35V_125C | nor4_2 D to Y with A, B and C low, input rise at 2.43 ns and 1.72 fF, delay | 10.77 ps | 13.84 ps | 1.53 |
-| fast_1p32V_m40C | nor4_2 D to Y with A, B and C low, input rise at 2.43 ns and 1.72 fF, delay | 13.55 ps | 17.81 ps | 2.13 |
-| fast_1p65V_m40C | o21ai_1 A1 to Y with A2 low and B1 high, input rise at 2.43 ns and 1.18 fF, delay | 11.38 ps | 15.26 ps | 1.94 |
-| slow_1p08V_m55C | a221oi_1 A1 to Y with A2 high and B1, B2 and C1 low, input fall at 2.352 ns and 2.4 fF, slew | 263.06 ps | 244.02 ps | 1.56 |
-| fast_1p32V_m55C | nor4_2 D to Y with A, B and C low, input rise at 2.352 ns and 2.43 fF, delay | 38.88 ps | 43.21 ps | 2.00 |
+| fast_1p32V_m40C | nor4_2 D to Y with A, B and C low, input rise at 2.43 ns and 1.72 fF, delay | 14.33 ps | 17.81 ps | 1.74 |
+| fast_1p65V_m40C | inv_8 A to Y, input fall at 2.352 ns and 2.45 fF, delay | 30.05 ps | 32.64 ps | 1.29 |
+| slow_1p08V_m55C | a221oi_1 A1 to Y with A2 high and B1, B2 and C1 low, input fall at 2.352 ns and 2.4 fF, slew | 260.05 ps | 244.02 ps | 1.31 |
+| fast_1p32V_m55C | nor4_2 D to Y with A, B and C low, input rise at 2.352 ns and 2.43 fF, delay | 39.32 ps | 43.21 ps | 1.80 |
 
-The one spread-point miss, at slow_1p08V_m55C, is o21ai_1 B1 to Y with
-A1 low and A2 high, input rise at 0.075 ns and 0.12 pF. There
-`signoff sim signoff/dacorner.toml playback_o21ai_1 --corner slow_1p08V_m55C`,
-run on commit aebd585, gives a slew of 1,043.36 ps fitted against
-991.65 ps (1.043) and a delay of 855.49 ps against 818.11 ps (0.914). The
-strict expected failure `test_o21ai_stack_slew_within_the_bound` in
-`tests/test_fit.py` holds that case, and its reason gives it as 1043.4 ps
-fitted against 991.6 ps, 1.04 times 5 % or 2 ps. No bound is widened.
+With the fits of aebd585 these figures were 2.13, 1.94, 1.56 and 2.00, and
+typ_1p50V_25C and slow_1p35V_125C missed with 1.44 and 1.53.
+
+The benches `case_CELL_PIN` of `signoff/dacorner.toml` run the slow-input
+bench on the seven side states that met the bound with the fits of dc21387
+and missed it with those of aebd585, each at the corners where that
+happened. Their worst figures over the bench's two points are given in the
+following table, from run A and from the same benches run on the fits of
+aebd585.
+
+| Bench | Corner | Quantity | aebd585 | This commit |
+|---|---|---|---|---|
+| case_o21ai_1_a1, A1 with A2 low and B1 high | fast_1p65V_m40C | delay | 1.94 | 0.44 |
+| case_o21ai_1_a1 | typ_1p50V_25C | delay | 1.20 | 0.30 |
+| case_o21ai_1_a2, A2 with A1 low and B1 high | typ_1p50V_25C | delay | 1.44 | 0.88 |
+| case_o21ai_1_a2 | slow_1p35V_125C | delay | 1.18 | 0.95 |
+| case_a221oi_1_a1, A1 with A2 high and B1, B2 and C1 low | slow_1p08V_m55C | slew | 1.56 | 1.31 |
+| case_a221oi_1_a2, A2 with A1 high and B1, B2 and C1 low | slow_1p08V_m55C | slew | 1.39 | 1.10 |
+| case_a221oi_1_a1_b2, A1 with A2 and B2 high and B1 and C1 low | slow_1p08V_m55C | slew | 1.22 | 0.93 |
+
+Five of the seven meet the bound. The two a221oi_1 states at
+slow_1p08V_m55C miss and stand in `signoff/pending` as
+`miss:playback_case/...`, with stretch rows that gate nothing while they
+miss. The repair of the fitted models took nine slow-input figures at the
+four missing corners past the bound that had met it with the fits of
+aebd585, the buf_1 slew at fast_1p32V_m40C, slow_1p08V_m55C and
+fast_1p32V_m55C, the delay of buf_1, inv_8, nand2_1 and xnor2_1 at
+fast_1p65V_m40C and the mux4_1 slew at slow_1p08V_m55C and fast_1p32V_m55C.
+Each stands in `signoff/pending` as `miss:refit/CELL/CORNER` with a stretch
+row `refit_slow_CELL_QUANTITY`.
 
 The switching points of the fit come from the same eight cells and their
 side states, near the slow-input points (section 1), so the slow-input
@@ -309,120 +425,121 @@ that level. Mid-rail holds the output at VDD/2 and the switching input of
 the first sensitising arc at VDD/2, with its side inputs at their levels.
 The following table was made by `python -m dacorner node` with every corner
 of the locked list and the cells inv_8, nor4_2 and o21ai_1 on the tree of
-commit aebd585, with its fits (run C).
+this document's commit, with its fits (run C).
 
 | Corner | Cell | Bias | PSP (fF) | Fitted (fF) | Error (%) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_8 | high | 10.88 | 10.73 | -1.4 |
-| typ_1p20V_25C | sg13g2_inv_8 | mid-rail | 8.78 | 9.00 | +2.5 |
-| typ_1p20V_25C | sg13g2_inv_8 | low | 9.68 | 10.09 | +4.2 |
-| typ_1p20V_25C | sg13g2_nor4_2 | high | 10.09 | 9.77 | -3.1 |
-| typ_1p20V_25C | sg13g2_nor4_2 | mid-rail | 9.14 | 9.05 | -0.9 |
-| typ_1p20V_25C | sg13g2_nor4_2 | low | 5.91 | 5.92 | +0.1 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | high | 4.26 | 3.99 | -6.4 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | mid-rail | 4.55 | 4.38 | -3.8 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | low | 3.37 | 3.25 | -3.8 |
-| typ_1p50V_25C | sg13g2_inv_8 | high | 10.73 | 10.54 | -1.8 |
-| typ_1p50V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 8.92 | +1.4 |
-| typ_1p50V_25C | sg13g2_inv_8 | low | 9.51 | 9.76 | +2.6 |
-| typ_1p50V_25C | sg13g2_nor4_2 | high | 9.93 | 9.73 | -2.0 |
-| typ_1p50V_25C | sg13g2_nor4_2 | mid-rail | 10.14 | 10.25 | +1.2 |
-| typ_1p50V_25C | sg13g2_nor4_2 | low | 5.87 | 5.87 | -0.0 |
-| typ_1p50V_25C | sg13g2_o21ai_1 | high | 4.23 | 3.95 | -6.6 |
-| typ_1p50V_25C | sg13g2_o21ai_1 | mid-rail | 5.07 | 4.98 | -1.7 |
-| typ_1p50V_25C | sg13g2_o21ai_1 | low | 3.32 | 3.17 | -4.4 |
-| slow_1p08V_125C | sg13g2_inv_8 | high | 11.05 | 10.96 | -0.8 |
-| slow_1p08V_125C | sg13g2_inv_8 | mid-rail | 8.83 | 9.04 | +2.4 |
-| slow_1p08V_125C | sg13g2_inv_8 | low | 9.86 | 10.05 | +1.9 |
-| slow_1p08V_125C | sg13g2_nor4_2 | high | 10.27 | 10.03 | -2.3 |
-| slow_1p08V_125C | sg13g2_nor4_2 | mid-rail | 8.71 | 8.53 | -2.1 |
-| slow_1p08V_125C | sg13g2_nor4_2 | low | 6.03 | 6.03 | -0.1 |
-| slow_1p08V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.12 | -5.5 |
-| slow_1p08V_125C | sg13g2_o21ai_1 | mid-rail | 4.38 | 4.25 | -3.0 |
-| slow_1p08V_125C | sg13g2_o21ai_1 | low | 3.49 | 3.37 | -3.4 |
-| slow_1p35V_125C | sg13g2_inv_8 | high | 10.94 | 10.76 | -1.6 |
-| slow_1p35V_125C | sg13g2_inv_8 | mid-rail | 8.78 | 8.93 | +1.8 |
-| slow_1p35V_125C | sg13g2_inv_8 | low | 9.72 | 9.89 | +1.8 |
-| slow_1p35V_125C | sg13g2_nor4_2 | high | 10.15 | 9.95 | -1.9 |
-| slow_1p35V_125C | sg13g2_nor4_2 | mid-rail | 9.78 | 9.80 | +0.2 |
-| slow_1p35V_125C | sg13g2_nor4_2 | low | 6.00 | 5.99 | -0.1 |
-| slow_1p35V_125C | sg13g2_o21ai_1 | high | 4.35 | 4.08 | -6.1 |
-| slow_1p35V_125C | sg13g2_o21ai_1 | mid-rail | 4.93 | 4.84 | -1.8 |
-| slow_1p35V_125C | sg13g2_o21ai_1 | low | 3.44 | 3.31 | -4.0 |
-| fast_1p32V_m40C | sg13g2_inv_8 | high | 10.83 | 10.69 | -1.4 |
-| fast_1p32V_m40C | sg13g2_inv_8 | mid-rail | 8.87 | 9.10 | +2.6 |
-| fast_1p32V_m40C | sg13g2_inv_8 | low | 9.59 | 10.02 | +4.5 |
-| fast_1p32V_m40C | sg13g2_nor4_2 | high | 10.01 | 9.69 | -3.2 |
-| fast_1p32V_m40C | sg13g2_nor4_2 | mid-rail | 9.79 | 9.81 | +0.2 |
-| fast_1p32V_m40C | sg13g2_nor4_2 | low | 5.87 | 5.91 | +0.8 |
-| fast_1p32V_m40C | sg13g2_o21ai_1 | high | 4.22 | 3.94 | -6.5 |
-| fast_1p32V_m40C | sg13g2_o21ai_1 | mid-rail | 4.90 | 4.78 | -2.4 |
-| fast_1p32V_m40C | sg13g2_o21ai_1 | low | 3.30 | 3.16 | -4.3 |
-| fast_1p65V_m40C | sg13g2_inv_8 | high | 10.65 | 10.48 | -1.6 |
-| fast_1p65V_m40C | sg13g2_inv_8 | mid-rail | 8.95 | 9.02 | +0.7 |
-| fast_1p65V_m40C | sg13g2_inv_8 | low | 9.40 | 9.63 | +2.5 |
-| fast_1p65V_m40C | sg13g2_nor4_2 | high | 9.82 | 9.61 | -2.2 |
-| fast_1p65V_m40C | sg13g2_nor4_2 | mid-rail | 10.36 | 10.56 | +2.0 |
-| fast_1p65V_m40C | sg13g2_nor4_2 | low | 5.82 | 5.82 | +0.1 |
-| fast_1p65V_m40C | sg13g2_o21ai_1 | high | 4.18 | 3.92 | -6.3 |
-| fast_1p65V_m40C | sg13g2_o21ai_1 | mid-rail | 5.27 | 5.21 | -1.1 |
-| fast_1p65V_m40C | sg13g2_o21ai_1 | low | 3.24 | 3.08 | -4.9 |
-| typ_1p00V_25C | sg13g2_inv_8 | high | 10.97 | 10.88 | -0.8 |
-| typ_1p00V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 9.02 | +2.5 |
-| typ_1p00V_25C | sg13g2_inv_8 | low | 9.79 | 10.17 | +3.9 |
-| typ_1p00V_25C | sg13g2_nor4_2 | high | 10.18 | 9.91 | -2.6 |
-| typ_1p00V_25C | sg13g2_nor4_2 | mid-rail | 8.02 | 7.71 | -3.9 |
-| typ_1p00V_25C | sg13g2_nor4_2 | low | 5.94 | 5.95 | +0.1 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | high | 4.27 | 4.02 | -5.7 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | mid-rail | 3.96 | 3.74 | -5.6 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | low | 3.41 | 3.28 | -3.7 |
-| slow_0p90V_125C | sg13g2_inv_8 | high | 11.10 | 11.07 | -0.2 |
-| slow_0p90V_125C | sg13g2_inv_8 | mid-rail | 8.89 | 9.10 | +2.3 |
-| slow_0p90V_125C | sg13g2_inv_8 | low | 9.94 | 10.11 | +1.7 |
-| slow_0p90V_125C | sg13g2_nor4_2 | high | 10.32 | 10.14 | -1.7 |
-| slow_0p90V_125C | sg13g2_nor4_2 | mid-rail | 7.84 | 7.58 | -3.3 |
-| slow_0p90V_125C | sg13g2_nor4_2 | low | 6.05 | 6.06 | +0.0 |
-| slow_0p90V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.15 | -4.7 |
-| slow_0p90V_125C | sg13g2_o21ai_1 | mid-rail | 3.91 | 3.79 | -3.1 |
-| slow_0p90V_125C | sg13g2_o21ai_1 | low | 3.52 | 3.39 | -3.5 |
-| slow_1p08V_150C | sg13g2_inv_8 | high | 11.11 | 11.00 | -0.9 |
-| slow_1p08V_150C | sg13g2_inv_8 | mid-rail | 8.85 | 9.07 | +2.5 |
-| slow_1p08V_150C | sg13g2_inv_8 | low | 9.90 | 10.08 | +1.8 |
-| slow_1p08V_150C | sg13g2_nor4_2 | high | 10.31 | 10.08 | -2.3 |
-| slow_1p08V_150C | sg13g2_nor4_2 | mid-rail | 9.02 | 8.89 | -1.4 |
-| slow_1p08V_150C | sg13g2_nor4_2 | low | 6.07 | 6.07 | +0.0 |
-| slow_1p08V_150C | sg13g2_o21ai_1 | high | 4.40 | 4.16 | -5.5 |
-| slow_1p08V_150C | sg13g2_o21ai_1 | mid-rail | 4.53 | 4.42 | -2.5 |
-| slow_1p08V_150C | sg13g2_o21ai_1 | low | 3.51 | 3.39 | -3.5 |
-| slow_1p08V_m55C | sg13g2_inv_8 | high | 10.88 | 10.73 | -1.4 |
-| slow_1p08V_m55C | sg13g2_inv_8 | mid-rail | 8.80 | 9.02 | +2.5 |
-| slow_1p08V_m55C | sg13g2_inv_8 | low | 9.72 | 10.19 | +4.8 |
-| slow_1p08V_m55C | sg13g2_nor4_2 | high | 10.12 | 9.87 | -2.5 |
-| slow_1p08V_m55C | sg13g2_nor4_2 | mid-rail | 6.33 | 6.06 | -4.1 |
-| slow_1p08V_m55C | sg13g2_nor4_2 | low | 5.93 | 5.94 | +0.3 |
-| slow_1p08V_m55C | sg13g2_o21ai_1 | high | 4.26 | 4.00 | -6.1 |
-| slow_1p08V_m55C | sg13g2_o21ai_1 | mid-rail | 3.17 | 3.04 | -4.1 |
-| slow_1p08V_m55C | sg13g2_o21ai_1 | low | 3.41 | 3.30 | -3.2 |
-| fast_1p32V_m55C | sg13g2_inv_8 | high | 10.84 | 10.69 | -1.4 |
-| fast_1p32V_m55C | sg13g2_inv_8 | mid-rail | 8.88 | 9.12 | +2.7 |
-| fast_1p32V_m55C | sg13g2_inv_8 | low | 9.58 | 10.05 | +4.9 |
-| fast_1p32V_m55C | sg13g2_nor4_2 | high | 10.01 | 9.68 | -3.3 |
-| fast_1p32V_m55C | sg13g2_nor4_2 | mid-rail | 9.71 | 9.72 | +0.1 |
-| fast_1p32V_m55C | sg13g2_nor4_2 | low | 5.87 | 5.93 | +1.0 |
-| fast_1p32V_m55C | sg13g2_o21ai_1 | high | 4.22 | 3.93 | -6.8 |
-| fast_1p32V_m55C | sg13g2_o21ai_1 | mid-rail | 4.86 | 4.74 | -2.6 |
-| fast_1p32V_m55C | sg13g2_o21ai_1 | low | 3.30 | 3.16 | -4.1 |
+| typ_1p20V_25C | sg13g2_inv_8 | high | 10.88 | 11.09 | +1.9 |
+| typ_1p20V_25C | sg13g2_inv_8 | mid-rail | 8.78 | 8.87 | +1.1 |
+| typ_1p20V_25C | sg13g2_inv_8 | low | 9.68 | 10.34 | +6.8 |
+| typ_1p20V_25C | sg13g2_nor4_2 | high | 10.09 | 10.14 | +0.5 |
+| typ_1p20V_25C | sg13g2_nor4_2 | mid-rail | 9.14 | 9.12 | -0.2 |
+| typ_1p20V_25C | sg13g2_nor4_2 | low | 5.91 | 6.02 | +1.9 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | high | 4.26 | 4.15 | -2.7 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | mid-rail | 4.55 | 4.41 | -3.2 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | low | 3.37 | 3.32 | -1.5 |
+| typ_1p50V_25C | sg13g2_inv_8 | high | 10.73 | 10.81 | +0.7 |
+| typ_1p50V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 8.88 | +1.0 |
+| typ_1p50V_25C | sg13g2_inv_8 | low | 9.51 | 10.03 | +5.4 |
+| typ_1p50V_25C | sg13g2_nor4_2 | high | 9.93 | 9.95 | +0.3 |
+| typ_1p50V_25C | sg13g2_nor4_2 | mid-rail | 10.14 | 10.39 | +2.5 |
+| typ_1p50V_25C | sg13g2_nor4_2 | low | 5.87 | 5.98 | +1.9 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | high | 4.23 | 4.08 | -3.6 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | mid-rail | 5.07 | 5.07 | -0.1 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | low | 3.32 | 3.25 | -2.1 |
+| slow_1p08V_125C | sg13g2_inv_8 | high | 11.05 | 11.28 | +2.1 |
+| slow_1p08V_125C | sg13g2_inv_8 | mid-rail | 8.83 | 8.90 | +0.9 |
+| slow_1p08V_125C | sg13g2_inv_8 | low | 9.86 | 10.33 | +4.7 |
+| slow_1p08V_125C | sg13g2_nor4_2 | high | 10.27 | 10.34 | +0.7 |
+| slow_1p08V_125C | sg13g2_nor4_2 | mid-rail | 8.71 | 8.64 | -0.9 |
+| slow_1p08V_125C | sg13g2_nor4_2 | low | 6.03 | 6.08 | +0.8 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.26 | -2.3 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | mid-rail | 4.38 | 4.30 | -1.9 |
+| slow_1p08V_125C | sg13g2_o21ai_1 | low | 3.49 | 3.44 | -1.6 |
+| slow_1p35V_125C | sg13g2_inv_8 | high | 10.94 | 11.05 | +1.0 |
+| slow_1p35V_125C | sg13g2_inv_8 | mid-rail | 8.78 | 8.85 | +0.9 |
+| slow_1p35V_125C | sg13g2_inv_8 | low | 9.72 | 10.19 | +4.9 |
+| slow_1p35V_125C | sg13g2_nor4_2 | high | 10.15 | 10.22 | +0.7 |
+| slow_1p35V_125C | sg13g2_nor4_2 | mid-rail | 9.78 | 9.98 | +2.0 |
+| slow_1p35V_125C | sg13g2_nor4_2 | low | 6.00 | 6.09 | +1.6 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | high | 4.35 | 4.22 | -3.0 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | mid-rail | 4.93 | 4.93 | +0.1 |
+| slow_1p35V_125C | sg13g2_o21ai_1 | low | 3.44 | 3.38 | -1.7 |
+| fast_1p32V_m40C | sg13g2_inv_8 | high | 10.83 | 11.00 | +1.5 |
+| fast_1p32V_m40C | sg13g2_inv_8 | mid-rail | 8.87 | 8.98 | +1.2 |
+| fast_1p32V_m40C | sg13g2_inv_8 | low | 9.59 | 10.25 | +6.9 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | high | 10.01 | 10.00 | -0.1 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | mid-rail | 9.79 | 9.90 | +1.1 |
+| fast_1p32V_m40C | sg13g2_nor4_2 | low | 5.87 | 6.01 | +2.4 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | high | 4.22 | 4.09 | -2.9 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | mid-rail | 4.90 | 4.83 | -1.4 |
+| fast_1p32V_m40C | sg13g2_o21ai_1 | low | 3.30 | 3.25 | -1.5 |
+| fast_1p65V_m40C | sg13g2_inv_8 | high | 10.65 | 10.75 | +1.0 |
+| fast_1p65V_m40C | sg13g2_inv_8 | mid-rail | 8.95 | 9.04 | +0.9 |
+| fast_1p65V_m40C | sg13g2_inv_8 | low | 9.40 | 9.97 | +6.1 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | high | 9.82 | 9.81 | -0.1 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | mid-rail | 10.36 | 10.65 | +2.9 |
+| fast_1p65V_m40C | sg13g2_nor4_2 | low | 5.82 | 5.97 | +2.5 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | high | 4.18 | 4.03 | -3.7 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | mid-rail | 5.27 | 5.25 | -0.5 |
+| fast_1p65V_m40C | sg13g2_o21ai_1 | low | 3.24 | 3.15 | -2.7 |
+| typ_1p00V_25C | sg13g2_inv_8 | high | 10.97 | 11.19 | +2.0 |
+| typ_1p00V_25C | sg13g2_inv_8 | mid-rail | 8.80 | 8.88 | +0.9 |
+| typ_1p00V_25C | sg13g2_inv_8 | low | 9.79 | 10.33 | +5.5 |
+| typ_1p00V_25C | sg13g2_nor4_2 | high | 10.18 | 10.24 | +0.6 |
+| typ_1p00V_25C | sg13g2_nor4_2 | mid-rail | 8.02 | 7.79 | -2.9 |
+| typ_1p00V_25C | sg13g2_nor4_2 | low | 5.94 | 5.97 | +0.6 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | high | 4.27 | 4.16 | -2.6 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | mid-rail | 3.96 | 3.79 | -4.3 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | low | 3.41 | 3.36 | -1.5 |
+| slow_0p90V_125C | sg13g2_inv_8 | high | 11.10 | 11.30 | +1.9 |
+| slow_0p90V_125C | sg13g2_inv_8 | mid-rail | 8.89 | 8.96 | +0.8 |
+| slow_0p90V_125C | sg13g2_inv_8 | low | 9.94 | 10.30 | +3.6 |
+| slow_0p90V_125C | sg13g2_nor4_2 | high | 10.32 | 10.43 | +1.1 |
+| slow_0p90V_125C | sg13g2_nor4_2 | mid-rail | 7.84 | 7.71 | -1.7 |
+| slow_0p90V_125C | sg13g2_nor4_2 | low | 6.05 | 6.08 | +0.4 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | high | 4.36 | 4.25 | -2.5 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | mid-rail | 3.91 | 3.82 | -2.1 |
+| slow_0p90V_125C | sg13g2_o21ai_1 | low | 3.52 | 3.46 | -1.7 |
+| slow_1p08V_150C | sg13g2_inv_8 | high | 11.11 | 11.32 | +2.0 |
+| slow_1p08V_150C | sg13g2_inv_8 | mid-rail | 8.85 | 8.93 | +0.9 |
+| slow_1p08V_150C | sg13g2_inv_8 | low | 9.90 | 10.38 | +4.8 |
+| slow_1p08V_150C | sg13g2_nor4_2 | high | 10.31 | 10.40 | +0.8 |
+| slow_1p08V_150C | sg13g2_nor4_2 | mid-rail | 9.02 | 9.01 | -0.1 |
+| slow_1p08V_150C | sg13g2_nor4_2 | low | 6.07 | 6.13 | +1.0 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | high | 4.40 | 4.30 | -2.3 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | mid-rail | 4.53 | 4.47 | -1.4 |
+| slow_1p08V_150C | sg13g2_o21ai_1 | low | 3.51 | 3.46 | -1.6 |
+| slow_1p08V_m55C | sg13g2_inv_8 | high | 10.88 | 10.96 | +0.8 |
+| slow_1p08V_m55C | sg13g2_inv_8 | mid-rail | 8.80 | 8.88 | +0.8 |
+| slow_1p08V_m55C | sg13g2_inv_8 | low | 9.72 | 10.26 | +5.5 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | high | 10.12 | 10.13 | +0.1 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | mid-rail | 6.33 | 6.11 | -3.5 |
+| slow_1p08V_m55C | sg13g2_nor4_2 | low | 5.93 | 5.96 | +0.5 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | high | 4.26 | 4.12 | -3.2 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | mid-rail | 3.17 | 3.03 | -4.6 |
+| slow_1p08V_m55C | sg13g2_o21ai_1 | low | 3.41 | 3.38 | -1.0 |
+| fast_1p32V_m55C | sg13g2_inv_8 | high | 10.84 | 11.03 | +1.8 |
+| fast_1p32V_m55C | sg13g2_inv_8 | mid-rail | 8.88 | 8.99 | +1.3 |
+| fast_1p32V_m55C | sg13g2_inv_8 | low | 9.58 | 10.31 | +7.6 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | high | 10.01 | 10.03 | +0.2 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | mid-rail | 9.71 | 9.80 | +0.9 |
+| fast_1p32V_m55C | sg13g2_nor4_2 | low | 5.87 | 6.02 | +2.7 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | high | 4.22 | 4.10 | -2.8 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | mid-rail | 4.86 | 4.77 | -1.9 |
+| fast_1p32V_m55C | sg13g2_o21ai_1 | low | 3.30 | 3.25 | -1.4 |
 
-inv_8 lies 0.2 % to 1.8 % below PSP with its output high and 0.7 % to
-2.7 % above it at mid-rail at every corner. With its output low it is
-1.7 % to 4.9 % high, past 3 % at typ_1p20V_25C, fast_1p32V_m40C,
-typ_1p00V_25C, slow_1p08V_m55C and fast_1p32V_m55C. The stacked o21ai_1 is
-4.7 % to 6.8 % low with its output high, 1.1 % to 5.6 % low at mid-rail and
-3.2 % to 4.9 % low with it low. nor4_2 lies within 4.1 % at every bias and
-corner, and 1.7 % to 3.3 % low with its output high.
+inv_8 lies 0.7 % to 2.1 % above PSP with its output high and 0.8 % to
+1.3 % above it at mid-rail at every corner. With its output low it is
+3.6 % to 7.6 % high, past 5 % at seven corners, where with the fits of
+aebd585 it was 1.7 % to 4.9 % high. o21ai_1 lies 2.3 % to 3.7 % low with
+its output high, from 4.6 % low to 0.1 % high at mid-rail and 1.0 % to
+2.7 % low with it low. nor4_2 lies within 3.5 % at every bias and corner,
+and from 0.1 % low to 1.1 % high with its output high.
 
 The fit takes the drain node with the gate at 0 and at VDD (section 1),
-and the drain-node rows of section 2 give its error. The Verilog-A model
+and the drain and source node at the switching points, and the rows of
+section 2 give their error. The Verilog-A model
 takes the lower and the higher of drain and source by branches, not by min
 and max, so that at equal drain and source each end keeps its own
 derivative and the drain-source conductance does not vanish at zero VDS. A
