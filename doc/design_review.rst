@@ -82,11 +82,10 @@ sign-off that stands for it.
        They are committed, and the benches read them.
      - The playback and solver benches of the sign-off, which read the
        committed fits at every corner.
-     - Built. The slow-input rows hold at seven corners and the spread
-       points' rows at five of them. The other four miss at slow inputs and
-       are left out of the rows (``reports/devices.md``, section 3), each
-       with its ``miss:playback`` row. The solver bench runs at every corner
-       (``reports/solver.md``).
+     - Built. The playback rows hold at seven corners. The other four
+       miss at slow inputs and are left out of the rows
+       (``reports/devices.md``, section 3), each with its ``miss:playback``
+       row. The solver bench runs at every corner (``reports/solver.md``).
    * - R3
      - The CI budget counted only the sample rebuild and left out the
        sign-off at eleven corners, the benches and the faults, which put CI

@@ -192,11 +192,9 @@ written grid of its corner, two light loads below 10 fF and four at shares
 of its largest load, once with the kit's PSP netlist and once with every
 transistor replaced by the fitted model. It prints the worst delay and slew
 error as a share of 5 % or 2 ps, which `[[spec]]` rows hold to 1 at every
-corner whose fitted model meets that bound, but for typ_1p50V_25C and
-slow_1p35V_125C. Those two meet it and stay out of these benches for the
-time of the CI run on 2 cores (`reports/ci_budget.md`). A corner whose
-model misses is left out of the rows and stands in `signoff/pending` with
-its worst figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
+corner whose fitted model meets that bound. A corner whose model misses is
+left out of those rows and stands in `signoff/pending` with its worst
+figure. `python -m dacorner node --corner CORNER --cell CELL` prints the
 output-node capacitance of a cell with output high, at mid-rail and low,
 with both models (`reports/devices.md`, section 4).
 

@@ -58,7 +58,7 @@ design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-The residuals were made by `python -m dacorner fit` on the tree of this document's commit, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+The residuals were made by `python -m dacorner fit` on the tree that became commit c6a3bb5, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
@@ -313,8 +313,8 @@ ngspice and in the solver (`reports/solver.md`), and rates the fitted model
 against PSP as the playback bench does, in its own `delay_excess` and
 `slew_excess` rows.
 
-The figures of this section were made on the tree of this document's
-commit, with its fits and model, by two runs. Run A is `signoff run
+The figures of this section were made on the tree that became commit
+c6a3bb5, with its fits and model, by two runs. Run A is `signoff run
 signoff/dacorner.toml --only spec`, made when the playback rows of the
 spread points held the five corners typ_1p20V_25C, slow_1p08V_125C,
 typ_1p00V_25C, slow_0p90V_125C and slow_1p08V_150C and the slow-input and
@@ -364,13 +364,9 @@ of o21ai_1 at slow_1p08V_m55C. Its case, B1 to Y with A1 low and A2 high,
 input rise at 0.075 ns and 0.12 pF, was 1.04 with the fits of aebd585, and
 `test_o21ai_stack_slew_within_the_bound` in `tests/test_fit.py` holds it
 within the bound. The slow-input points meet the bound at seven corners,
-0.96 at worst, buf_1 slew at typ_1p20V_25C, and the slow-input rows hold
-those seven. The playback rows of the spread points hold the five corners
-above, since the playback benches would run at two more corners for
-typ_1p50V_25C and slow_1p35V_125C and the CI run on 2 cores has little
-time left (`reports/ci_budget.md`). At the four other corners the
-slow-input points miss, with 17 figures past 1 in all. Each of these
-corners stands in `signoff/pending` as `miss:playback/CORNER` with its
+0.96 at worst, buf_1 slew at typ_1p20V_25C, and the playback rows of both
+benches hold those seven. At the four other corners the slow-input points
+miss, with 13 of the table's figures past 1. Each of these corners stands in `signoff/pending` as `miss:playback/CORNER` with its
 worst slow-input case, given in the following table as the pending rows
 give it.
 
@@ -424,8 +420,8 @@ model. Output high and low hold the inputs at the first vector that gives
 that level. Mid-rail holds the output at VDD/2 and the switching input of
 the first sensitising arc at VDD/2, with its side inputs at their levels.
 The following table was made by `python -m dacorner node` with every corner
-of the locked list and the cells inv_8, nor4_2 and o21ai_1 on the tree of
-this document's commit, with its fits (run C).
+of the locked list and the cells inv_8, nor4_2 and o21ai_1 on the tree that
+became commit c6a3bb5, with its fits (run C).
 
 | Corner | Cell | Bias | PSP (fF) | Fitted (fF) | Error (%) |
 |---|---|---|---|---|---|

@@ -54,8 +54,8 @@ unseen and numerics figures with the names and bounds of this bench.
 
 ## 2 Numerics
 
-The figures of this section and the next were made on the tree of this
-document's commit, with its fits and model, by `signoff run
+The figures of this section and the next were made on the tree that became commit
+c6a3bb5, with its fits and model, by `signoff run
 signoff/dacorner.toml --only spec` (run A of `reports/devices.md`, section
 3), whose bench logs are
 `build/signoff/dacorner/spec/BENCH/CORNER/command.log`. Its solver and
@@ -189,8 +189,8 @@ aebd585 is in `reports/ci_budget.md`.
 `scripts/solver_speed.py` times one whole table, every grid point of the
 mode A0 to X of mux4_1 with every other input low at typ_1p20V_25C, 11
 slews by 10 loads and both edges (220 transients). It ran as
-`taskset -c 5 build/venv/bin/python scripts/solver_speed.py` on the tree of
-this document's commit, on one core, with no bench or test started beside
+`taskset -c 5 build/venv/bin/python scripts/solver_speed.py` on the tree that
+became commit c6a3bb5, on one core, with no bench or test started beside
 it, and printed the times in the following table.
 
 | Run | Wall (s) | CPU (s) | Solver over it |
