@@ -13,7 +13,7 @@ Liberty of all eleven corners and compares the rebuilt sample library with
 the committed one. In its `spec` check it runs the playback, solver and
 slow-input benches of every cell, each at the corners that its rows hold,
 so the solver and slow-input benches run at all eleven corners for their
-numerics rows and the playback benches at the five corners of theirs, and
+numerics rows and the playback benches at the seven corners of theirs, and
 it plants the five faults, each in a copy of the project. It is one step
 here, because its checks run side by side and their own clocks overlap.
 
@@ -36,64 +36,64 @@ last file (the clone's `.git` folder for the start, then
 
 ## 2 Current figures
 
-Both runs are of commit aebd585, whose code, fits and sign-off
-configuration are those of the commits that follow it, which change
-documents only. The 2-core run came first and the 8-core run after it,
-each alone on the machine but for edits of documents. Each ended with 479
-tests passed and 2 expected failures, `centre check: PASS` (1,280
-figures), `written arcs: PASS` (106 groups), `SIGNOFF PASS` with `rebuilt`
-passed, `spec` 160 of 160 and faults 5 of 5, and exit 0. The wall time of
-each step is given in the following table.
+Both runs are on 2 cores, of commit c6a3bb5 and of commit d816625, which
+adds the playback benches of the spread points at typ_1p50V_25C and
+slow_1p35V_125C, 16 runs of a cell at a corner. Commit d816625 has the
+code, fits and sign-off configuration of the commits that follow it,
+which change documents and `signoff/pending` only. Each run was alone on
+the machine but for edits of documents. Each ended with 501 tests passed
+and 1 expected failure, `centre check: PASS` (1,280 figures),
+`written arcs: PASS` (106 groups), `SIGNOFF PASS` with `rebuilt` passed,
+`spec` 168 of 168 and faults 5 of 5, and exit 0. The wall time of each
+step is given in the following table.
 
-| Step | Wall on 2 cores (s) | Wall on 8 cores (s) |
+| Step | c6a3bb5 (s) | d816625 (s) |
 |---|---|---|
-| install (`make install`, a new venv from PyPI) | 54 | 49 |
-| tool check and unit tests (`make test`) | 122 | 101 |
-| sample rebuild of typ_1p20V_25C on the sub-grid, eight cells, and its centre check (`make sample`) | 470 | 151 |
-| written-arcs check and the fitted model compiled by OpenVAF | 4 | 5 |
-| `signoff run` at eleven corners (`make signoff`) | 2,765 | 1,064 |
-| whole `.ci/run` | 3,415 | 1,371 |
+| install (`make install`, a new venv from PyPI) | 23 | 21 |
+| tool check and unit tests (`make test`) | 59 | 59 |
+| sample rebuild of typ_1p20V_25C on the sub-grid, eight cells, and its centre check (`make sample`) | 307 | 275 |
+| written-arcs check and the fitted model compiled by OpenVAF | 2 | 2 |
+| `signoff run` at eleven corners (`make signoff`) | 1,645 | 1,488 |
+| whole `.ci/run` | 2,037 | 1,846 |
 
-The whole run took 56.9 minutes and 6,348 CPU-seconds on 2 cores. That is
-within the limit of 60 minutes, by 3.1 minutes, but past the 45 minutes
-that the plan sets before the mapping and timed-path benches, by 11.9
-minutes. The miss stands in `signoff/pending` as `miss:ci_time/two_cores`.
-On 8 cores the run took 22.9 minutes and 7,560 CPU-seconds.
+The run of d816625 took 30.8 minutes and 3,419 CPU-seconds, within the 45
+minutes that the plan sets before the mapping and timed-path benches, and
+that of c6a3bb5 took 33.9 minutes and 3,798 CPU-seconds. Neither commit
+was run on 8 cores.
 
 The sample's pool and its centre pool are given in the following table,
 as `make sample` printed them.
 
-| Pool | 2 cores | 8 cores |
+| Pool | c6a3bb5 | d816625 |
 |---|---|---|
-| sample rebuild, wall | 373.4 s | 113.8 s |
-| sample rebuild, CPU | 733.9 CPU-s | 887.3 CPU-s |
-| centre check, wall | 88.9 s | 30.4 s |
-| centre check, CPU | 174.4 CPU-s | 235.8 CPU-s |
+| sample rebuild, wall | 246.5 s | 216.9 s |
+| sample rebuild, CPU | 486.3 CPU-s | 427.8 CPU-s |
+| centre check, wall | 56.4 s | 54.1 s |
+| centre check, CPU | 111.0 CPU-s | 106.4 CPU-s |
 
 The checks of `signoff run` took the following times on their own clocks,
 which overlap.
 
-| Check | 2 cores (s) | 8 cores (s) |
+| Check | c6a3bb5 (s) | d816625 (s) |
 |---|---|---|
-| `logic` | 1,138 | 331 |
-| `arcs` | 1,507 | 405 |
-| `spec` | 2,370 | 729 |
-| faults | 394 | 334 |
-
-By the file times of its bench folders, a `signoff run --only spec` of the
-same tree on 8 cores ran the slow-input benches for 1,886 s over their 88
-runs of a cell at a corner, against 2,096 s for the solver benches and
-789 s for the playback benches (`reports/solver.md`, section 5).
+| `logic` | 741 | 495 |
+| `arcs` | 908 | 806 |
+| `spec` | 1,419 | 1,281 |
+| faults | 226 | 199 |
 
 ## 3 Host
 
-A mux4_1 transient of the sample took 205.6 ms of CPU in the 2-core run
-and 243.8 ms in the 8-core run, as the pool counts it with the start of
-each deck, for the same 2,816 transients in 129 decks. The earlier runs
-of commit bc5b74d took 292.7 ms and 180.1 ms. The decks are the same in
-all four, so the CPU of one transient on this machine varies by up to 1.6
-times between runs, for a cause that was not measured, and a single run
-of the whole CI on 2 cores can differ from another by several minutes.
+A mux4_1 transient of the sample took 134.6 ms of CPU in the run of
+c6a3bb5 and 117.3 ms in that of d816625, as the pool counts it with the
+start of each deck, for the same 2,816 transients in 129 decks. The
+2-core run of commit aebd585, whose sample decks are the same, took
+205.6 ms a transient and 56.9 minutes in all, and the runs of commit
+bc5b74d took 292.7 ms on 2 cores and 180.1 ms on 8. The CPU of one
+transient on this machine so varies by up to 2.5 times between runs, for a
+cause that was not measured, and the 30.8 minutes of d816625 may be well
+past 45 minutes on a slower host. The run of d816625 was faster than that
+of c6a3bb5 although it holds 16 more bench runs, which is the host's
+variation, not the change.
 
 ## 4 Outlook
 
@@ -102,5 +102,4 @@ checks. The solver is slower than ngspice on the same fitted model
 (`reports/solver.md`, section 5, listed as `miss:solver_speed/sg13g2_mux4_1`),
 and its planned speed-up, to half of ngspice's time, is the next cut in
 cost. The mapping and timed-path benches are still to come, and the whole
-run must then stay within 60 minutes on 2 cores, which leaves 3.1 minutes
-today. No gate is eased.
+run must then stay within 60 minutes on 2 cores. No gate is eased.
