@@ -2,7 +2,7 @@
 
 * ----------------------------------------------------------------------------
 * bias.sp
-* Drain current and its slopes of one transistor at a list of biases
+* Current, slopes and node capacitances of one transistor at biases
 * ----------------------------------------------------------------------------
 
 .lib @models@ mos_@process@

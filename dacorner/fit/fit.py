@@ -53,6 +53,7 @@ SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dlc": 1e-9, "dw": 1e
                      "cgl": 1e-10, "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
 NODES             = {"gate": "g", "node": "d", "source": "s"}
 SWITCHING_NODES   = (("drain_node", "drain_capacitance", "d"), ("source_node", "source_capacitance", "s"))
+SLOPES            = {"conductance": "vd", "transconductance": "vg"}
 
 
 @dataclass
@@ -127,9 +128,6 @@ def joined(tables):
                   Terminals(*(np.concatenate([getattr(points.bias, f"v{name}") for points in tables])
                               for name in "gdsb")),
                   stack("value"), stack("held_point"), stack("held_geometry"), stack("node"))
-
-
-SLOPES = {"conductance": "vd", "transconductance": "vg"}
 
 
 def slope(parameters, kind, points, terminal, ut):
@@ -236,6 +234,7 @@ def fit_kind(kind, sweeps, corner, switching=()):
     sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
                                                sweep.geometry.w))
     tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
+    predicts = {"current": "current", **{table: "capacitance" for table in NODES}}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     drive = fitted["current"].subset(np.abs(fitted["current"].bias.vg) >= 0.99 * corner.vdd)
     terms = [(fitted["current"], "current", 1.0, FIT_FLOOR_A), (drive, "current", DRIVE_WEIGHT, FIT_FLOOR_A)]
@@ -243,14 +242,14 @@ def fit_kind(kind, sweeps, corner, switching=()):
         for table, quantity, weight, floor in (("switching", "current", SWITCHING_WEIGHT, SWITCHING_FLOOR_A),
                                                ("conductance", "conductance", SLOPE_WEIGHT, SLOPE_FLOOR_S),
                                                ("transconductance", "transconductance", SLOPE_WEIGHT, SLOPE_FLOOR_S)):
-            tables[table] = switching_points(switching, kind, quantity)
+            tables[table], predicts[table] = switching_points(switching, kind, quantity), quantity
             chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
             terms.append((chosen, quantity, geometry_weights(chosen, weight), floor))
     parameters = _solve(CURRENT, {}, kind, terms, ut)
     terms = [(joined([fitted[table] for table in NODES]), "capacitance", 1.0, 0.0)]
     if switching:
         for table, quantity, node in SWITCHING_NODES:
-            tables[table] = switching_points(switching, kind, quantity, node)
+            tables[table], predicts[table] = switching_points(switching, kind, quantity, node), "capacitance"
             chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
             terms.append((chosen, "capacitance", geometry_weights(chosen, NODE_WEIGHT), 0.0))
     parameters = _solve(CAPACITANCE, parameters, kind, terms, ut)
@@ -264,9 +263,7 @@ def fit_kind(kind, sweeps, corner, switching=()):
         rated += [(table, table, 0.0) for table, _, _ in SWITCHING_NODES]
     for name, table, floor in rated:
         points = tables[table]
-        capacitive = table in NODES or table in {name for name, _, _ in SWITCHING_NODES}
-        quantity = "capacitance" if capacitive else table if table in SLOPES else "current"
-        model = predicted(parameters, kind, points, quantity, ut)
+        model = predicted(parameters, kind, points, predicts[table], ut)
         for label, mask in (("fitted", ~points.held_point & ~points.held_geometry),
                             ("held-out points", points.held_point & ~points.held_geometry),
                             ("held-out geometry", points.held_geometry)):
