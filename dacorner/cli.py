@@ -19,7 +19,7 @@ from dacorner.cells.stepcheck import step_check
 from dacorner.checks.slow import bench as slow_bench
 from dacorner.checks.solver import REFERENCES, bench as solver_bench
 from dacorner.fit.files import write_fits
-from dacorner.fit.fit import fit_kind
+from dacorner.fit.fit import fit_corner
 from dacorner.fit.node import node_capacitance, node_table
 from dacorner.fit.playback import bench
 from dacorner.fit.report import render_report
@@ -27,7 +27,7 @@ from dacorner.fit.sweeps import sweep_all
 from dacorner.fit.switching import switching_all
 from dacorner.guards import locked, writable
 from dacorner.kit.cells import load_cell
-from dacorner.kit.devices import KINDS, geometries
+from dacorner.kit.devices import geometries
 from dacorner.modes.groups import Tolerance
 from dacorner.modes.written import check_written
 from dacorner.views.histogram import render_histograms
@@ -112,16 +112,16 @@ def fit_devices(corner_names, cells, out, report, work=ROOT / "build" / "fit"):
         found = sweep_all(list(geometries(cells).values()), corners, work, pool)
         switched = switching_all(cells, corners, work, pool)
         pool.run()
-    fits, paths = [], []
+    fits, paths, thresholds = [], [], {}
     for corner in corners:
         sweeps = [sweep for (name, _), sweep in found.items() if name == corner.name]
-        mine = [fit_kind(kind, sweeps, corner, switched[corner.name]) for kind in KINDS]
+        mine, thresholds[corner.name] = fit_corner(sweeps, corner, *switched[corner.name])
         paths.append(write_fits(Path(out) / f"{corner.name}.toml", mine))
         fits += mine
     run = (f"Made by `python -m dacorner fit` at commit {commit()}, with every corner of the locked list "
            f"and the geometries of {len(cells)} cells.")
     Path(report).parent.mkdir(parents=True, exist_ok=True)
-    Path(report).write_text(render_report(fits, run))
+    Path(report).write_text(render_report(fits, thresholds, run))
     return paths, pool
 
 

@@ -42,6 +42,7 @@ The keys of the table stand for the following findings.
   review, section 6.
 - W1 is a fault that the slow-input bench of commit 8dbde9a showed.
 - W2 is a fault that the refit of commit aebd585 caused.
+- W3 is a fault that the repair of commit c6a3bb5 caused.
 
 2 Findings
 ==========
@@ -505,16 +506,22 @@ sign-off that stands for it.
      - high
      - Model terms and switching points in the fit.
      - ``slow_CELL`` benches, every side state.
-     - In part. Four corners stand as ``miss:playback`` rows.
+     - In part. Three corners stand as ``miss:playback`` rows.
    * - W2
      - The refit lost seven slow-input side states that had met the bound.
      - high
      - Slopes and node capacitances at the switching points in the fit.
      - The ``case_`` benches.
-     - In part. Two a221oi_1 states stand as ``miss:playback_case`` rows.
+     - Yes. All seven hold since the threshold stage of the fit.
+   * - W3
+     - The repair of W2 lost nine slow-input figures at four corners.
+     - high
+     - Both device types fitted at once to the cells' DC thresholds.
+     - The ``refit_slow_`` rows.
+     - In part. Three slews stand as ``miss:refit`` rows.
 
 Ten findings are not built or built only in part, R1, R8, case 1, S3,
-S4, T3, V1, V3, W1 and W2, and each names its pending row.
+S4, T3, V1, V3, W1 and W3, and each names its pending row.
 
 3 Not changed
 =============

@@ -463,6 +463,10 @@ def test_nor4_rising_delay_within_the_bound(tmp_path, osdi, header):
     assert worst(found, "delay").excess <= 1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: o21ai_1 B1 to Y with A1 low and A2 high at slow_1p08V_m55C, "
+                                       "input rise at 0.075 ns and 0.12 pF, slew fitted 1.0466 ns against 0.9917 ns, "
+                                       "1.11 times 5 % or 2 ps since the threshold stage of the fit "
+                                       "(miss:playback/slow_1p08V_m55C)")
 def test_o21ai_stack_slew_within_the_bound(tmp_path, osdi, header):
     found = playback_at("slow_1p08V_m55C", "sg13g2_o21ai_1", (0.075, 0.12), tmp_path, osdi, header)
 

@@ -11,9 +11,13 @@ import pytest
 from dacorner import DacornerError
 from dacorner.fit import model
 from dacorner.fit.files import FITTED, read_fits, spice_models
-from dacorner.fit.fit import HELD_OUT, SWITCHING_WEIGHT, geometry_weights, predicted, switching_points
-from dacorner.fit.switching import (LEVELS, Point, bias, biases, copies, distinct, read_bias, read_switching,
-                                    switching, timing)
+from scipy.optimize import brentq
+
+from dacorner.fit.fit import (HELD_OUT, SWITCHING_WEIGHT, geometry_weights, held_thresholds, predicted,
+                              switching_points, threshold_coefficients, threshold_errors, threshold_figures,
+                              threshold_rows)
+from dacorner.fit.switching import (LEVELS, Point, Threshold, bias, biases, copies, distinct, read_bias,
+                                    read_switching, read_threshold, switching, threshold, timing)
 from dacorner.fit.sweeps import sweep
 from dacorner.kit import stdcell_file
 from dacorner.kit.cells import load_cell
@@ -77,6 +81,28 @@ def test_nand2_biases_by_hand(header):
     assert (found["XN1"].vd, found["XN1"].vg, found["XN1"].vs, found["XN1"].vb) == (0.05, 1.2, 0.0, 0.0)
     assert (found["XP0"].vd, found["XP0"].vg, found["XP0"].vs, found["XP0"].vb) == (0.6, 0.61, 1.2, 1.2)
     assert (found["XP1"].vd, found["XP1"].vg, found["XP1"].vs, found["XP1"].vb) == (0.6, 1.2, 1.2, 1.2)
+
+
+def threshold_lines(count, nodes):
+    return [f"threshold {copy} {node} {0.1 * copy + 0.001 * node:g}" for copy in range(count) for node in range(nodes)]
+
+
+def test_threshold_output_reads():
+    found = read_threshold("\n".join(threshold_lines(2, 3)), 2, 3, "case")
+
+    assert found.shape == (2, 3)
+    assert found[1, 2] == pytest.approx(0.1 + 0.002)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:-1],                       "no voltage of node 2 of copy 1 at its threshold"),
+    (lambda lines: lines + ["threshold 2 0 0.5"],    "stray or repeated threshold 2 0"),
+    (lambda lines: lines + [lines[0]],               "stray or repeated threshold 0 0"),
+    (lambda lines: lines[:2] + ["threshold 0 2 x"],  "unreadable result line"),
+])
+def test_bad_threshold_output_stops(edit, message):
+    with pytest.raises(DacornerError, match=message):
+        read_threshold("\n".join(edit(threshold_lines(2, 3))), 2, 3, "case")
 
 
 # ----------------------------------------------------------------------------
@@ -179,8 +205,115 @@ def test_every_second_level_and_the_held_out_geometry_are_held_out():
 
 
 # ----------------------------------------------------------------------------
+# Thresholds in the fit
+# ----------------------------------------------------------------------------
+
+def inverter(header, nmos, pmos, vin=0.6, vout=0.6):
+    """inv_8 at one bias, its two transistors with the given PSP currents into the drain."""
+    cell = load_cell("sg13g2_inv_8", header.path)
+    nets = {"XN0": ("out0", "input", "VSS", "VSS"), "XP0": ("out0", "input", "VDD", "VDD")}
+    found = []
+    for item in instances(cell.name):
+        rail = 0.0 if item.geometry.kind == NMOS else 1.2
+        found.append((Point(item, vin, vout, rail, rail, None, nmos if item.geometry.kind == NMOS else pmos),
+                      nets[item.name]))
+    return Threshold(cell.name, copies(cell)[0], "out0", tuple(found))
+
+
+def test_inverter_threshold_coefficients_by_hand(header):
+    # both currents into the output, so each moves the threshold by minus one over the summed transconductance
+    fits = read_fits(FITTED / "typ_1p20V_25C.toml")
+    parameters = {kind: fit.parameters for kind, fit in fits.items()}
+    ut = model.thermal_voltage(25)
+    entry = inverter(header, 0.0, 0.0)
+    gains = [float(predicted(parameters[point.instance.geometry.kind], point.instance.geometry.kind,
+                             switching_points([point], point.instance.geometry.kind), "transconductance", ut)[0])
+             for point, _ in entry.devices]
+
+    assert min(gains) > 0
+    assert threshold_coefficients(parameters, [entry], ut)[0] == pytest.approx([-1 / sum(gains)] * 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("nmos, pmos, sign", [(1.01, 1.0, -1), (1.0, 1.01, 1), (0.99, 1.0, 1), (1.0, 0.99, -1)])
+def test_stronger_pull_down_lowers_the_threshold(header, nmos, pmos, sign):
+    # PSP currents scaled against the model's own, which balance at the bias
+    fits = read_fits(FITTED / "typ_1p20V_25C.toml")
+    parameters = {kind: fit.parameters for kind, fit in fits.items()}
+    ut = model.thermal_voltage(25)
+    entry = inverter(header, 0.0, 0.0)
+    own = [float(predicted(parameters[point.instance.geometry.kind], point.instance.geometry.kind,
+                           switching_points([point], point.instance.geometry.kind), "current", ut)[0])
+           for point, _ in entry.devices]
+    scaled = inverter(header, own[0] / nmos, own[1] / pmos)
+
+    assert np.sign(threshold_errors(parameters, [scaled], ut)[0]) == sign
+
+
+def test_threshold_without_a_driven_output_stops(header):
+    entry = inverter(header, 1e-5, -1e-5)
+    cut = Threshold(entry.cell, entry.copy, "out0", tuple((point, ("x.net",) + nets[1:]) for point, nets in
+                                                         entry.devices))
+    fits = read_fits(FITTED / "typ_1p20V_25C.toml")
+    with pytest.raises(DacornerError, match="no transistor drives out0 at the threshold of A"):
+        threshold_coefficients({kind: fit.parameters for kind, fit in fits.items()}, [cut],
+                               model.thermal_voltage(25))
+
+
+@pytest.mark.parametrize("cells", [("a", "a", "a", "b"), ("b", "a", "a", "a")])
+def test_every_cell_thresholds_weigh_as_much_in_sum(header, cells):
+    fits = read_fits(FITTED / "typ_1p20V_25C.toml")
+    entries = [Threshold(cell, entry.copy, entry.output, entry.devices)
+               for cell, entry in zip(cells, [inverter(header, 1e-5, -1e-5)] * len(cells))]
+    _, weights = threshold_rows({kind: fit.parameters for kind, fit in fits.items()}, entries,
+                                model.thermal_voltage(25), 1.0)
+    lonely = weights[[cell == "b" for cell in cells]]
+
+    assert np.sum(weights ** 2) == pytest.approx(len(cells))
+    assert lonely[0] == pytest.approx(np.sqrt(2))
+
+
+def test_threshold_figures_in_millivolts_and_held_geometry(header):
+    entry = inverter(header, 1e-5, -1e-5)
+    held = Threshold(entry.cell, entry.copy, entry.output, tuple(
+        (Point(device(NMOS, *HELD_OUT[NMOS][:2]), 0.6, 0.6, 0.0, 0.0, None, 1e-5), nets)
+        if point.instance.geometry.kind == NMOS else (point, nets) for point, nets in entry.devices))
+
+    assert threshold_figures([1e-3, -2e-3]) == pytest.approx((np.sqrt(2.5), 2.0, 2))
+    assert held_thresholds([entry, held]).tolist() == [False, True]
+    with pytest.raises(DacornerError, match="no threshold"):
+        threshold_figures([])
+
+
+# ----------------------------------------------------------------------------
 # Second simulations with ngspice
 # ----------------------------------------------------------------------------
+
+def test_threshold_error_against_the_model_threshold(tmp_path, reference, header):
+    # inv_8 with PSP against the fitted model with its nMOS 2 % stronger, solved in the Python model
+    cell = load_cell("sg13g2_inv_8", header.path)
+    entry = threshold((cell, reference, copies(cell), 0, tmp_path))[0]
+    measured = {point.instance.name: bias((point.instance, reference, [point], tmp_path, point.instance.name))[0]
+                for point, _ in entry.devices}
+    entry = Threshold(entry.cell, entry.copy, entry.output,
+                      tuple((measured[point.instance.name], nets) for point, nets in entry.devices))
+    fits = read_fits(FITTED / f"{reference.name}.toml")
+    parameters = {kind: dict(fit.parameters) for kind, fit in fits.items()}
+    parameters[NMOS]["kp"] *= 1.02
+    ut = model.thermal_voltage(reference.temp)
+    sizes = {point.instance.geometry.kind: point.instance.geometry for point, _ in entry.devices}
+    rails = {NMOS: 0.0, PMOS: reference.vdd}
+    drive = lambda kind, vin, vout: float(model.current(parameters[kind], kind, sizes[kind].w, sizes[kind].l,
+                                                        sizes[kind].ng, model.Terminals(vin, vout, rails[kind],
+                                                                                        rails[kind]), ut))
+    output = lambda vin: brentq(lambda vout: drive(NMOS, vin, vout) + drive(PMOS, vin, vout), 0, reference.vdd,
+                                xtol=1e-12)
+    solved = brentq(lambda vin: output(vin) - reference.vdd / 2, 0.3, reference.vdd - 0.3, xtol=1e-10)
+    psp = entry.devices[0][0].vg
+
+    assert abs(solved - psp) > 1e-3
+    assert threshold_errors(parameters, [entry], ut)[0] == pytest.approx(solved - psp, rel=0.1)
+
+
 
 def test_inverter_output_at_each_level(tmp_path, reference, header):
     # rising input, so the output falls through the levels as the input rises

@@ -11,6 +11,7 @@ import numpy as np
 from dacorner import DacornerError
 from dacorner.fit.model import CAPACITANCE, CURRENT, PARAMETERS, Terminals, capacitance, current, thermal_voltage
 from dacorner.fit.switching import STEP_V
+from dacorner.kit.devices import KINDS
 
 # ----------------------------------------------------------------------------
 # Fit settings
@@ -36,6 +37,14 @@ from dacorner.fit.switching import STEP_V
 # transconductance at every switching point, each against the measured slope
 # or 1 uS, and the capacitance fit takes the drain and the source node there.
 # Both weigh one a point on average, per geometry as the currents do.
+#
+# A cell's switching threshold is set by the balance of all its devices'
+# currents, which per-type fits of either type within a few percent leave
+# a millivolt or more off, and a slow input takes 2 ps per millivolt at the
+# fast corners. A last current stage therefore fits both types at once and
+# also takes each side state's threshold error, linearised at PSP's
+# threshold, against 1 mV. Each cell's thresholds weigh as much in sum as
+# another's.
 HELD_OUT          = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
 FIT_FLOOR_A       = 1e-5
 FLOOR_A           = 1e-8
@@ -48,12 +57,16 @@ SLOPE_WEIGHT      = 1
 SLOPE_FLOOR_S     = 1e-6
 SLOPE_RATED_S     = 1e-5
 NODE_WEIGHT       = 1
+THRESHOLD_WEIGHT  = 0.3
+THRESHOLD_SCALE_V = 1e-3
 EVALUATIONS       = 4000
 SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dlc": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10,
                      "cgl": 1e-10, "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
 NODES             = {"gate": "g", "node": "d", "source": "s"}
 SWITCHING_NODES   = (("drain_node", "drain_capacitance", "d"), ("source_node", "source_capacitance", "s"))
 SLOPES            = {"conductance": "vd", "transconductance": "vg"}
+TERMINALS         = ("vd", "vg", "vs", "vb")
+RAILS             = ("VDD", "VSS", "input")
 
 
 @dataclass
@@ -171,27 +184,47 @@ def error_figures(errors):
     return (float(np.sqrt(np.mean(errors ** 2)) * 100), float(np.max(np.abs(errors)) * 100), int(errors.size))
 
 
-def _solve(names, fixed, kind, terms, ut):
-    """The parameters that fit every term, each a set of points with its table, the weight of each point and a floor."""
-    column = 0 if kind == "sg13_lv_nmos" else 1
+def _solve(names, fixed, terms, ut, rows=None):
+    """The parameters that fit every term, each a set of points with its device type and table, the weight of each
+    point and a floor.
+
+    names maps each device type to the names to fit, starting from fixed,
+    which holds every type's parameters so far. rows, where given, are
+    threshold rows of both types: a matrix per type over its points and the
+    weight of each row. Gives every type's parameters.
+    """
+    column = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 1}
     parameters = lmfit.Parameters()
-    for name in names:
-        start, least, greatest = PARAMETERS[name][column], PARAMETERS[name][2], PARAMETERS[name][3]
-        scale = SCALE.get(name, 1.0)
-        parameters.add(name, value=start / scale, min=least / scale, max=greatest / scale)
+    for kind, chosen in names.items():
+        for name in chosen:
+            start = fixed.get(kind, {}).get(name, PARAMETERS[name][column[kind]])
+            scale = SCALE.get(name, 1.0)
+            parameters.add(f"{kind}__{name}", value=start / scale, min=PARAMETERS[name][2] / scale,
+                           max=PARAMETERS[name][3] / scale)
+
     # Parameters not fitted yet take their starting values, which the later fits replace.
-    starts = {name: entry[column] for name, entry in PARAMETERS.items()}
-    physical = lambda values: {**starts, **fixed,
-                               **{name: value * SCALE.get(name, 1.0) for name, value in values.items()}}
+    def physical(values):
+        found = {}
+        for kind in names:
+            starts = {name: entry[column[kind]] for name, entry in PARAMETERS.items()}
+            found[kind] = {**starts, **fixed.get(kind, {}),
+                           **{name: values[f"{kind}__{name}"] * SCALE.get(name, 1.0) for name in names[kind]}}
+        return found
 
     def residual(values):
         chosen = physical(values.valuesdict())
-        return np.concatenate([weight * (predicted(chosen, kind, points, table, ut) - points.value)
-                               / np.maximum(np.abs(points.value), floor) for points, table, weight, floor in terms])
+        parts = [weight * (predicted(chosen[kind], kind, points, table, ut) - points.value)
+                 / np.maximum(np.abs(points.value), floor) for kind, points, table, weight, floor in terms]
+        if rows is not None:
+            matrices, weights = rows
+            error = sum(matrix @ (predicted(chosen[kind], kind, points, "current", ut) - points.value)
+                        for kind, (points, matrix) in matrices.items())
+            parts.append(weights * error / THRESHOLD_SCALE_V)
+        return np.concatenate(parts)
 
     result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=EVALUATIONS)
     if not np.all(np.isfinite(residual(result.params))):
-        raise DacornerError(f"the {terms[0][1]} fit of {kind} gave a value that is not a number")
+        raise DacornerError(f"the {terms[0][2]} fit of {', '.join(names)} gave a value that is not a number")
     return physical(result.params.valuesdict())
 
 
@@ -212,7 +245,7 @@ def switching_points(points, kind, quantity="current", node="d"):
                   Terminals(*(column(lambda point, name=name: getattr(point, name)) for name in ("vg", "vd", "vs",
                                                                                               "vb"))),
                   column(lambda point: getattr(point, quantity)),
-                  column(lambda point: point.level % 2 == 1).astype(bool),
+                  column(lambda point: point.level is not None and point.level % 2 == 1).astype(bool),
                   np.array([geometry(point) == HELD_OUT[kind] for point in chosen]), np.full(len(chosen), node))
 
 
@@ -223,41 +256,136 @@ def geometry_weights(points, weight):
     return weight * np.array([np.sqrt(len(keys) / (len(counts) * counts[key])) for key in keys])
 
 
-def fit_kind(kind, sweeps, corner, switching=()):
-    """Current, then every capacitance parameter at once, of one device type at one corner.
+# ----------------------------------------------------------------------------
+# Switching thresholds
+# ----------------------------------------------------------------------------
 
-    switching holds the switching points of the corner, which the current
-    fit takes beside the sweeps; without them it takes the sweeps alone.
+def threshold_points(thresholds, kind):
+    """The transistors of one type in every threshold, as Points of their PSP current."""
+    return switching_points([point for entry in thresholds for point, _ in entry.devices
+                             if point.instance.geometry.kind == kind], kind)
+
+
+def threshold_coefficients(parameters, thresholds, ut):
+    """For each threshold, the shift of its input per ampere of current error of each of its transistors, in V/A.
+
+    It is the shift that puts the model's output back where PSP's is at
+    PSP's threshold: the output's shift over the cell's gain, both from the
+    model's slopes at each transistor's bias.
     """
-    # The sweeps come back from the pool in any order; sorted, the sums and so the fit do not depend on it.
-    ut = thermal_voltage(corner.temp)
-    sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
-                                               sweep.geometry.w))
+    slopes = {}
+    for kind in KINDS:
+        points = [point for entry in thresholds for point, _ in entry.devices if point.instance.geometry.kind == kind]
+        if points:
+            chosen = switching_points(points, kind)
+            found = np.array([slope(parameters[kind], kind, chosen, terminal, ut) for terminal in TERMINALS]).T
+            slopes.update({id(point): row for point, row in zip(points, found)})
+    coefficients = []
+    for entry in thresholds:
+        nodes = sorted({nets[index] for _, nets in entry.devices for index in (0, 2)} - set(RAILS))
+        if entry.output not in nodes:
+            raise DacornerError(f"{entry.cell}: no transistor drives {entry.output} at the threshold of "
+                                f"{entry.copy.pin}")
+        place = {node: index for index, node in enumerate(nodes)}
+        conductance, drive = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
+        incidence = np.zeros((len(nodes), len(entry.devices)))
+        for column, (point, (drain, gate, source, bulk)) in enumerate(entry.devices):
+            for node, sign in ((drain, 1.0), (source, -1.0)):
+                if node not in place:
+                    continue
+                incidence[place[node], column] += sign
+                for net, value in zip((drain, gate, source, bulk), slopes[id(point)]):
+                    if net in place:
+                        conductance[place[node], place[net]] += sign * value
+                    elif net == "input":
+                        drive[place[node]] += sign * value
+        try:
+            moved = np.linalg.solve(conductance, -incidence)[place[entry.output]]
+            gain = np.linalg.solve(conductance, -drive)[place[entry.output]]
+        except np.linalg.LinAlgError:
+            raise DacornerError(f"{entry.cell}: the nodes of {entry.copy.pin} at its threshold have no "
+                                f"conductance to solve") from None
+        coefficients.append(-moved / gain)
+    return coefficients
+
+
+def threshold_rows(parameters, thresholds, ut, weight=THRESHOLD_WEIGHT):
+    """Threshold rows of both types, each a matrix over its points, and the weight of each row.
+
+    Each cell's rows weigh as much in sum as another's.
+    """
+    coefficients = threshold_coefficients(parameters, thresholds, ut)
+    matrices = {}
+    for kind in KINDS:
+        points = threshold_points(thresholds, kind)
+        matrix = np.zeros((len(thresholds), len(points.value)))
+        column = 0
+        for row, (entry, values) in enumerate(zip(thresholds, coefficients)):
+            for (point, _), value in zip(entry.devices, values):
+                if point.instance.geometry.kind == kind:
+                    matrix[row, column] = value
+                    column += 1
+        matrices[kind] = (points, matrix)
+    cells = [entry.cell for entry in thresholds]
+    counts = {cell: cells.count(cell) for cell in set(cells)}
+    return matrices, weight * np.array([np.sqrt(len(cells) / (len(counts) * counts[cell])) for cell in cells])
+
+
+def threshold_errors(parameters, thresholds, ut):
+    """Each threshold's error, model against PSP, in V, linearised at PSP's threshold."""
+    matrices, _ = threshold_rows(parameters, thresholds, ut)
+    return sum(matrix @ (predicted(parameters[kind], kind, points, "current", ut) - points.value)
+               for kind, (points, matrix) in matrices.items())
+
+
+def threshold_figures(errors):
+    """RMS and worst threshold error in mV, and the count of thresholds."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0:
+        raise DacornerError("no threshold to rate the fit on")
+    return (float(np.sqrt(np.mean(errors ** 2)) * 1e3), float(np.max(np.abs(errors)) * 1e3), int(errors.size))
+
+
+def held_thresholds(thresholds):
+    """Whether each threshold holds a transistor of the held-out geometry."""
+    return np.array([any((point.instance.geometry.w, point.instance.geometry.l, point.instance.geometry.ng)
+                         == HELD_OUT[point.instance.geometry.kind] for point, _ in entry.devices)
+                     for entry in thresholds], bool)
+
+
+# ----------------------------------------------------------------------------
+# Fit of one corner
+# ----------------------------------------------------------------------------
+
+def tables_of(kind, sweeps, corner, switching):
+    """The sweep and switching tables of one type, what each predicts, and the current and capacitance terms."""
     tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
     predicts = {"current": "current", **{table: "capacitance" for table in NODES}}
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     drive = fitted["current"].subset(np.abs(fitted["current"].bias.vg) >= 0.99 * corner.vdd)
-    terms = [(fitted["current"], "current", 1.0, FIT_FLOOR_A), (drive, "current", DRIVE_WEIGHT, FIT_FLOOR_A)]
+    currents = [(kind, fitted["current"], "current", 1.0, FIT_FLOOR_A),
+                (kind, drive, "current", DRIVE_WEIGHT, FIT_FLOOR_A)]
+    capacitances = [(kind, joined([fitted[table] for table in NODES]), "capacitance", 1.0, 0.0)]
     if switching:
         for table, quantity, weight, floor in (("switching", "current", SWITCHING_WEIGHT, SWITCHING_FLOOR_A),
                                                ("conductance", "conductance", SLOPE_WEIGHT, SLOPE_FLOOR_S),
                                                ("transconductance", "transconductance", SLOPE_WEIGHT, SLOPE_FLOOR_S)):
             tables[table], predicts[table] = switching_points(switching, kind, quantity), quantity
             chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
-            terms.append((chosen, quantity, geometry_weights(chosen, weight), floor))
-    parameters = _solve(CURRENT, {}, kind, terms, ut)
-    terms = [(joined([fitted[table] for table in NODES]), "capacitance", 1.0, 0.0)]
-    if switching:
+            currents.append((kind, chosen, quantity, geometry_weights(chosen, weight), floor))
         for table, quantity, node in SWITCHING_NODES:
             tables[table], predicts[table] = switching_points(switching, kind, quantity, node), "capacitance"
             chosen = tables[table].subset(~tables[table].held_point & ~tables[table].held_geometry)
-            terms.append((chosen, "capacitance", geometry_weights(chosen, NODE_WEIGHT), 0.0))
-    parameters = _solve(CAPACITANCE, parameters, kind, terms, ut)
+            capacitances.append((kind, chosen, "capacitance", geometry_weights(chosen, NODE_WEIGHT), 0.0))
+    return tables, predicts, currents, capacitances
 
+
+def figures_of(kind, parameters, tables, predicts, ut):
+    """RMS and worst error of every table on its fitted points, held-out points and held-out geometry."""
     figures = {}
     rated = [(table, table, FLOOR_A if table == "current" else 0.0) for table in ("current", *NODES)] + \
             [("strong", "current", STRONG_A)]
-    if switching:
+    if "switching" in tables:
         rated += [("switching", "switching", SWITCHING_RATED_A), ("conductance", "conductance", SLOPE_RATED_S),
                   ("transconductance", "transconductance", SLOPE_RATED_S)]
         rated += [(table, table, 0.0) for table, _, _ in SWITCHING_NODES]
@@ -268,6 +396,52 @@ def fit_kind(kind, sweeps, corner, switching=()):
                             ("held-out points", points.held_point & ~points.held_geometry),
                             ("held-out geometry", points.held_geometry)):
             figures[(name, label)] = error_figures(relative_errors(model[mask], points.value[mask], floor))
-    geometries = sorted({(sweep.geometry.w, sweep.geometry.l, sweep.geometry.ng) for sweep in sweeps
-                         if sweep.geometry.kind == kind})
-    return Fit(kind, corner.name, corner.temp, parameters, geometries, HELD_OUT[kind], figures)
+    return figures
+
+
+def fit_corner(sweeps, corner, switching=(), thresholds=()):
+    """Both device types at one corner: current, then with thresholds both types' current at once, then every
+    capacitance parameter.
+
+    switching holds the switching points of the corner, which the current
+    fits take beside the sweeps, and thresholds the cells' switching
+    thresholds; without them it takes the sweeps alone. Gives one Fit per
+    type and the threshold figures, RMS and worst error in mV with their
+    count, on the fitted thresholds and on those of the held-out geometry.
+    """
+    # The sweeps come back from the pool in any order; sorted, the sums and so the fit do not depend on it.
+    ut = thermal_voltage(corner.temp)
+    sweeps = sorted(sweeps, key=lambda sweep: (sweep.geometry.kind, sweep.geometry.l, sweep.geometry.ng,
+                                               sweep.geometry.w))
+    kinds = [kind for kind in KINDS if any(sweep.geometry.kind == kind for sweep in sweeps)]
+    built = {kind: tables_of(kind, sweeps, corner, switching) for kind in kinds}
+    parameters = {kind: _solve({kind: CURRENT}, {}, built[kind][2], ut)[kind] for kind in kinds}
+
+    # both types at the thresholds
+    figures = {}
+    if thresholds:
+        held = held_thresholds(thresholds)
+        fitted = [entry for entry, out in zip(thresholds, held) if not out]
+        rows = threshold_rows(parameters, fitted, ut)
+        parameters = _solve({kind: CURRENT for kind in kinds}, parameters,
+                            [term for kind in kinds for term in built[kind][2]], ut, rows)
+        for label, chosen in (("fitted", fitted), ("held-out geometry", [entry for entry, out
+                                                                         in zip(thresholds, held) if out])):
+            figures[label] = threshold_figures(threshold_errors(parameters, chosen, ut)) if chosen else None
+
+    fits = []
+    for kind in kinds:
+        tables, predicts, _, capacitances = built[kind]
+        chosen = _solve({kind: CAPACITANCE}, {kind: parameters[kind]}, capacitances, ut)[kind]
+        geometries = sorted({(sweep.geometry.w, sweep.geometry.l, sweep.geometry.ng) for sweep in sweeps
+                             if sweep.geometry.kind == kind})
+        fits.append(Fit(kind, corner.name, corner.temp, chosen, geometries, HELD_OUT[kind],
+                        figures_of(kind, chosen, tables, predicts, ut)))
+    return fits, figures
+
+
+def fit_kind(kind, sweeps, corner, switching=()):
+    """Current, then every capacitance parameter at once, of one device type at one corner."""
+    fits, _ = fit_corner([sweep for sweep in sweeps if sweep.geometry.kind == kind], corner,
+                         [point for point in switching if point.instance.geometry.kind == kind])
+    return fits[0]

@@ -5,8 +5,8 @@
 
 from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, NODE_WEIGHT, SLOPE_FLOOR_S,
                               SLOPE_RATED_S, SLOPE_WEIGHT, STRONG_A, SWITCHING_FLOOR_A, SWITCHING_RATED_A,
-                              SWITCHING_WEIGHT)
-from dacorner.fit.switching import FREQUENCY_HZ, LEVELS, STEP_V
+                              SWITCHING_WEIGHT, THRESHOLD_SCALE_V, THRESHOLD_WEIGHT)
+from dacorner.fit.switching import FREQUENCY_HZ, LEVELS, STEP_V, SWEEP_V
 
 QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain current above 10 uA"),
               ("gate", "gate capacitance Cgg"), ("node", "drain-node capacitance Cdd"),
@@ -17,6 +17,7 @@ QUANTITIES = (("current", "drain current above 10 nA"), ("strong", "drain curren
               ("drain_node", "drain-node capacitance at the switching points"),
               ("source_node", "source-node capacitance at the switching points"))
 SETS       = ("fitted", "held-out points", "held-out geometry")
+THRESHOLDS = ("fitted", "held-out geometry")
 
 
 def figure(values):
@@ -37,7 +38,17 @@ def residual_table(fits):
     return "\n".join(lines)
 
 
-def render_report(fits, run):
+def threshold_table(thresholds):
+    """One row per corner: RMS / worst threshold error in mV (thresholds) on the fitted and the held-out geometry."""
+    lines = ["| Corner | Fitted | Held-out geometry |", "|---|---|---|"]
+    for corner, figures in sorted(thresholds.items()):
+        if figures:
+            lines.append(f"| {corner} | " + " | ".join(figure(figures[name]) if figures[name] else "none"
+                                                        for name in THRESHOLDS) + " |")
+    return "\n".join(lines)
+
+
+def render_report(fits, thresholds, run):
     held = " and ".join(f"{kind} W = {w * 1e6:g} um, L = {l * 1e6:g} um, ng = {ng}"
                         for kind, (w, l, ng) in sorted(HELD_OUT.items()))
     levels = ", ".join(f"{share:g}" for share in LEVELS)
@@ -80,8 +91,9 @@ quadratic term and with the depletion charge at the source, and the
 channel-length modulation grows with the logarithm of VDS past saturation
 and falls with a fitted power of the channel length. The channel's charge
 takes a fitted length of its own. The overlap charge of each edge grows
-smoothly as the overlap region accumulates. The drain current is fitted
-first, then every capacitance parameter at once, each by lmfit's
+smoothly as the overlap region accumulates. The drain current of each
+type is fitted first, then both types' currents at the cells' switching
+thresholds, then every capacitance parameter at once, each by lmfit's
 least-squares method from fixed starting values within bounds, with at
 most {EVALUATIONS} evaluations. A sweep point's current error is taken against the
 measured current or {FIT_FLOOR_A * 1e6:g} uA, whichever is larger, and the points at full
@@ -91,9 +103,23 @@ transconductance errors are taken against the slope or {SLOPE_FLOOR_S * 1e6:g} u
 {SLOPE_WEIGHT:g} each. The capacitance fit takes the gate, drain-node and source
 tables and the drain and source node at the switching points, which weigh
 {NODE_WEIGHT:g} each. The switching points of each geometry weigh as much in sum as
-another's in every term. Every second bias point of each curve, every second
+another's in every term.
+
+The threshold stage fits both device types at once from their own fits,
+with all their current terms and the switching threshold of every side
+state of each input of the eight cells. A DC sweep of the input in
+{SWEEP_V * 1e3:g} mV steps with PSP finds where each output crosses half the
+supply (`decks/threshold.sp`), an operating point there gives every node,
+and the bias deck takes each transistor's PSP current at its bias. The
+fit takes the threshold error that the model's currents give there,
+linearised with the model's own slopes as the shift of the output over the
+cell's gain, against {THRESHOLD_SCALE_V * 1e3:g} mV. The thresholds weigh {THRESHOLD_WEIGHT:g} each on
+average, and each cell's weigh as much in sum as another's.
+
+Every second bias point of each curve, every second
 output level of the switching points and one whole geometry per type are
-held out of the fit ({held}). Held-out points take part in no fit stage. The
+held out of the fit ({held}), as are the thresholds of every side state
+with a transistor of that geometry. Held-out points take part in no fit stage. The
 form of the model and the weights, however, were chosen while looking at
 the errors over all points of several corners and at the figures of the
 playback and slow benches at every corner, so they are not unseen by its
@@ -112,4 +138,11 @@ weighs only as much as an error of {FIT_FLOOR_A * 1e6:g} uA. The switching point
 rated above {SWITCHING_RATED_A * 1e6:g} uA in current and above {SLOPE_RATED_S * 1e6:g} uS in either slope.
 
 {residual_table(fits)}
+
+The table below gives, for each corner, the RMS and the worst threshold
+error in mV with the count of side states, linearised at PSP's threshold
+as the fit takes it, on the thresholds of the fit and on those that hold a
+transistor of the held-out geometry.
+
+{threshold_table(thresholds)}
 """

@@ -30,6 +30,7 @@ STEPS        = 100
 RELTOL       = 1e-4
 ROUND_V      = 1e-4
 STEP_V       = 1e-3
+SWEEP_V      = 5e-4
 FREQUENCY_HZ = 1e6
 NS, PF       = 1e-9, 1e-12
 
@@ -61,6 +62,19 @@ class Point:
     transconductance: float = None
     drain_capacitance: float = None
     source_capacitance: float = None
+
+
+@dataclass(frozen=True)
+class Threshold:
+    """One side state of a cell at its PSP switching threshold.
+
+    devices holds each transistor's bias Point with the deck nets of its
+    drain, gate, source and bulk, in the order of the kit netlist.
+    """
+    cell: str
+    copy: Copy
+    output: str
+    devices: tuple
 
 
 def copies(cell):
@@ -148,27 +162,30 @@ def read_switching(text, count, nodes, where):
     return found
 
 
+def placed_nets(cell, copy, index):
+    """The deck net of each terminal of each transistor of one copy, drain, gate, source and bulk."""
+    nets = inner_nets(cell.name)
+    place = lambda net: f"x.{net}" if net in nets else net_of(copy, index, net)
+    return [(device, tuple(place(net) for net in device.nodes)) for device in instances(cell.name)]
+
+
+def copy_points(cell, copy, index, voltages, rail, level):
+    """Each transistor of one copy at the node voltages of input, output and inner nets, with its deck nets."""
+    read = dict(zip(["input", f"out{index}", *(f"x.{net}" for net in inner_nets(cell.name))], voltages))
+    read.update({"VDD": rail, "VSS": 0.0})
+    found = []
+    for device, nets in placed_nets(cell, copy, index):
+        if any(net not in read for net in nets):
+            raise DacornerError(f"{cell.name}: a transistor terminal of {device.name} is on an open port")
+        vd, vg, vs, vb = (float(read[net]) for net in nets)
+        found.append((Point(device, vg, vd, vs, vb, level), nets))
+    return found
+
+
 def biases(cell, group, voltages, rail):
     """Each transistor of each copy at each level, as a Point without its current."""
-    nets = inner_nets(cell.name)
-    found = []
-    for index, copy in enumerate(group):
-        for level in range(len(LEVELS)):
-            read = dict(zip(["input", f"out{index}", *(f"x.{net}" for net in nets)], voltages[index, level]))
-            fixed = {"VDD": rail, "VSS": 0.0}
-
-            def volts(net):
-                if net in nets:
-                    return read[f"x.{net}"]
-                placed = net_of(copy, index, net)
-                if placed not in fixed and placed not in read:
-                    raise DacornerError(f"{cell.name}: a transistor terminal is on the open port {net}")
-                return fixed.get(placed, read.get(placed))
-
-            for device in instances(cell.name):
-                vd, vg, vs, vb = (volts(net) for net in device.nodes)
-                found.append(Point(device, *(float(value) for value in (vg, vd, vs, vb)), level))
-    return found
+    return [point for index, copy in enumerate(group) for level in range(len(LEVELS))
+            for point, _ in copy_points(cell, copy, index, voltages[index, level], rail, level)]
 
 
 def switching(job):
@@ -183,17 +200,74 @@ def switching(job):
 
 
 # ----------------------------------------------------------------------------
+# Threshold decks
+# ----------------------------------------------------------------------------
+
+def threshold_deck(cell, corner, group, first):
+    """A deck with one copy of the cell per side state of group on one swept input.
+
+    Each copy's threshold is the input where its output crosses half the
+    supply, and every node is read at an operating point there.
+    """
+    nets = inner_nets(cell.name)
+    lines, measures, points = [], [], []
+    for index, copy in enumerate(group):
+        lines.append(f"x{index} {' '.join(net_of(copy, index, port) for port in cell.ports)} {cell.name}")
+        measures += [f"meas dc threshold_{index} when v(out{index})={corner.vdd / 2:.6g} cross=1",
+                     f"set threshold_{index} = $&threshold_{index}"]
+        points += [f"alter vin dc = $threshold_{index}", "op"]
+        read = ["input", f"out{index}"] + [f"x{index}.{net}" for net in nets]
+        points += [f'echo "threshold {index} {node} $&v({name})"' for node, name in enumerate(read)]
+    values = model_values(corner)
+    return render("threshold.sp", cell=cell.name, corner=corner.name, first=first, last=first + len(group) - 1,
+                  models=values["models"], process=values["process"], cells=values["cells"], temp=values["temp"],
+                  vdd=values["vdd"], step=f"{SWEEP_V:g}", copies="\n".join(lines), measures="\n".join(measures),
+                  points="\n".join(points))
+
+
+def read_threshold(text, count, nodes, where):
+    """Node voltages of each copy at its threshold, as an array (copy, node); a gap or a stray line stops."""
+    found = np.full((count, nodes), np.nan)
+    for copy, node, volts in records(text, "threshold", 3):
+        indexes = (int(copy), int(node))
+        if not (0 <= indexes[0] < count and 0 <= indexes[1] < nodes) or not np.isnan(found[indexes]):
+            raise DacornerError(f"{where}: stray or repeated threshold {copy:g} {node:g}")
+        found[indexes] = volts
+    if np.isnan(found).any():
+        copy, node = np.argwhere(np.isnan(found))[0]
+        raise DacornerError(f"{where}: no voltage of node {node} of copy {copy} at its threshold")
+    return found
+
+
+def threshold(job):
+    """One threshold deck, as a Threshold of each of its copies."""
+    cell, corner, group, first, folder = job
+    name = f"{cell.name}_{first}"
+    nodes = 2 + len(inner_nets(cell.name))
+    where = f"threshold deck {Path(folder) / name / 'threshold'}.sp"
+    voltages = run(threshold_deck(cell, corner, group, first), Path(folder) / name, "threshold",
+                   read=lambda text: read_threshold(text, len(group), nodes, where))
+    return [Threshold(cell.name, copy, f"out{index}",
+                      tuple(copy_points(cell, copy, index, voltages[index], corner.vdd, None)))
+            for index, copy in enumerate(group)]
+
+
+# ----------------------------------------------------------------------------
 # Bias decks
 # ----------------------------------------------------------------------------
+
+def bias_key(point):
+    """A point's device size and its bias to the tenth of a millivolt."""
+    device = point.instance
+    return (device.geometry, device.ad, device.as_, device.pd, device.ps,
+            *(round(value / ROUND_V) for value in (point.vg, point.vd, point.vs, point.vb)))
+
 
 def distinct(points):
     """One Point per device size and bias, to the tenth of a millivolt, in first-seen order."""
     found = {}
     for point in points:
-        device = point.instance
-        key = (device.geometry, device.ad, device.as_, device.pd, device.ps,
-               *(round(value / ROUND_V) for value in (point.vg, point.vd, point.vs, point.vb)))
-        found.setdefault(key, point)
+        found.setdefault(bias_key(point), point)
     return list(found.values())
 
 
@@ -264,34 +338,65 @@ def bias(job):
 # ----------------------------------------------------------------------------
 
 def switching_all(cells, corners, folder, pool):
-    """Submit every switching deck and then every bias deck; gives {corner name: [Point]} once pool.run() ends."""
+    """Submit every switching and threshold deck and then every bias deck.
+
+    Gives {corner name: ([Point], [Threshold])} once pool.run() ends, each
+    Point with its PSP values.
+    """
     found = {}
     for corner in corners:
         _, headers, header, kit_lib = setting(corner.name)
-        jobs = []
+        jobs, groups = [], []
         for cell_name in cells:
             cell = load_cell(cell_name, kit_lib)
             ramp, load = timing(cell_name, corner, headers, header.thresholds)
             every = copies(cell)
             for first in range(0, len(every), COPIES):
+                groups.append((cell, corner, every[first:first + COPIES], first,
+                               Path(folder) / corner.name / "threshold"))
                 for rising in (True, False):
                     jobs.append((cell, corner, every[first:first + COPIES], first, rising, ramp, load,
                                  Path(folder) / corner.name / "switching"))
-        pool.gather(switching, jobs, lambda results, corner=corner: measure(results, corner, folder, pool, found),
-                    0, lambda job: len(job[2]), ("switching", corner.name))
+
+        def then(results, corner=corner, groups=groups):
+            pool.gather(threshold, groups, lambda found_thresholds: measure(results, found_thresholds, corner, folder,
+                                                                            pool, found),
+                        0, lambda job: len(job[2]), ("threshold", corner.name))
+
+        pool.gather(switching, jobs, then, 0, lambda job: len(job[2]), ("switching", corner.name))
     return found
 
 
-def measure(results, corner, folder, pool, found):
-    """Submit one bias deck per device size for the distinct biases of a corner."""
-    points = distinct([point for result in results for point in result])
+def bias_jobs(points, corner, folder, name):
+    """One bias deck for every BIASES points of one device size."""
     sizes = {}
     for point in points:
         device = point.instance
         sizes.setdefault((device.geometry, device.ad, device.as_, device.pd, device.ps), []).append(point)
     blocks = [chosen[first:first + BIASES] for chosen in sizes.values() for first in range(0, len(chosen), BIASES)]
-    jobs = [(chosen[0].instance, corner, chosen, Path(folder) / corner.name / "bias", f"bias{number}")
+    return [(chosen[0].instance, corner, chosen, Path(folder) / corner.name / "bias", f"{name}{number}")
             for number, chosen in enumerate(blocks)]
-    pool.gather(bias, jobs, lambda results: found.__setitem__(corner.name, [point for result in results
-                                                                           for point in result]),
-                1, lambda job: len(job[2]), ("bias", corner.name))
+
+
+def measure(results, thresholds, corner, folder, pool, found):
+    """Submit the bias decks of the distinct biases of a corner's switching points and then of its thresholds.
+
+    A threshold's transistor at a bias already among the switching points
+    takes that point's values, so the switching points' decks stay as they
+    were.
+    """
+    points = distinct([point for result in results for point in result])
+    known = {bias_key(point) for point in points}
+    extra = [point for point in distinct([point for group in thresholds for entry in group
+                                          for point, _ in entry.devices]) if bias_key(point) not in known]
+    switching_jobs = bias_jobs(points, corner, folder, "bias")
+    jobs = switching_jobs + bias_jobs(extra, corner, folder, "threshold")
+
+    def done(measured):
+        table = {bias_key(point): point for result in measured for point in result}
+        chosen = [Threshold(entry.cell, entry.copy, entry.output,
+                            tuple((table[bias_key(point)], nets) for point, nets in entry.devices))
+                  for group in thresholds for entry in group]
+        found[corner.name] = ([point for result in measured[:len(switching_jobs)] for point in result], chosen)
+
+    pool.gather(bias, jobs, done, 1, lambda job: len(job[2]), ("bias", corner.name))

@@ -180,7 +180,10 @@ since a cell's switching threshold follows the balance of its pull-up and
 pull-down currents to a few tenths of a percent. At the same biases it
 takes the drain conductance, the transconductance and the capacitance of
 the drain and the source node, which set how far the output lags its
-transfer curve under a slow input. It writes
+transfer curve under a slow input. A last current stage fits both device
+types at once and also takes the DC switching threshold of every side
+state, found by a PSP sweep of the input (`decks/threshold.sp`), as the
+model's currents at PSP's node voltages there move it. It writes
 `models/fitted/CORNER.toml`, which is committed, and `reports/devices.md`
 with the residuals on fitted and held-out points. The same equations are in
 `models/ekv_fit.va`, which `make build/models/ekv_fit.osdi` compiles with
@@ -246,10 +249,11 @@ over every other input, and stops on one that is no side state of the
 cell. The benches whose names begin with `case_` run it so on the seven
 side states whose playback figures the refit of the fitted models at
 commit aebd585 took past the bound, each at the corners where that
-happened. A row of theirs that still misses is a stretch row, printed and
-gating nothing, with its row in `signoff/pending`, as are the rows
-`refit_slow_CELL_QUANTITY` of the figures that the later repair of the fits
-took past the bound (`reports/devices.md`, section 3).
+happened. The rows `refit_slow_CELL_QUANTITY` hold the figures that the
+later repair of the fits took past the bound, each at the corners where it
+holds. The corners where one still misses are a stretch row, printed and
+gating nothing, with its row in `signoff/pending` (`reports/devices.md`,
+section 3).
 
 Its ngspice runs are one deck per input, output and sense,
 `decks/states.sp`, eight for mux4_1 with each model. The deck holds the
