@@ -11,7 +11,7 @@ import pytest
 from dacorner import DacornerError
 from dacorner.fit import model, playback
 from dacorner.fit.files import FITTED, read_fits, refuse_outside, spice_models, write_fits
-from dacorner.fit.fit import HELD_OUT, Fit, error_figures, fit_kind, relative_errors
+from dacorner.fit.fit import HELD_OUT, Fit, error_figures, fit_corner, relative_errors
 from dacorner.fit.playback import Comparison, compare, points, worst
 from dacorner.fit.sweeps import (BODIES, CV_ENDS, CV_LEVELS, DRAINS, GATES, REVERSES, STEPS, Sweep, read_cv,
                                  read_iv)
@@ -87,7 +87,7 @@ def sweeps():
 
 @pytest.fixture(scope="module")
 def forward(sweeps):
-    return fit_kind(NMOS, sweeps, REFERENCE)
+    return fit_corner(sweeps, REFERENCE)[0][0]
 
 
 def test_fit_recovers_known_currents(forward):
@@ -102,7 +102,7 @@ def test_fit_recovers_known_currents(forward):
 
 
 def test_fit_does_not_depend_on_sweep_order(sweeps, forward):
-    backward = fit_kind(NMOS, sweeps[::-1], REFERENCE).parameters
+    backward = fit_corner(sweeps[::-1], REFERENCE)[0][0].parameters
     assert forward.parameters == backward
 
 

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from dacorner import DacornerError
 from dacorner.fit import model
 from dacorner.fit.files import FITTED, read_fits, spice_models
-from scipy.optimize import brentq
-
 from dacorner.fit.fit import (HELD_OUT, SWITCHING_WEIGHT, geometry_weights, held_thresholds, predicted,
                               switching_points, threshold_coefficients, threshold_errors, threshold_figures,
                               threshold_rows)
@@ -312,7 +311,6 @@ def test_threshold_error_against_the_model_threshold(tmp_path, reference, header
 
     assert abs(solved - psp) > 1e-3
     assert threshold_errors(parameters, [entry], ut)[0] == pytest.approx(solved - psp, rel=0.1)
-
 
 
 def test_inverter_output_at_each_level(tmp_path, reference, header):

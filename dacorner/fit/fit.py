@@ -439,9 +439,3 @@ def fit_corner(sweeps, corner, switching=(), thresholds=()):
                         figures_of(kind, chosen, tables, predicts, ut)))
     return fits, figures
 
-
-def fit_kind(kind, sweeps, corner, switching=()):
-    """Current, then every capacitance parameter at once, of one device type at one corner."""
-    fits, _ = fit_corner([sweep for sweep in sweeps if sweep.geometry.kind == kind], corner,
-                         [point for point in switching if point.instance.geometry.kind == kind])
-    return fits[0]
