@@ -207,6 +207,8 @@ def parser():
     slow.add_argument("--cell", required=True, help="kit cell to simulate three ways")
     slow.add_argument("--arc", nargs=2, action="append", metavar=("PIN", "WHEN"),
                       help="only this input under this side state, as in Liberty's when (repeat for more)")
+    slow.add_argument("--point", nargs=2, type=float, action="append", metavar=("SLEW", "LOAD"),
+                      help="this input slew in ns and load in pF in place of the slow-input points (repeat for more)")
 
     node = commands.add_parser("node", help="output-node capacitance with PSP and the fitted model")
     node.add_argument("--corner", action="append", required=True, help="corner of the locked list (repeat for more)")
@@ -304,7 +306,8 @@ def run_solver(arguments):
 
 
 def run_slow(arguments):
-    print(slow_bench(arguments.cell, setting, tuple(map(tuple, arguments.arc or ()))))
+    print(slow_bench(arguments.cell, setting, tuple(map(tuple, arguments.arc or ())),
+                     tuple(map(tuple, arguments.point or ()))))
     return 0
 
 

@@ -43,6 +43,7 @@ The keys of the table stand for the following findings.
 - W1 is a fault that the slow-input bench of commit 8dbde9a showed.
 - W2 is a fault that the refit of commit aebd585 caused.
 - W3 is a fault that the repair of commit c6a3bb5 caused.
+- W4 is a fault that the threshold stage of commit 5bb578f caused.
 
 2 Findings
 ==========
@@ -519,6 +520,12 @@ sign-off that stands for it.
      - Both device types fitted at once to the cells' DC thresholds.
      - The ``refit_slow_`` rows.
      - In part. Three slews stand as ``miss:refit`` rows.
+   * - W4
+     - The threshold stage lost the o21ai_1 falls into 0.24 pF at slow_1p08V_m55C.
+     - high
+     - Drive of a lone channel length weighs twice at that corner.
+     - The ``case_o21ai_1_heavy`` bench.
+     - Yes. The a221oi_1 C1 slow-input slew there went from 1.01 to 1.06.
 
 Ten findings are not built or built only in part, R1, R8, case 1, S3,
 S4, T3, V1, V3, W1 and W3, and each names its pending row.

@@ -11,7 +11,7 @@ import pytest
 from dacorner import DacornerError
 from dacorner.fit import model, playback
 from dacorner.fit.files import FITTED, read_fits, refuse_outside, spice_models, write_fits
-from dacorner.fit.fit import HELD_OUT, Fit, error_figures, fit_corner, relative_errors
+from dacorner.fit.fit import HELD_OUT, Fit, Points, error_figures, fit_corner, lone_length_weights, relative_errors
 from dacorner.fit.playback import Comparison, compare, points, worst
 from dacorner.fit.sweeps import (BODIES, CV_ENDS, CV_LEVELS, DRAINS, GATES, REVERSES, STEPS, Sweep, read_cv,
                                  read_iv)
@@ -104,6 +104,26 @@ def test_fit_recovers_known_currents(forward):
 def test_fit_does_not_depend_on_sweep_order(sweeps, forward):
     backward = fit_corner(sweeps[::-1], REFERENCE)[0][0].parameters
     assert forward.parameters == backward
+
+
+def drive_points(geometries):
+    """Two points of each geometry as (W, L, ng), at one bias."""
+    column = lambda index: np.repeat([float(geometry[index]) for geometry in geometries], 2)
+    count = 2 * len(geometries)
+    return Points(column(0), column(1), column(2), *(np.zeros(count) for _ in range(4)),
+                  model.Terminals(*(np.zeros(count) for _ in range(4))), np.zeros(count), np.zeros(count, bool),
+                  np.zeros(count, bool))
+
+
+def test_lone_length_weighs_more_at_its_corner_only():
+    points = drive_points([(0.74e-6, 0.13e-6, 1), (1.48e-6, 0.13e-6, 2), (0.74e-6, 0.15e-6, 1)])
+    assert list(lone_length_weights(points, "slow_1p08V_m55C")) == [1, 1, 1, 1, 2, 2]
+    assert list(lone_length_weights(points, REFERENCE.name)) == [1] * 6
+
+
+def test_length_of_two_geometries_keeps_its_weight():
+    points = drive_points([(0.74e-6, 0.15e-6, 1), (1.48e-6, 0.15e-6, 2), (0.74e-6, 0.13e-6, 1)])
+    assert list(lone_length_weights(points, "slow_1p08V_m55C")) == [1, 1, 1, 1, 2, 2]
 
 
 # ----------------------------------------------------------------------------
@@ -463,10 +483,6 @@ def test_nor4_rising_delay_within_the_bound(tmp_path, osdi, header):
     assert worst(found, "delay").excess <= 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: o21ai_1 B1 to Y with A1 low and A2 high at slow_1p08V_m55C, "
-                                       "input rise at 0.075 ns and 0.12 pF, slew fitted 1.0466 ns against 0.9917 ns, "
-                                       "1.11 times 5 % or 2 ps since the threshold stage of the fit "
-                                       "(miss:playback/slow_1p08V_m55C)")
 def test_o21ai_stack_slew_within_the_bound(tmp_path, osdi, header):
     found = playback_at("slow_1p08V_m55C", "sg13g2_o21ai_1", (0.075, 0.12), tmp_path, osdi, header)
 

@@ -11,10 +11,13 @@ from dacorner import DacornerError
 from dacorner.cells.arcs import ArcJob, GridWindow, settle
 from dacorner.cells.library import setting
 from dacorner.checks import slow
-from dacorner.checks.slow import (SLOW_INPUT, by_sense, every_state, named_states, read_states, settle_states,
-                                  slow_input_points, states_deck)
+from dacorner.checks.slow import (SLOW_INPUT, by_sense, every_state, named_points, named_states, read_states,
+                                  settle_states, slow_input_points, states_deck)
+from dacorner.checks.solver import arc_figures, report
+from dacorner.cli import parser
 from dacorner.fit.playback import arcs, bench_window
 from dacorner.kit.cells import load_cell
+from dacorner.kit.corners import arc_bound
 
 CORNER = "typ_1p20V_25C"
 CELL   = "sg13g2_inv_1"
@@ -104,6 +107,56 @@ def test_slow_input_point_rounded_out_of_its_interval_stops(tmp_path):
     message = "bench point (2.5 ns, 0.00256 pF) lies outside the last slew interval (2.50001 to 2.50009 ns)"
     with pytest.raises(DacornerError, match=re.escape(message)):
         slow_input_points(CELL, CORNER, folder)
+
+
+def test_named_points_inside_the_grid(tmp_path):
+    chosen = ((0.25, 0.0265), (3.1, 0.2999))
+    assert named_points(CELL, CORNER, chosen, library(tmp_path)) == chosen
+
+
+@pytest.mark.parametrize("point, message", [
+    ((1.3, 0.01),       "bench point (1.3 ns, 0.01 pF) is an index of the grid"),
+    ((0.25, 0.05),      "bench point (0.25 ns, 0.05 pF) is an index of the grid"),
+    ((3.1118, 0.01),    "bench point (3.1118 ns, 0.01 pF) lies outside the grid"),
+    ((0.25, 0.0011999), "bench point (0.25 ns, 0.0011999 pF) lies outside the grid"),
+])
+def test_named_point_on_or_past_the_grid_stops(tmp_path, point, message):
+    with pytest.raises(DacornerError, match=re.escape(message)):
+        named_points(CELL, CORNER, (point,), library(tmp_path))
+
+
+def test_named_point_given_twice_stops(tmp_path):
+    with pytest.raises(DacornerError, match=f"a bench point of {CELL} is named twice"):
+        named_points(CELL, CORNER, ((0.25, 0.0265), (0.25, 0.0265)), library(tmp_path))
+
+
+@pytest.mark.parametrize("point", [("abc", "0.24"), ("0.25",)])
+def test_garbled_point_argument_stops(point, capsys):
+    with pytest.raises(SystemExit):
+        parser().parse_args(["slow", "--cell", CELL, "--point", *point])
+    assert "--point" in capsys.readouterr().err
+
+
+def test_point_that_is_not_a_number_stops(tmp_path):
+    with pytest.raises(DacornerError, match=re.escape("bench point (nan ns, 0.24 pF) lies outside the grid")):
+        named_points(CELL, CORNER, ((float("nan"), 0.24),), library(tmp_path))
+
+
+def test_output_edges_of_the_fitted_figures_by_hand():
+    # A rising input of a negative-unate arc makes the output fall. The delay
+    # 1634 ps against 1547 ps misses by 87 ps, 1.1248 times 5 % of 1547 ps,
+    # and the falling input's 2500 ps against 2444 ps is 0.4583 of its bound.
+    point = (0.02835, 0.24)
+    fitted = {point: ((1634e-12, 2071e-12), (2500e-12, 3272e-12))}
+    psp = {point: ((1547e-12, 1962e-12), (2444e-12, 3200e-12))}
+    figures = arc_figures("B1 to Y", "negative_unate", [point], fitted, psp, arc_bound())
+    printed = report({"playback": figures}, "fitted")
+    lines = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+
+    assert float(lines["playback_cell_fall_excess"]) == pytest.approx(87 / (0.05 * 1547), abs=1e-4)
+    assert float(lines["playback_cell_rise_excess"]) == pytest.approx(56 / (0.05 * 2444), abs=1e-4)
+    assert float(lines["playback_fall_transition_excess"]) == pytest.approx(109 / (0.05 * 1962), abs=1e-4)
+    assert "playback worst cell_fall: B1 to Y input rise at 0.02835 ns and 0.24 pF, fitted 1634.000 ps" in printed
 
 
 def test_grid_without_an_interval_stops(tmp_path):

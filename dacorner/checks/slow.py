@@ -51,6 +51,19 @@ def slow_input_points(cell, corner_name, libraries=LIBRARIES):
     return tuple(chosen)
 
 
+def named_points(cell, corner_name, chosen, libraries=LIBRARIES):
+    """The named points, each a slew in ns and a load in pF off the cell's grid and inside it."""
+    slews, loads = bench_grid(cell, corner_name, libraries)
+    for slew, load in chosen:
+        refuse_index(cell, slews, loads, slew, load)
+        if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
+            raise DacornerError(f"bench point ({slew:g} ns, {load:g} pF) lies outside the grid of {cell}, "
+                                f"{slews[0]:g} to {slews[-1]:g} ns and {loads[0]:g} to {loads[-1]:g} pF")
+    if len(set(chosen)) != len(chosen):
+        raise DacornerError(f"a bench point of {cell} is named twice")
+    return tuple(chosen)
+
+
 def every_state(cell):
     """Every side state of each input and output, in input order."""
     chosen = []
@@ -189,10 +202,12 @@ def simulate(cell, corner, thresholds, states, points, folder, window, setup, os
 # Bench
 # ----------------------------------------------------------------------------
 
-def bench(cell_name, setting, arcs=()):
+def bench(cell_name, setting, arcs=(), named=()):
     """The bench that signoff runs: every side state at the slow-input points with PSP, the fitted model and the solver.
 
-    arcs, as pin and Liberty condition pairs, narrows it to those side states.
+    arcs, as pin and Liberty condition pairs, narrows it to those side states,
+    and named, as slew and load pairs, puts those points in place of the
+    slow-input points.
 
     It prints the figures of the playback bench (fitted model against PSP)
     and of the solver bench (solver against PSP and against the fitted
@@ -205,7 +220,7 @@ def bench(cell_name, setting, arcs=()):
               "fitted": fitted_setup(corner, netlist_path, cell_name, Path(folder) / "fitted.lib", FITTED, OSDI)}
     cell = load_cell(cell_name, kit_lib)
     thresholds = kit_header.thresholds
-    chosen = slow_input_points(cell_name, corner_name)
+    chosen = named_points(cell_name, corner_name, named) if named else slow_input_points(cell_name, corner_name)
     states = named_states(every_state(cell), arcs) if arcs else every_state(cell)
     window = bench_window(cell, corner, thresholds, folder, chosen)
 
@@ -219,11 +234,12 @@ def bench(cell_name, setting, arcs=()):
     solved = solve_arcs(netlist, jobs, chosen)
 
     # figures
-    comparisons, figures = [], {"unseen": [], "numerics": []}
+    comparisons, tables, figures = [], {"playback": []}, {"unseen": [], "numerics": []}
     for (pin, output, state, sense), solution in zip(states, solved):
         arc, key = label(pin, output, state), (pin, output, tuple(state.items()), sense)
         psp, fitted = simulated["psp"][key], simulated["fitted"][key]
         comparisons += arc_comparisons(arc, chosen, fitted, psp)
+        tables["playback"] += arc_figures(arc, sense, chosen, fitted, psp, arc_bound())
         figures["unseen"] += arc_figures(arc, sense, chosen, solution, psp, arc_bound())
         figures["numerics"] += arc_figures(arc, sense, chosen, solution, fitted, (NUMERICS_PCT, NUMERICS_NS))
-    return f"{playback_report(comparisons)}\n{solver_report(figures)}"
+    return f"{playback_report(comparisons)}\n{solver_report(tables, 'fitted')}\n{solver_report(figures)}"

@@ -130,13 +130,16 @@ def arc_figures(arc, sense, points, solved, simulated, bound):
     return figures
 
 
-def report(figures):
-    """The bench's lines: the worst figure of each comparison and Liberty table, then the figures for signoff."""
+def report(figures, model="solver"):
+    """The bench's lines: the worst figure of each comparison and Liberty table, then the figures for signoff.
+
+    model names what the comparisons rate against their reference.
+    """
     lines = []
     for name, found in figures.items():
         for table in CLASSES:
             row = worst(found, table)
-            lines.append(f"{name} worst {table}: {row.arc} at {row.slew:g} ns and {row.load:g} pF, solver "
+            lines.append(f"{name} worst {table}: {row.arc} at {row.slew:g} ns and {row.load:g} pF, {model} "
                          f"{row.solver * 1e3:.3f} ps against {row.reference * 1e3:.3f} ps")
     for name, found in figures.items():
         lines += [f"{name}_{table}_excess = {worst(found, table).excess:.4f}" for table in CLASSES]

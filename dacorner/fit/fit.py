@@ -45,6 +45,12 @@ from dacorner.kit.devices import KINDS
 # also takes each side state's threshold error, linearised at PSP's
 # threshold, against 1 mV. Each cell's thresholds weigh as much in sum as
 # another's.
+#
+# At slow_1p08V_m55C the model's length scaling left the drive of the
+# 0.15 um transistors of o21ai_1, the one geometry of their length, short
+# enough in its pull-down stack to slow its heavy-load falls past the
+# playback bound. There the drive points of a channel length that one
+# geometry alone holds weigh twice. The other corners keep equal weights.
 HELD_OUT          = {"sg13_lv_nmos": (0.64e-6, 0.13e-6, 1), "sg13_lv_pmos": (1.0e-6, 0.13e-6, 1)}
 FIT_FLOOR_A       = 1e-5
 FLOOR_A           = 1e-8
@@ -59,6 +65,7 @@ SLOPE_RATED_S     = 1e-5
 NODE_WEIGHT       = 1
 THRESHOLD_WEIGHT  = 0.3
 THRESHOLD_SCALE_V = 1e-3
+LONE_LENGTH_DRIVE = {"slow_1p08V_m55C": 2}
 EVALUATIONS       = 4000
 SCALE             = {"kp": 1e-6, "ucrit": 1e6, "dl": 1e-9, "dlc": 1e-9, "dw": 1e-9, "cox": 1e-3, "cgo": 1e-10,
                      "cgl": 1e-10, "cj": 1e-3, "cjsw": 1e-10, "cgf": 1e-16, "cdf": 1e-16}
@@ -357,6 +364,14 @@ def held_thresholds(thresholds):
 # Fit of one corner
 # ----------------------------------------------------------------------------
 
+def lone_length_weights(points, corner_name):
+    """The factor on each drive point's weight: the corner's lone-length factor where one geometry alone holds the
+    point's channel length, else 1."""
+    lengths = [length for _, length, _ in set(zip(points.w, points.l, points.ng))]
+    factor = LONE_LENGTH_DRIVE.get(corner_name, 1)
+    return np.array([factor if lengths.count(length) == 1 else 1 for length in points.l], float)
+
+
 def tables_of(kind, sweeps, corner, switching):
     """The sweep and switching tables of one type, what each predicts, and the current and capacitance terms."""
     tables = {table: _points(sweeps, kind, table) for table in ("current", *NODES)}
@@ -364,7 +379,7 @@ def tables_of(kind, sweeps, corner, switching):
     fitted = {table: points.subset(~points.held_point & ~points.held_geometry) for table, points in tables.items()}
     drive = fitted["current"].subset(np.abs(fitted["current"].bias.vg) >= 0.99 * corner.vdd)
     currents = [(kind, fitted["current"], "current", 1.0, FIT_FLOOR_A),
-                (kind, drive, "current", DRIVE_WEIGHT, FIT_FLOOR_A)]
+                (kind, drive, "current", DRIVE_WEIGHT * lone_length_weights(drive, corner.name), FIT_FLOOR_A)]
     capacitances = [(kind, joined([fitted[table] for table in NODES]), "capacitance", 1.0, 0.0)]
     if switching:
         for table, quantity, weight, floor in (("switching", "current", SWITCHING_WEIGHT, SWITCHING_FLOOR_A),

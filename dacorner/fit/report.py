@@ -3,8 +3,8 @@
 # Fit residuals per device type and corner
 # ----------------------------------------------------------------------------
 
-from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, NODE_WEIGHT, SLOPE_FLOOR_S,
-                              SLOPE_RATED_S, SLOPE_WEIGHT, STRONG_A, SWITCHING_FLOOR_A, SWITCHING_RATED_A,
+from dacorner.fit.fit import (DRIVE_WEIGHT, EVALUATIONS, FIT_FLOOR_A, FLOOR_A, HELD_OUT, LONE_LENGTH_DRIVE, NODE_WEIGHT,
+                              SLOPE_FLOOR_S, SLOPE_RATED_S, SLOPE_WEIGHT, STRONG_A, SWITCHING_FLOOR_A, SWITCHING_RATED_A,
                               SWITCHING_WEIGHT, THRESHOLD_SCALE_V, THRESHOLD_WEIGHT)
 from dacorner.fit.switching import FREQUENCY_HZ, LEVELS, STEP_V, SWEEP_V
 
@@ -52,6 +52,8 @@ def render_report(fits, thresholds, run):
     held = " and ".join(f"{kind} W = {w * 1e6:g} um, L = {l * 1e6:g} um, ng = {ng}"
                         for kind, (w, l, ng) in sorted(HELD_OUT.items()))
     levels = ", ".join(f"{share:g}" for share in LEVELS)
+    lone = " and ".join(sorted(LONE_LENGTH_DRIVE))
+    lone_factor = " and ".join(f"{factor:g}" for _, factor in sorted(LONE_LENGTH_DRIVE.items()))
     return f"""# Device fits at every corner
 
 ## 1 Design
@@ -104,6 +106,12 @@ transconductance errors are taken against the slope or {SLOPE_FLOOR_S * 1e6:g} u
 tables and the drain and source node at the switching points, which weigh
 {NODE_WEIGHT:g} each. The switching points of each geometry weigh as much in sum as
 another's in every term.
+
+At {lone} the points at full gate drive of a channel length that one
+geometry alone holds, the 0.15 um transistors of o21ai_1 of either type,
+weigh {lone_factor} times as much. With equal weights the model's length
+scaling left the drive of that cell's pull-down stack short enough there to
+slow its falls into heavy loads past the playback bound.
 
 The threshold stage fits both device types at once from their own fits,
 with all their current terms and the switching threshold of every side

@@ -243,7 +243,9 @@ threshold, which the points of the other two benches do not reach. The bench run
 five for o21ai_1 and 64 for mux4_1, in ngspice with PSP and with the
 fitted model and in the solver, with the window and largest step of its
 own points. It prints the figures of the playback bench and of the solver
-bench, under their names and bounds. With `--arc PIN WHEN`, repeated for
+bench, under their names and bounds, and the playback figures again by
+the Liberty table of the output's edge, as `playback_cell_fall_excess` and
+the like. With `--arc PIN WHEN`, repeated for
 more, it runs only the named side states, each given as Liberty's `when`
 over every other input, and stops on one that is no side state of the
 cell. The benches whose names begin with `case_` run it so on the seven
@@ -253,7 +255,11 @@ happened. The rows `refit_slow_CELL_QUANTITY` hold the figures that the
 later repair of the fits took past the bound, each at the corners where it
 holds. The corners where one still misses are a stretch row, printed and
 gating nothing, with its row in `signoff/pending` (`reports/devices.md`,
-section 3).
+section 3). With `--point SLEW LOAD`, in ns and pF and repeated for more, it
+runs the named points in place of its own, each refused on an index of the
+cell's grid or outside it. The bench `case_o21ai_1_heavy` runs so the
+falling output of o21ai_1 into 0.24 pF at slow_1p08V_m55C, which the
+threshold stage of the fit took past the bound.
 
 Its ngspice runs are one deck per input, output and sense,
 `decks/states.sp`, eight for mux4_1 with each model. The deck holds the

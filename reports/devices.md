@@ -51,6 +51,12 @@ tables and the drain and source node at the switching points, which weigh
 1 each. The switching points of each geometry weigh as much in sum as
 another's in every term.
 
+At slow_1p08V_m55C the points at full gate drive of a channel length that one
+geometry alone holds, the 0.15 um transistors of o21ai_1 of either type,
+weigh 2 times as much. With equal weights the model's length
+scaling left the drive of that cell's pull-down stack short enough there to
+slow its falls into heavy loads past the playback bound.
+
 The threshold stage fits both device types at once from their own fits,
 with all their current terms and the switching threshold of every side
 state of each input of the eight cells. A DC sweep of the input in
@@ -73,7 +79,7 @@ design. The parameters are in `models/fitted/CORNER.toml`.
 
 ## 2 Residuals
 
-The residuals were made by `python -m dacorner fit` on the tree that became the commit after 86bfaf3 that adds the threshold stage, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
+The residuals were made by `python -m dacorner fit` on the tree that became the commit after 5bd53ee that weighs the lone channel length, with every corner of the locked list and the geometries of 8 cells. The table below gives, for each corner, device type and
 quantity, the RMS and the worst relative error in percent with the count
 of points, on the fitted points, on the held-out points of the fitted
 geometries and on the held-out geometry. Drain current is rated where its
@@ -205,26 +211,26 @@ rated above 1 uA in current and above 10 uS in either slope.
 | slow_1p08V_150C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 2.06 / 6.76 (886) | 1.92 / 7.49 (743) | 2.89 / 8.30 (1238) |
 | slow_1p08V_150C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.11 / 5.01 (1516) | 1.14 / 4.83 (1231) | 1.22 / 3.43 (4182) |
 | slow_1p08V_150C | sg13_lv_pmos | source-node capacitance at the switching points | 1.02 / 4.00 (1516) | 1.01 / 3.98 (1231) | 0.76 / 3.26 (4182) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 11.96 / 76.57 (1564) | 11.88 / 72.27 (1520) | 8.38 / 40.49 (591) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.99 / 17.01 (1009) | 4.10 / 17.84 (963) | 3.94 / 15.26 (346) |
-| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 3.98 / 10.92 (70) | 4.00 / 10.90 (60) | 2.07 / 4.53 (26) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 3.62 / 7.62 (70) | 3.41 / 7.19 (60) | 2.76 / 5.09 (26) |
-| slow_1p08V_m55C | sg13_lv_nmos | source junction capacitance | 1.90 / 4.76 (20) | 1.64 / 4.04 (15) | 1.50 / 2.70 (7) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 6.04 / 15.58 (434) | 5.54 / 14.23 (357) | 6.51 / 14.67 (751) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 11.61 / 30.64 (291) | 16.40 / 39.45 (248) | 10.37 / 36.75 (1016) |
-| slow_1p08V_m55C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 7.63 / 16.65 (447) | 8.50 / 23.75 (380) | 11.10 / 16.76 (768) |
-| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.69 / 6.70 (922) | 1.88 / 5.84 (738) | 1.98 / 4.30 (3835) |
-| slow_1p08V_m55C | sg13_lv_nmos | source-node capacitance at the switching points | 1.45 / 4.11 (922) | 1.37 / 3.99 (738) | 1.90 / 5.26 (3835) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 6.10 / 31.46 (1559) | 6.00 / 31.44 (1521) | 5.43 / 29.36 (597) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 uA | 3.05 / 26.46 (1000) | 2.95 / 19.00 (948) | 2.20 / 11.38 (351) |
-| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 4.01 / 7.56 (70) | 4.00 / 7.54 (60) | 2.70 / 4.46 (26) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 2.20 / 6.02 (70) | 2.17 / 6.25 (60) | 1.55 / 4.39 (26) |
-| slow_1p08V_m55C | sg13_lv_pmos | source junction capacitance | 1.44 / 3.83 (20) | 1.22 / 2.77 (15) | 0.69 / 1.66 (7) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 2.40 / 8.96 (687) | 2.43 / 6.69 (551) | 2.41 / 4.42 (721) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 9.82 / 30.37 (581) | 9.80 / 30.31 (462) | 5.26 / 20.98 (1007) |
-| slow_1p08V_m55C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 5.24 / 11.68 (626) | 4.71 / 11.93 (521) | 6.34 / 10.81 (838) |
-| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.27 / 4.29 (1349) | 1.22 / 4.56 (1076) | 0.88 / 2.84 (3718) |
-| slow_1p08V_m55C | sg13_lv_pmos | source-node capacitance at the switching points | 1.01 / 4.42 (1349) | 0.99 / 4.15 (1076) | 0.76 / 3.40 (3718) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 nA | 12.08 / 77.46 (1564) | 12.06 / 79.57 (1520) | 8.29 / 37.39 (591) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current above 10 uA | 3.96 / 16.84 (1009) | 4.10 / 17.94 (963) | 3.71 / 15.82 (346) |
+| slow_1p08V_m55C | sg13_lv_nmos | gate capacitance Cgg | 4.00 / 11.38 (70) | 4.02 / 11.00 (60) | 2.12 / 4.66 (26) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance Cdd | 3.62 / 7.50 (70) | 3.42 / 7.21 (60) | 2.79 / 5.07 (26) |
+| slow_1p08V_m55C | sg13_lv_nmos | source junction capacitance | 1.87 / 4.72 (20) | 1.60 / 3.99 (15) | 1.53 / 2.75 (7) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain current at the switching points above 1 uA | 6.36 / 17.11 (434) | 5.86 / 15.96 (357) | 6.73 / 15.91 (751) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain conductance at the switching points above 10 uS | 11.26 / 30.11 (291) | 17.15 / 41.69 (248) | 10.78 / 40.00 (1016) |
+| slow_1p08V_m55C | sg13_lv_nmos | transconductance at the switching points above 10 uS | 7.70 / 17.55 (447) | 8.70 / 25.29 (380) | 10.47 / 17.12 (768) |
+| slow_1p08V_m55C | sg13_lv_nmos | drain-node capacitance at the switching points | 1.72 / 6.41 (922) | 1.88 / 5.68 (738) | 2.03 / 4.23 (3835) |
+| slow_1p08V_m55C | sg13_lv_nmos | source-node capacitance at the switching points | 1.48 / 4.26 (922) | 1.38 / 4.06 (738) | 1.94 / 5.28 (3835) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 nA | 6.10 / 31.02 (1559) | 6.00 / 31.15 (1521) | 5.43 / 29.09 (597) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current above 10 uA | 3.08 / 26.50 (1000) | 2.99 / 19.32 (948) | 2.24 / 11.88 (351) |
+| slow_1p08V_m55C | sg13_lv_pmos | gate capacitance Cgg | 3.98 / 7.41 (70) | 3.97 / 7.55 (60) | 2.66 / 4.45 (26) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance Cdd | 2.19 / 5.99 (70) | 2.15 / 6.24 (60) | 1.54 / 4.38 (26) |
+| slow_1p08V_m55C | sg13_lv_pmos | source junction capacitance | 1.42 / 3.79 (20) | 1.21 / 2.75 (15) | 0.67 / 1.62 (7) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain current at the switching points above 1 uA | 2.41 / 9.07 (687) | 2.43 / 6.93 (551) | 2.16 / 4.23 (721) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain conductance at the switching points above 10 uS | 9.74 / 30.62 (581) | 9.70 / 30.31 (462) | 5.05 / 20.80 (1007) |
+| slow_1p08V_m55C | sg13_lv_pmos | transconductance at the switching points above 10 uS | 5.23 / 11.83 (626) | 4.79 / 12.05 (521) | 6.19 / 10.80 (838) |
+| slow_1p08V_m55C | sg13_lv_pmos | drain-node capacitance at the switching points | 1.27 / 4.36 (1349) | 1.22 / 4.54 (1076) | 0.88 / 2.82 (3718) |
+| slow_1p08V_m55C | sg13_lv_pmos | source-node capacitance at the switching points | 1.01 / 4.49 (1349) | 0.99 / 4.13 (1076) | 0.76 / 3.39 (3718) |
 | slow_1p35V_125C | sg13_lv_nmos | drain current above 10 nA | 7.72 / 73.73 (1862) | 7.60 / 63.91 (1825) | 6.09 / 44.00 (728) |
 | slow_1p35V_125C | sg13_lv_nmos | drain current above 10 uA | 2.68 / 20.55 (1485) | 2.75 / 20.99 (1439) | 1.62 / 5.68 (544) |
 | slow_1p35V_125C | sg13_lv_nmos | gate capacitance Cgg | 4.17 / 10.77 (70) | 4.09 / 9.60 (60) | 2.83 / 6.76 (26) |
@@ -319,7 +325,7 @@ transistor of the held-out geometry.
 | slow_0p90V_125C | 0.58 / 0.86 (34) | 0.26 / 0.89 (68) |
 | slow_1p08V_125C | 0.22 / 0.76 (34) | 0.38 / 0.62 (68) |
 | slow_1p08V_150C | 0.37 / 1.24 (34) | 0.37 / 0.63 (68) |
-| slow_1p08V_m55C | 1.44 / 1.70 (34) | 1.11 / 1.92 (68) |
+| slow_1p08V_m55C | 1.58 / 1.88 (34) | 1.32 / 2.11 (68) |
 | slow_1p35V_125C | 0.31 / 0.83 (34) | 0.34 / 0.98 (68) |
 | typ_1p00V_25C | 0.25 / 0.39 (34) | 0.15 / 0.77 (68) |
 | typ_1p20V_25C | 0.29 / 0.63 (34) | 0.31 / 0.66 (68) |
@@ -349,19 +355,23 @@ against PSP as the playback bench does, in its own `delay_excess` and
 `slew_excess` rows.
 
 The figures of this section were made on the tree that became the commit
-after 86bfaf3 that adds the threshold stage, with its fits and model, by two
-runs. Run A is `signoff run signoff/dacorner.toml --only spec`, made when
+after 86bfaf3 that adds the threshold stage, with its fits and model, by
+runs A and B. Run A is `signoff run signoff/dacorner.toml --only spec`, made when
 the playback rows of the spread points held the seven corners
 typ_1p20V_25C, slow_1p08V_125C, typ_1p00V_25C, slow_0p90V_125C,
 slow_1p08V_150C, typ_1p50V_25C and slow_1p35V_125C and the slow-input and
 solver benches ran at every corner for their numerics rows. Its bench logs
 are `build/signoff/dacorner/spec/BENCH/CORNER/command.log`. Run B is
 `signoff sim signoff/dacorner.toml playback_CELL --corner CORNER` for every
-cell at the four other corners.
+cell at the four other corners. The fit of slow_1p08V_m55C, alone of the
+eleven, was made again on the tree that became the commit after 5bd53ee
+(section 2). Run D is `signoff sim signoff/dacorner.toml BENCH --corner
+slow_1p08V_m55C` for every bench on that tree, and the rows and figures of
+that corner in this section come from it.
 
 The worst figure of every cell at every corner at the spread points is
 given in the following table, as delay / slew, from run A at the seven
-corners and from run B at the four others.
+corners, from run D at slow_1p08V_m55C and from run B at the three others.
 
 | Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
@@ -374,12 +384,12 @@ corners and from run B at the four others.
 | typ_1p00V_25C | 0.26 / 0.17 | 0.34 / 0.30 | 0.27 / 0.24 | 0.45 / 0.41 | 0.44 / 0.32 | 0.40 / 0.27 | 0.41 / 0.28 | 0.30 / 0.17 |
 | slow_0p90V_125C | 0.20 / 0.13 | 0.30 / 0.24 | 0.22 / 0.21 | 0.26 / 0.23 | 0.42 / 0.26 | 0.36 / 0.11 | 0.35 / 0.22 | 0.24 / 0.20 |
 | slow_1p08V_150C | 0.18 / 0.21 | 0.36 / 0.36 | 0.32 / 0.36 | 0.50 / 0.36 | 0.42 / 0.27 | 0.19 / 0.22 | 0.36 / 0.36 | 0.19 / 0.23 |
-| slow_1p08V_m55C | 0.31 / 0.29 | 0.61 / 0.47 | 0.35 / 0.42 | 1.06 / 1.11 | 0.75 / 0.38 | 0.35 / 0.28 | 0.38 / 0.33 | 0.34 / 0.07 |
+| slow_1p08V_m55C | 0.34 / 0.20 | 0.66 / 0.38 | 0.37 / 0.34 | 0.79 / 0.81 | 0.80 / 0.30 | 0.34 / 0.25 | 0.43 / 0.20 | 0.33 / 0.20 |
 | fast_1p32V_m55C | 0.31 / 0.29 | 0.41 / 0.32 | 0.33 / 0.29 | 0.69 / 0.80 | 0.52 / 0.32 | 0.28 / 0.33 | 0.27 / 0.29 | 0.29 / 0.21 |
 
 The worst figure of every cell at every corner at the slow-input points,
-`delay_excess` / `slew_excess` of the `slow_CELL` benches in run A, is
-given in the following table.
+`delay_excess` / `slew_excess` of the `slow_CELL` benches in run A and at
+slow_1p08V_m55C in run D, is given in the following table.
 
 | Corner | mux4_1 | a221oi_1 | xnor2_1 | o21ai_1 | nor4_2 | inv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
@@ -392,15 +402,13 @@ given in the following table.
 | typ_1p00V_25C | 0.40 / 0.64 | 0.37 / 0.35 | 0.37 / 0.57 | 0.21 / 0.12 | 0.36 / 0.38 | 0.24 / 0.34 | 0.27 / 0.33 | 0.52 / 0.79 |
 | slow_0p90V_125C | 0.31 / 0.60 | 0.26 / 0.55 | 0.29 / 0.48 | 0.25 / 0.50 | 0.25 / 0.53 | 0.07 / 0.31 | 0.19 / 0.38 | 0.43 / 0.64 |
 | slow_1p08V_150C | 0.27 / 0.49 | 0.23 / 0.35 | 0.36 / 0.37 | 0.61 / 0.35 | 0.21 / 0.44 | 0.28 / 0.10 | 0.31 / 0.22 | 0.44 / 0.62 |
-| slow_1p08V_m55C | 0.39 / 0.76 | 0.65 / 1.01 | 0.45 / 0.60 | 0.37 / 0.43 | 0.71 / 0.91 | 0.53 / 0.98 | 0.35 / 0.79 | 0.47 / 0.80 |
+| slow_1p08V_m55C | 0.38 / 0.86 | 0.64 / 1.06 | 0.43 / 0.67 | 0.33 / 0.50 | 0.70 / 0.95 | 0.56 / 0.97 | 0.35 / 0.82 | 0.40 / 0.92 |
 | fast_1p32V_m55C | 0.40 / 1.01 | 0.64 / 0.34 | 0.74 / 0.80 | 0.54 / 0.49 | 1.59 / 0.29 | 0.31 / 0.42 | 0.60 / 0.14 | 0.88 / 1.12 |
 
-The spread points meet the bound at ten corners, 0.80 at worst, the slew
-of o21ai_1 at fast_1p32V_m55C. At slow_1p08V_m55C the o21ai_1 case B1 to Y
-with A1 low and A2 high, input rise at 0.075 ns and 0.12 pF, misses with a
-slew of 1046.6 ps against 991.7 ps, 1.11, where it met the bound at 0.97
-with the fits of c6a3bb5. `test_o21ai_stack_slew_within_the_bound` in
-`tests/test_fit.py` holds that case and is a listed miss while it fails.
+The spread points meet the bound at every corner, 0.81 at worst, the slew
+of o21ai_1 at slow_1p08V_m55C. `test_o21ai_stack_slew_within_the_bound` in
+`tests/test_fit.py` holds its case B1 to Y with A1 low and A2 high, input
+rise at 0.075 ns and 0.12 pF, within the bound.
 The slow-input points meet the bound at eight corners, 0.97 at worst, the
 nor4_2 delay at slow_1p35V_125C, and the playback rows of both benches hold
 those eight, fast_1p65V_m40C among them. At the three other corners the
@@ -412,7 +420,7 @@ following table.
 | Corner | Worst slow-input case | Fitted | PSP | Figure |
 |---|---|---|---|---|
 | fast_1p32V_m40C | nor4_2 D to Y with A, B and C low, input rise at 2.43 ns and 1.72 fF, delay | 14.78 ps | 17.81 ps | 1.52 |
-| slow_1p08V_m55C | a221oi_1 C1 to Y with A1 and B1 high and A2 and B2 low, input rise at 2.352 ns and 2.4 fF, slew | 430.53 ps | 453.42 ps | 1.01 |
+| slow_1p08V_m55C | a221oi_1 C1 to Y with A1 and B1 high and A2 and B2 low, input rise at 2.352 ns and 2.4 fF, slew | 429.41 ps | 453.42 ps | 1.06 |
 | fast_1p32V_m55C | nor4_2 D to Y with A, B and C low, input rise at 2.352 ns and 2.43 fF, delay | 39.78 ps | 43.21 ps | 1.59 |
 
 With the fits of c6a3bb5 these figures were 1.74, 1.31 and 1.80, and
@@ -423,7 +431,7 @@ bench on the seven side states that met the bound with the fits of dc21387
 and missed it with those of aebd585, each at the corners where that
 happened. Their worst figures over the bench's two points are given in the
 following table, from the same benches run on the fits of aebd585 and of
-c6a3bb5 and from run A.
+c6a3bb5 and from runs A and D.
 
 | Bench | Corner | Quantity | aebd585 | c6a3bb5 | This commit |
 |---|---|---|---|---|---|
@@ -431,22 +439,40 @@ c6a3bb5 and from run A.
 | case_o21ai_1_a1 | typ_1p50V_25C | delay | 1.20 | 0.30 | 0.34 |
 | case_o21ai_1_a2, A2 with A1 low and B1 high | typ_1p50V_25C | delay | 1.44 | 0.88 | 0.62 |
 | case_o21ai_1_a2 | slow_1p35V_125C | delay | 1.18 | 0.95 | 0.94 |
-| case_a221oi_1_a1, A1 with A2 high and B1, B2 and C1 low | slow_1p08V_m55C | slew | 1.56 | 1.31 | 0.92 |
+| case_a221oi_1_a1, A1 with A2 high and B1, B2 and C1 low | slow_1p08V_m55C | slew | 1.56 | 1.31 | 0.91 |
 | case_a221oi_1_a2, A2 with A1 high and B1, B2 and C1 low | slow_1p08V_m55C | slew | 1.39 | 1.10 | 0.71 |
-| case_a221oi_1_a1_b2, A1 with A2 and B2 high and B1 and C1 low | slow_1p08V_m55C | slew | 1.22 | 0.93 | 0.56 |
+| case_a221oi_1_a1_b2, A1 with A2 and B2 high and B1 and C1 low | slow_1p08V_m55C | slew | 1.22 | 0.93 | 0.54 |
 
 All seven meet the bound. The repair of c6a3bb5 took nine slow-input
 figures at the four corners then missing past the bound that had met it
 with the fits of aebd585, each with a row `refit_slow_CELL_QUANTITY`. With
 the threshold stage of the fit six of them hold and gate, the delay of
 buf_1, inv_8, nand2_1 and xnor2_1 at fast_1p65V_m40C (0.63, 0.52, 0.74 and
-0.62) and the slew of buf_1 and mux4_1 at slow_1p08V_m55C (0.80 and 0.76).
+0.62) and the slew of buf_1 and mux4_1 at slow_1p08V_m55C (0.92 and 0.86).
 The buf_1 slew at fast_1p32V_m40C and fast_1p32V_m55C (1.11 and 1.12) and
 the mux4_1 slew at fast_1p32V_m55C (1.005) still miss, each a stretch row
 `refit_slow_CELL_QUANTITY_fast` with its row `miss:refit/CELL/CORNER` in
 `signoff/pending`. The buf_1 slews are set by the first stage's gain at its
 own threshold, whose output rises 2.6 % faster than with PSP at
 fast_1p32V_m55C, and not by the balance that the threshold stage fits.
+
+The bench `case_o21ai_1_heavy` runs the falling output of o21ai_1 into
+0.24 pF, the centre of its last load interval, at input slews of 0.02835,
+0.563 and 2.196 ns, for B1 with A1 low and A2 high and for A1 and A2 with
+the other A low and B1 high, at slow_1p08V_m55C. Its worst figures, rated
+as the slow-input bench rates them, are given in the following table, from
+the same bench run on the fits of c6a3bb5 and of 5bb578f and from run D.
+
+| Quantity | c6a3bb5 | 5bb578f | This commit |
+|---|---|---|---|
+| delay | 0.93 | 1.12 | 0.84 |
+| slew | 0.97 | 1.11 | 0.82 |
+
+In run D the worst delay is that of B1 with A1 low and A2 high at
+0.02835 ns, 1612.20 ps against 1547.30 ps, and the worst slew that of A2
+at 0.563 ns, 2042.15 ps against 1961.96 ps. The rows
+`heavy_case_o21ai_1_delay` and `heavy_case_o21ai_1_slew` gate both at
+slow_1p08V_m55C.
 
 The switching points of the fit come from the same eight cells and their
 side states, near the slow-input points (section 1), so the slow-input

@@ -60,7 +60,10 @@ fits and model, by `signoff run
 signoff/dacorner.toml --only spec` (run A of `reports/devices.md`, section
 3), whose bench logs are
 `build/signoff/dacorner/spec/BENCH/CORNER/command.log`. Its solver and
-slow-input benches ran at every corner for their numerics rows. The worst
+slow-input benches ran at every corner for their numerics rows. The rows of
+slow_1p08V_m55C in this section and the next come from run D of
+`reports/devices.md`, section 3, with the fit of that corner made on the
+tree that became the commit after 5bd53ee. The worst
 numerics figure of each cell at each corner, delay / slew, is given in the
 following table from run A's `solver_CELL` logs.
 
@@ -75,7 +78,7 @@ following table from run A's `solver_CELL` logs.
 | typ_1p00V_25C | 0.01 / 0.08 | 0.06 / 0.19 | 0.01 / 0.11 | 0.03 / 0.11 | 0.09 / 0.08 | 0.07 / 0.13 | 0.02 / 0.12 | 0.02 / 0.04 |
 | slow_0p90V_125C | 0.01 / 0.07 | 0.02 / 0.07 | 0.02 / 0.11 | 0.01 / 0.08 | 0.02 / 0.08 | 0.02 / 0.10 | 0.01 / 0.06 | 0.03 / 0.06 |
 | slow_1p08V_150C | 0.01 / 0.08 | 0.03 / 0.12 | 0.01 / 0.12 | 0.01 / 0.11 | 0.03 / 0.09 | 0.02 / 0.17 | 0.01 / 0.22 | 0.01 / 0.13 |
-| slow_1p08V_m55C | 0.01 / 0.08 | 0.05 / 0.10 | 0.04 / 0.06 | 0.03 / 0.11 | 0.01 / 0.07 | 0.03 / 0.11 | 0.04 / 0.09 | 0.02 / 0.06 |
+| slow_1p08V_m55C | 0.02 / 0.08 | 0.05 / 0.09 | 0.02 / 0.08 | 0.01 / 0.10 | 0.02 / 0.06 | 0.03 / 0.11 | 0.01 / 0.11 | 0.02 / 0.04 |
 | fast_1p32V_m55C | 0.01 / 0.10 | 0.02 / 0.11 | 0.01 / 0.08 | 0.01 / 0.12 | 0.01 / 0.09 | 0.02 / 0.13 | 0.01 / 0.15 | 0.01 / 0.11 |
 
 The worst numerics figure of each cell at each corner at the slow-input
@@ -93,7 +96,7 @@ points, delay / slew, is given in the following table from run A's
 | typ_1p00V_25C | 0.01 / 0.21 | 0.02 / 0.21 | 0.04 / 0.15 | 0.04 / 0.22 | 0.01 / 0.13 | 0.01 / 0.09 | 0.05 / 0.22 | 0.01 / 0.05 |
 | slow_0p90V_125C | 0.01 / 0.26 | 0.04 / 0.17 | 0.06 / 0.26 | 0.06 / 0.24 | 0.01 / 0.25 | 0.01 / 0.05 | 0.05 / 0.20 | 0.01 / 0.07 |
 | slow_1p08V_150C | 0.01 / 0.29 | 0.03 / 0.15 | 0.02 / 0.18 | 0.04 / 0.25 | 0.02 / 0.12 | 0.04 / 0.04 | 0.05 / 0.24 | 0.01 / 0.07 |
-| slow_1p08V_m55C | 0.01 / 0.10 | 0.03 / 0.16 | 0.03 / 0.16 | 0.04 / 0.16 | 0.01 / 0.07 | 0.01 / 0.07 | 0.03 / 0.20 | 0.01 / 0.06 |
+| slow_1p08V_m55C | 0.01 / 0.07 | 0.04 / 0.17 | 0.04 / 0.17 | 0.05 / 0.17 | 0.01 / 0.07 | 0.02 / 0.07 | 0.04 / 0.20 | 0.01 / 0.06 |
 | fast_1p32V_m55C | 0.01 / 0.17 | 0.03 / 0.15 | 0.02 / 0.12 | 0.05 / 0.15 | 0.03 / 0.05 | 0.03 / 0.02 | 0.03 / 0.22 | 0.01 / 0.04 |
 
 The worst figure over all cells and corners is 0.23 of the bound at the
@@ -128,7 +131,7 @@ logs.
 | typ_1p00V_25C | 0.28 / 0.16 | 0.41 / 0.32 | 0.28 / 0.24 | 0.49 / 0.42 | 0.46 / 0.35 | 0.42 / 0.20 | 0.37 / 0.26 | 0.26 / 0.20 |
 | slow_0p90V_125C | 0.21 / 0.14 | 0.32 / 0.33 | 0.26 / 0.22 | 0.31 / 0.23 | 0.43 / 0.26 | 0.36 / 0.27 | 0.34 / 0.23 | 0.21 / 0.22 |
 | slow_1p08V_150C | 0.19 / 0.21 | 0.42 / 0.36 | 0.31 / 0.36 | 0.54 / 0.36 | 0.43 / 0.27 | 0.19 / 0.18 | 0.34 / 0.36 | 0.17 / 0.20 |
-| slow_1p08V_m55C | 0.28 / 0.28 | 0.68 / 0.66 | 0.40 / 0.42 | 0.94 / 1.11 | 0.81 / 0.53 | 0.34 / 0.36 | 0.39 / 0.32 | 0.30 / 0.11 |
+| slow_1p08V_m55C | 0.33 / 0.21 | 0.72 / 0.59 | 0.43 / 0.36 | 0.70 / 0.82 | 0.85 / 0.45 | 0.32 / 0.50 | 0.42 / 0.28 | 0.31 / 0.20 |
 | fast_1p32V_m55C | 0.30 / 0.37 | 0.50 / 0.32 | 0.32 / 0.29 | 0.61 / 0.79 | 0.48 / 0.31 | 0.26 / 0.33 | 0.29 / 0.29 | 0.33 / 0.32 |
 
 The worst unseen figure of each cell at each corner at the slow-input
@@ -146,14 +149,11 @@ points, delay / slew, is given in the following table from run A's
 | typ_1p00V_25C | 0.40 / 0.66 | 0.37 / 0.36 | 0.37 / 0.58 | 0.21 / 0.14 | 0.36 / 0.40 | 0.24 / 0.33 | 0.27 / 0.33 | 0.52 / 0.80 |
 | slow_0p90V_125C | 0.31 / 0.60 | 0.26 / 0.56 | 0.29 / 0.48 | 0.25 / 0.54 | 0.25 / 0.53 | 0.06 / 0.31 | 0.18 / 0.42 | 0.43 / 0.64 |
 | slow_1p08V_150C | 0.27 / 0.50 | 0.23 / 0.37 | 0.36 / 0.40 | 0.61 / 0.36 | 0.21 / 0.44 | 0.27 / 0.10 | 0.31 / 0.23 | 0.44 / 0.62 |
-| slow_1p08V_m55C | 0.39 / 0.77 | 0.65 / 1.01 | 0.45 / 0.62 | 0.38 / 0.45 | 0.71 / 0.93 | 0.53 / 0.97 | 0.34 / 0.82 | 0.47 / 0.81 |
+| slow_1p08V_m55C | 0.38 / 0.87 | 0.64 / 1.06 | 0.43 / 0.68 | 0.34 / 0.51 | 0.70 / 0.96 | 0.56 / 0.95 | 0.34 / 0.85 | 0.40 / 0.92 |
 | fast_1p32V_m55C | 0.40 / 1.01 | 0.63 / 0.34 | 0.74 / 0.81 | 0.54 / 0.48 | 1.59 / 0.29 | 0.31 / 0.42 | 0.60 / 0.16 | 0.88 / 1.13 |
 
-The spread points meet the bound at ten corners. At slow_1p08V_m55C the
-worst, o21ai_1 A2 to Y with A1 low and B1 high, input rise at 0.85 ns and
-0.198 pF, misses with a fall_transition of 1,712.431 ps in the solver
-against 1,622.360 ps in PSP, 1.11, where it was 0.97 with the fits of
-c6a3bb5. The unseen rows of both benches hold the eight corners
+The spread points meet the bound at every corner, 0.85 at worst, the
+nor4_2 delay at slow_1p08V_m55C. The unseen rows of both benches hold the eight corners
 typ_1p20V_25C, slow_1p08V_125C, typ_1p00V_25C, slow_0p90V_125C,
 slow_1p08V_150C, typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C, where
 the worst figure is 0.97 at the slow-input points, buf_1 fall_transition
@@ -165,7 +165,7 @@ its worst case is given in the following table as the pending rows give it.
 | Corner | Worst case | Solver | PSP | Unseen |
 |---|---|---|---|---|
 | fast_1p32V_m40C | nor4_2 D to Y with A, B and C low, input rise at 2.43 ns and 1.72 fF, delay | 14.830 ps | 17.813 ps | 1.4915 |
-| slow_1p08V_m55C | o21ai_1 A2 to Y with A1 low and B1 high, input rise at 0.85 ns and 0.198 pF, slew | 1712.431 ps | 1622.360 ps | 1.1104 |
+| slow_1p08V_m55C | a221oi_1 C1 to Y with A1 and B1 high and A2 and B2 low, input rise at 2.352 ns and 2.4 fF, slew | 429.325 ps | 453.417 ps | 1.0627 |
 | fast_1p32V_m55C | nor4_2 D to Y with A, B and C low, input rise at 2.352 ns and 2.43 fF, delay | 39.778 ps | 43.213 ps | 1.5899 |
 
 The numerics figures at these three corners lie within 0.29 of their bound
