@@ -12,8 +12,8 @@ from dacorner.cells.arcs import (NS, PF, RERUNS, SETTLED_SHARE, START_S, ArcJob,
                                  timing)
 from dacorner.checks.solver import NUMERICS_NS, NUMERICS_PCT, arc_figures, fitted_netlist, report as solver_report
 from dacorner.fit.files import FITTED, fitted_setup
-from dacorner.fit.playback import (LIBRARIES, OSDI, arc_comparisons, bench_grid, bench_window, environment, label,
-                                   refuse_index, report as playback_report)
+from dacorner.fit.playback import (LIBRARIES, OSDI, arc_comparisons, bench_grid, bench_window, environment,
+                                   inside_grid, label, refuse_index, report as playback_report)
 from dacorner.kit.cells import load_cell
 from dacorner.kit.corners import arc_bound
 from dacorner.logic import side_states, table_of, when_string
@@ -53,15 +53,9 @@ def slow_input_points(cell, corner_name, libraries=LIBRARIES):
 
 def named_points(cell, corner_name, chosen, libraries=LIBRARIES):
     """The named points, each a slew in ns and a load in pF off the cell's grid and inside it."""
-    slews, loads = bench_grid(cell, corner_name, libraries)
-    for slew, load in chosen:
-        refuse_index(cell, slews, loads, slew, load)
-        if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
-            raise DacornerError(f"bench point ({slew:g} ns, {load:g} pF) lies outside the grid of {cell}, "
-                                f"{slews[0]:g} to {slews[-1]:g} ns and {loads[0]:g} to {loads[-1]:g} pF")
     if len(set(chosen)) != len(chosen):
         raise DacornerError(f"a bench point of {cell} is named twice")
-    return tuple(chosen)
+    return inside_grid(cell, *bench_grid(cell, corner_name, libraries), chosen)
 
 
 def every_state(cell):

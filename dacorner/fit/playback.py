@@ -76,15 +76,20 @@ def refuse_index(cell, slews, loads, slew, load):
         raise DacornerError(f"bench point ({slew} ns, {load} pF) is an index of the grid of {cell}")
 
 
-def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
-    """The cell's bench points at the corner, each off its grid and inside it."""
-    slews, loads = bench_grid(cell, corner_name, libraries)
-    chosen = list(light) + [(slew, float(f"{share * loads[-1]:.4g}")) for slew, share in shares]
+def inside_grid(cell, slews, loads, chosen):
+    """The chosen points, each refused on an index of the grid or outside it."""
     for slew, load in chosen:
         refuse_index(cell, slews, loads, slew, load)
         if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
             raise DacornerError(f"bench point ({slew} ns, {load} pF) lies outside the grid of {cell}")
     return tuple(chosen)
+
+
+def points(cell, corner_name, libraries=LIBRARIES, light=LIGHT, shares=SHARES):
+    """The cell's bench points at the corner, each off its grid and inside it."""
+    slews, loads = bench_grid(cell, corner_name, libraries)
+    return inside_grid(cell, slews, loads, list(light) + [(slew, float(f"{share * loads[-1]:.4g}"))
+                                                          for slew, share in shares])
 
 
 # ----------------------------------------------------------------------------
